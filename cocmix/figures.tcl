@@ -1,0 +1,69 @@
+namespace eval ::cocmix::figures {}
+
+# "name = value" lines of an ngspice print; a wanted name whose line does
+# not end in one finite number stops the parse
+proc ::cocmix::figures::parse_print {text wanted} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} {
+            continue
+        }
+        if {$name ni $wanted} {
+            continue
+        }
+        set value [string trim $rest]
+        if {![::cocmix::figures::finite $value]} {
+            error "figure $name has no number: '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing from the simulator output"
+        }
+    }
+    return $figures
+}
+
+# one line of signoff sim: "BENCH CORNER: a=1, b=2"
+proc ::cocmix::figures::parse_sim {text bench corner wanted} {
+    set found 0
+    foreach line [split $text \n] {
+        if {[string match "$bench $corner: *" $line]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "no result line for $bench at $corner"
+    }
+    set figures [dict create]
+    set body [string range $line [string length "$bench $corner: "] end]
+    foreach pair [split $body ,] {
+        set pair [string trim $pair]
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $pair -> name value]
+                || ![::cocmix::figures::finite $value]} {
+            error "garbled figure '$pair' for $bench at $corner"
+        }
+        dict set figures $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing for $bench at $corner"
+        }
+    }
+    return $figures
+}
+
+proc ::cocmix::figures::finite {value} {
+    expr {[string is double -strict $value]
+          && ![string match -nocase *nan* $value]
+          && ![string match -nocase *inf* $value]}
+}
+
+proc ::cocmix::figures::within_db {measured expected tolerance} {
+    expr {abs($measured - $expected) <= $tolerance}
+}
