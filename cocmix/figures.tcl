@@ -67,3 +67,10 @@ proc ::cocmix::figures::finite {value} {
 proc ::cocmix::figures::within_db {measured expected tolerance} {
     expr {abs($measured - $expected) <= $tolerance}
 }
+
+proc ::cocmix::figures::within_percent {measured expected percent} {
+    if {$expected == 0} {
+        error "no relative tolerance about zero"
+    }
+    expr {abs($measured - $expected) <= abs($expected) * $percent / 100.0}
+}

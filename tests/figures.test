@@ -43,3 +43,17 @@ test figures-sim-3 {a garbled pair fails} -body {
 test figures-sim-4 {a missing figure fails} -body {
     ::cocmix::figures::parse_sim $simLine startup tt {startup_slow}
 } -returnCodes error -match glob -result "*startup_slow is missing*"
+
+test figures-db-1 {0.1 dB tolerance, just inside and just outside} -body {
+    list [::cocmix::figures::within_db 3.0999 3.0 0.1] [::cocmix::figures::within_db 3.1001 3.0 0.1] \
+        [::cocmix::figures::within_db 2.9001 3.0 0.1] [::cocmix::figures::within_db 2.8999 3.0 0.1]
+} -result {1 0 1 0}
+
+test figures-percent-1 {5 % tolerance, just inside and just outside on both sides} -body {
+    list [::cocmix::figures::within_percent 0.1049 0.1 5] [::cocmix::figures::within_percent 0.1051 0.1 5] \
+        [::cocmix::figures::within_percent 0.0951 0.1 5] [::cocmix::figures::within_percent 0.0949 0.1 5]
+} -result {1 0 1 0}
+
+test figures-percent-2 {a tolerance about zero is refused} -body {
+    ::cocmix::figures::within_percent 0.1 0 5
+} -returnCodes error -match glob -result "*about zero*"

@@ -57,7 +57,9 @@ let vs_amp = 2*rf_sin[1]
 let gain_db = 20*log10(2*if_amp/vs_amp)
 let supply_ma = mean(isupw)*1000
 let if_dbm = 10*log10(if_amp^2/(2*100)/1e-3)
-print gain_db supply_ma if_dbm
+let vddw = v(vdd)[0,1999]
+let vdd_ripple_mv = (vecmax(vddw) - vecmin(vddw))*1000
+print gain_db supply_ma if_dbm vdd_ripple_mv
 .endc
 
 .end
