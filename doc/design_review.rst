@@ -1,0 +1,171 @@
+Design review
+=============
+
+The plan of the mixer was reviewed against the specification before any design work. This table keeps each finding with the case that showed it, its severity, the fix, and the test or run that now covers it. Cases from the second review of the plan follow, then findings made while the first-cut SKY130 netlist was simulated.
+
+Unless a row says otherwise, the figures come from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches on the first-cut netlist of design/sky130A/gilbert_mixer.spice (commit "gilbert_core layout through DRC, LVS and PEX"). They are schematic figures. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With -1.9 dBm of LO on unterminated gates (0.36 V a side) the quad's common source follows the higher gate, the V-I pair leaves triode and the gain rises 2 to 5 dB above the quiescent prediction.
+     - high
+     - A 100 ohm poly termination (RT, res_generic_po) across LOP and LON halves the gate swing. Sizing uses the LO-period mean of VDS.
+     - lolift testbench, run below. The LO lift is measured with and without RT. The prediction is not built yet (``cocmix:sizer``, ``cocmix:prediction``).
+   * - 2
+     - The triode test used VT, so a V-I device with VDS = 0.30 V passed while saturated.
+     - medium
+     - Triode means VDS <= VDSAT - 50 mV with the model's VDSAT. The diode replica of branch A is judged as saturated.
+     - lolift prints the LO-period mean of VDS against the quiescent VDSAT of M5 and M6. The region check of every device is not built yet (``cocmix:regions``).
+   * - 3
+     - The IF bandwidth bench stopped at 400 MHz of IF and found no -3 dB point for a 600 MHz pole.
+     - high
+     - Tones of -50 dBm from 2.4 to 3.4 GHz with Schroeder phases, and 1100 MHz printed as a lower bound when there is no crossing.
+     - not yet built: the ifband testbench (``cocmix:benches:ifband``).
+   * - 4
+     - A beta-multiplier reference rose to 1.6 to 2.2 times its typical current at 125 C with low resistors, so the total reached 16.7 to 24.6 mA.
+     - high
+     - The reference is I = VGS(MR1)/RREF, a gate-source voltage over a high-sheet poly resistor, which has no 1/(mu R^2) term and falls slightly when hot. The six locked corners include hot corners with low resistors.
+     - conversion testbench at the six locked corners, ``signoff run``. Supply current 7.72 to 13.17 mA (table below). The cross product of corners, supplies, temperatures and resistor corners is not built yet (``cocmix:sweep``).
+   * - 5
+     - In this SKY130 library sf is a fast NMOS, so no signed-off corner had a slow NMOS at cold.
+     - medium
+     - The locked corners are tt, ss_hot_low, ss_cold_low, ff_cold_high, sf_hot_low and fs_hot_low.
+     - ``signoff run signoff/mixer_sky130.toml`` runs every row at all six. The device tables at each corner are not built yet (``cocmix:tables``).
+   * - 6
+     - M1 narrowed to 0.7 of its width gave -43 to -68 dBm of LO at the IF load, inside the -30 dBm limit, so the fault cannot fail the row.
+     - high
+     - The fault is kept as a listed miss with its figure, and the design is not weakened. A goal between the clean worst and the faulted figure may stand in.
+     - not yet built: the feedthrough testbench and the fault (``cocmix:benches:feedthrough``, ``cocmix:fault:quad_device_narrowed``).
+   * - 7
+     - 25 minutes on eight cores is about 100 minutes on two.
+     - high
+     - A budget of 100 core-minutes measured on two cores. Compression loops in one deck.
+     - .ci/run on a clean clone: 35 s on eight cores, 36 s pinned to two cores with taskset (1.2 core-minutes). The conversion testbench at all six corners took 2 s of the sign-off run. The compression testbench is not built yet.
+   * - 8
+     - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
+     - medium
+     - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
+     - not yet built: the SG13G2 netlist (``cocmix:netlist``). The SKY130 stack is measured by the headroom testbench, below.
+   * - 9
+     - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb wrong.
+     - medium
+     - The tables sweep VSB from 0 to 0.8 V.
+     - not yet built: the device tables (``cocmix:tables``).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - State
+     - Fix and coverage
+   * - 1
+     - Every bench starts from a DC operating point with VDD at its final value, so a reference that cannot leave its zero-current state still passes.
+     - fixed at the locked corners
+     - The start-up testbench (benches/sky130A/startup.sp) starts with every node at 0 V and ramps VDD in 10 ns and in 10 us. The settled IREF (the voltage on RREF) and supply current must lie within 1 % of the powered operating point. tests/startup_corners.test runs it at the six locked corners. The worst ratio was 1.000. The fault ``startup_device_removed`` takes out the start-up device, the test then fails, and the reference stays dead at five of the six corners (IREF below 1e-5 of its value; fs_hot_low starts through leakage). The sweep crossings are not built yet (``cocmix:startup:crossings``).
+   * - 2
+     - A specification off the 100 MHz grid (RF 2.45 GHz, LO 2.35 GHz) is accepted, and the 10 ns window then holds 23.5 LO periods.
+     - not built yet
+     - A tone half a bin off in a rectangular window reads sinc(0.5) = 2/pi low, 3.9 dB, so -28 dBm of feedthrough would print about -32 dBm. Rule for the bench writer: every tone is derived from the specification, each window holds a whole number of periods of the greatest common divisor of its tones, and a specification whose window would exceed the run length is refused. The testbenches of this release are written for the 100 MHz grid only (``cocmix:benches:window_from_spec``).
+
+Findings of the first-cut netlist
+---------------------------------
+
+The followers oscillated at ff_cold_high. With the first decoupling (four 30 x 30 um MIM capacitors, about 7 pF, straight across VDD and VSS), a 60 ns conversion transient at ff_cold_high settled into a large oscillation, with IFP swinging from -0.26 V to 0.85 V and the on-chip VDD from 1.70 V to 2.25 V. Shortening the VSS bond wire stopped it, and shortening the VDD bond wire did not, so the loop closes through the ground inductance. An ideal 100 pF across the supply stopped it, and 10 to 40 pF of pure capacitance did not. The decoupling is now four nfet_01v8 gate capacitors (150/4 um, about 20 pF together) behind a 10 ohm res_generic_po damping resistor (XRCD). The same transient then kept IFP within 0.42 to 0.56 V and VDD within 11 mV. These runs were scratch decks and are not part of the repository. The conversion testbench now prints the peak-to-peak on-chip supply ripple over its window (7.6 to 13.2 mV at the six corners), and an own check of stability is still open (``cocmix:stability``).
+
+Runs on the first-cut netlist
+-----------------------------
+
+Conversion gain and supply current, at the locked corners (RF -30 dBm, LO -1.9 dBm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - supply current (mA)
+     - on-chip VDD ripple (mV p-p)
+   * - tt
+     - 4.11
+     - 10.28
+     - 9.9
+   * - ss_hot_low
+     - 2.04
+     - 7.72
+     - 13.2
+   * - ss_cold_low
+     - 3.26
+     - 9.74
+     - 9.8
+   * - ff_cold_high
+     - 7.70
+     - 13.17
+     - 9.9
+   * - sf_hot_low
+     - 0.26
+     - 9.69
+     - 7.6
+   * - fs_hot_low
+     - -0.84
+     - 9.90
+     - 8.5
+
+LO lift of the quad's common source TP (M5 drain), over the last LO period of a 20 ns run, with the RF port terminated and at rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, LO termination
+     - LO per gate (V)
+     - TP quiescent (V)
+     - TP mean, lift (V)
+     - TP peak, lift (V)
+     - M5 VDSAT (V)
+     - mean VDS - VDSAT (mV)
+   * - tt, 100 ohm
+     - 0.180
+     - 0.113
+     - 0.146, +0.033
+     - 0.176, +0.063
+     - 0.201
+     - -55
+   * - tt, open
+     - 0.364
+     - 0.113
+     - 0.218, +0.105
+     - 0.302, +0.189
+     - 0.201
+     - +17
+   * - ss_cold_low, 100 ohm
+     - 0.165
+     - 0.086
+     - 0.116, +0.029
+     - 0.142, +0.055
+     - 0.162
+     - -46
+   * - ss_cold_low, open
+     - 0.363
+     - 0.086
+     - 0.194, +0.107
+     - 0.279, +0.193
+     - 0.162
+     - +32
+
+M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low), so the 72 um pair stays and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
+
+Follower output and sink margin at ss_cold_low: the IF outputs sit at 0.277 V at the quiescent point (core IF node 1.156 V), the sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV that the plan asks at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit, and the trough at the P1dB input itself is lower still. The compression testbench will give that point.

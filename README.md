@@ -9,14 +9,14 @@ The machine needs ngspice, Magic, Netgen, KLayout, the kits under `$PDK_ROOT` (d
     make          # builds the layouts into build/
     make test     # unit tests, own checks, and both sign-off configurations
 
-`make test` runs `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml`. A block is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of open items that CI prints.
+`make test` runs `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml`. `make findings` reruns the schematic figures of the design review (doc/design_review.rst) into build/findings/. A block is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of open items that CI prints.
 
 ## Contents
 
 | path | what it holds |
 |---|---|
 | design/sky130A/gilbert_mixer.spice | the SKY130 netlist, subcircuits gilbert_core and gilbert_mixer |
-| benches/sky130A/ | ngspice testbenches (conversion, start-up) |
+| benches/sky130A/ | ngspice testbenches (conversion, start-up, LO lift, output headroom) |
 | layout/sky130A/ | Magic Tcl layout scripts |
 | signoff/ | sign-off configurations, the locked limits of the specification, the open items |
 | cocmix/ | Tcl package: figure parsing and own checks |
