@@ -20,12 +20,7 @@ proc ::cocmix::figures::parse_print {text wanted} {
         }
         dict set figures $name $value
     }
-    foreach name $wanted {
-        if {![dict exists $figures $name]} {
-            error "figure $name is missing from the simulator output"
-        }
-    }
-    return $figures
+    return [::cocmix::figures::require $figures $wanted "from the simulator output"]
 }
 
 # one line of signoff sim: "BENCH CORNER: a=1, b=2"
@@ -50,9 +45,13 @@ proc ::cocmix::figures::parse_sim {text bench corner wanted} {
         }
         dict set figures $name $value
     }
+    return [::cocmix::figures::require $figures $wanted "for $bench at $corner"]
+}
+
+proc ::cocmix::figures::require {figures wanted where} {
     foreach name $wanted {
         if {![dict exists $figures $name]} {
-            error "figure $name is missing for $bench at $corner"
+            error "figure $name is missing $where"
         }
     }
     return $figures
