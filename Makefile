@@ -1,9 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout test unit check-startup signoff findings clean
+.PHONY: all layout tables tables-rebuilt test unit check-startup signoff findings clean
 
-all: layout
+all: layout tables
 
 layout: build/sky130A/gilbert_core.gds
 
@@ -14,13 +14,22 @@ build/sky130A/gilbert_core.gds: layout/sky130A/gilbert_core.tcl
 	$(MAGIC) $< </dev/null > build/sky130A/gilbert_core.magic.log 2>&1
 	test $@ -nt $< || { tail -20 build/sky130A/gilbert_core.magic.log; exit 1; }
 
+KITS = sky130A ihp-sg13g2
+
+tables:
+	for kit in $(KITS); do bin/cocmix tables $$kit || exit 1; done
+
+# rebuilt beside the committed copies for the sign-off [[rebuilt]] check
+tables-rebuilt:
+	for kit in $(KITS); do bin/cocmix tables $$kit -out build/tables/$$kit || exit 1; done
+
 unit:
 	tclsh tests/all.tcl
 
 check-startup:
 	TESTS=startup_corners.test tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout tables-rebuilt
 	signoff run signoff/mixer_sky130.toml
 	signoff run signoff/mixer_sg13g2.toml
 
@@ -39,7 +48,7 @@ findings:
 	done > build/findings/headroom.txt
 	cat build/findings/*.txt
 
-test: layout unit signoff
+test: layout tables-rebuilt unit signoff
 
 clean:
 	rm -rf build

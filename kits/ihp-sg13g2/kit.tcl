@@ -21,12 +21,12 @@ dict create \
         line "xdut d g 0 b sg13_lv_nmos w={w}u l={l}u ng=1" \
         op @n.xdut.nsg13_lv_nmos \
         saved {ids gm gds cgg cgsol cgdol vth vdss} \
-        fields {id {[ids]} gm {[gm]} gds {[gds]} cgg {[cgg] + OP[cgsol] + OP[cgdol]} vth {[vth]} vdsat {[vdss]}} \
+        fields {id ids gm gm gds gds cgg {cgg cgsol cgdol} vth vth vdsat vdss} \
         width 10 \
         lengths {0.13 0.15 0.3 0.5 1} \
         vgs {0.1 1.3 0.05} \
-        vds {0.025 0.05 0.1 0.15 0.2 0.3 0.6 1.2} \
-        vsb {0 0.2 0.4 0.6 0.8}] \
+        vds {0.025 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.9 1.2} \
+        vsb {0 0.25 0.5 0.8}] \
     resistors [dict create \
         rsil [dict create \
             line "xdut r 0 0 rsil w={w}u l={l}u" \

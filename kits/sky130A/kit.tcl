@@ -23,12 +23,12 @@ dict create \
         line "xdut d g 0 b sky130_fd_pr__nfet_01v8 w={w} l={l} nf=1" \
         op @m.xdut.msky130_fd_pr__nfet_01v8 \
         saved {id gm gds cgg vth vdsat} \
-        fields {id {[id]} gm {[gm]} gds {[gds]} cgg {[cgg]} vth {[vth]} vdsat {[vdsat]}} \
+        fields {id id gm gm gds gds cgg cgg vth vth vdsat vdsat} \
         width 10 \
         lengths {0.15 0.3 0.5 1} \
         vgs {0.2 1.8 0.05} \
-        vds {0.05 0.1 0.15 0.2 0.3 0.5 0.9 1.8} \
-        vsb {0 0.2 0.4 0.6 0.8}] \
+        vds {0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.7 0.9 1.2 1.8} \
+        vsb {0 0.25 0.5 0.8}] \
     resistors [dict create \
         sky130_fd_pr__res_high_po [dict create \
             line "xdut r 0 0 sky130_fd_pr__res_high_po w={w} l={l}" \
