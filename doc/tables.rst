@@ -45,7 +45,7 @@ One table is written for each process and temperature that a locked corner uses,
    * - vdsat, vth
      - the model's own VDSAT and VT (BSIM4 vdsat and vth on SKY130, PSP vdss and vth on SG13G2)
 
-Figures are interpolated linearly in VGS, VDS and VSB at a tabled length, with ID/W and gds/ID interpolated as logarithms. A length between two tabled ones is refused, because the drain current between 0.3 and 0.5 um read 3 % low and between 0.15 and 0.3 um on SG13G2 10 % low. A bias outside the sweep is refused. At an off-grid point (tests/tables.test) ID/W, gm/ID, ft, VDSAT and VT lie within 1 % of a direct operating point, and gds/ID reads 4.0 % (SKY130) and 2.1 % (SG13G2) high, which stand as listed misses of the suite.
+Figures are interpolated linearly in VGS, VDS and VSB at a tabled length, with ID/W and gds/ID interpolated as logarithms. A length between two tabled ones is refused, because the drain current interpolated in length read 3 % low at 0.4 um on SKY130 and 10 % low at 0.2 um on SG13G2. A bias outside the sweep is refused. At an off-grid point (tests/tables.test) ID/W, gm/ID, ft, VDSAT and VT lie within 1 % of a direct operating point, and gds/ID reads 4.0 % (SKY130) and 2.1 % (SG13G2) high, which stand as listed misses of the suite.
 
 Resistor tables
 ---------------
