@@ -15,7 +15,8 @@ dict create \
         cap {typ cap_typ bcs cap_bcs wcs cap_wcs} \
         lines [join [list \
             ".lib $models/cornerMOSlv.lib {process}" \
-            ".lib $models/cornerRES.lib {res}"] \n]] \
+            ".lib $models/cornerRES.lib {res}" \
+            ".lib $models/cornerCAP.lib {cap}"] \n]] \
     nmos [dict create \
         model sg13_lv_nmos \
         line "xdut d g 0 b sg13_lv_nmos w={w}u l={l}u ng=1" \
@@ -38,5 +39,13 @@ dict create \
             roles {bias} \
             widths {0.5 1} \
             lengths {5 20}]] \
+    netlist [dict create \
+        nmos "{name} {a} {b} {c} {d} sg13_lv_nmos w={w}u l={l}u ng={nf}" \
+        pmos "{name} {a} {b} {c} {d} sg13_lv_pmos w={w}u l={l}u ng={nf}" \
+        pmos_long "{name} {a} {b} {c} {d} sg13_lv_pmos w={w}u l={l}u ng={nf}" \
+        load "{name} {a} {b} VSS rsil w={w}u l={l}u" \
+        bias "{name} {a} {b} VSS rhigh w={w}u l={l}u" \
+        poly "{name} {a} {b} VSS rsil w={w}u l={l}u" \
+        mim "{name} {a} {b} cap_cmim w={w}u l={l}u"] \
     res_corners {typ bcs wcs} \
     res_temps {-40 27 125}

@@ -40,5 +40,13 @@ dict create \
             roles {termination damping} \
             widths {1 5} \
             lengths {2 8}]] \
+    netlist [dict create \
+        nmos "{name} {a} {b} {c} {d} sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf}" \
+        pmos "{name} {a} {b} {c} {d} sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf}" \
+        pmos_long "{name} {a} {b} {c} {d} sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf}" \
+        load "{name} {a} {b} VSS sky130_fd_pr__res_high_po_{wname} l={l}" \
+        bias "{name} {a} {b} VSS sky130_fd_pr__res_high_po_{wname} l={l}" \
+        poly "{name} {a} {b} sky130_fd_pr__res_generic_po w={w} l={l}" \
+        mim "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"] \
     res_corners {typ low high} \
     res_temps {-40 27 125}
