@@ -180,3 +180,27 @@ proc ::cocmix::netlist::write {kit sizes spec path} {
     file rename -force $path.new $path
     return $path
 }
+
+proc ::cocmix::netlist::main {root arguments} {
+    set usage "cocmix netlist SPEC \[-out FILE\]"
+    set specFile [lindex $arguments 0]
+    set arguments [lrange $arguments 1 end]
+    if {$specFile eq "" || [string index $specFile 0] eq "-"} {
+        error "usage: $usage"
+    }
+    if {[catch {array set option [::cmdline::getoptions arguments {{out.arg "" "netlist file"}} $usage]} message]} {
+        error $message
+    }
+    if {[llength $arguments]} {
+        error "usage: $usage"
+    }
+    set spec [::cocmix::spec::load $root $specFile]
+    dict set spec file $specFile
+    set kit [::cocmix::kit::load $root [dict get $spec kit]]
+    set sized [::cocmix::size::read $kit]
+    set path $option(out)
+    if {$path eq ""} {
+        set path [file join $root design [dict get $kit name] gilbert_mixer.spice]
+    }
+    puts "netlist of [dict get $kit name] in [::cocmix::netlist::write $kit [dict get $sized sizes] $spec $path]"
+}

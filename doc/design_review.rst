@@ -26,7 +26,7 @@ Findings of the plan review
      - The triode test used VT, so a V-I device with VDS = 0.30 V passed while saturated.
      - medium
      - Triode means VDS <= VDSAT - 50 mV with the model's VDSAT. The diode replica of branch A is judged as saturated.
-     - lolift prints the LO-period mean of VDS against the quiescent VDSAT of M5 and M6. The region check of every device is not built yet (``cocmix:regions``).
+     - lolift prints the LO-period mean of VDS against the quiescent VDSAT of M5 and M6. The region check (doc/regions.rst) judges every NMOS device at tt with the model's VDSAT and the diode replica M12 as saturated, and tests/regions.test holds each limit 1 mV either side. The check at the other corners comes with the sweep (``cocmix:sweep``).
    * - 3
      - The IF bandwidth bench stopped at 400 MHz of IF and found no -3 dB point for a 600 MHz pole.
      - high

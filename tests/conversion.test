@@ -1,32 +1,12 @@
 # The gain and current arithmetic of the conversion testbench, with the block
-# replaced by a tone of known amplitude. Hand calculation: the RF source is
-# -30 dBm available from 100 ohm, so its open-circuit amplitude is
-# sqrt(8 * 100 ohm * 1 uW) = 28.284 mV, and a differential IF amplitude A at
-# the load gives a gain of 20 log10(2 A / 28.284 mV).
+# replaced by a tone of known amplitude, against the hand calculation of
+# handGainDb in tests/standin.tcl.
+
+source [file join $::root tests standin.tcl]
 
 proc conversionRun {name amplitude hertz {standin conversion_standin.spice}} {
-    set bench [file join $::root benches sky130A conversion.sp]
-    set standin [file join $::root tests cases $standin]
-    set folder [file join $::root build tests conversion_$name]
-    file mkdir $folder
-    set handle [open $bench]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list [lindex $lines 0] ".param vdd = 1.8" ".include $standin" \
-        ".param standin_amp = $amplitude" ".param standin_hz = $hertz"]
-    set deck [concat $deck [lrange $lines 1 end]]
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-    if {[catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output]} {
-        error "ngspice failed in $folder: [string range $output end-400 end]"
-    }
-    ::cocmix::figures::parse_print $output {gain_db supply_ma}
-}
-
-proc handGainDb {amplitude} {
-    set sourceAmplitude [expr {sqrt(8 * 100 * 1e-6)}]
-    expr {20 * log10(2 * $amplitude / $sourceAmplitude)}
+    standinRun [file join $::root benches sky130A conversion.sp] $name \
+        [dict create standin_amp $amplitude standin_hz $hertz] $standin
 }
 
 test conversion-fft-1 {gain of a known IF tone agrees with the hand calculation within 0.1 dB} -body {

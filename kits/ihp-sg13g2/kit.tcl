@@ -1,9 +1,18 @@
 set models {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
 set osdi {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi}
 
+# The rsil subcircuit holds an r3_cmc element, NR1, which has no resistance
+# parameter. Its multiplier is cut instead, and 1e-4 takes the 100 ohm LO
+# termination to 1 Mohm.
+set probes [dict create \
+    nmos_vth {@n.{instance}.nsg13_lv_nmos[vth]} \
+    nmos_vdsat {@n.{instance}.nsg13_lv_nmos[vdss]} \
+    poly_open {@n.{instance}.nr1[m] = 1e-4}]
+
 dict create \
     pdk ihp-sg13g2 \
     limits signoff/mixer_sg13g2.limits.toml \
+    signoff signoff/mixer_sg13g2.toml \
     spiceinit [join [list \
         "osdi '$osdi/psp103.osdi'" \
         "osdi '$osdi/psp103_nqs.osdi'" \
@@ -39,6 +48,24 @@ dict create \
             roles {bias} \
             widths {0.5 1} \
             lengths {5 20}]] \
+    budget {
+        vi_length 0.13 quad_length 0.13 follower_length 0.15 sink_length 0.3
+        follower_current 3.5e-3 follower_gain 0.55 output_dc 0.28 if_drop 0.3
+        vi_overdrive 0.22 core_current 0.8e-3 vi_triode_margin 0.06 quad_overdrive 0.025
+        core_gain 1.0 drain_cap_per_um 0.8e-15 wiring_cap 50e-15 sink_vdsat 0.16
+        reference_current 50e-6 reference_sense_length 1 reference_sense_width 20 reference_branches 6
+        bias_resistance 10e3 bias_width 0.5 load_width 1 load_segments 2
+        poly_width {termination 1 damping 2} damping_resistance 10 resistor_min_length 0.5
+        resistors {load rsil bias rhigh termination rsil damping rsil}
+        finger_width {quad 6 vi 9 follower 8 sink 10 replica 5}
+        fixed {
+            XMP1 {w 16 l 1 nf 2} XMP2 {w 16 l 1 nf 2} XMR2 {w 4 l 0.5 nf 1}
+            XCC {w 22 l 22}
+            XMS2 {w 0.3 l 8 nf 1} XMS3 {w 1 l 1 nf 1} XMS1 {w 1 l 0.5 nf 1}
+            XMP3 {w 16 l 1 nf 2 count 2} XMP4 {w 16 l 1 nf 2} XMP5 {w 16 l 1 nf 2}
+            XCD {w 150 l 4 nf 15 count 4} XCB1 {w 20 l 20} XCB2 {w 20 l 20}
+        }
+    } \
     netlist [dict create \
         nmos "{name} {a} {b} {c} {d} sg13_lv_nmos w={w}u l={l}u ng={nf}" \
         pmos "{name} {a} {b} {c} {d} sg13_lv_pmos w={w}u l={l}u ng={nf}" \
@@ -47,5 +74,6 @@ dict create \
         bias "{name} {a} {b} VSS rhigh w={w}u l={l}u" \
         poly "{name} {a} {b} VSS rsil w={w}u l={l}u" \
         mim "{name} {a} {b} cap_cmim w={w}u l={l}u"] \
+    probes $probes \
     res_corners {typ bcs wcs} \
     res_temps {-40 27 125}

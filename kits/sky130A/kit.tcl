@@ -3,6 +3,7 @@ set continuous {$PDK_ROOT/sky130A/libs.tech/combined/continuous}
 dict create \
     pdk sky130A \
     limits signoff/mixer_sky130.limits.toml \
+    signoff signoff/mixer_sky130.toml \
     spiceinit {} \
     header [dict create \
         process {tt tt ss ss ff ff sf sf fs fs} \
@@ -40,6 +41,25 @@ dict create \
             roles {termination damping} \
             widths {1 5} \
             lengths {2 8}]] \
+    budget {
+        vi_length 0.3 quad_length 0.15 follower_length 0.15 sink_length 0.3
+        follower_current 3.5e-3 follower_gain 0.62 output_dc 0.4 if_drop 0.55
+        vi_overdrive 0.27 core_current 1.1e-3 vi_triode_margin 0.06 quad_overdrive 0.025
+        core_gain 1.35 drain_cap_per_um 0.6e-15 wiring_cap 50e-15 sink_vdsat 0.1
+        reference_current 50e-6 reference_sense_length 1 reference_sense_width 20 reference_branches 6
+        bias_resistance 10e3 bias_width 0.35 load_width 2.85 load_segments 2
+        poly_width {termination 1 damping 5} damping_resistance 10 resistor_min_length 0.5
+        resistors {load sky130_fd_pr__res_high_po bias sky130_fd_pr__res_high_po
+            termination sky130_fd_pr__res_generic_po damping sky130_fd_pr__res_generic_po}
+        finger_width {quad 6 vi 9 follower 8 sink 10 replica 5}
+        fixed {
+            XMP1 {w 16 l 1 nf 2} XMP2 {w 16 l 1 nf 2} XMR2 {w 4 l 0.5 nf 1}
+            XCC {w 22 l 22}
+            XMS2 {w 0.42 l 8 nf 1} XMS3 {w 1 l 1 nf 1} XMS1 {w 1 l 0.5 nf 1}
+            XMP3 {w 16 l 1 nf 2 count 2} XMP4 {w 16 l 1 nf 2} XMP5 {w 16 l 1 nf 2}
+            XCD {w 150 l 4 nf 15 count 4} XCB1 {w 20 l 20} XCB2 {w 20 l 20}
+        }
+    } \
     netlist [dict create \
         nmos "{name} {a} {b} {c} {d} sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf}" \
         pmos "{name} {a} {b} {c} {d} sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf}" \
@@ -48,5 +68,9 @@ dict create \
         bias "{name} {a} {b} VSS sky130_fd_pr__res_high_po_{wname} l={l}" \
         poly "{name} {a} {b} sky130_fd_pr__res_generic_po w={w} l={l}" \
         mim "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"] \
+    probes [dict create \
+        nmos_vth {@m.{instance}.msky130_fd_pr__nfet_01v8[vth]} \
+        nmos_vdsat {@m.{instance}.msky130_fd_pr__nfet_01v8[vdsat]} \
+        poly_open {@r.{instance}.rsky130_fd_pr__res_generic_po[resistance] = 1e6}] \
     res_corners {typ low high} \
     res_temps {-40 27 125}

@@ -1,13 +1,15 @@
-# sizes
-set quad_finger_width 6.0
-set quad_length 0.15
-set quad_fingers 8
-set vi_finger_width 9.0
-set vi_length 0.3
-set vi_fingers 8
-set load_width 2.85
-set load_length 6
-set load_segments 2
+# sizes from cocmix size
+set sized [apply {{} {source build/sky130A/sizes.tcl}}]
+set sizes [dict get $sized sizes]
+set quad_fingers [dict get $sizes XM1 nf]
+set quad_finger_width [expr {[dict get $sizes XM1 w] / $quad_fingers}]
+set quad_length [dict get $sizes XM1 l]
+set vi_fingers [dict get $sizes XM5 nf]
+set vi_finger_width [expr {[dict get $sizes XM5 w] / $vi_fingers}]
+set vi_length [dict get $sizes XM5 l]
+set load_width [dict get $sizes XRD1 w]
+set load_length [dict get $sizes XRD1 l]
+set load_segments [dict get $sizes XRD1 count]
 
 # spacings
 # the ring implant overhangs its tap by edge_margin, and the pins run out to that outline

@@ -1,0 +1,109 @@
+Region check
+============
+
+Every NMOS device of gilbert_mixer has an intended region of operation, and the region check holds each one to it with the model's own VT and VDSAT. ``::cocmix::regions::run ROOT KIT SIZES SPEC NETLIST`` writes a testbench for the block, runs it with ngspice at tt and the nominal supply of the specification, and returns the verdict of ``::cocmix::regions::judge``. The run folder is build/regions/KIT/tt/. Its .spiceinit sets one model thread and adds the kit's own spiceinit lines.
+
+Testbench
+---------
+
+``::cocmix::regions::deck KIT SIZES SPEC`` writes the testbench from the topology in cocmix/netlist.tcl and the device names of the sizes, so repeated instances (NAMEA, NAMEB) are probed as the netlist writer names them. The testbench holds no models, no netlist and no supply value. It instantiates ``gilbert_mixer`` as xdut and uses ``{vdd}`` for the supply, as the sign-off testbenches do. The run adds the kit's tt model lines, ``.param vdd=`` and an ``.include`` of the netlist after the title line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - connection
+   * - VDD, VSS
+     - ``{vdd}`` and ground through 1 nH bond wires
+   * - RFP, RFN
+     - 100 ohm differential source (50 ohm a side, in antiphase) at rf_hz, ideal DC blocks and 1 nH bond wires, at rest in the first transient and at the p1db min of the specification in the second
+   * - LOP, LON
+     - the same source at lo_hz and lo_dbm in both transients
+   * - IFP, IFN
+     - 1 nH bond wires into 100 ohm
+
+The testbench runs an operating point and two transients of 20 ns with a maximum step of 5 ps and reltol 1e-4. The RF sources are changed with ``alter`` after a ``reset``, because a reset after the alter would undo it. VGS and VDS are node voltages on the chip side of the bond wires, so the VSS bond wire is not counted in VDS. VT and VDSAT are read through the ``nmos_vth`` and ``nmos_vdsat`` probes of kits/KIT/kit.tcl, in which ``{instance}`` stands for the device path (xdut.xcore.xm5, xdut.xm7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - analysis
+     - devices
+   * - NAME_vgs, NAME_vds, NAME_vth, NAME_vdsat
+     - operating point
+     - every probed device
+   * - NAME_vds_mean, NAME_vds_peak
+     - first transient, mean and maximum of VDS over the last LO period
+     - V-I pair (M5, M6) and the stacked V-I replica (M14)
+   * - NAME_vds_trough
+     - second transient, minimum of VDS over the last 10 ns
+     - follower sinks (M10, M11)
+
+NAME is the instance name in lower case (xm5). Each figure is printed as a ``name = value`` line and read with ``::cocmix::figures::parse_print``.
+
+Rules
+-----
+
+A device is probed when it is an NMOS device (kind nmos) of one of the roles below. The reference, start-up and decoupling devices are not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - devices
+     - rule
+     - condition
+   * - quad
+     - M1 to M4
+     - threshold_low, threshold_high, saturation
+     - -50 mV <= VGS-VT <= +100 mV, and VDS >= VDSAT + 50 mV
+   * - vi
+     - M5, M6
+     - triode_mean
+     - LO-period mean of VDS <= VDSAT - 50 mV (the peak is reported only)
+   * - follower
+     - M7, M8
+     - saturation
+     - VDS >= VDSAT + 50 mV
+   * - sink
+     - M10, M11
+     - saturation, saturation_trough
+     - VDS >= VDSAT + 50 mV at the operating point and at the trough
+   * - sink_mirror
+     - M9
+     - saturation
+     - VDS >= VDSAT + 50 mV
+   * - replica_vi_diode
+     - M12
+     - saturation
+     - VDS >= VDSAT + 50 mV
+   * - replica_switch
+     - M13
+     - saturation
+     - VDS >= VDSAT + 50 mV
+   * - replica_vi
+     - M14
+     - triode
+     - VDS <= VDSAT - 50 mV at the operating point
+
+VDSAT is always the operating-point value. Each rule has a margin in V, signed so that a negative margin is a miss. The check passes when no margin is negative, and the worst rule is the one with the least margin over all devices.
+
+Verdict
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - content
+   * - pass
+     - 1 when every rule of every device is met, otherwise 0
+   * - devices
+     - for each instance name: role, pass, rules (each rule with its margin and pass) and figures (the values that were judged, the LO-period peak included)
+   * - worst
+     - device, rule and margin of the least margin
+
+The judge raises an error, and never passes, when a figure is missing, when a value is not a finite number, or when a device of the sizes has no figures. A run fails when ngspice does not reach the last echo of the testbench or logs an error.
+
+tests/regions.test moves each limit 1 mV to either side, checks the choice of the worst rule with the margins of two devices swapped, and compares the quiescent VDS of M5 from the testbench with the TP node voltage of an operating point of its own.

@@ -1,0 +1,39 @@
+# conversion decks run with gilbert_mixer replaced by the behavioural stand-in
+# of tests/cases/conversion_standin.spice
+
+proc standinRun {bench name parameters {standin conversion_standin.spice}} {
+    set standin [file join $::root tests cases $standin]
+    set folder [file join $::root build tests conversion_$name]
+    file mkdir $folder
+    set handle [open $bench]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [list [lindex $lines 0] ".include $standin"]
+    dict for {key value} [dict merge {vdd 1.8} $parameters] {
+        lappend deck ".param $key = $value"
+    }
+    set deck [concat $deck [lrange $lines 1 end]]
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "ngspice failed in $folder: [string range $output end-400 end]"
+    }
+    ::cocmix::figures::parse_print $output {gain_db supply_ma}
+}
+
+# The RF source is -30 dBm available from 100 ohm, so its open-circuit
+# amplitude is sqrt(8 * 100 ohm * 1 uW) = 28.284 mV, and a differential IF
+# amplitude A at the load gives a gain of 20 log10(2 A / 28.284 mV).
+proc handGainDb {amplitude} {
+    set sourceAmplitude [expr {sqrt(8 * 100 * 1e-6)}]
+    expr {20 * log10(2 * $amplitude / $sourceAmplitude)}
+}
