@@ -3,7 +3,7 @@ Design review
 
 The plan of the mixer was reviewed against the specification before any design work. This table keeps each finding with the case that showed it, its severity, the fix, and the test or run that now covers it. Cases from the second review of the plan follow, then findings made while the first-cut SKY130 netlist was simulated.
 
-Unless a row says otherwise, the figures come from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches on the first-cut netlist of design/sky130A/gilbert_mixer.spice (commit "gilbert_core layout through DRC, LVS and PEX"). They are schematic figures. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
+Unless a row says otherwise, the figures come from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches. The runs of the first-cut netlist (commit "gilbert_core layout through DRC, LVS and PEX") are kept below as they were, and the last section gives the same runs on the netlist that ``cocmix size`` and ``cocmix netlist`` now generate. They are schematic figures. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
 
 Findings of the plan review
 ---------------------------
@@ -21,7 +21,7 @@ Findings of the plan review
      - With -1.9 dBm of LO on unterminated gates (0.36 V a side) the quad's common source follows the higher gate, the V-I pair leaves triode and the gain rises 2 to 5 dB above the quiescent prediction.
      - high
      - A 100 ohm poly termination (RT, res_generic_po) across LOP and LON halves the gate swing. Sizing uses the LO-period mean of VDS.
-     - lolift testbench, run below. The LO lift is measured with and without RT. The prediction is not built yet (``cocmix:sizer``, ``cocmix:prediction``).
+     - lolift testbench, run below. The LO lift is measured with and without RT. The sizer predicts the lift from its switch-pair model and sizes on the LO-period mean (doc/sizing.rst), and tests/size.test holds the prediction within 20 mV of a transient of gilbert_core alone (4 mV at tt).
    * - 2
      - The triode test used VT, so a V-I device with VDS = 0.30 V passed while saturated.
      - medium
@@ -41,7 +41,7 @@ Findings of the plan review
      - In this SKY130 library sf is a fast NMOS, so no signed-off corner had a slow NMOS at cold.
      - medium
      - The locked corners are tt, ss_hot_low, ss_cold_low, ff_cold_high, sf_hot_low and fs_hot_low.
-     - ``signoff run signoff/mixer_sky130.toml`` runs every row at all six. The device tables at each corner are not built yet (``cocmix:tables``).
+     - ``signoff run signoff/mixer_sky130.toml`` runs every row at all six. The device tables cover the process and temperature of every locked corner (doc/tables.rst).
    * - 6
      - M1 narrowed to 0.7 of its width gave -43 to -68 dBm of LO at the IF load, inside the -30 dBm limit, so the fault cannot fail the row.
      - high
@@ -56,12 +56,12 @@ Findings of the plan review
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
      - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
-     - not yet built: the SG13G2 netlist (``cocmix:netlist``). The SKY130 stack is measured by the headroom testbench, below.
+     - The SG13G2 netlist is sized by ``cocmix size`` with 3.5 mA a side, and headroom.sp measures both kits. On SG13G2 the IF outputs still sit at 0.13 to 0.22 V at the hot and slow, low-supply corners, and at -12 dBm the trough reaches the sink's model VDSAT (``cocmix:regions:sink_trough``, doc/sizing.rst).
    * - 9
      - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb wrong.
      - medium
      - The tables sweep VSB from 0 to 0.8 V.
-     - not yet built: the device tables (``cocmix:tables``).
+     - The tables sweep VSB at 0, 0.25, 0.5 and 0.8 V, and the sizer solves the follower's source voltage with its own VSB. The follower VGS at 3.5 mA (192/0.15 um, tt) is 0.766 V at VSB = 0 and 0.828 V at 0.5 V on SKY130 (doc/tables.rst).
 
 Cases from the second review
 ----------------------------
@@ -80,8 +80,8 @@ Cases from the second review
      - The start-up testbench (benches/sky130A/startup.sp) starts with every node at 0 V and ramps VDD in 10 ns and in 10 us. The settled IREF (the voltage on RREF) and supply current must lie within 1 % of the powered operating point. tests/startup_corners.test runs it at the six locked corners. The worst ratio was 1.000. The fault ``startup_device_removed`` takes out the start-up device, the test then fails, and the reference stays dead at five of the six corners (IREF below 1e-5 of its value; fs_hot_low starts through leakage). The sweep crossings are not built yet (``cocmix:startup:crossings``).
    * - 2
      - A specification off the 100 MHz grid (RF 2.45 GHz, LO 2.35 GHz) is accepted, and the 10 ns window then holds 23.5 LO periods.
-     - not built yet
-     - A tone half a bin off in a rectangular window reads sinc(0.5) = 2/pi low, 3.9 dB, so -28 dBm of feedthrough would print about -32 dBm. Rule for the bench writer: every tone is derived from the specification, each window holds a whole number of periods of the greatest common divisor of its tones, and a specification whose window would exceed the run length is refused. The testbenches of this release are written for the 100 MHz grid only (``cocmix:benches:window_from_spec``).
+     - fixed
+     - A tone half a bin off in a rectangular window reads sinc(0.5) = 2/pi low, 3.9 dB, so -28 dBm of feedthrough would print about -32 dBm. ``cocmix benches`` now derives every tone from the specification and sets each window to a whole number of periods of the greatest common divisor of its tones (10 ns for the shipped specifications). A tone that is not a whole number of hertz, or a window over 1 us, is refused. tests/benches.test runs the ISM-centre specification (RF 2.45 GHz, LO 2.35 GHz), which gets a 20 ns window, with a stand-in that adds an LO tone at 2.35 GHz: the 20 ns deck reads the gain to 0.0007 dB, and the same tone in a 10 ns window moves it by 0.27 dB.
 
 Findings of the first-cut netlist
 ---------------------------------
@@ -169,3 +169,49 @@ LO lift of the quad's common source TP (M5 drain), over the last LO period of a 
 M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low), so the 72 um pair stays and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
 
 Follower output and sink margin at ss_cold_low: the IF outputs sit at 0.277 V at the quiescent point (core IF node 1.156 V), the sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV that the plan asks at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit, and the trough at the P1dB input itself is lower still. The compression testbench will give that point.
+
+Runs on the sized netlist
+-------------------------
+
+``make findings`` on the generated SKY130 netlist (commit "Equation sizer, netlist writer, bench writer and region check for both kits"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - supply current (mA)
+     - LO-period mean VDS - VDSAT of M5 (mV)
+     - IF trough - sink VDSAT at -12 dBm (mV)
+   * - tt
+     - 3.49
+     - 9.73
+     - -72
+     - 191
+   * - ss_hot_low
+     - 1.47
+     - 7.41
+     - -112
+     - 99
+   * - ss_cold_low
+     - 2.46
+     - 9.39
+     - -63
+     - 80
+   * - ff_cold_high
+     - 7.24
+     - 12.35
+     - -29
+     - 275
+   * - sf_hot_low
+     - -0.27
+     - 9.26
+     - -108
+     - 222
+   * - fs_hot_low
+     - -1.37
+     - 9.53
+     - -127
+     - 124
+
+The LO lift at tt is +32 mV mean and +62 mV peak with the termination (M5 quiescent VDS 0.105 V, VDSAT 0.209 V), and +101 mV mean and +189 mV peak with it opened. At ss_cold_low it is +27 mV and +53 mV, and +101 mV and +189 mV opened. The sized netlist meets the triode rule at every corner but ff_cold_high, where the mean sits 29 mV under VDSAT (``cocmix:regions:vi_triode``), and its wider follower keeps the sinks 80 mV or more over VDSAT at the -12 dBm trough.
