@@ -1,4 +1,3 @@
-PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout tables tables-rebuilt sizes netlists netlists-rebuilt benches benches-rebuilt sim test unit check-startup signoff findings clean

@@ -245,6 +245,13 @@ proc ::cocmix::benches::if_load {} {
         "rload ifpl ifnl 100"
 }
 
+# supply, driven RF and LO ports, IF load and the opening of the control block
+proc ::cocmix::benches::driven_body {spec} {
+    concat [::cocmix::benches::supply] {""} [::cocmix::benches::rf_driven $spec] {""} \
+        [::cocmix::benches::lo_driven $spec] {""} [::cocmix::benches::if_load] {""} \
+        [::cocmix::benches::control_start] {""}
+}
+
 # trapezoidal integration stalled at the first step on SG13G2 at ss_cold_low
 # (time step too small at the supply node behind its bond wire), and gear does not
 proc ::cocmix::benches::control_start {} {
@@ -273,11 +280,7 @@ proc ::cocmix::benches::conversion {spec source timing} {
         [::cocmix::benches::amplitude rf_amp $rfDbm] \
         [::cocmix::benches::amplitude lo_amp $loDbm] \
         ".param rf_on = 1" ""
-    lappend lines {*}[::cocmix::benches::supply] ""
-    lappend lines {*}[::cocmix::benches::rf_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::lo_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::if_load] ""
-    lappend lines {*}[::cocmix::benches::control_start] ""
+    lappend lines {*}[::cocmix::benches::driven_body $spec]
     lappend lines \
         "* [::cocmix::benches::span [dict get $timing window]] window after [::cocmix::benches::span [dict get $timing settle]],\
             [dict get $timing samples] samples of [::cocmix::benches::span [dict get $timing step]], no window function" \
@@ -434,11 +437,7 @@ proc ::cocmix::benches::headroom {kit spec source timing} {
         [::cocmix::benches::amplitude rf_amp $rfDbm] \
         [::cocmix::benches::amplitude lo_amp $loDbm] \
         ".param rf_on = 1" ""
-    lappend lines {*}[::cocmix::benches::supply] ""
-    lappend lines {*}[::cocmix::benches::rf_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::lo_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::if_load] ""
-    lappend lines {*}[::cocmix::benches::control_start] ""
+    lappend lines {*}[::cocmix::benches::driven_body $spec]
     lappend lines \
         "op" \
         "let ifp_dc = v(ifp)" \

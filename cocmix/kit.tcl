@@ -26,10 +26,10 @@ proc ::cocmix::kit::load {root name} {
 }
 
 proc ::cocmix::kit::pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so no kit can be found"
     }
-    return /opt/pdk
+    return $::env(PDK_ROOT)
 }
 
 # the [[corner]] tables of a locked limits file, as a list of dicts

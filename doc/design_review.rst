@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the mixer was reviewed against the specification before any design work. This table keeps each finding with the case that showed it, its severity, the fix, and the test or run that now covers it. Cases from the second review of the plan follow, then findings made while the first-cut SKY130 netlist was simulated.
+The findings below come from the design review of the plan (Design review of the architecture), made against the specification before any design work. This table keeps each finding with the case that showed it, its severity, the fix, and the test or run that now covers it. Cases from the second review of the plan follow, then findings made while the first-cut SKY130 netlist was simulated.
 
 Unless a row says otherwise, the figures come from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches. The runs of the first-cut netlist (commit "gilbert_core layout through DRC, LVS and PEX") are kept below as they were, and the last section gives the same runs on the netlist that ``cocmix size`` and ``cocmix netlist`` now generate. They are schematic figures. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
 

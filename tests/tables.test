@@ -121,3 +121,11 @@ test tables-vgs-3 {a higher current needs a higher VGS, in both orders of asking
     set high [::cocmix::tables::vgs_for $table id_w 2e-5 0.15 0 1.2]
     list [expr {$high > $low}] [expr {[::cocmix::tables::vgs_for $table id_w 2e-5 0.15 0 1.2] == $high}]
 } -result {1 1}
+
+test tables-pdk-root-1 {with PDK_ROOT unset no kit is found} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set status [catch {::cocmix::kit::load $::root sky130A} message]
+    set ::env(PDK_ROOT) $saved
+    list $status $message
+} -result {1 {PDK_ROOT is not set, so no kit can be found}}

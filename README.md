@@ -4,7 +4,7 @@ cocmix sizes, simulates and lays out a 2.4 GHz Gilbert-cell downconversion mixer
 
 ## Set-up
 
-The machine needs ngspice, Magic, Netgen, KLayout, the kits under `$PDK_ROOT` (default /opt/pdk), Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. Then:
+The machine needs ngspice, Magic, Netgen, KLayout, the kits under `$PDK_ROOT`, which must be set, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. Then:
 
     make          # builds the layouts into build/
     make test     # unit tests, own checks, and both sign-off configurations
