@@ -306,7 +306,13 @@ proc ::cocmix::size::design {kit spec} {
     set cg [expr {20 * log10(2 * $gain * $coreGain * $divider)}]
     dict set design gain_db $cg
     set bias [expr {$reference * [::cocmix::size::budget $kit reference_branches]}]
-    dict set design supply_ma [expr {1e3 * (2 * [dict get $pair current_mean] + 2 * $followerCurrent + $bias)}]
+    # the sinks copy the mirror at a higher VDS, so channel-length modulation adds current
+    set outputTt [::cocmix::size::follower_output $tt $followerCurrent $followerWidth $followerLength $ifDc $vdd]
+    set sinkCurrent [expr {$followerCurrent * [::cocmix::tables::lookup $tt id_w $sinkLength 0 $outputTt $sinkVgs] \
+        / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $sinkVgs $sinkVgs]}]
+    dict set design output_dc $outputTt
+    dict set design sink_current $sinkCurrent
+    dict set design supply_ma [expr {1e3 * (2 * [dict get $pair current_mean] + 2 * $sinkCurrent + $bias)}]
     return $design
 }
 

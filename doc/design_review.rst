@@ -56,7 +56,7 @@ Findings of the plan review
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
      - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
-     - The SG13G2 netlist is sized by ``cocmix size`` with 3.5 mA a side, and headroom.sp measures both kits. On SG13G2 the IF outputs still sit at 0.13 to 0.22 V at the hot and slow, low-supply corners, and at -12 dBm the trough reaches the sink's model VDSAT (``cocmix:regions:sink_trough``, doc/sizing.rst).
+     - The SG13G2 netlist is sized by ``cocmix size`` with 3.5 mA a side, and headroom.sp measures both kits. On SG13G2 the follower was widened to 854 um after three budgets, and the IF outputs now sit at 0.29 to 0.65 V. At -12 dBm the trough still comes within 50 mV of the sink's model VDSAT at three corners (``cocmix:regions:sink_trough``, doc/sizing.rst).
    * - 9
      - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb wrong.
      - medium

@@ -43,10 +43,10 @@ Budgets
      - 0.13 um, +25 mV
    * - core gain
      - 1.35
-     - 1.0
+     - 0.9
    * - follower L, current, gain
      - 0.15 um, 3.5 mA, 0.62
-     - 0.15 um, 3.5 mA, 0.55
+     - 0.15 um, 3.5 mA, 0.65
    * - sink L, VDSAT
      - 0.3 um, 0.10 V
      - 0.3 um, 0.16 V
@@ -72,30 +72,30 @@ From ``bin/cocmix sim`` (conversion testbench and region check at tt on the sche
    * - conversion gain
      - 4.64 dB
      - 3.49 dB
-     - 0.88 dB
      - 1.42 dB
+     - 2.18 dB
    * - supply current
-     - 10.02 mA
+     - 9.48 mA
      - 9.73 mA
-     - 9.11 mA
-     - 9.78 mA
+     - 9.63 mA
+     - 10.51 mA
    * - IIP3
      - 5.0 dBm
      - not simulated
-     - -2.5 dBm
+     - -2.6 dBm
      - not simulated
    * - P1dB
      - -7.3 dBm
      - not simulated
-     - -12.1 dBm
+     - -12.2 dBm
      - not simulated
    * - IF bandwidth
      - 1690 MHz
      - not simulated
-     - 2220 MHz
+     - 1140 MHz
      - not simulated
 
-The region check at tt passes on both kits. Its worst margin is +22.4 mV for the triode rule of XM5 on SKY130 and +11.3 mV for the sink trough of XM10 on SG13G2. M5 sits at these drain voltages:
+The region check at tt passes on both kits. Its worst margin is +22.4 mV for the triode rule of XM5 on SKY130 and +32.1 mV for the same rule on SG13G2. M5 sits at these drain voltages:
 
 .. list-table::
    :header-rows: 1
@@ -111,41 +111,59 @@ The region check at tt passes on both kits. Its worst margin is +22.4 mV for the
      - 0.136 V
      - 0.166 V
    * - ihp-sg13g2
-     - 0.113 V
+     - 0.114 V
      - 0.242 V
-     - 0.158 V
-     - 0.198 V
+     - 0.159 V
+     - 0.199 V
 
 The sizer's LO lift agrees with a 20 ns transient of gilbert_core alone with ideal bias to 4 mV (tests/size.test).
 
 Corners on the schematic
 ------------------------
 
-From ``signoff sim CONFIG conversion --corner CORNER --schematic`` on the generated netlists:
+From ``signoff sim CONFIG conversion --corner CORNER --schematic`` and the headroom testbench on the generated netlists. The last figure of each cell is the IF trough at an RF input of -12 dBm less the sink's model VDSAT, against +50 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - sky130A gain, current
-     - ihp-sg13g2 gain, current
+     - sky130A gain, current, trough margin
+     - ihp-sg13g2 gain, current, trough margin
    * - tt
-     - 3.49 dB, 9.73 mA
-     - 1.42 dB, 9.78 mA
+     - 3.49 dB, 9.73 mA, +191 mV
+     - 2.18 dB, 10.51 mA, +217 mV
    * - ss_hot_low
-     - 1.47 dB, 7.41 mA
-     - 0.90 dB, 7.81 mA
+     - 1.47 dB, 7.41 mA, +99 mV
+     - 3.15 dB, 8.99 mA, -1 mV
    * - ss_cold_low
-     - 2.46 dB, 9.39 mA
-     - -1.46 dB, 10.28 mA
+     - 2.46 dB, 9.39 mA, +80 mV
+     - -0.70 dB, 11.10 mA, +116 mV
    * - ff_cold_high
-     - 7.24 dB, 12.35 mA
-     - -0.61 dB, 12.00 mA
+     - 7.24 dB, 12.35 mA, +275 mV
+     - -0.23 dB, 12.71 mA, +422 mV
    * - sf_hot_low
-     - -0.27 dB, 9.26 mA
-     - -2.36 dB, 10.62 mA
+     - -0.27 dB, 9.26 mA, +222 mV
+     - 1.31 dB, 13.44 mA, -39 mV
    * - fs_hot_low
-     - -1.37 dB, 9.53 mA
-     - -0.46 dB, 11.58 mA
+     - -1.37 dB, 9.53 mA, +124 mV
+     - 1.42 dB, 13.24 mA, +32 mV
 
-On SG13G2 the IF outputs sit low at the hot, low-supply corners (0.13 V at sf_hot_low), and at an RF input of -12 dBm the IF trough reaches the sink's model VDSAT at four corners. A scratch run of the conversion testbench at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so the gain has not yet compressed by 1 dB there. The miss of the sink rule is open (``cocmix:regions:sink_trough``).
+The SG13G2 output stack is the tight one. With the first budget (follower gain 0.55, core gain 1.0, follower 192 um) the IF outputs sat at 0.13 V at sf_hot_low, the sinks left saturation and the gain fell to -2.36 dB there, with trough margins of -129, -20, -168 and -127 mV at ss_hot_low, ss_cold_low, sf_hot_low and fs_hot_low. Three budgets were tried with the same sizer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst gain
+     - trough margins at ss_hot_low, ss_cold_low, sf_hot_low, fs_hot_low
+   * - A, follower gain 0.6
+     - -0.58 dB
+     - -86, +37, -128, -69 mV
+   * - B, follower gain 0.6, core gain 0.85
+     - -1.81 dB
+     - -42, +71, -85, -21 mV
+   * - C, follower gain 0.65, core gain 0.9 (kept)
+     - -0.70 dB
+     - -1, +116, -39, +32 mV
+
+A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench will give the point itself.
