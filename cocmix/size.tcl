@@ -121,7 +121,24 @@ proc ::cocmix::size::range {count} {
     return $values
 }
 
+# a table error inside a step is reported as the budget line of that step
 proc ::cocmix::size::design {kit spec} {
+    variable stage {follower_gain tt}
+    if {[catch {::cocmix::size::design_steps $kit $spec} result options]} {
+        if {[string match "budget line *" $result] || [string match "*has no budget line*" $result]} {
+            return -options $options $result
+        }
+        lassign $stage line corner
+        error "budget line '$line' cannot be met at $corner: $result"
+    }
+    return $result
+}
+
+proc ::cocmix::size::stage {line corner} {
+    variable stage [list $line $corner]
+}
+
+proc ::cocmix::size::design_steps {kit spec} {
     variable pi
     set tt [::cocmix::size::table $kit tt 27]
     set vdd [dict get $spec supply nominal]
@@ -137,14 +154,16 @@ proc ::cocmix::size::design {kit spec} {
     }
 
     # follower: current and width for its gain into 50 ohm
+    ::cocmix::size::stage follower_gain tt
     set followerCurrent [::cocmix::size::budget $kit follower_current]
     set followerGain [::cocmix::size::budget $kit follower_gain]
     set followerLength [dict get $design follower_length]
     set outputDc [::cocmix::size::budget $kit output_dc]
     set followerVds [expr {$vdd - [::cocmix::size::budget $kit if_drop] - $outputDc}]
     # the sink's own output conductance loads the 50 ohm as well
-    set sinkVgsFirst [::cocmix::size::vgs_for_vdsat $tt [dict get $design sink_length] $outputDc [::cocmix::size::budget $kit sink_vdsat]]
-    set sinkGds [expr {$followerCurrent * [::cocmix::tables::lookup $tt gds_id [dict get $design sink_length] 0 $outputDc $sinkVgsFirst]}]
+    set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
+    set sinkVgs [::cocmix::size::vgs_for_vdsat $tt [dict get $design sink_length] $outputDc $sinkVdsat]
+    set sinkGds [expr {$followerCurrent * [::cocmix::tables::lookup $tt gds_id [dict get $design sink_length] 0 $outputDc $sinkVgs]}]
     set low 1.0
     set high 2000.0
     for {set step 0} {$step < 40} {incr step} {
@@ -171,6 +190,7 @@ proc ::cocmix::size::design {kit spec} {
     dict set design follower_gmb $gmb
 
     # V-I pair: overdrive and quiescent VDS for the triode rule with the LO lift
+    ::cocmix::size::stage vi_overdrive tt
     set viLength [dict get $design vi_length]
     set overdrive [::cocmix::size::budget $kit vi_overdrive]
     set vgsRf [expr {$overdrive + [::cocmix::tables::lookup $tt vth $viLength 0 0.1 [expr {0.6 + $overdrive}]]}]
@@ -236,6 +256,7 @@ proc ::cocmix::size::design {kit spec} {
     dict set design current_share $share
 
     # RD for the core gain, checked for headroom
+    ::cocmix::size::stage core_gain tt
     set coreGain [::cocmix::size::budget $kit core_gain]
     set rd [expr {$coreGain / [::cocmix::size::core_gain $gmVi 1.0 [dict get $pair switching] $share]}]
     dict set design rd $rd
@@ -256,14 +277,13 @@ proc ::cocmix::size::design {kit spec} {
     dict set design if_bandwidth [expr {1 / sqrt(1 / ($ifPole ** 2) + 1 / ($outputPole ** 2))}]
 
     # sinks, mirrors, replicas and reference
+    ::cocmix::size::stage sink_vdsat tt
     set reference [::cocmix::size::budget $kit reference_current]
     set senseLength [::cocmix::size::budget $kit reference_sense_length]
     set senseWidth [::cocmix::size::budget $kit reference_sense_width]
     set senseVgs [::cocmix::tables::vgs_for $tt id_w [expr {$reference / $senseWidth}] $senseLength 0 0.5]
     dict set design reference_resistance [expr {$senseVgs / $reference}]
     set sinkLength [dict get $design sink_length]
-    set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
-    set sinkVgs [::cocmix::size::vgs_for_vdsat $tt $sinkLength $outputDc $sinkVdsat]
     set sinkDensity [::cocmix::tables::lookup $tt id_w $sinkLength 0 $outputDc $sinkVgs]
     set mirrorCurrent [expr {2 * $reference}]
     set mirrorWidth [::cocmix::size::round_width [expr {$mirrorCurrent / $sinkDensity}]]
@@ -278,6 +298,7 @@ proc ::cocmix::size::design {kit spec} {
     dict set design replica_switch_width [expr {[dict get $design quad_width] * 2 * $reference / $coreCurrent}]
 
     # headroom at the lowest supply with the slow, cold models
+    ::cocmix::size::stage if_drop "ss, -40 C, low supply"
     set cold [::cocmix::size::table $kit ss -40]
     set coldIf [expr {$lowSupply - $rd * [dict get $pair current_mean]}]
     set coldOutput [::cocmix::size::follower_output $cold $followerCurrent $followerWidth $followerLength $coldIf $lowSupply]
@@ -291,6 +312,7 @@ proc ::cocmix::size::design {kit spec} {
     }
 
     # third order of the V-I current with the drain moved by the switch pair
+    ::cocmix::size::stage vi_overdrive tt
     lassign [::cocmix::size::vi_polynomial $tt $design] first third
     set gateIp3 [expr {sqrt(4.0 / 3 * abs($first / $third))}]
     set sourceIp3 [expr {2 * $gateIp3 / $divider}]

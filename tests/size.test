@@ -76,3 +76,8 @@ test size-refuse-3 {a missing budget line is named} -body {
     set short [dict replace $kit budget [dict remove [dict get $kit budget] core_gain]]
     ::cocmix::size::design $short $spec
 } -returnCodes error -match glob -result "*no budget line 'core_gain'*"
+
+test size-refuse-4 {an overdrive whose quiescent VDS falls below the tables names its budget line} -body {
+    set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.25]]
+    ::cocmix::size::design $low $spec
+} -returnCodes error -match glob -result "*budget line 'vi_overdrive' cannot be met at tt*past the table*"
