@@ -1,61 +1,71 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KITS = sky130A ihp-sg13g2
+LIMITS = signoff/mixer_sky130.limits.toml signoff/mixer_sg13g2.limits.toml
+SOURCES = $(wildcard cocmix/*.tcl)
 
-.PHONY: all layout tables tables-rebuilt sizes netlists netlists-rebuilt benches benches-rebuilt sim test unit check-startup signoff findings clean
+.DELETE_ON_ERROR:
+.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup signoff findings test clean FORCE
 
-all: tables sizes netlists benches layout
+all: layout rebuilt
 
-layout: build/sky130A/gilbert_core.gds
+pdk-root:
+	@test -n "$(PDK_ROOT)" || { echo "cocmix: PDK_ROOT is not set, so no kit can be found" >&2; exit 1; }
 
-# magic exits 0 when a script fails and waits at its prompt without </dev/null,
-# so only a GDS newer than the script counts
-build/sky130A/gilbert_core.gds: layout/sky130A/gilbert_core.tcl build/sky130A/sizes.tcl
+# device and resistor tables
+tables: $(foreach kit,$(KITS),build/tables/$(kit)/resistors.tsv)
+
+build/tables/%/resistors.tsv: kits/%/kit.tcl cocmix/tables.tcl $(LIMITS) | pdk-root
+	bin/cocmix tables $*
+
+# sizes, remade from the shipped spec also when they were made from another one
+sized_from = $(shell sed -n 's/^    spec {file \([^ ]*\) .*/\1/p' build/$(1)/sizes.tcl 2>/dev/null)
+sizes_stale = $(if $(filter specs/$(1).tcl,$(call sized_from,$(1))),,FORCE)
+
+sizes: $(foreach kit,$(KITS),build/$(kit)/sizes.tcl)
+
+build/sky130A/sizes.tcl: specs/sky130A.tcl kits/sky130A/kit.tcl build/tables/sky130A/resistors.tsv $(SOURCES) $(call sizes_stale,sky130A)
+	bin/cocmix size specs/sky130A.tcl
+
+build/ihp-sg13g2/sizes.tcl: specs/ihp-sg13g2.tcl kits/ihp-sg13g2/kit.tcl build/tables/ihp-sg13g2/resistors.tsv $(SOURCES) $(call sizes_stale,ihp-sg13g2)
+	bin/cocmix size specs/ihp-sg13g2.tcl
+
+FORCE:
+
+# layout; magic exits 0 when a script fails and waits at its prompt without
+# </dev/null, so only a GDS newer than the script counts
+layout: pdk-root build/sky130A/gilbert_core.gds
+
+build/sky130A/gilbert_core.gds: layout/sky130A/gilbert_core.tcl build/sky130A/sizes.tcl | pdk-root
 	mkdir -p build/sky130A
 	$(MAGIC) $< </dev/null > build/sky130A/gilbert_core.magic.log 2>&1
 	test $@ -nt $< || { tail -20 build/sky130A/gilbert_core.magic.log; exit 1; }
 
-KITS = sky130A ihp-sg13g2
-SPECS = specs/sky130A.tcl specs/ihp-sg13g2.tcl
+# copies built beside the committed netlists and benches for the sign-off [[rebuilt]] check
+rebuilt: $(foreach kit,$(KITS),build/netlist/$(kit)/gilbert_mixer.spice build/benches/$(kit)/conversion.sp)
 
-build/sky130A/sizes.tcl: specs/sky130A.tcl kits/sky130A/kit.tcl $(wildcard tables/sky130A/*.tsv) cocmix/size.tcl
-	bin/cocmix size specs/sky130A.tcl
+build/netlist/%/gilbert_mixer.spice: build/%/sizes.tcl
+	bin/cocmix netlist specs/$*.tcl -out $@
 
-build/ihp-sg13g2/sizes.tcl: specs/ihp-sg13g2.tcl kits/ihp-sg13g2/kit.tcl $(wildcard tables/ihp-sg13g2/*.tsv) cocmix/size.tcl
-	bin/cocmix size specs/ihp-sg13g2.tcl
+build/benches/%/conversion.sp: specs/%.tcl kits/%/kit.tcl $(SOURCES) | pdk-root
+	bin/cocmix benches specs/$*.tcl -out build/benches/$*
 
-sizes: build/sky130A/sizes.tcl build/ihp-sg13g2/sizes.tcl
-
-# committed netlists, and copies rebuilt for the sign-off [[rebuilt]] check
+# the committed netlists and benches, rewritten only on request
 netlists: sizes
-	for spec in $(SPECS); do bin/cocmix netlist $$spec || exit 1; done
+	for kit in $(KITS); do bin/cocmix netlist specs/$$kit.tcl || exit 1; done
 
-netlists-rebuilt: sizes
-	bin/cocmix netlist specs/sky130A.tcl -out build/netlist/sky130A/gilbert_mixer.spice
-	bin/cocmix netlist specs/ihp-sg13g2.tcl -out build/netlist/ihp-sg13g2/gilbert_mixer.spice
-
-benches:
-	for spec in $(SPECS); do bin/cocmix benches $$spec || exit 1; done
-
-benches-rebuilt:
-	bin/cocmix benches specs/sky130A.tcl -out build/benches/sky130A
-	bin/cocmix benches specs/ihp-sg13g2.tcl -out build/benches/ihp-sg13g2
+benches: | pdk-root
+	for kit in $(KITS); do bin/cocmix benches specs/$$kit.tcl || exit 1; done
 
 sim: sizes
-	for spec in $(SPECS); do bin/cocmix sim $$spec || exit 1; done
+	for kit in $(KITS); do bin/cocmix sim specs/$$kit.tcl || exit 1; done
 
-tables:
-	for kit in $(KITS); do bin/cocmix tables $$kit || exit 1; done
-
-# rebuilt beside the committed copies for the sign-off [[rebuilt]] check
-tables-rebuilt:
-	for kit in $(KITS); do bin/cocmix tables $$kit -out build/tables/$$kit || exit 1; done
-
-unit:
+unit: sizes
 	tclsh tests/all.tcl
 
 check-startup:
 	TESTS=startup_corners.test tclsh tests/all.tcl
 
-signoff: layout tables-rebuilt netlists-rebuilt benches-rebuilt
+signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml
 	signoff run signoff/mixer_sg13g2.toml
 
@@ -74,7 +84,7 @@ findings:
 	done > build/findings/headroom.txt
 	cat build/findings/*.txt
 
-test: layout tables-rebuilt netlists-rebuilt benches-rebuilt unit sim signoff
+test: layout rebuilt unit sim signoff
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ proc ::cocmix::benches::main {root arguments} {
     }
     set spec [::cocmix::spec::load $root $path]
     set kit [::cocmix::kit::load $root [dict get $spec kit]]
-    set source [::cocmix::benches::source_name $root $path]
+    set source [::cocmix::spec::relative $root $path]
     if {[catch {::cocmix::benches::decks $kit $spec $source} decks]} {
         error "$path: $decks"
     }
@@ -33,17 +33,7 @@ proc ::cocmix::benches::main {root arguments} {
         set out [file join $root benches [dict get $kit name]]
     }
     set written [::cocmix::benches::write $out $decks]
-    puts "[llength $written] benches for [dict get $kit name] in $out from $source"
-}
-
-# spec path for the title lines, relative to the project when it lies inside it
-proc ::cocmix::benches::source_name {root path} {
-    set file [file normalize $path]
-    set prefix [file normalize $root]/
-    if {[string first $prefix $file] == 0} {
-        return [string range $file [string length $prefix] end]
-    }
-    return $file
+    puts "[llength $written] benches for [dict get $kit name] in [::cocmix::spec::relative $root $out] from $source"
 }
 
 # every deck is built before any is written

@@ -73,3 +73,9 @@ proc ::cocmix::figures::within_percent {measured expected percent} {
     }
     expr {abs($measured - $expected) <= abs($expected) * $percent / 100.0}
 }
+
+# open-circuit amplitude a side of a 100 ohm differential source of this
+# available power
+proc ::cocmix::figures::side_amplitude {dbm} {
+    expr {sqrt(8 * 100 * 1e-3 * pow(10, $dbm / 10.0)) / 2}
+}

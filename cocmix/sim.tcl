@@ -12,21 +12,31 @@ proc ::cocmix::sim::main {root arguments} {
     }
     set specFile [lindex $arguments 0]
     set spec [::cocmix::spec::load $root $specFile]
+    set name [::cocmix::spec::relative $root $specFile]
     set kit [::cocmix::kit::load $root [dict get $spec kit]]
-    set design [dict get [::cocmix::size::read $kit] design]
-    set config [dict get $kit signoff]
-    set output [exec signoff sim [file join $root $config] conversion --corner tt --schematic 2>@1]
-    set simulated [::cocmix::figures::parse_sim $output conversion tt {gain_db supply_ma}]
+    set sized [::cocmix::size::read $kit $spec $name]
+    set design [dict get $sized design]
+    set sizes [dict get $sized sizes]
+    set folder [file join $root build sim [dict get $kit name]]
+    file mkdir $folder
+    set netlist [::cocmix::netlist::write $kit $sizes $name [file join $folder gilbert_mixer.spice]]
+    set temp [::cocmix::size::typical_temp $spec]
+    set vdd [dict get $spec supply nominal]
+    puts "simulated at tt, $temp C, $vdd V"
+
+    # conversion testbench of the spec
+    set deck [dict get [::cocmix::benches::decks $kit $spec $name] conversion]
+    set output [::cocmix::sim::run_deck $kit [file join $folder conversion] \
+        "$deck\n" $netlist $temp $vdd "gain_db ="]
+    set simulated [::cocmix::figures::parse_print $output {gain_db supply_ma}]
     set rows [::cocmix::sim::compare $design $simulated]
     set pending [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:prediction]
-    set report [file join $root reports [dict get $kit name] sim.csv]
-    file mkdir [file dirname $report]
-    set handle [open $report.new w]
-    puts $handle "figure,predicted,simulated,difference,tolerance,verdict"
     set unlisted {}
+    set report {}
+    lappend report "figure,predicted,simulated,difference,tolerance,verdict"
     foreach row $rows {
         lassign $row figure predicted value difference tolerance verdict
-        puts $handle [join $row ,]
+        lappend report [join $row ,]
         puts [format "%-10s predicted %9.3f simulated %9.3f  %s" $figure $predicted $value $verdict]
         set key "cocmix:prediction:[dict get $kit name]:$figure"
         if {$verdict eq "miss" && $key ni $pending} {
@@ -36,24 +46,23 @@ proc ::cocmix::sim::main {root arguments} {
             lappend unlisted "$key (listed, but met)"
         }
     }
+    set path [file join $folder sim.csv]
+    set handle [open $path.new w]
+    puts $handle [join $report \n]
     close $handle
-    file rename -force $report.new $report
+    file rename -force $path.new $path
 
-    # region of every device at tt, quiescent and over the LO period
-    set sizes [dict get [::cocmix::size::read $kit] sizes]
-    set netlist [file join design [dict get $kit name] gilbert_mixer.spice]
+    # region of every device, quiescent and over the LO period
     set regions [::cocmix::regions::run $root $kit $sizes $spec $netlist]
     set worst [dict get $regions worst]
-    set device [dict get $worst device]
-    set rule [dict get $worst rule]
-    set margin [dict get $worst margin]
-    puts [format "regions    worst margin %+.1f mV, %s %s" [expr {1e3 * $margin}] $device $rule]
+    puts [format "regions    worst margin %+.1f mV, %s %s" [expr {1e3 * [dict get $worst margin]}] \
+        [dict get $worst device] [dict get $worst rule]]
     set listed [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:regions]
-    dict for {name result} [dict get $regions devices] {
+    dict for {device result} [dict get $regions devices] {
         dict for {rule result} [dict get $result rules] {
-            set key "cocmix:regions:[dict get $kit name]:$name:$rule"
+            set key "cocmix:regions:[dict get $kit name]:$device:$rule"
             if {![dict get $result pass]} {
-                puts [format "regions    miss %s %s, margin %+.1f mV" $name $rule [expr {1e3 * [dict get $result margin]}]]
+                puts [format "regions    miss %s %s, margin %+.1f mV" $device $rule [expr {1e3 * [dict get $result margin]}]]
                 if {$key ni $listed} {
                     lappend unlisted $key
                 }
@@ -65,6 +74,31 @@ proc ::cocmix::sim::main {root arguments} {
     if {[llength $unlisted]} {
         error "signoff/pending does not match the predictions: [join $unlisted {, }]"
     }
+}
+
+# One ngspice run in its own folder, with the kit's typical models, the
+# temperature, {vdd} and the netlist put after the title line. ngspice can
+# exit 0 after a failed analysis, so the log must hold the last printed mark.
+proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
+    set netlist [file normalize $netlist]
+    if {![file isfile $netlist]} {
+        error "netlist $netlist is missing"
+    }
+    set lines [split $deck \n]
+    set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit tt typ typ] \
+        ".option temp=$temp" ".param vdd=$vdd" ".include $netlist"] [lrange $lines 1 end]] \n]
+    file delete -force $folder
+    ::cocmix::tables::write_run $kit $folder $text
+    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"}]
+    set handle [open [file join $folder run.log]]
+    set output [read $handle]
+    close $handle
+    if {$status || [string first $mark $output] < 0
+            || [regexp -nocase {\merror\M|aborted|singular matrix} $output]} {
+        error "ngspice failed in $folder: [string range $output end-600 end]"
+    }
+    return $output
 }
 
 # rows of figure, predicted, simulated, difference, tolerance, met or miss

@@ -1,6 +1,31 @@
 namespace eval ::cocmix::size {
     variable pi [expr {acos(-1)}]
     variable phases 64
+    variable bond 1e-9
+    variable typicalTemp 27
+    variable fitSteps {0.05 0.1}
+
+    # an RF level this close to the predicted P1dB is no longer small-signal
+    variable smallSignal 10
+
+    # limit row, predicted figure, scale to the row's unit, unit
+    variable predicted {
+        conversion_gain {gain_db 1 dB}
+        iip3 {iip3_dbm 1 dBm}
+        p1db {p1db_dbm 1 dBm}
+        supply_current {supply_ma 1 mA}
+        if_bandwidth {if_bandwidth 1e-6 MHz}
+    }
+
+    # the spec keys that each budget line reads
+    variable specKeys {
+        follower_gain {{supply nominal}}
+        vi_overdrive {lo_dbm lo_hz}
+        core_gain {rf_hz}
+        sink_vdsat {}
+        if_drop {{supply nominal} {supply tolerance} {temperatures min} {temperatures max} {limits p1db min}}
+        linearity {}
+    }
 }
 
 proc ::cocmix::size::main {root arguments} {
@@ -9,18 +34,54 @@ proc ::cocmix::size::main {root arguments} {
     }
     set specFile [lindex $arguments 0]
     set spec [::cocmix::spec::load $root $specFile]
-    dict set spec file $specFile
+    set name [::cocmix::spec::relative $root $specFile]
     set kit [::cocmix::kit::load $root [dict get $spec kit]]
+    ::cocmix::tables::ensure $kit [::cocmix::size::table_corners $spec]
     set design [::cocmix::size::design $kit $spec]
-    set path [::cocmix::size::write $kit $spec $design]
-    puts "sizes of [dict get $kit name] in $path"
-    ::cocmix::size::report $design
+    set path [::cocmix::size::write $kit $spec $name $design]
+    puts "sizes of [dict get $kit name] from $name in [::cocmix::spec::relative $root $path]"
+    set misses [::cocmix::size::report $spec $design]
+    if {[llength $misses]} {
+        error "the predicted [join $misses {, }] of $name [expr {[llength $misses] > 1 ? "miss their limits" : "misses its limit"}].\
+            The sizes are written so that they can be studied."
+    }
+}
+
+# typical point: tt at 27 C, or at the end of the spec's range nearest to it
+proc ::cocmix::size::typical_temp {spec} {
+    variable typicalTemp
+    expr {min(max($typicalTemp, [dict get $spec temperatures min]), [dict get $spec temperatures max])}
+}
+
+# headroom is judged at the low supply with the slow models at both ends of
+# the temperature range
+proc ::cocmix::size::extremes {spec} {
+    set low [expr {[dict get $spec supply nominal] * (1 - [dict get $spec supply tolerance])}]
+    set found {}
+    foreach key {min max} {
+        lappend found [dict create process ss temp [dict get $spec temperatures $key] vdd $low]
+    }
+    return $found
+}
+
+proc ::cocmix::size::table_corners {spec} {
+    set pairs [list [list tt [::cocmix::size::typical_temp $spec]]]
+    foreach corner [::cocmix::size::extremes $spec] {
+        lappend pairs [list [dict get $corner process] [dict get $corner temp]]
+    }
+    return $pairs
 }
 
 proc ::cocmix::size::table {kit process temp} {
-    set file [file join [dict get $kit root] tables [dict get $kit name] \
-        nmos_${process}_[::cocmix::tables::temp_name $temp].tsv]
+    set file [::cocmix::tables::device_file $kit $process $temp]
+    if {![file exists $file]} {
+        error "the table [file tail $file] of [dict get $kit name] is missing; cocmix size builds it"
+    }
     ::cocmix::tables::read_device $file
+}
+
+proc ::cocmix::size::corner_name {corner} {
+    format "%s, %s C, %s V" [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]
 }
 
 proc ::cocmix::size::budget {kit key} {
@@ -35,9 +96,22 @@ proc ::cocmix::size::infeasible {line corner message} {
     error "budget line '$line' cannot be met at $corner: $message"
 }
 
-# available power into the amplitude of each side of a 100 ohm differential source
-proc ::cocmix::size::side_amplitude {dbm} {
-    expr {sqrt(8 * 100 * 1e-3 * pow(10, $dbm / 10.0)) / 2}
+# the point where a test that holds below it and fails above it turns over,
+# halving the interval a fixed number of times; geometric for widths
+proc ::cocmix::size::bisect {low high steps below {scale linear}} {
+    for {set step 0} {$step < $steps} {incr step} {
+        if {$scale eq "log"} {
+            set middle [expr {sqrt($low * $high)}]
+        } else {
+            set middle [expr {($low + $high) / 2.0}]
+        }
+        if {[{*}$below $middle]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    list $low $high
 }
 
 proc ::cocmix::size::gmb {table length vsb vds vgs} {
@@ -54,47 +128,59 @@ proc ::cocmix::size::gmb {table length vsb vds vgs} {
 proc ::cocmix::size::switch_pair {table design loAmplitude} {
     variable pi
     variable phases
-    set switchLength [dict get $design quad_length]
-    set viLength [dict get $design vi_length]
-    set switchWidth [dict get $design quad_width]
-    set viWidth [dict get $design vi_width]
-    set vbLo [dict get $design vb_lo]
-    set vbRf [dict get $design vb_rf]
-    set drain [dict get $design if_dc]
     set sources {}
     set currents {}
     set commutation {}
     for {set index 0} {$index < $phases} {incr index} {
         set angle [expr {2 * $pi * $index / $phases}]
-        set gate1 [expr {$vbLo + $loAmplitude * sin($angle)}]
-        set gate2 [expr {$vbLo - $loAmplitude * sin($angle)}]
-        set low 0.01
-        set high [expr {min($vbRf, 0.78)}]
-        for {set step 0} {$step < 40} {incr step} {
-            set source [expr {($low + $high) / 2}]
-            set vsb [expr {min(0.8, $source)}]
-            set vds [expr {$drain - $source}]
-            set i1 [::cocmix::size::switch_current $table $switchLength $vsb $vds [expr {$gate1 - $source}] $switchWidth]
-            set i2 [::cocmix::size::switch_current $table $switchLength $vsb $vds [expr {$gate2 - $source}] $switchWidth]
-            set iv [expr {$viWidth * [::cocmix::tables::lookup $table id_w $viLength 0 $source $vbRf]}]
-            if {$i1 + $i2 > $iv} {
-                set low $source
-            } else {
-                set high $source
-            }
-        }
+        set gate1 [expr {[dict get $design vb_lo] + $loAmplitude * sin($angle)}]
+        set gate2 [expr {[dict get $design vb_lo] - $loAmplitude * sin($angle)}]
+        lassign [::cocmix::size::common_source $table $design $gate1 $gate2 [dict get $design vb_rf] \
+            [expr {min([dict get $design vb_rf], 0.78)}] 40] source i1 i2 iv
         lappend sources $source
         lappend currents $iv
         lappend commutation [expr {($i1 - $i2) / ($i1 + $i2)}]
     }
-    set mean [::cocmix::size::mean $sources]
-    set peak [tcl::mathfunc::max {*}$sources]
     set fundamental 0.0
     foreach value $commutation index [::cocmix::size::range $phases] {
         set fundamental [expr {$fundamental + 2.0 * $value * sin(2 * $pi * $index / $phases) / $phases}]
     }
-    dict create source_mean $mean source_peak $peak current_mean [::cocmix::size::mean $currents] \
+    dict create source_mean [::cocmix::size::mean $sources] \
+        source_peak [tcl::mathfunc::max {*}$sources] \
+        current_mean [::cocmix::size::mean $currents] \
         switching [expr {$fundamental / (4 / $pi)}]
+}
+
+# common source of a switch pair on one V-I device, and the three currents there
+proc ::cocmix::size::common_source {table design gate1 gate2 gateRf high steps} {
+    set test [list ::cocmix::size::switches_carry_more $table $design $gate1 $gate2 $gateRf]
+    set source [expr {[tcl::mathop::+ {*}[::cocmix::size::bisect 0.01 $high $steps $test]] / 2.0}]
+    list $source {*}[::cocmix::size::pair_currents $table $design $gate1 $gate2 $gateRf $source]
+}
+
+proc ::cocmix::size::switches_carry_more {table design gate1 gate2 gateRf source} {
+    lassign [::cocmix::size::pair_currents $table $design $gate1 $gate2 $gateRf $source] i1 i2 iv
+    expr {$i1 + $i2 > $iv}
+}
+
+proc ::cocmix::size::pair_currents {table design gate1 gate2 gateRf source} {
+    set switchLength [dict get $design quad_length]
+    set switchWidth [dict get $design quad_width]
+    set vsb [expr {min(0.8, $source)}]
+    set vds [expr {[dict get $design if_dc] - $source}]
+    set i1 [::cocmix::size::switch_current $table $switchLength $vsb $vds [expr {$gate1 - $source}] $switchWidth]
+    set i2 [::cocmix::size::switch_current $table $switchLength $vsb $vds [expr {$gate2 - $source}] $switchWidth]
+    set iv [expr {[dict get $design vi_width] * [::cocmix::size::vi_density $table [dict get $design vi_length] $source $gateRf]}]
+    list $i1 $i2 $iv
+}
+
+# below the table's lowest VDS the triode current is taken as linear in VDS
+proc ::cocmix::size::vi_density {table length vds vgs} {
+    set lowest [lindex [dict get $table grid vds] 0]
+    if {$vds < $lowest} {
+        return [expr {[::cocmix::tables::lookup $table id_w $length 0 $lowest $vgs] * max($vds, 0.0) / $lowest}]
+    }
+    ::cocmix::tables::lookup $table id_w $length 0 $vds $vgs
 }
 
 proc ::cocmix::size::switch_current {table length vsb vds vgs width} {
@@ -121,15 +207,24 @@ proc ::cocmix::size::range {count} {
     return $values
 }
 
-# a table error inside a step is reported as the budget line of that step
+# A table error inside a step is reported as the budget line of that step,
+# with the spec keys that the step reads.
 proc ::cocmix::size::design {kit spec} {
     variable stage {follower_gain tt}
-    if {[catch {::cocmix::size::design_steps $kit $spec} result options]} {
-        if {[string match "budget line *" $result] || [string match "*has no budget line*" $result]} {
+    variable specKeys
+    if {[catch {::cocmix::size::steps $kit $spec} result options]} {
+        lassign $stage line corner
+        set keys [lmap key [dict get $specKeys $line] {
+            format "'%s' = %s" $key [dict get $spec {*}$key]
+        }]
+        set from [expr {[llength $keys] ? " (spec keys [join $keys {, }])" : ""}]
+        if {[string match "*has no budget line*" $result]} {
             return -options $options $result
         }
-        lassign $stage line corner
-        error "budget line '$line' cannot be met at $corner: $result"
+        if {[string match "budget line *" $result]} {
+            error $result$from
+        }
+        error "budget line '$line' cannot be met at $corner$from: $result"
     }
     return $result
 }
@@ -138,85 +233,114 @@ proc ::cocmix::size::stage {line corner} {
     variable stage [list $line $corner]
 }
 
-proc ::cocmix::size::design_steps {kit spec} {
-    variable pi
-    set tt [::cocmix::size::table $kit tt 27]
-    set vdd [dict get $spec supply nominal]
-    set lowSupply [expr {$vdd * (1 - [dict get $spec supply tolerance])}]
-    set rfHz [dict get $spec rf_hz]
-    set loHz [dict get $spec lo_hz]
-    set ifHz [dict get $spec if_hz]
-    set omega [expr {2 * $pi * $rfHz}]
-    set bond 1e-9
-    set design [dict create kit [dict get $kit name] vdd $vdd]
+# the steps of the method in doc/sizing.rst, each adding to the design
+proc ::cocmix::size::steps {kit spec} {
+    set typical [dict create process tt temp [::cocmix::size::typical_temp $spec] \
+        vdd [dict get $spec supply nominal]]
+    set tt [::cocmix::size::table $kit tt [dict get $typical temp]]
+    set design [dict create kit [dict get $kit name] vdd [dict get $typical vdd] \
+        typical [::cocmix::size::corner_name $typical]]
     foreach key {vi_length quad_length follower_length sink_length} {
         dict set design $key [::cocmix::size::budget $kit $key]
     }
+    set design [::cocmix::size::follower $kit $tt $design]
+    set design [::cocmix::size::vi_bias $kit $tt $design]
+    set design [::cocmix::size::switch_quad $kit $spec $tt $design]
+    set design [::cocmix::size::transconductance $kit $spec $tt $design]
+    set design [::cocmix::size::load_resistor $kit $tt $design]
+    set design [::cocmix::size::poles $kit $tt $design]
+    set design [::cocmix::size::bias $kit $tt $design]
+    set design [::cocmix::size::headroom $kit $spec $design]
+    set design [::cocmix::size::linearity $kit $tt $design]
+    ::cocmix::size::typical_figures $kit $tt $design
+}
 
-    # follower: current and width for its gain into 50 ohm
-    ::cocmix::size::stage follower_gain tt
-    set followerCurrent [::cocmix::size::budget $kit follower_current]
-    set followerGain [::cocmix::size::budget $kit follower_gain]
-    set followerLength [dict get $design follower_length]
+# step 1: follower current and width for its gain into 50 ohm
+proc ::cocmix::size::follower {kit tt design} {
+    ::cocmix::size::stage follower_gain [dict get $design typical]
+    set current [::cocmix::size::budget $kit follower_current]
+    set target [::cocmix::size::budget $kit follower_gain]
     set outputDc [::cocmix::size::budget $kit output_dc]
-    set followerVds [expr {$vdd - [::cocmix::size::budget $kit if_drop] - $outputDc}]
+    set vds [expr {[dict get $design vdd] - [::cocmix::size::budget $kit if_drop] - $outputDc}]
+
     # the sink's own output conductance loads the 50 ohm as well
     set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
-    set sinkVgs [::cocmix::size::vgs_for_vdsat $tt [dict get $design sink_length] $outputDc $sinkVdsat]
-    set sinkGds [expr {$followerCurrent * [::cocmix::tables::lookup $tt gds_id [dict get $design sink_length] 0 $outputDc $sinkVgs]}]
-    set low 1.0
-    set high 2000.0
-    for {set step 0} {$step < 40} {incr step} {
-        set width [expr {sqrt($low * $high)}]
-        set vgs [::cocmix::tables::vgs_for $tt id_w [expr {$followerCurrent / $width}] $followerLength $outputDc $followerVds]
-        set gm [expr {$followerCurrent * [::cocmix::tables::lookup $tt gm_id $followerLength $outputDc $followerVds $vgs]}]
-        set gmb [expr {$width * [::cocmix::size::gmb $tt $followerLength $outputDc $followerVds $vgs]}]
-        set gds [expr {$followerCurrent * [::cocmix::tables::lookup $tt gds_id $followerLength $outputDc $followerVds $vgs]}]
-        set gain [::cocmix::size::follower_gain $gm $gmb [expr {$gds + $sinkGds}] 50.0]
-        if {$gain < $followerGain} {
-            set low $width
-        } else {
-            set high $width
-        }
-    }
-    if {$high >= 1999} {
-        ::cocmix::size::infeasible follower_gain tt "no follower width reaches a gain of $followerGain into 50 ohm"
-    }
-    set followerWidth [::cocmix::size::round_width $high]
-    dict set design follower_width $followerWidth
-    dict set design follower_vgs $vgs
-    dict set design follower_gain $gain
-    dict set design follower_gm $gm
-    dict set design follower_gmb $gmb
+    set sinkLength [dict get $design sink_length]
+    set sinkVgs [::cocmix::size::vgs_for_vdsat $tt $sinkLength $outputDc $sinkVdsat]
+    set sinkGds [expr {$current * [::cocmix::tables::lookup $tt gds_id $sinkLength 0 $outputDc $sinkVgs]}]
+    dict set design follower_vds $vds
+    dict set design sink_vgs $sinkVgs
+    dict set design sink_gds $sinkGds
 
-    # V-I pair: overdrive and quiescent VDS for the triode rule with the LO lift
-    ::cocmix::size::stage vi_overdrive tt
-    set viLength [dict get $design vi_length]
-    set overdrive [::cocmix::size::budget $kit vi_overdrive]
-    set vgsRf [expr {$overdrive + [::cocmix::tables::lookup $tt vth $viLength 0 0.1 [expr {0.6 + $overdrive}]]}]
-    for {set step 0} {$step < 10} {incr step} {
-        set vgsRf [expr {$overdrive + [::cocmix::tables::lookup $tt vth $viLength 0 0.1 $vgsRf]}]
+    set test [list ::cocmix::size::follower_short $tt $design $current $outputDc $vds $sinkGds $target]
+    lassign [::cocmix::size::bisect 1.0 2000.0 40 $test log] low high
+    if {$high >= 1999} {
+        ::cocmix::size::infeasible follower_gain [dict get $design typical] \
+            "no follower width reaches a gain of $target into 50 ohm"
     }
-    dict set design vb_rf $vgsRf
-    set vdsat [::cocmix::tables::lookup $tt vdsat $viLength 0 0.1 $vgsRf]
+    set figures [::cocmix::size::follower_at $tt $design $current $outputDc $vds $sinkGds $high]
+    dict set design follower_width [::cocmix::size::round_width $high]
+    dict for {key value} $figures {
+        dict set design follower_$key $value
+    }
+    return $design
+}
+
+proc ::cocmix::size::follower_short {tt design current outputDc vds sinkGds target width} {
+    set figures [::cocmix::size::follower_at $tt $design $current $outputDc $vds $sinkGds $width]
+    expr {[dict get $figures gain] < $target}
+}
+
+proc ::cocmix::size::follower_at {tt design current outputDc vds sinkGds width} {
+    set length [dict get $design follower_length]
+    set vgs [::cocmix::tables::vgs_for $tt id_w [expr {$current / $width}] $length $outputDc $vds]
+    set gm [expr {$current * [::cocmix::tables::lookup $tt gm_id $length $outputDc $vds $vgs]}]
+    set gmb [expr {$width * [::cocmix::size::gmb $tt $length $outputDc $vds $vgs]}]
+    set gds [expr {$current * [::cocmix::tables::lookup $tt gds_id $length $outputDc $vds $vgs]}]
+    dict create vgs $vgs gm $gm gmb $gmb \
+        gain [::cocmix::size::follower_gain $gm $gmb [expr {$gds + $sinkGds}] 50.0]
+}
+
+# step 2: V-I pair bias at the budget's overdrive
+proc ::cocmix::size::vi_bias {kit tt design} {
+    ::cocmix::size::stage vi_overdrive [dict get $design typical]
+    set length [dict get $design vi_length]
+    set overdrive [::cocmix::size::budget $kit vi_overdrive]
+    set vgs [expr {$overdrive + [::cocmix::tables::lookup $tt vth $length 0 0.1 [expr {0.6 + $overdrive}]]}]
+    for {set step 0} {$step < 10} {incr step} {
+        set vgs [expr {$overdrive + [::cocmix::tables::lookup $tt vth $length 0 0.1 $vgs]}]
+    }
+    dict set design vb_rf $vgs
+    dict set design vi_vdsat [::cocmix::tables::lookup $tt vdsat $length 0 0.1 $vgs]
+    return $design
+}
+
+# steps 3 and 4: quad near threshold at half the V-I current, and the LO
+# lift of the common source, iterated together
+proc ::cocmix::size::switch_quad {kit spec tt design} {
+    variable pi
+    variable bond
+    ::cocmix::size::stage vi_overdrive [dict get $design typical]
     set coreCurrent [::cocmix::size::budget $kit core_current]
     set margin [::cocmix::size::budget $kit vi_triode_margin]
-
-    # quad near threshold at half the V-I current, then the lift, iterated
     set quadLength [dict get $design quad_length]
     set quadOverdrive [::cocmix::size::budget $kit quad_overdrive]
-    set loAmplitude [expr {[::cocmix::size::side_amplitude [dict get $spec lo_dbm]] * 50 / hypot(100, 2 * $pi * $loHz * $bond)}]
+    set vdsat [dict get $design vi_vdsat]
+    set loHz [dict get $spec lo_hz]
+    set loAmplitude [expr {[::cocmix::figures::side_amplitude [dict get $spec lo_dbm]] * 50 \
+        / hypot(100, 2 * $pi * $loHz * $bond)}]
     dict set design lo_gate_amplitude $loAmplitude
-    dict set design if_dc [expr {$vdd - [::cocmix::size::budget $kit if_drop]}]
+    dict set design if_dc [expr {[dict get $design vdd] - [::cocmix::size::budget $kit if_drop]}]
+
     set lift 0.03
     for {set pass 0} {$pass < 6} {incr pass} {
         set vdsQuiet [expr {$vdsat - $margin - $lift}]
         if {$vdsQuiet < 0.02} {
-            ::cocmix::size::infeasible vi_triode_margin tt "the V-I pair has VDSAT [format %.3f $vdsat] V, which leaves no VDS under the triode rule with a lift of [format %.3f $lift] V"
+            ::cocmix::size::infeasible vi_triode_margin [dict get $design typical] \
+                "the V-I pair has VDSAT [format %.3f $vdsat] V, which leaves no VDS under the triode rule with a lift of [format %.3f $lift] V"
         }
-        set viDensity [::cocmix::tables::lookup $tt id_w $viLength 0 $vdsQuiet $vgsRf]
-        set viWidth [expr {$coreCurrent / $viDensity}]
-        dict set design vi_width $viWidth
+        set density [::cocmix::tables::lookup $tt id_w [dict get $design vi_length] 0 $vdsQuiet [dict get $design vb_rf]]
+        dict set design vi_width [expr {$coreCurrent / $density}]
         set switchVth [::cocmix::tables::lookup $tt vth $quadLength [expr {min(0.8, $vdsQuiet)}] 1.0 0.7]
         set switchVgs [expr {$switchVth + $quadOverdrive}]
         set switchDensity [::cocmix::tables::lookup $tt id_w $quadLength $vdsQuiet 1.0 $switchVgs]
@@ -226,115 +350,186 @@ proc ::cocmix::size::design_steps {kit spec} {
         set lift [expr {[dict get $pair source_mean] - $vdsQuiet}]
     }
     dict set design vi_vds_quiet $vdsQuiet
-    dict set design vi_vdsat $vdsat
+    dict set design vi_vds_mean [dict get $pair source_mean]
     dict set design lift_mean $lift
     dict set design lift_peak [expr {[dict get $pair source_peak] - $vdsQuiet}]
     dict set design switching [dict get $pair switching]
     dict set design core_current_lo [dict get $pair current_mean]
     dict set design quad_vgs $switchVgs
+    return $design
+}
 
-    # gm at the LO-period mean VDS and the input divider at the RF frequency
-    set vdsMean [dict get $pair source_mean]
-    set gmVi [expr {$viWidth * [::cocmix::tables::lookup $tt id_w $viLength 0 $vdsMean $vgsRf] \
-        * [::cocmix::tables::lookup $tt gm_id $viLength 0 $vdsMean $vgsRf]}]
-    set cgg [expr {$gmVi / (2 * $pi * [::cocmix::tables::lookup $tt ft_hz $viLength 0 $vdsMean $vgsRf])}]
-    set divider [::cocmix::size::divider $omega $bond $cgg [::cocmix::size::budget $kit bias_resistance]]
-    dict set design vi_gm $gmVi
+# step 5: gm at the LO-period mean VDS, the gate divider at the RF frequency,
+# and the share of the RF current that reaches the conducting switch
+proc ::cocmix::size::transconductance {kit spec tt design} {
+    variable pi
+    variable bond
+    ::cocmix::size::stage core_gain [dict get $design typical]
+    set omega [expr {2 * $pi * [dict get $spec rf_hz]}]
+    set length [dict get $design vi_length]
+    set vdsMean [dict get $design vi_vds_mean]
+    set vgsRf [dict get $design vb_rf]
+    set gm [expr {[dict get $design vi_width] * [::cocmix::tables::lookup $tt id_w $length 0 $vdsMean $vgsRf] \
+        * [::cocmix::tables::lookup $tt gm_id $length 0 $vdsMean $vgsRf]}]
+    set cgg [expr {$gm / (2 * $pi * [::cocmix::tables::lookup $tt ft_hz $length 0 $vdsMean $vgsRf])}]
+    dict set design vi_gm $gm
     dict set design vi_cgg $cgg
-    dict set design divider $divider
+    dict set design divider [::cocmix::size::divider $omega $bond $cgg [::cocmix::size::budget $kit bias_resistance]]
 
     # the RF current splits at the common source between the triode V-I
-    # device and the switch that conducts, so only a share reaches the load
-    set iside [dict get $pair current_mean]
-    set switchVgsFull [::cocmix::tables::vgs_for $tt id_w [expr {$iside / [dict get $design quad_width]}] $quadLength [expr {min(0.8, $vdsMean)}] 1.0]
-    set switchGm [expr {$iside * [::cocmix::tables::lookup $tt gm_id $quadLength [expr {min(0.8, $vdsMean)}] 1.0 $switchVgsFull]}]
-    set switchGmb [expr {[dict get $design quad_width] * [::cocmix::size::gmb $tt $quadLength [expr {min(0.8, $vdsMean)}] 1.0 $switchVgsFull]}]
-    set gdsVi [expr {$iside * [::cocmix::tables::lookup $tt gds_id $viLength 0 $vdsMean $vgsRf]}]
-    set sourceCap [expr {([dict get $design vi_width] + 2 * [dict get $design quad_width]) * [::cocmix::size::budget $kit drain_cap_per_um]}]
+    # device and the switch that conducts
+    set quadLength [dict get $design quad_length]
+    set quadWidth [dict get $design quad_width]
+    set current [dict get $design core_current_lo]
+    set vsb [expr {min(0.8, $vdsMean)}]
+    set switchVgs [::cocmix::tables::vgs_for $tt id_w [expr {$current / $quadWidth}] $quadLength $vsb 1.0]
+    set switchGm [expr {$current * [::cocmix::tables::lookup $tt gm_id $quadLength $vsb 1.0 $switchVgs]}]
+    set switchGmb [expr {$quadWidth * [::cocmix::size::gmb $tt $quadLength $vsb 1.0 $switchVgs]}]
+    set gdsVi [expr {$current * [::cocmix::tables::lookup $tt gds_id $length 0 $vdsMean $vgsRf]}]
+    set sourceCap [expr {([dict get $design vi_width] + 2 * $quadWidth) * [::cocmix::size::budget $kit drain_cap_per_um]}]
     set input [expr {$switchGm + $switchGmb}]
-    set share [expr {$input / hypot($input + $gdsVi, $omega * $sourceCap)}]
-    dict set design current_share $share
+    dict set design current_share [expr {$input / hypot($input + $gdsVi, $omega * $sourceCap)}]
+    return $design
+}
 
-    # RD for the core gain, checked for headroom
-    ::cocmix::size::stage core_gain tt
+# step 5, continued: RD for the core gain
+proc ::cocmix::size::load_resistor {kit tt design} {
     set coreGain [::cocmix::size::budget $kit core_gain]
-    set rd [expr {$coreGain / [::cocmix::size::core_gain $gmVi 1.0 [dict get $pair switching] $share]}]
+    set rd [expr {$coreGain / [::cocmix::size::core_gain [dict get $design vi_gm] 1.0 \
+        [dict get $design switching] [dict get $design current_share]]}]
     dict set design rd $rd
     dict set design core_gain $coreGain
-    set ifDc [expr {$vdd - $rd * [dict get $pair current_mean]}]
-    dict set design if_dc $ifDc
+    dict set design if_dc [expr {[dict get $design vdd] - $rd * [dict get $design core_current_lo]}]
+    return $design
+}
 
-    # IF node pole and follower output pole
+# step 9: IF node pole and follower output pole
+proc ::cocmix::size::poles {kit tt design} {
+    variable pi
     set drainCap [::cocmix::size::budget $kit drain_cap_per_um]
+    set gm [dict get $design follower_gm]
+    set gmb [dict get $design follower_gmb]
     set quadCap [expr {2 * [dict get $design quad_width] * $drainCap}]
-    set followerCgg [expr {$gm / (2 * $pi * [::cocmix::tables::lookup $tt ft_hz $followerLength $outputDc $followerVds $vgs])}]
-    set ifCap [expr {$quadCap + $followerCgg * (1 - $gain) + [::cocmix::size::budget $kit wiring_cap]}]
-    set ifPole [expr {1 / (2 * $pi * $rd * $ifCap)}]
-    set outputCap [expr {$drainCap * 2 * $followerWidth}]
+    set ft [::cocmix::tables::lookup $tt ft_hz [dict get $design follower_length] \
+        [::cocmix::size::budget $kit output_dc] [dict get $design follower_vds] [dict get $design follower_vgs]]
+    set followerCgg [expr {$gm / (2 * $pi * $ft)}]
+    set ifCap [expr {$quadCap + $followerCgg * (1 - [dict get $design follower_gain]) \
+        + [::cocmix::size::budget $kit wiring_cap]}]
+    set ifPole [expr {1 / (2 * $pi * [dict get $design rd] * $ifCap)}]
+    set outputCap [expr {$drainCap * 2 * [dict get $design follower_width]}]
     set outputPole [expr {1 / (2 * $pi * (1 / ($gm + $gmb) * 50 / (1 / ($gm + $gmb) + 50)) * $outputCap)}]
     dict set design if_pole $ifPole
     dict set design output_pole $outputPole
     dict set design if_bandwidth [expr {1 / sqrt(1 / ($ifPole ** 2) + 1 / ($outputPole ** 2))}]
+    return $design
+}
 
-    # sinks, mirrors, replicas and reference
-    ::cocmix::size::stage sink_vdsat tt
+# step 7: sinks, mirrors, replicas and reference
+proc ::cocmix::size::bias {kit tt design} {
+    ::cocmix::size::stage sink_vdsat [dict get $design typical]
     set reference [::cocmix::size::budget $kit reference_current]
     set senseLength [::cocmix::size::budget $kit reference_sense_length]
     set senseWidth [::cocmix::size::budget $kit reference_sense_width]
     set senseVgs [::cocmix::tables::vgs_for $tt id_w [expr {$reference / $senseWidth}] $senseLength 0 0.5]
     dict set design reference_resistance [expr {$senseVgs / $reference}]
+
     set sinkLength [dict get $design sink_length]
-    set sinkDensity [::cocmix::tables::lookup $tt id_w $sinkLength 0 $outputDc $sinkVgs]
+    set sinkDensity [::cocmix::tables::lookup $tt id_w $sinkLength 0 \
+        [::cocmix::size::budget $kit output_dc] [dict get $design sink_vgs]]
     set mirrorCurrent [expr {2 * $reference}]
     set mirrorWidth [::cocmix::size::round_width [expr {$mirrorCurrent / $sinkDensity}]]
-    set sinkWidth [::cocmix::size::round_width [expr {$mirrorWidth * $followerCurrent / $mirrorCurrent}]]
-    dict set design sink_width $sinkWidth
+    dict set design sink_width [::cocmix::size::round_width \
+        [expr {$mirrorWidth * [::cocmix::size::budget $kit follower_current] / $mirrorCurrent}]]
     dict set design mirror_width $mirrorWidth
-    dict set design sink_vgs $sinkVgs
 
-    set diodeDensity [::cocmix::tables::lookup $tt id_w $viLength 0 [expr {min($vgsRf, 1.8)}] $vgsRf]
+    set vgsRf [dict get $design vb_rf]
+    set coreCurrent [::cocmix::size::budget $kit core_current]
+    set diodeDensity [::cocmix::tables::lookup $tt id_w [dict get $design vi_length] 0 [expr {min($vgsRf, 1.8)}] $vgsRf]
     dict set design replica_diode_width [expr {$reference / $diodeDensity}]
-    dict set design replica_vi_width [expr {$viWidth * $reference / $coreCurrent}]
+    dict set design replica_vi_width [expr {[dict get $design vi_width] * $reference / $coreCurrent}]
     dict set design replica_switch_width [expr {[dict get $design quad_width] * 2 * $reference / $coreCurrent}]
+    return $design
+}
 
-    # headroom at the lowest supply with the slow, cold models
-    ::cocmix::size::stage if_drop "ss, -40 C, low supply"
-    set cold [::cocmix::size::table $kit ss -40]
-    set coldIf [expr {$lowSupply - $rd * [dict get $pair current_mean]}]
-    set coldOutput [::cocmix::size::follower_output $cold $followerCurrent $followerWidth $followerLength $coldIf $lowSupply]
-    set swing [expr {$gain * $coreGain * 2 * [::cocmix::size::side_amplitude [dict get $spec limits p1db min]] * $divider / 2}]
-    set trough [expr {$coldOutput - $swing}]
-    set sinkMargin [expr {$trough - $sinkVdsat}]
-    dict set design cold_output_dc $coldOutput
-    dict set design cold_sink_margin $sinkMargin
-    if {$coldOutput - $sinkVdsat < 0} {
-        ::cocmix::size::infeasible if_drop "ss, -40 C, $lowSupply V" "the IF outputs sit at [format %.3f $coldOutput] V, under the sink VDSAT of $sinkVdsat V"
+# IF outputs and the sink margin at the P1dB limit, at the low supply with
+# the slow models at both ends of the temperature range; the lower one counts
+proc ::cocmix::size::headroom {kit spec design} {
+    ::cocmix::size::headroom_at $kit $spec $design [::cocmix::size::extremes $spec]
+}
+
+proc ::cocmix::size::headroom_at {kit spec design corners} {
+    set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
+    set current [dict get $design core_current_lo]
+    set swing [expr {[dict get $design follower_gain] * [dict get $design core_gain] * 2 \
+        * [::cocmix::figures::side_amplitude [dict get $spec limits p1db min]] * [dict get $design divider] / 2}]
+    set worst {}
+    foreach corner $corners {
+        set name [::cocmix::size::corner_name $corner]
+        ::cocmix::size::stage if_drop $name
+        set table [::cocmix::size::table $kit [dict get $corner process] [dict get $corner temp]]
+        set vdd [dict get $corner vdd]
+        set ifDc [expr {$vdd - [dict get $design rd] * $current}]
+        set output [::cocmix::size::follower_output $table [::cocmix::size::budget $kit follower_current] \
+            [dict get $design follower_width] [dict get $design follower_length] $ifDc $vdd]
+        if {$output - $sinkVdsat < 0} {
+            ::cocmix::size::infeasible if_drop $name \
+                "the IF outputs sit at [format %.3f $output] V, under the sink VDSAT of $sinkVdsat V"
+        }
+        if {$worst eq "" || $output < [dict get $worst output]} {
+            set worst [dict create output $output corner $name]
+        }
     }
+    dict set design headroom_corner [dict get $worst corner]
+    dict set design low_output_dc [dict get $worst output]
+    dict set design low_sink_margin [expr {[dict get $worst output] - $swing - $sinkVdsat}]
+    return $design
+}
 
-    # third order of the V-I current with the drain moved by the switch pair
-    ::cocmix::size::stage vi_overdrive tt
+# step 8: IIP3 from the first and third orders of the V-I current, P1dB
+# from the large-signal fundamental of the same current or from the IF
+# swing reaching the sink VDSAT, whichever comes first
+proc ::cocmix::size::linearity {kit tt design} {
+    ::cocmix::size::stage linearity [dict get $design typical]
+    set divider [dict get $design divider]
     lassign [::cocmix::size::vi_polynomial $tt $design] first third
     set gateIp3 [expr {sqrt(4.0 / 3 * abs($first / $third))}]
-    set sourceIp3 [expr {2 * $gateIp3 / $divider}]
-    set iip3 [expr {10 * log10($sourceIp3 ** 2 / (8 * 100) / 1e-3)}]
-    set p1dbCubic [expr {$iip3 - 9.6}]
-    dict set design iip3_dbm $iip3
-    set clipping [expr {$coldOutput - $sinkVdsat}]
-    set clippingSource [expr {2 * 2 * $clipping / ($gain * $coreGain * $divider)}]
-    set p1dbOutput [expr {10 * log10($clippingSource ** 2 / (8 * 100) / 1e-3)}]
-    dict set design p1db_dbm [expr {min($p1dbCubic, $p1dbOutput)}]
+    dict set design iip3_dbm [::cocmix::size::source_dbm [expr {2 * $gateIp3 / $divider}]]
 
-    # predicted figures at tt
-    set cg [expr {20 * log10(2 * $gain * $coreGain * $divider)}]
-    dict set design gain_db $cg
-    set bias [expr {$reference * [::cocmix::size::budget $kit reference_branches]}]
+    set gateP1db [::cocmix::size::vi_compression $tt $design]
+    set p1dbVi [::cocmix::size::source_dbm [expr {2 * $gateP1db / $divider}]]
+    set clipping [expr {[dict get $design low_output_dc] - [::cocmix::size::budget $kit sink_vdsat]}]
+    set clippingSource [expr {2 * 2 * $clipping / ([dict get $design follower_gain] * [dict get $design core_gain] * $divider)}]
+    set p1dbOutput [::cocmix::size::source_dbm $clippingSource]
+    dict set design p1db_vi_dbm $p1dbVi
+    dict set design p1db_output_dbm $p1dbOutput
+    dict set design p1db_dbm [expr {min($p1dbVi, $p1dbOutput)}]
+    dict set design p1db_corner [expr {$p1dbVi <= $p1dbOutput ? [dict get $design typical] : [dict get $design headroom_corner]}]
+    return $design
+}
+
+# available power of a 100 ohm differential source of this open-circuit
+# differential amplitude
+proc ::cocmix::size::source_dbm {amplitude} {
+    expr {10 * log10($amplitude ** 2 / (8 * 100) / 1e-3)}
+}
+
+# step 6: conversion gain and supply current at the typical point
+proc ::cocmix::size::typical_figures {kit tt design} {
+    set gain [dict get $design follower_gain]
+    dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
+    set bias [expr {[::cocmix::size::budget $kit reference_current] * [::cocmix::size::budget $kit reference_branches]}]
+
     # the sinks copy the mirror at a higher VDS, so channel-length modulation adds current
-    set outputTt [::cocmix::size::follower_output $tt $followerCurrent $followerWidth $followerLength $ifDc $vdd]
-    set sinkCurrent [expr {$followerCurrent * [::cocmix::tables::lookup $tt id_w $sinkLength 0 $outputTt $sinkVgs] \
+    set followerCurrent [::cocmix::size::budget $kit follower_current]
+    set sinkLength [dict get $design sink_length]
+    set sinkVgs [dict get $design sink_vgs]
+    set output [::cocmix::size::follower_output $tt $followerCurrent [dict get $design follower_width] \
+        [dict get $design follower_length] [dict get $design if_dc] [dict get $design vdd]]
+    set sinkCurrent [expr {$followerCurrent * [::cocmix::tables::lookup $tt id_w $sinkLength 0 $output $sinkVgs] \
         / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $sinkVgs $sinkVgs]}]
-    dict set design output_dc $outputTt
+    dict set design output_dc $output
     dict set design sink_current $sinkCurrent
-    dict set design supply_ma [expr {1e3 * (2 * [dict get $pair current_mean] + 2 * $sinkCurrent + $bias)}]
+    dict set design supply_ma [expr {1e3 * (2 * [dict get $design core_current_lo] + 2 * $sinkCurrent + $bias)}]
     return $design
 }
 
@@ -350,8 +545,8 @@ proc ::cocmix::size::core_gain {gm rd switching share} {
     expr {(2 / $pi) * $switching * $share * $gm * $rd}
 }
 
+# source 50 ohm and bond wire in series, gate capacitance and bias resistor across
 proc ::cocmix::size::divider {omega bond cgg bias} {
-    # source 50 ohm and bond wire in series, gate capacitance and bias resistor across
     set gateReal [expr {1.0 / $bias}]
     set gateImag [expr {$omega * $cgg}]
     set denominator [expr {$gateReal ** 2 + $gateImag ** 2}]
@@ -370,15 +565,12 @@ proc ::cocmix::size::vgs_for_vdsat {table length vds target} {
             ::cocmix::size::infeasible sink_vdsat tt "VDSAT $target V is not reached between VGS $low and $high V at L = $length um"
         }
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[::cocmix::tables::lookup $table vdsat $length 0 $vds $middle] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    expr {($low + $high) / 2}
+    set test [list ::cocmix::size::vdsat_below $table $length $vds $target]
+    expr {[tcl::mathop::+ {*}[::cocmix::size::bisect $low $high 40 $test]] / 2.0}
+}
+
+proc ::cocmix::size::vdsat_below {table length vds target vgs} {
+    expr {[::cocmix::tables::lookup $table vdsat $length 0 $vds $vgs] < $target}
 }
 
 # odd part of the V-I current against a gate step, with the common source
@@ -399,22 +591,66 @@ proc ::cocmix::size::vi_polynomial {table design} {
 }
 
 proc ::cocmix::size::vi_current {table design step} {
-    set low 0.01
-    set high 0.6
     set gate [expr {[dict get $design vb_rf] + $step}]
-    for {set index 0} {$index < 50} {incr index} {
-        set source [expr {($low + $high) / 2}]
-        set vds [expr {[dict get $design if_dc] - $source}]
-        set switch [expr {2 * [::cocmix::size::switch_current $table [dict get $design quad_length] \
-            [expr {min(0.8, $source)}] $vds [expr {[dict get $design vb_lo] - $source}] [dict get $design quad_width]]}]
-        set vi [expr {[dict get $design vi_width] * [::cocmix::tables::lookup $table id_w [dict get $design vi_length] 0 $source $gate]}]
-        if {$switch > $vi} {
-            set low $source
-        } else {
-            set high $source
+    set vbLo [dict get $design vb_lo]
+    lindex [::cocmix::size::common_source $table $design $vbLo $vbLo $gate 0.6 50] 3
+}
+
+# Gate amplitude at which the IF fundamental of the switch pair falls 1 dB
+# under its linear part. The pure cubic puts P1dB 9.6 dB under IIP3, but the
+# triode device does not follow that rule, so the large-signal fundamental is
+# found instead. Its linear part is fitted at 50 and 100 mV, as for IIP3,
+# because a smaller amplitude reads the slope of one VGS grid segment.
+proc ::cocmix::size::vi_compression {table design} {
+    variable fitSteps
+    set test [list ::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design]]
+    lassign [::cocmix::tables::vgs_range $table] lowest highest
+    set vbRf [dict get $design vb_rf]
+    set high [expr {min($vbRf - $lowest, $highest - $vbRf)}]
+    if {[{*}$test $high]} {
+        return $high
+    }
+    expr {[tcl::mathop::+ {*}[::cocmix::size::bisect [lindex $fitSteps 0] $high 8 $test log]] / 2.0}
+}
+
+# y = a1 x + a3 x^3 through the IF current at both fitting amplitudes
+proc ::cocmix::size::linear_part {table design} {
+    variable fitSteps
+    lassign $fitSteps x1 x2
+    set y1 [::cocmix::size::conversion_current $table $design $x1]
+    set y2 [::cocmix::size::conversion_current $table $design $x2]
+    set third [expr {($y2 / $x2 - $y1 / $x1) / ($x2 ** 2 - $x1 ** 2)}]
+    expr {$y1 / $x1 - $third * $x1 ** 2}
+}
+
+proc ::cocmix::size::uncompressed {table design linear amplitude} {
+    set ratio [expr {[::cocmix::size::conversion_current $table $design $amplitude] / ($linear * $amplitude)}]
+    expr {20 * log10($ratio) > -1}
+}
+
+# IF current of one V-I device and its switch pair at the product of the LO
+# and RF fundamentals, with the two phases taken as independent; half an LO
+# period serves, because the other half swaps the switches
+proc ::cocmix::size::conversion_current {table design amplitude} {
+    variable pi
+    set count 8
+    set loAmplitude [dict get $design lo_gate_amplitude]
+    set vbLo [dict get $design vb_lo]
+    set vbRf [dict get $design vb_rf]
+    set high [expr {min($vbRf, 0.78)}]
+    set sum 0.0
+    foreach lo [::cocmix::size::range $count] {
+        set loPhase [expr {$pi * ($lo + 0.5) / $count}]
+        set gate1 [expr {$vbLo + $loAmplitude * sin($loPhase)}]
+        set gate2 [expr {$vbLo - $loAmplitude * sin($loPhase)}]
+        foreach rf [::cocmix::size::range $count] {
+            set rfPhase [expr {2 * $pi * ($rf + 0.5) / $count}]
+            set gateRf [expr {$vbRf + $amplitude * sin($rfPhase)}]
+            lassign [::cocmix::size::common_source $table $design $gate1 $gate2 $gateRf $high 30] source i1 i2
+            set sum [expr {$sum + ($i1 - $i2) * sin($loPhase) * sin($rfPhase)}]
         }
     }
-    return $vi
+    expr {4 * $sum / $count ** 2}
 }
 
 proc ::cocmix::size::round_width {width} {
@@ -428,16 +664,55 @@ proc ::cocmix::size::tidy {value} {
     return $text
 }
 
-proc ::cocmix::size::report {design} {
-    foreach {key label unit scale} {
-        gain_db "conversion gain" dB 1
-        iip3_dbm IIP3 dBm 1
-        p1db_dbm P1dB dBm 1
-        supply_ma "supply current" mA 1
-        if_bandwidth "IF bandwidth" MHz 1e-6
-    } {
-        puts [format "predicted %-16s %8.2f %s" $label [expr {[dict get $design $key] * $scale}] $unit]
+# every limit row beside its prediction; the binding rows that miss are returned
+proc ::cocmix::size::report {spec design} {
+    variable predicted
+    variable smallSignal
+    set misses {}
+    puts [format "%-16s %10s %-5s %-14s %9s  %s" row predicted unit limit margin "where"]
+    dict for {row limit} [dict get $spec limits] {
+        set stretch [expr {[dict exists $limit stretch] && [dict get $limit stretch]}]
+        set bound [expr {[dict exists $limit min] ? "min [dict get $limit min]" : "max [dict get $limit max]"}]
+        if {[dict exists $limit min] && [dict exists $limit max]} {
+            set bound "[dict get $limit min] to [dict get $limit max]"
+        }
+        set row [expr {$stretch ? "$row*" : $row}]
+        if {![dict exists $predicted [string trimright $row *]]} {
+            puts [format "%-16s %10s %-5s %-14s %9s" $row "none" [dict get $limit unit] $bound ""]
+            continue
+        }
+        lassign [dict get $predicted [string trimright $row *]] key scale unit
+        set value [expr {[dict get $design $key] * $scale}]
+        set margin [::cocmix::size::margin $value $limit]
+        set where [dict get $design typical]
+        if {$key eq "p1db_dbm"} {
+            set where [dict get $design p1db_corner]
+        }
+        set verdict [expr {$margin < 0 ? "MISS" : ""}]
+        puts [string trimright [format "%-16s %10.2f %-5s %-14s %+9.2f  %s  %s" $row $value $unit $bound $margin $where $verdict]]
+        if {$margin < 0 && !$stretch} {
+            lappend misses [string trimright $row *]
+        }
     }
+    set rfDbm [dict get $spec rf_dbm]
+    set p1db [dict get $design p1db_dbm]
+    if {$rfDbm > $p1db - $smallSignal} {
+        puts stderr [format "warning: key 'rf_dbm' is %s dBm, %.1f dB under the predicted P1dB of %.2f dBm,\
+            so the conversion figures are no longer small-signal" $rfDbm [expr {$p1db - $rfDbm}] $p1db]
+    }
+    return $misses
+}
+
+# distance inside the nearer bound, negative outside
+proc ::cocmix::size::margin {value limit} {
+    set margins {}
+    if {[dict exists $limit min]} {
+        lappend margins [expr {$value - [dict get $limit min]}]
+    }
+    if {[dict exists $limit max]} {
+        lappend margins [expr {[dict get $limit max] - $value}]
+    }
+    tcl::mathfunc::min {*}$margins
 }
 
 # finger count for a width: even, each finger no wider than the budget's
@@ -450,7 +725,7 @@ proc ::cocmix::size::fingers {width finger multiple} {
 
 proc ::cocmix::size::resistor_length {kit role resistance width} {
     set resistor [dict get [::cocmix::size::budget $kit resistors] $role]
-    set table [::cocmix::tables::read_resistors [file join [dict get $kit root] tables [dict get $kit name] resistors.tsv]]
+    set table [::cocmix::tables::read_resistors [::cocmix::tables::resistor_file $kit]]
     set row [::cocmix::tables::resistor $table $resistor $width typ 27]
     set length [expr {($resistance - [dict get $row rend]) * $width / [dict get $row rsh]}]
     if {$length < [::cocmix::size::budget $kit resistor_min_length]} {
@@ -502,13 +777,18 @@ proc ::cocmix::size::sizes {kit design} {
     return $sizes
 }
 
-proc ::cocmix::size::write {kit spec design} {
+proc ::cocmix::size::path {kit} {
+    file join [dict get $kit root] build [dict get $kit name] sizes.tcl
+}
+
+proc ::cocmix::size::write {kit spec name design} {
     set sizes [::cocmix::size::sizes $kit $design]
-    set path [file join [dict get $kit root] build [dict get $kit name] sizes.tcl]
+    set path [::cocmix::size::path $kit]
     file mkdir [file dirname $path]
     set handle [open $path.new w]
-    puts $handle "# generated by cocmix size (cocmix/size.tcl) from [dict get $spec file]"
+    puts $handle "# generated by cocmix size (cocmix/size.tcl) from $name"
     puts $handle "dict create \\"
+    puts $handle "    spec [list [dict create file $name sha256 [::cocmix::spec::digest $spec]]] \\"
     puts $handle "    sizes [list $sizes] \\"
     puts $handle "    design [list $design]"
     close $handle
@@ -516,12 +796,23 @@ proc ::cocmix::size::write {kit spec design} {
     return $path
 }
 
-proc ::cocmix::size::read {kit} {
-    set path [file join [dict get $kit root] build [dict get $kit name] sizes.tcl]
+# the sizes of the kit, refused unless they were made from this spec
+proc ::cocmix::size::read {kit spec name} {
+    set path [::cocmix::size::path $kit]
+    set shown [::cocmix::spec::relative [dict get $kit root] $path]
     if {![file exists $path]} {
-        error "no sizes for [dict get $kit name]: run cocmix size first ($path is missing)"
+        error "no sizes for [dict get $kit name]: run cocmix size $name first ($shown is missing)"
     }
-    apply [list {} [list source $path]]
+    set sized [apply [list {} [list source $path]]]
+    if {![dict exists $sized spec sha256] || ![dict exists $sized spec file]} {
+        error "$shown records no spec: run cocmix size $name"
+    }
+    set digest [::cocmix::spec::digest $spec]
+    if {[dict get $sized spec sha256] ne $digest} {
+        error "$shown was made from [dict get $sized spec file] (sha256 [string range [dict get $sized spec sha256] 0 11]),\
+            not from $name (sha256 [string range $digest 0 11]): run cocmix size $name"
+    }
+    return $sized
 }
 
 # the follower's source sits at VIF - VGS(VSB = source), solved by iteration

@@ -1,3 +1,5 @@
+package require sha256
+
 namespace eval ::cocmix::spec {
     # key -> the keys it holds, empty for a plain value
     variable keys {
@@ -43,8 +45,12 @@ proc ::cocmix::spec::load {root path} {
     if {![file isfile $file]} {
         error "$path: no such spec file"
     }
-    if {[catch {apply [list {} [list source $file]]} spec]} {
-        error "$path: the spec fails when sourced: $spec"
+    if {[catch {apply [list {} [list source $file]]} spec options]} {
+        set where ""
+        if {[regexp {\(file "[^"]*" line (\d+)\)} [dict get $options -errorinfo] -> line]} {
+            set where " at line $line"
+        }
+        error "$path: the spec fails when sourced$where: $spec"
     }
     if {[catch {dict size $spec} size] || $size == 0} {
         error "$path: the spec does not return a dict"
@@ -170,6 +176,22 @@ proc ::cocmix::spec::check_limits {limits} {
             }
         }
     }
+}
+
+# a path inside the project as it stands in the project, so that a title
+# line does not depend on the folder a command was started from
+proc ::cocmix::spec::relative {root path} {
+    set file [file normalize $path]
+    set prefix [file normalize $root]/
+    if {[string first $prefix $file] == 0} {
+        return [string range $file [string length $prefix] end]
+    }
+    return $file
+}
+
+# sha256 of the checked dict as `cocmix spec` prints it
+proc ::cocmix::spec::digest {spec} {
+    ::sha2::sha256 -hex [::cocmix::spec::show $spec]
 }
 
 proc ::cocmix::spec::quantity {value unit} {

@@ -8,7 +8,7 @@ namespace eval ::cocmix::tables {
 
 proc ::cocmix::tables::main {root arguments} {
     set options {
-        {out.arg "" "folder for the tables (default tables/KIT)"}
+        {out.arg "" "folder for the tables (default build/tables/KIT)"}
         {jobs.arg 0 "ngspice runs at once (default: the cores)"}
     }
     set usage "cocmix tables KIT \[-out DIR\] \[-jobs N\]"
@@ -26,19 +26,23 @@ proc ::cocmix::tables::main {root arguments} {
     set kit [::cocmix::kit::load $root $name]
     set out $option(out)
     if {$out eq ""} {
-        set out [file join $root tables [dict get $kit name]]
+        set out [::cocmix::tables::folder $kit]
     }
-    set jobs $option(jobs)
-    if {![string is integer -strict $jobs] || $jobs < 0} {
-        error "-jobs takes a whole number, not '$jobs'"
-    }
-    if {$jobs == 0} {
-        set jobs [::cocmix::tables::cores]
-    }
+    set jobs [::cocmix::tables::jobs $option(jobs)]
     set start [clock milliseconds]
-    set written [::cocmix::tables::build $kit $out $jobs]
+    set written [::cocmix::tables::build $kit $out $jobs [::cocmix::tables::device_corners $kit] 1]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts "[llength $written] tables for [dict get $kit name] in $out, $seconds s with $jobs ngspice runs at once"
+}
+
+proc ::cocmix::tables::jobs {requested} {
+    if {![string is integer -strict $requested] || $requested < 0} {
+        error "-jobs takes a whole number, not '$requested'"
+    }
+    if {$requested == 0} {
+        return [::cocmix::tables::cores]
+    }
+    return $requested
 }
 
 proc ::cocmix::tables::cores {} {
@@ -46,6 +50,18 @@ proc ::cocmix::tables::cores {} {
         return 1
     }
     return $count
+}
+
+proc ::cocmix::tables::folder {kit} {
+    file join [dict get $kit root] build tables [dict get $kit name]
+}
+
+proc ::cocmix::tables::device_file {kit process temp} {
+    file join [::cocmix::tables::folder $kit] nmos_${process}_[::cocmix::tables::temp_name $temp].tsv
+}
+
+proc ::cocmix::tables::resistor_file {kit} {
+    file join [::cocmix::tables::folder $kit] resistors.tsv
 }
 
 # process and temperature of every locked corner, with the typical corner first
@@ -61,19 +77,55 @@ proc ::cocmix::tables::device_corners {kit} {
 }
 
 proc ::cocmix::tables::temp_name {temp} {
-    string map {- m} $temp
+    string map {- m} [::cocmix::tables::temp_text $temp]
 }
 
-proc ::cocmix::tables::build {kit out jobs} {
+proc ::cocmix::tables::temp_text {temp} {
+    if {![::cocmix::figures::finite $temp]} {
+        error "temperature '$temp' is not a number"
+    }
+    if {$temp == round($temp)} {
+        return [expr {round($temp)}]
+    }
+    string map {. p} [format %g $temp]
+}
+
+# tables that are missing, or older than the kit file or this builder, are
+# built in the default folder before a command reads them
+proc ::cocmix::tables::ensure {kit pairs} {
+    set sources [list [file join [dict get $kit root] kits [dict get $kit name] kit.tcl] \
+        [file join [dict get $kit root] cocmix tables.tcl]]
+    set newest [tcl::mathfunc::max {*}[lmap source $sources {file mtime $source}]]
+    set stale {}
+    foreach pair $pairs {
+        set path [::cocmix::tables::device_file $kit {*}$pair]
+        if {![file exists $path] || [file mtime $path] < $newest} {
+            lappend stale $pair
+        }
+    }
+    set path [::cocmix::tables::resistor_file $kit]
+    set resistors [expr {![file exists $path] || [file mtime $path] < $newest}]
+    if {[llength $stale] || $resistors} {
+        set names [lmap pair $stale {file tail [::cocmix::tables::device_file $kit {*}$pair]}]
+        if {$resistors} {
+            lappend names resistors.tsv
+        }
+        puts "building the tables [join $names {, }] of [dict get $kit name]"
+        ::cocmix::tables::build $kit [::cocmix::tables::folder $kit] \
+            [::cocmix::tables::cores] $stale $resistors
+    }
+}
+
+proc ::cocmix::tables::build {kit out jobs pairs resistors} {
     set name [dict get $kit name]
-    set work [file join [dict get $kit root] build tables work $name]
+    set work [file join [dict get $kit root] build runs tables $name]
     file delete -force $work
     file mkdir $work
 
     # device runs, one for each corner and length
     set runs {}
     set nmos [dict get $kit nmos]
-    foreach pair [::cocmix::tables::device_corners $kit] {
+    foreach pair $pairs {
         lassign $pair process temp
         foreach length [dict get $nmos lengths] {
             set folder [file join $work nmos_${process}_[::cocmix::tables::temp_name $temp]_$length]
@@ -84,12 +136,14 @@ proc ::cocmix::tables::build {kit out jobs} {
     }
 
     # resistor runs, one for each resistor corner and temperature
-    foreach res [dict get $kit res_corners] {
-        foreach temp [dict get $kit res_temps] {
-            set folder [file join $work res_${res}_[::cocmix::tables::temp_name $temp]]
-            ::cocmix::tables::write_run $kit $folder \
-                [::cocmix::tables::resistor_deck $kit $res $temp]
-            lappend runs $folder
+    if {$resistors} {
+        foreach res [dict get $kit res_corners] {
+            foreach temp [dict get $kit res_temps] {
+                set folder [file join $work res_${res}_[::cocmix::tables::temp_name $temp]]
+                ::cocmix::tables::write_run $kit $folder \
+                    [::cocmix::tables::resistor_deck $kit $res $temp]
+                lappend runs $folder
+            }
         }
     }
 
@@ -97,7 +151,7 @@ proc ::cocmix::tables::build {kit out jobs} {
 
     # tables are assembled in full before any is written
     set tables [dict create]
-    foreach pair [::cocmix::tables::device_corners $kit] {
+    foreach pair $pairs {
         lassign $pair process temp
         set rows {}
         foreach length [dict get $nmos lengths] {
@@ -105,16 +159,18 @@ proc ::cocmix::tables::build {kit out jobs} {
             lappend rows {*}[::cocmix::tables::device_rows $kit $folder $length]
         }
         dict set tables nmos_${process}_[::cocmix::tables::temp_name $temp].tsv \
-            [list "[dict get $nmos model], $process, $temp C" $::cocmix::tables::deviceColumns $rows]
+            [list "[dict get $nmos model], $process, [::cocmix::tables::temp_text $temp] C" $::cocmix::tables::deviceColumns $rows]
     }
-    set rows {}
-    foreach res [dict get $kit res_corners] {
-        foreach temp [dict get $kit res_temps] {
-            set folder [file join $work res_${res}_[::cocmix::tables::temp_name $temp]]
-            lappend rows {*}[::cocmix::tables::resistor_rows $kit $folder $res $temp]
+    if {$resistors} {
+        set rows {}
+        foreach res [dict get $kit res_corners] {
+            foreach temp [dict get $kit res_temps] {
+                set folder [file join $work res_${res}_[::cocmix::tables::temp_name $temp]]
+                lappend rows {*}[::cocmix::tables::resistor_rows $kit $folder $res $temp]
+            }
         }
+        dict set tables resistors.tsv [list "resistors" $::cocmix::tables::resistorColumns $rows]
     }
-    dict set tables resistors.tsv [list "resistors" $::cocmix::tables::resistorColumns $rows]
 
     file mkdir $out
     set written {}
@@ -483,6 +539,11 @@ proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
     set a [::cocmix::tables::blend $table $index $logarithmic $point $vgs [expr {$axis + 1}] [linsert $fixed end $low]]
     set b [::cocmix::tables::blend $table $index $logarithmic $point $vgs [expr {$axis + 1}] [linsert $fixed end $high]]
     expr {$a + $weight * ($b - $a)}
+}
+
+proc ::cocmix::tables::vgs_range {table} {
+    set curve [lindex [dict values [dict get $table curves]] 0]
+    list [lindex $curve 0 0] [lindex $curve end 0]
 }
 
 # VGS at which a figure reaches a target, by bisection over the table's VGS

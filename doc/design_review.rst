@@ -1,12 +1,10 @@
 Design review
 =============
 
-The findings below come from the design review of the plan (Design review of the architecture), made against the specification before any design work. This table keeps each finding with the case that showed it, its severity, the fix, and the test or run that now covers it. Cases from the second review of the plan follow, then findings made while the first-cut SKY130 netlist was simulated.
-
-Unless a row says otherwise, the figures come from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches. The runs of the first-cut netlist (commit "gilbert_core layout through DRC, LVS and PEX") are kept below as they were, and the last section gives the same runs on the netlist that ``cocmix size`` and ``cocmix netlist`` now generate. They are schematic figures. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
-
 Findings of the plan review
 ---------------------------
+
+The plan was reviewed against the specification before any design work (Design review of the architecture). The table holds each finding of that review with the case that showed it, its severity, the fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,31 +19,31 @@ Findings of the plan review
      - With -1.9 dBm of LO on unterminated gates (0.36 V a side) the quad's common source follows the higher gate, the V-I pair leaves triode and the gain rises 2 to 5 dB above the quiescent prediction.
      - high
      - A 100 ohm poly termination (RT, res_generic_po) across LOP and LON halves the gate swing. Sizing uses the LO-period mean of VDS.
-     - lolift testbench, run below. The LO lift is measured with and without RT. The sizer predicts the lift from its switch-pair model and sizes on the LO-period mean (doc/sizing.rst), and tests/size.test holds the prediction within 20 mV of a transient of gilbert_core alone (4 mV at tt).
+     - The lolift testbench measures the LO lift with and without RT (section Runs on the sized netlist). The sizer predicts the lift from its switch-pair model and sizes on the LO-period mean (Sizing, section Method), and tests/size.test holds the prediction within 20 mV of a transient of gilbert_core alone (4 mV at tt).
    * - 2
      - The triode test used VT, so a V-I device with VDS = 0.30 V passed while saturated.
      - medium
      - Triode means VDS <= VDSAT - 50 mV with the model's VDSAT. The diode replica of branch A is judged as saturated.
-     - lolift prints the LO-period mean of VDS against the quiescent VDSAT of M5 and M6. The region check (doc/regions.rst) judges every NMOS device at tt with the model's VDSAT and the diode replica M12 as saturated, and tests/regions.test holds each limit 1 mV either side. The check at the other corners comes with the sweep (``cocmix:sweep``).
+     - The lolift testbench prints the LO-period mean of VDS against the quiescent VDSAT of M5 and M6. The region check judges every NMOS device at tt with the model's VDSAT and the diode replica M12 as saturated (Region check, section Rules), and tests/regions.test holds each limit 1 mV either side. The check at the other corners comes with the sweep (``cocmix:sweep``).
    * - 3
-     - The IF bandwidth bench stopped at 400 MHz of IF and found no -3 dB point for a 600 MHz pole.
+     - The IF bandwidth testbench stopped at 400 MHz of IF and found no -3 dB point for a 600 MHz pole.
      - high
      - Tones of -50 dBm from 2.4 to 3.4 GHz with Schroeder phases, and 1100 MHz printed as a lower bound when there is no crossing.
      - not yet built: the ifband testbench (``cocmix:benches:ifband``).
    * - 4
      - A beta-multiplier reference rose to 1.6 to 2.2 times its typical current at 125 C with low resistors, so the total reached 16.7 to 24.6 mA.
      - high
-     - The reference is I = VGS(MR1)/RREF, a gate-source voltage over a high-sheet poly resistor, which has no 1/(mu R^2) term and falls slightly when hot. The six locked corners include hot corners with low resistors.
-     - conversion testbench at the six locked corners, ``signoff run``. Supply current 7.72 to 13.17 mA (table below). The cross product of corners, supplies, temperatures and resistor corners is not built yet (``cocmix:sweep``).
+     - The reference is I = VGS(MR1)/RREF, a gate-source voltage over a high-sheet poly resistor. It has no 1/(mu R^2) term and falls slightly when hot. The six locked corners include hot corners with low resistors.
+     - The conversion testbench runs at the six locked corners in ``signoff run``. The supply current of the first-cut netlist was 7.72 to 13.17 mA (section Runs on the first-cut netlist). The cross product of corners, supplies, temperatures and resistor corners is not built yet (``cocmix:sweep``).
    * - 5
      - In this SKY130 library sf is a fast NMOS, so no signed-off corner had a slow NMOS at cold.
      - medium
      - The locked corners are tt, ss_hot_low, ss_cold_low, ff_cold_high, sf_hot_low and fs_hot_low.
-     - ``signoff run signoff/mixer_sky130.toml`` runs every row at all six. The device tables cover the process and temperature of every locked corner (doc/tables.rst).
+     - ``signoff run signoff/mixer_sky130.toml`` runs every row at all six. The device tables cover the process and temperature of every locked corner (Device and resistor tables, section Device tables).
    * - 6
      - M1 narrowed to 0.7 of its width gave -43 to -68 dBm of LO at the IF load, inside the -30 dBm limit, so the fault cannot fail the row.
      - high
-     - The fault is kept as a listed miss with its figure, and the design is not weakened. A goal between the clean worst and the faulted figure may stand in.
+     - The fault is kept as a listed miss with its figure, and the design is not weakened. A goal between the clean worst case and the faulted figure may stand in.
      - not yet built: the feedthrough testbench and the fault (``cocmix:benches:feedthrough``, ``cocmix:fault:quad_device_narrowed``).
    * - 7
      - 25 minutes on eight cores is about 100 minutes on two.
@@ -56,12 +54,14 @@ Findings of the plan review
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
      - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
-     - The SG13G2 netlist is sized by ``cocmix size`` with 3.5 mA a side, and headroom.sp measures both kits. On SG13G2 the follower was widened to 854 um after three budgets, and the IF outputs now sit at 0.29 to 0.65 V. At -12 dBm the trough still comes within 50 mV of the sink's model VDSAT at three corners (``cocmix:regions:sink_trough``, doc/sizing.rst).
+     - The SG13G2 netlist is sized by ``cocmix size`` with 3.5 mA a side, and the headroom testbench (headroom.sp) measures both kits. On SG13G2 the follower was widened to 854 um after three budgets (Sizing, section SG13G2 output stack), and the IF outputs now sit at 0.29 to 0.65 V. At -12 dBm the trough still comes within 50 mV of the sink's model VDSAT at three corners (section Runs on the sized netlist, ``cocmix:regions:sink_trough``).
    * - 9
-     - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb wrong.
+     - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb was wrong.
      - medium
      - The tables sweep VSB from 0 to 0.8 V.
-     - The tables sweep VSB at 0, 0.25, 0.5 and 0.8 V, and the sizer solves the follower's source voltage with its own VSB. The follower VGS at 3.5 mA (192/0.15 um, tt) is 0.766 V at VSB = 0 and 0.828 V at 0.5 V on SKY130 (doc/tables.rst).
+     - The tables sweep VSB at 0, 0.25, 0.5 and 0.8 V, and the sizer solves the follower's source voltage with its own VSB. On SKY130 the follower VGS at 3.5 mA (192/0.15 um, tt) is 0.766 V at VSB = 0 and 0.828 V at 0.5 V (Device and resistor tables, section Figures).
+
+Unless a row names another run, the figures are schematic figures from ``make findings``, which runs ``signoff sim signoff/mixer_sky130.toml BENCH --corner CORNER --schematic`` for the conversion, lolift and headroom testbenches. Only gilbert_core is laid out so far, and it passes DRC, LVS and extraction in ``signoff run signoff/mixer_sky130.toml``.
 
 Cases from the second review
 ----------------------------
@@ -75,23 +75,23 @@ Cases from the second review
      - State
      - Fix and coverage
    * - 1
-     - Every bench starts from a DC operating point with VDD at its final value, so a reference that cannot leave its zero-current state still passes.
+     - Every testbench starts from a DC operating point with VDD at its final value, so a reference that cannot leave its zero-current state still passes.
      - fixed at the locked corners
-     - The start-up testbench (benches/sky130A/startup.sp) starts with every node at 0 V and ramps VDD in 10 ns and in 10 us. The settled IREF (the voltage on RREF) and supply current must lie within 1 % of the powered operating point. tests/startup_corners.test runs it at the six locked corners. The worst ratio was 1.000. The fault ``startup_device_removed`` takes out the start-up device, the test then fails, and the reference stays dead at five of the six corners (IREF below 1e-5 of its value; fs_hot_low starts through leakage). The sweep crossings are not built yet (``cocmix:startup:crossings``).
+     - The start-up testbench (benches/sky130A/startup.sp) starts with every node at 0 V and ramps VDD in 10 ns and in 10 us. The settled IREF (the voltage on RREF) and supply current must lie within 1 % of the powered operating point. tests/startup_corners.test runs it at the six locked corners, and the worst ratio was 1.000. The fault ``startup_device_removed`` takes out the start-up device. The test then fails, and the reference stays dead at five of the six corners (IREF below 1e-5 of its value). At fs_hot_low it starts through leakage. The sweep crossings are not built yet (``cocmix:startup:crossings``).
    * - 2
      - A specification off the 100 MHz grid (RF 2.45 GHz, LO 2.35 GHz) is accepted, and the 10 ns window then holds 23.5 LO periods.
      - fixed
-     - A tone half a bin off in a rectangular window reads sinc(0.5) = 2/pi low, 3.9 dB, so -28 dBm of feedthrough would print about -32 dBm. ``cocmix benches`` now derives every tone from the specification and sets each window to a whole number of periods of the greatest common divisor of its tones (10 ns for the shipped specifications). A tone that is not a whole number of hertz, or a window over 1 us, is refused. tests/benches.test runs the ISM-centre specification (RF 2.45 GHz, LO 2.35 GHz), which gets a 20 ns window, with a stand-in that adds an LO tone at 2.35 GHz: the 20 ns deck reads the gain to 0.0007 dB, and the same tone in a 10 ns window moves it by 0.27 dB.
+     - A tone half a bin off in a rectangular window reads sinc(0.5) = 2/pi low, which is 3.9 dB, so -28 dBm of feedthrough would print about -32 dBm. ``cocmix benches`` now derives every tone from the specification and sets each window to a whole number of periods of the greatest common divisor of its tones (10 ns for the shipped specifications). A tone that is not a whole number of hertz, or a window over 1 us, is refused. tests/benches.test runs the ISM-centre specification (RF 2.45 GHz, LO 2.35 GHz), which gets a 20 ns window, with a stand-in that adds an LO tone at 2.35 GHz. The 20 ns deck reads the gain to 0.0007 dB, and the same tone in a 10 ns window moves it by 0.27 dB.
 
 Findings of the first-cut netlist
 ---------------------------------
 
-The followers oscillated at ff_cold_high. With the first decoupling (four 30 x 30 um MIM capacitors, about 7 pF, straight across VDD and VSS), a 60 ns conversion transient at ff_cold_high settled into a large oscillation, with IFP swinging from -0.26 V to 0.85 V and the on-chip VDD from 1.70 V to 2.25 V. Shortening the VSS bond wire stopped it, and shortening the VDD bond wire did not, so the loop closes through the ground inductance. An ideal 100 pF across the supply stopped it, and 10 to 40 pF of pure capacitance did not. The decoupling is now four nfet_01v8 gate capacitors (150/4 um, about 20 pF together) behind a 10 ohm res_generic_po damping resistor (XRCD). The same transient then kept IFP within 0.42 to 0.56 V and VDD within 11 mV. These runs were scratch decks and are not part of the repository. The conversion testbench now prints the peak-to-peak on-chip supply ripple over its window (7.6 to 13.2 mV at the six corners), and an own check of stability is still open (``cocmix:stability``).
+The followers of the first-cut SKY130 netlist (written by hand before the sizer existed) oscillated at ff_cold_high. With the first decoupling (four 30 x 30 um MIM capacitors, about 7 pF, straight across VDD and VSS), a 60 ns conversion transient at ff_cold_high settled into a large oscillation, with IFP swinging from -0.26 V to 0.85 V and the on-chip VDD from 1.70 V to 2.25 V. Shortening the VSS bond wire stopped it and shortening the VDD bond wire did not, so the loop closes through the ground inductance. An ideal 100 pF across the supply stopped it, and 10 to 40 pF of pure capacitance did not. The decoupling is now four nfet_01v8 gate capacitors (150/4 um, about 20 pF together) behind a 10 ohm res_generic_po damping resistor (XRCD). The same transient then kept IFP within 0.42 to 0.56 V and VDD within 11 mV. These runs were scratch decks and are not part of the repository. The conversion testbench now prints the peak-to-peak on-chip supply ripple over its window (7.6 to 13.2 mV at the six corners in ``make findings`` on the first-cut netlist). A separate stability check is still open (``cocmix:stability``).
 
 Runs on the first-cut netlist
 -----------------------------
 
-Conversion gain and supply current, at the locked corners (RF -30 dBm, LO -1.9 dBm):
+The figures below come from ``make findings`` on the first-cut netlist and are kept as they were. The conversion testbench gave these figures at the locked corners, with RF at -30 dBm and LO at -1.9 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Conversion gain and supply current, at the locked corners (RF -30 dBm, LO -1.9 d
      - 9.90
      - 8.5
 
-LO lift of the quad's common source TP (M5 drain), over the last LO period of a 20 ns run, with the RF port terminated and at rest:
+The lolift testbench measures the lift of the quad's common source TP (the M5 drain) over the last LO period of a 20 ns run, with the RF port terminated and at rest.
 
 .. list-table::
    :header-rows: 1
@@ -166,52 +166,82 @@ LO lift of the quad's common source TP (M5 drain), over the last LO period of a 
      - 0.162
      - +32
 
-M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low), so the 72 um pair stays and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
+M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
 
-Follower output and sink margin at ss_cold_low: the IF outputs sit at 0.277 V at the quiescent point (core IF node 1.156 V), the sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV that the plan asks at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit, and the trough at the P1dB input itself is lower still. The compression testbench will give that point.
+The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. The compression testbench will give that point.
 
 Runs on the sized netlist
 -------------------------
 
-``make findings`` on the generated SKY130 netlist (commit "Equation sizer, netlist writer, bench writer and region check for both kits"):
+The netlists generated by ``cocmix size`` and ``cocmix netlist`` were run on the schematic at the six locked corners. The SKY130 gain, current and trough margin come from ``make findings``. Its M5 margin comes from the lolift testbench, which ``make findings`` runs at tt and ss_cold_low, and at the other corners from ``signoff sim signoff/mixer_sky130.toml lolift --corner CORNER --schematic``. The SG13G2 figures come from ``signoff sim signoff/mixer_sg13g2.toml BENCH --corner CORNER --schematic`` with the conversion and headroom testbenches. The M5 margin is the LO-period mean of VDS less VDSAT of M5, and the triode rule asks for -50 mV or less. The trough margin is the IF trough at an RF input of -12 dBm less the sink's model VDSAT, against +50 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - gain (dB)
-     - supply current (mA)
-     - LO-period mean VDS - VDSAT of M5 (mV)
-     - IF trough - sink VDSAT at -12 dBm (mV)
+     - sky130A gain (dB)
+     - sky130A supply current (mA)
+     - sky130A M5 margin (mV)
+     - sky130A trough margin (mV)
+     - ihp-sg13g2 gain (dB)
+     - ihp-sg13g2 supply current (mA)
+     - ihp-sg13g2 M5 margin (mV)
+     - ihp-sg13g2 trough margin (mV)
    * - tt
      - 3.49
      - 9.73
      - -72
      - 191
+     - 2.18
+     - 10.51
+     - not run
+     - 217
    * - ss_hot_low
      - 1.47
      - 7.41
      - -112
      - 99
+     - 3.15
+     - 8.99
+     - not run
+     - -1
    * - ss_cold_low
      - 2.46
      - 9.39
      - -63
      - 80
+     - -0.70
+     - 11.10
+     - not run
+     - 116
    * - ff_cold_high
      - 7.24
      - 12.35
      - -29
      - 275
+     - -0.23
+     - 12.71
+     - not run
+     - 422
    * - sf_hot_low
      - -0.27
      - 9.26
      - -108
      - 222
+     - 1.31
+     - 13.44
+     - not run
+     - -39
    * - fs_hot_low
      - -1.37
      - 9.53
      - -127
      - 124
+     - 1.42
+     - 13.24
+     - not run
+     - 32
 
-The LO lift at tt is +32 mV mean and +62 mV peak with the termination (M5 quiescent VDS 0.105 V, VDSAT 0.209 V), and +101 mV mean and +189 mV peak with it opened. At ss_cold_low it is +27 mV and +53 mV, and +101 mV and +189 mV opened. The sized netlist meets the triode rule at every corner but ff_cold_high, where the mean sits 29 mV under VDSAT (``cocmix:regions:vi_triode``), and its wider follower keeps the sinks 80 mV or more over VDSAT at the -12 dBm trough.
+On SKY130 the LO lift at tt is +32 mV mean and +62 mV peak with the termination (M5 quiescent VDS 0.105 V, VDSAT 0.209 V), and +101 mV mean and +189 mV peak with it opened. At ss_cold_low it is +27 mV and +53 mV, and +101 mV and +189 mV opened. The sized SKY130 netlist meets the triode rule at every corner but ff_cold_high, where the mean sits 29 mV under VDSAT (``cocmix:regions:vi_triode``). Its wider follower keeps the sinks 80 mV or more over VDSAT at the -12 dBm trough. On SG13G2 the trough margin stays under 50 mV at ss_hot_low, sf_hot_low and fs_hot_low (``cocmix:regions:sink_trough``).
+
+The predicted against simulated figures at tt and the drain voltages of M5 at tt are given in Sizing, section Predicted against simulated. The three SG13G2 budgets that led to the 854 um follower are given in Sizing, section SG13G2 output stack.

@@ -1,12 +1,12 @@
 Region check
 ============
 
-Every NMOS device of gilbert_mixer has an intended region of operation, and the region check holds each one to it with the model's own VT and VDSAT. ``::cocmix::regions::run ROOT KIT SIZES SPEC NETLIST`` writes a testbench for the block, runs it with ngspice at tt and the nominal supply of the specification, and returns the verdict of ``::cocmix::regions::judge``. The run folder is build/regions/KIT/tt/. Its .spiceinit sets one model thread and adds the kit's own spiceinit lines.
+Every NMOS device of gilbert_mixer has an intended region of operation, and the region check holds each one to it with the model's own VT and VDSAT. ``::cocmix::regions::run ROOT KIT SIZES SPEC NETLIST`` writes a testbench for the block, runs it with ngspice at tt, the nominal supply and the typical temperature of the specification (27 C, or the end of its range nearest to 27 C), and returns the verdict of ``::cocmix::regions::judge``. ``bin/cocmix sim`` calls it on the netlist that it writes from the sizes. The run folder is build/regions/KIT/. Its .spiceinit sets one model thread and adds the kit's own spiceinit lines.
 
 Testbench
 ---------
 
-``::cocmix::regions::deck KIT SIZES SPEC`` writes the testbench from the topology in cocmix/netlist.tcl and the device names of the sizes, so repeated instances (NAMEA, NAMEB) are probed as the netlist writer names them. The testbench holds no models, no netlist and no supply value. It instantiates ``gilbert_mixer`` as xdut and uses ``{vdd}`` for the supply, as the sign-off testbenches do. The run adds the kit's tt model lines, ``.param vdd=`` and an ``.include`` of the netlist after the title line.
+``::cocmix::regions::deck KIT SIZES SPEC`` writes the testbench from the topology in cocmix/netlist.tcl and the device names of the sizes, so repeated instances (NAMEA, NAMEB) are probed as the netlist writer names them. The sources, bond wires, load and simulator options come from the same builders as the conversion testbench (cocmix/benches.tcl), so the two cannot drift apart. The testbench holds no models, no netlist and no supply value. It instantiates ``gilbert_mixer`` as xdut and uses ``{vdd}`` for the supply, as the sign-off testbenches do. The run adds the kit's tt model lines, the temperature, ``.param vdd=`` and an ``.include`` of the netlist after the title line.
 
 .. list-table::
    :header-rows: 1
@@ -16,13 +16,13 @@ Testbench
    * - VDD, VSS
      - ``{vdd}`` and ground through 1 nH bond wires
    * - RFP, RFN
-     - 100 ohm differential source (50 ohm a side, in antiphase) at rf_hz, ideal DC blocks and 1 nH bond wires, at rest in the first transient and at the p1db min of the specification in the second
+     - 100 ohm differential source (50 ohm a side, in antiphase) at rf_hz, ideal DC blocks and 1 nH bond wires, at rest (``rf_on = 0``) in the first transient and at the p1db min of the specification in the second
    * - LOP, LON
      - the same source at lo_hz and lo_dbm in both transients
    * - IFP, IFN
      - 1 nH bond wires into 100 ohm
 
-The testbench runs an operating point and two transients of 20 ns with a maximum step of 5 ps and reltol 1e-4. The RF sources are changed with ``alter`` after a ``reset``, because a reset after the alter would undo it. VGS and VDS are node voltages on the chip side of the bond wires, so the VSS bond wire is not counted in VDS. VT and VDSAT are read through the ``nmos_vth`` and ``nmos_vdsat`` probes of kits/KIT/kit.tcl, in which ``{instance}`` stands for the device path (xdut.xcore.xm5, xdut.xm7).
+The testbench runs an operating point and two transients over two windows of the conversion testbench (20 ns for the shipped specifications), with a maximum step of 5 ps, reltol 1e-4, gear integration and an abstol of 0.1 nA. The RF is turned on between them with ``alterparam rf_on = 1`` followed by ``reset``, which re-evaluates the source amplitude. VGS and VDS are node voltages on the chip side of the bond wires, so the VSS bond wire is not counted in VDS. VT and VDSAT are read through the ``nmos_vth`` and ``nmos_vdsat`` probes of kits/KIT/kit.tcl, in which ``{instance}`` stands for the device path (xdut.xcore.xm5, xdut.xm7).
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The testbench runs an operating point and two transients of 20 ns with a maximum
      - first transient, mean and maximum of VDS over the last LO period
      - V-I pair (M5, M6) and the stacked V-I replica (M14)
    * - NAME_vds_trough
-     - second transient, minimum of VDS over the last 10 ns
+     - second transient, minimum of VDS over the second window
      - follower sinks (M10, M11)
 
 NAME is the instance name in lower case (xm5). Each figure is printed as a ``name = value`` line and read with ``::cocmix::figures::parse_print``.

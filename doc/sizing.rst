@@ -1,24 +1,86 @@
 Sizing
 ======
 
-``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl, which holds the instance sizes and every intermediate figure of the design, and prints the predicted figures. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix benches SPEC`` writes the testbenches of the kit, and ``bin/cocmix sim SPEC`` runs the conversion testbench and the region check at tt on the schematic. The same Tcl code sizes both kits.
+``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl, which holds the instance sizes, every intermediate figure of the design and a record of the spec it was made from, and it prints each predicted figure beside the spec's limit. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix sim SPEC`` writes the netlist and the conversion testbench of the spec into build/sim/KIT/ and runs them with the region check. The same Tcl code sizes both kits.
+
+The record holds the spec's path, as it stands in the project, and the sha256 of the checked spec dict as ``cocmix spec`` prints it. ``cocmix netlist``, ``cocmix sim`` and the layout script refuse sizes whose digest is not that of the spec they are given, and the message names both specs. The sizes of a kit therefore always belong to the last spec sized, and ``make`` remakes them from the shipped spec when they came from another one.
+
+Corners
+-------
+
+The design is sized at the typical point, tt at the spec's nominal supply and at 27 C, or at the end of the spec's temperature range nearest to 27 C when the range leaves 27 C out. Headroom is judged at the low supply (nominal times one minus the tolerance) with the ss models at both ends of the temperature range, and the lower IF output of the two counts. A table that these corners need and that is missing is built first (Device and resistor tables, section Device tables).
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec
+     - typical point
+     - headroom corners
+   * - specs/sky130A.tcl
+     - tt, 27 C, 1.8 V
+     - ss, -40 C and 125 C, 1.62 V
+   * - specs/ihp-sg13g2.tcl
+     - tt, 27 C, 1.2 V
+     - ss, -40 C and 125 C, 1.08 V
+
+On both shipped kits the cold end gives the lower output. A spec of -55 to 150 C on SKY130 moves it to ss at -55 C, where the outputs sit 8.6 mV lower and the P1dB prediction falls from -7.33 to -8.30 dBm (tests/size.test).
 
 Method
 ------
 
-Every device figure is read from the tables at tt and 27 C. Nothing uses square-law constants.
+Every device figure is read from the tables. Nothing uses square-law constants. Each step below is one procedure of cocmix/size.tcl, and every search is the one bisection of ``::cocmix::size::bisect``.
 
-1. The follower width is the narrowest that gives the budget's follower gain into 50 ohm, gm RL / (1 + (gm + gmb) RL), with RL the 50 ohm in parallel with the follower's and the sink's output conductance. gmb is the difference quotient of the drain current across VSB in the table.
-2. The V-I pair is biased at the budget's overdrive, and its quiescent VDS is placed at VDSAT minus the triode margin minus the predicted LO lift.
-3. The LO lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor.
-4. The quad width puts each switch at the budget's VGS - VT with half the V-I current.
-5. gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / |gm + gmb + gds of the V-I device + jwC|. RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
-6. The gate divider at the RF frequency (50 ohm, 1 nH, the V-I gate capacitance from ft and the 10 kohm bias resistor) and the follower gain give the conversion gain, 20 log10(2 x follower gain x core gain x divider).
-7. The sinks are sized for the budget's VDSAT, the sink mirror for twice the reference current, and the replicas from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
-8. IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair. P1dB is the lower of IIP3 - 9.6 dB and the input at which the IF swing reaches the sink VDSAT at the lowest supply with the ss, -40 C tables.
-9. The IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
+1. ``follower``: the follower width is the narrowest that gives the budget's follower gain into 50 ohm, gm RL / (1 + (gm + gmb) RL), with RL the 50 ohm in parallel with the follower's and the sink's output conductance. gmb is the difference quotient of the drain current across VSB in the table.
+2. ``vi_bias``: the V-I pair is biased at the budget's overdrive.
+3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times.
+4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor.
+5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
+6. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
+7. ``bias``: the sinks are sized for the budget's VDSAT, the sink mirror for twice the reference current, and the replicas from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
+8. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
+9. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
+10. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (with the sinks' channel-length modulation at the follower output) and the bias branches.
 
-A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line and the corner, and no file is written.
+A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
+
+The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.2 dBm on SG13G2, 2 dB under the -10.3 dBm where a scratch sweep of the conversion testbench at tt compressed by 1 dB (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=...``). The large-signal model reads -10.0 dBm there. A linear part taken at 5 mV instead of the fit read -14.2 dBm, because so small an amplitude sees the slope of one 50 mV VGS segment of the table.
+
+Predictions and limits
+----------------------
+
+``cocmix size`` prints one line a limit row of the spec, with the predicted figure, the limit, the margin (negative outside the limit) and the corner of the prediction. A row whose prediction falls outside its limit is marked MISS. A binding row that misses makes the command exit with status 1 after the sizes are written, so that they can still be netlisted and simulated. A stretch row (marked with an asterisk) that misses is printed only. Rows that the sizer does not predict (LO feedthrough, noise figure, area) are printed as none. When the spec's RF level lies less than 10 dB under the predicted P1dB, a warning says that the conversion figures are no longer small-signal.
+
+Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - sky130A predicted, margin, corner
+     - ihp-sg13g2 predicted, margin, corner
+   * - conversion gain
+     - min -4 dB
+     - 4.64 dB, +8.64 dB, tt
+     - 1.42 dB, +5.42 dB, tt
+   * - IIP3
+     - min -3 dBm
+     - 5.04 dBm, +8.04 dB, tt
+     - -2.62 dBm, +0.38 dB, tt
+   * - P1dB
+     - min -12 dBm
+     - -7.33 dBm, +4.67 dB, ss -40 C 1.62 V (sink)
+     - -10.01 dBm, +1.99 dB, tt (switch pair)
+   * - supply current
+     - max 16 mA
+     - 9.48 mA, +6.52 mA, tt
+     - 9.63 mA, +6.37 mA, tt
+   * - IF bandwidth
+     - min 150 MHz
+     - 1692 MHz, +1542 MHz, tt
+     - 1136 MHz, +986 MHz, tt
+
+On SKY130 the switch pair alone would compress at -6.20 dBm at tt, so the sink limits P1dB there. A 1.7 V spec on SKY130 predicts -25.52 dBm, a MISS of 13.52 dB, and exits 1 (tests/size.test).
 
 Budgets
 -------
@@ -59,7 +121,7 @@ The SG13G2 sink VDSAT is 0.16 V because the PSP model's vdss does not fall below
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` (conversion testbench and region check at tt on the schematic, run by ``make test``). Gain must agree within 1.5 dB and current within 15 %. The IIP3, P1dB and IF bandwidth predictions have no testbench to compare with yet.
+From ``bin/cocmix sim`` (conversion testbench and region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). Gain must agree within 1.5 dB and current within 15 %. The IIP3, P1dB and IF bandwidth predictions have no testbench of their own to compare with yet (``cocmix:prediction:unsimulated``).
 
 .. list-table::
    :header-rows: 1
@@ -79,23 +141,8 @@ From ``bin/cocmix sim`` (conversion testbench and region check at tt on the sche
      - 9.73 mA
      - 9.63 mA
      - 10.51 mA
-   * - IIP3
-     - 5.0 dBm
-     - not simulated
-     - -2.6 dBm
-     - not simulated
-   * - P1dB
-     - -7.3 dBm
-     - not simulated
-     - -12.2 dBm
-     - not simulated
-   * - IF bandwidth
-     - 1690 MHz
-     - not simulated
-     - 1140 MHz
-     - not simulated
 
-The region check at tt passes on both kits. Its worst margin is +22.4 mV for the triode rule of XM5 on SKY130 and +32.1 mV for the same rule on SG13G2. M5 sits at these drain voltages:
+The region check at tt passes on both kits. Its worst margin is +22.3 mV for the triode rule of XM5 on SKY130 and +32.2 mV for the same rule on SG13G2. M5 sits at these drain voltages in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +153,7 @@ The region check at tt passes on both kits. Its worst margin is +22.4 mV for the
      - VDS mean over the LO period
      - VDS peak
    * - sky130A
-     - 0.106 V
+     - 0.105 V
      - 0.209 V
      - 0.136 V
      - 0.166 V
@@ -114,41 +161,16 @@ The region check at tt passes on both kits. Its worst margin is +22.4 mV for the
      - 0.114 V
      - 0.242 V
      - 0.159 V
-     - 0.199 V
+     - 0.198 V
 
 The sizer's LO lift agrees with a 20 ns transient of gilbert_core alone with ideal bias to 4 mV (tests/size.test).
 
-Corners on the schematic
-------------------------
+The schematic figures at the six locked corners are given in Design review, section Runs on the sized netlist.
 
-From ``signoff sim CONFIG conversion --corner CORNER --schematic`` and the headroom testbench on the generated netlists. The last figure of each cell is the IF trough at an RF input of -12 dBm less the sink's model VDSAT, against +50 mV.
+SG13G2 output stack
+-------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - sky130A gain, current, trough margin
-     - ihp-sg13g2 gain, current, trough margin
-   * - tt
-     - 3.49 dB, 9.73 mA, +191 mV
-     - 2.18 dB, 10.51 mA, +217 mV
-   * - ss_hot_low
-     - 1.47 dB, 7.41 mA, +99 mV
-     - 3.15 dB, 8.99 mA, -1 mV
-   * - ss_cold_low
-     - 2.46 dB, 9.39 mA, +80 mV
-     - -0.70 dB, 11.10 mA, +116 mV
-   * - ff_cold_high
-     - 7.24 dB, 12.35 mA, +275 mV
-     - -0.23 dB, 12.71 mA, +422 mV
-   * - sf_hot_low
-     - -0.27 dB, 9.26 mA, +222 mV
-     - 1.31 dB, 13.44 mA, -39 mV
-   * - fs_hot_low
-     - -1.37 dB, 9.53 mA, +124 mV
-     - 1.42 dB, 13.24 mA, +32 mV
-
-The SG13G2 output stack is the tight one. With the first budget (follower gain 0.55, core gain 1.0, follower 192 um) the IF outputs sat at 0.13 V at sf_hot_low, the sinks left saturation and the gain fell to -2.36 dB there, with trough margins of -129, -20, -168 and -127 mV at ss_hot_low, ss_cold_low, sf_hot_low and fs_hot_low. Three budgets were tried with the same sizer:
+The SG13G2 output stack is the tight one. With the first budget (follower gain 0.55, core gain 1.0, follower 192 um) the IF outputs sat at 0.13 V at sf_hot_low, the sinks left saturation and the gain fell to -2.36 dB there, with trough margins of -129, -20, -168 and -127 mV at ss_hot_low, ss_cold_low, sf_hot_low and fs_hot_low. Three budgets were tried with the same sizer (``signoff sim CONFIG conversion|headroom --corner CORNER --schematic``):
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,14 @@
 Device and resistor tables
 ==========================
 
-The sizer reads every device figure from tables that cocmix builds with ngspice. ``bin/cocmix tables KIT`` writes them into tables/KIT/, and ``make tables`` does so for both kits. ``make test`` builds them again into build/tables/KIT/, and the ``[[rebuilt]]`` entry of each sign-off configuration holds the committed copies equal to the rebuilt ones.
+The sizer reads every device figure from tables that cocmix builds with ngspice. ``bin/cocmix tables KIT`` writes them into build/tables/KIT/, ``make tables`` does so for both kits, and ``bin/cocmix size`` builds a missing table of its own corners before it reads it. The tables are rebuilt in about 3 s, so they are not committed. A table is rebuilt when it is older than kits/KIT/kit.tcl or cocmix/tables.tcl.
 
-Each run of ngspice has its own folder under build/tables/work/KIT/ and runs one model thread (``set num_threads=1`` in the folder's .spiceinit). ngspice otherwise evaluates models on several threads, and two such runs pinned to two cores took 40 s where they take 0.3 s on one thread each. The runs are shared out over as many workers as the machine has cores (``-jobs N`` sets another count). A run counts only when its log ends with the deck's last echo and holds no error.
+Each run of ngspice has its own folder under build/runs/tables/KIT/ and runs one model thread (``set num_threads=1`` in the folder's .spiceinit). ngspice otherwise evaluates models on several threads, and two such runs pinned to two cores took 40 s where they take 0.3 s on one thread each. The .spiceinit also carries the kit's own lines (``spiceinit`` of kits/KIT/kit.tcl). On SKY130 these are ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, as in the kit's own ngspice start-up file, because without the HSPICE compatibility mode a multi-finger device reads its width differently and the conversion gain of the block came out 0.30 dB low. The runs are shared out over as many workers as the machine has cores (``-jobs N`` sets another count). A run counts only when its log ends with the deck's last echo and holds no error.
 
 Device tables
 -------------
 
-One table is written for each process and temperature that a locked corner uses, and one for tt at 27 C (nmos_PROCESS_TEMP.tsv, with m for a minus sign). The device is the kit's core NMOS (sky130_fd_pr__nfet_01v8, sg13_lv_nmos) at W = 10 um in one finger, with the source grounded and the body at -VSB.
+``cocmix tables`` writes one table for each process and temperature that a locked corner uses, and one for tt at 27 C (nmos_PROCESS_TEMP.tsv, with m for a minus sign and p for a decimal point). ``cocmix size`` adds the tables of its own corners (tt at the typical temperature and ss at both ends of the spec's temperature range) when a spec asks for other temperatures. The device is the kit's core NMOS (sky130_fd_pr__nfet_01v8, sg13_lv_nmos) at W = 10 um in one finger, with the source grounded and the body at -VSB.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ At the typical corner and 27 C, rsil at 1 um reads 6.86 ohm per square against t
 Figures
 -------
 
-From ``tclsh tools/table_report.tcl`` on the committed tables. The V-I device is biased at VGS - VT = 0.3 V and VSB = 0, at the VDS of the budget. The follower is 192/0.15 um at 3.5 mA.
+From ``tclsh tools/table_report.tcl`` on the tables in build/tables/. The V-I device is biased at VGS - VT = 0.3 V and VSB = 0, at the VDS of the budget. The follower is 192/0.15 um at 3.5 mA.
 
 .. list-table::
    :header-rows: 1

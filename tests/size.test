@@ -1,5 +1,29 @@
-# The sizer's equations against hand calculations, its LO lift against a
-# transient of the core alone, and the refusals that must reach it.
+proc sizesPath {} {
+    file join $::root build sky130A sizes.tcl
+}
+
+# a sizer run on a case spec rewrites build/sky130A/sizes.tcl, so each such
+# run puts the shipped sizes back afterwards
+proc sizeCase {case} {
+    set saved [sizesPath].saved
+    file copy -force [sizesPath] $saved
+    try {
+        set status [catch {exec tclsh [file join $::root bin cocmix] size \
+            [file join $::root tests cases $case] 2>@1} output]
+    } finally {
+        file rename -force $saved [sizesPath]
+    }
+    list $status $output
+}
+
+proc missLines {output} {
+    lmap line [split $output \n] {
+        if {![string match "*MISS" $line]} continue
+        lindex $line 0
+    }
+}
+
+# hand calculations
 
 test size-follower-1 {follower gain: 40 mS, 4 mS of gmb into 50 ohm is 2 / 3.2 = 0.625} -body {
     ::cocmix::figures::within_percent [::cocmix::size::follower_gain 0.04 0.004 0 50.0] 0.625 0.5
@@ -21,9 +45,26 @@ test size-core-2 {half the switching factor halves the gain} -body {
     ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.01 500.0 0.5 1.0] 1.5915 0.1
 } -result 1
 
+test size-bisect-1 {the bisection finds the square root of 2 between 1 and 2} -body {
+    lassign [::cocmix::size::bisect 1.0 2.0 40 {apply {{x} {expr {$x * $x < 2}}}}] low high
+    expr {abs($low - sqrt(2)) < 1e-9 && $high - $low < 1e-9}
+} -result 1
+
+test size-bisect-2 {the geometric bisection finds 1000 between 1 and 1e6} -body {
+    lassign [::cocmix::size::bisect 1.0 1e6 60 {apply {{x} {expr {$x < 1000}}}} log] low high
+    expr {abs($low / 1000 - 1) < 1e-6}
+} -result 1
+
+test size-dbm-1 {-30 dBm available is 28.28 mV open-circuit differential, 14.14 mV a side} -body {
+    list [format %.3f [::cocmix::size::source_dbm 0.028284]] \
+        [format %.5f [::cocmix::figures::side_amplitude -30]]
+} -result {-30.000 0.01414}
+
+# shipped sizes of sky130A
+
 set kit [::cocmix::kit::load $::root sky130A]
 set spec [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
-set design [::cocmix::size::design $kit $spec]
+set design [dict get [::cocmix::size::read $kit $spec specs/sky130A.tcl] design]
 set table [::cocmix::size::table $kit tt 27]
 
 test size-switching-1 {a 1 V LO commutes the pair almost as a square wave} -body {
@@ -36,11 +77,24 @@ test size-switching-2 {a 20 mV LO leaves the pair far from switched} -body {
     expr {[dict get $pair switching] < 0.6}
 } -result 1
 
+test size-compression-1 {the IF current grows in proportion to a small RF amplitude} -body {
+    set small [::cocmix::size::conversion_current $table $design 0.05]
+    set double [::cocmix::size::conversion_current $table $design 0.1]
+    expr {abs($double / $small - 2) < 0.05}
+} -result 1
+
+test size-compression-2 {the P1dB search lands where the fundamental is 1 dB under the fitted line} -body {
+    set amplitude [::cocmix::size::vi_compression $table $design]
+    set below [::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design] [expr {0.97 * $amplitude}]]
+    set above [::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design] [expr {1.03 * $amplitude}]]
+    list $below $above
+} -result {1 0}
+
 test size-lift-1 {LO lift of the common source against a 20 ns transient of gilbert_core alone, within 20 mV} -body {
-    set sizes [dict get [::cocmix::size::read $kit] sizes]
+    set sizes [dict get [::cocmix::size::read $kit $spec specs/sky130A.tcl] sizes]
     set netlist [file join $::root build tests lift_core.spice]
     file mkdir [file dirname $netlist]
-    ::cocmix::netlist::write $kit $sizes [dict merge $spec {file specs/sky130A.tcl}] $netlist
+    ::cocmix::netlist::write $kit $sizes specs/sky130A.tcl $netlist
     set amplitude [dict get $design lo_gate_amplitude]
     set folder [file join $::root build tests lift_core]
     set deck [list "gilbert_core alone with ideal bias and LO" [::cocmix::kit::header $kit tt typ typ] \
@@ -61,23 +115,194 @@ test size-lift-1 {LO lift of the common source against a 20 ns transient of gilb
     expr {abs($simulated - $predicted) <= 0.020}
 } -result 1
 
+# corners from the spec
+
+test size-typical-1 {the typical point is 27 C, or the end of the range nearest to it} -body {
+    lmap range {{-40 125} {50 125} {-55 0}} {
+        ::cocmix::size::typical_temp [dict create temperatures [dict create min [lindex $range 0] max [lindex $range 1]]]
+    }
+} -result {27 50 0}
+
+test size-wide-1 {a spec of -55 to 150 C is judged at its own extremes, with their tables built} -body {
+    set wide [::cocmix::spec::load $::root [file join $::root tests cases spec_wide_temperature.tcl]]
+    ::cocmix::tables::ensure $kit [::cocmix::size::table_corners $wide]
+    set wideDesign [::cocmix::size::design $kit $wide]
+    list [::cocmix::size::table_corners $wide] [dict get $wideDesign headroom_corner] \
+        [expr {[dict get $wideDesign low_output_dc] < [dict get $design low_output_dc]}] \
+        [expr {[dict get $wideDesign p1db_dbm] < [dict get $design p1db_dbm]}] \
+        [file exists [::cocmix::tables::device_file $kit ss 150]]
+} -result {{{tt 27} {ss -55} {ss 150}} {ss, -55 C, 1.62 V} 1 1 1}
+
+test size-extremes-1 {the headroom takes the lower output of the two ends, in either order} -body {
+    set cold [dict create process ss temp -40 vdd 1.62]
+    set hot [dict create process ss temp 125 vdd 1.62]
+    set forward [dict get [::cocmix::size::headroom_at $kit $spec $design [list $cold $hot]] headroom_corner]
+    set backward [dict get [::cocmix::size::headroom_at $kit $spec $design [list $hot $cold]] headroom_corner]
+    list $forward $backward
+} -result {{ss, -40 C, 1.62 V} {ss, -40 C, 1.62 V}}
+
+# predictions against the spec's limits
+
+proc reportOf {limits design {rfDbm -30}} {
+    set spec [dict create limits $limits rf_dbm $rfDbm]
+    set base [dict create typical "tt, 27 C, 1.8 V" p1db_corner "tt, 27 C, 1.8 V" \
+        gain_db 3.0 iip3_dbm 0.0 p1db_dbm -5.0 supply_ma 10.0 if_bandwidth 500e6]
+    ::cocmix::size::report $spec [dict merge $base $design]
+}
+
+test size-report-1 {a gain 0.01 dB under its min is a miss} -body {
+    reportOf {conversion_gain {min -4 unit dB}} {gain_db -4.01}
+} -output "*MISS*" -match glob -result conversion_gain
+
+test size-report-2 {a gain 0.01 dB over its min is met} -body {
+    reportOf {conversion_gain {min -4 unit dB}} {gain_db -3.99}
+} -result {}
+
+test size-report-3 {a current 0.01 mA over its max is a miss, 0.01 mA under is met} -body {
+    list [reportOf {supply_current {max 16 unit mA}} {supply_ma 16.01}] \
+        [reportOf {supply_current {max 16 unit mA}} {supply_ma 15.99}]
+} -output "*" -match glob -result {supply_current {}}
+
+test size-report-4 {a stretch row that misses is printed but does not bind} -body {
+    reportOf {if_bandwidth {min 2000 stretch true unit MHz}} {if_bandwidth 500e6}
+} -output "*if_bandwidth*MISS*" -match glob -result {}
+
+test size-report-5 {two missed rows are both returned, in the order of the spec} -body {
+    list [reportOf {iip3 {min -3 unit dBm} p1db {min -12 unit dBm}} {iip3_dbm -4 p1db_dbm -13}] \
+        [reportOf {p1db {min -12 unit dBm} iip3 {min -3 unit dBm}} {iip3_dbm -4 p1db_dbm -13}]
+} -output "*" -match glob -result {{iip3 p1db} {p1db iip3}}
+
+test size-report-6 {a row without a prediction is printed as such} -body {
+    reportOf {lo_feedthrough {max -30 unit dBm}} {}
+} -output "*lo_feedthrough*none*" -match glob -result {}
+
+test size-report-7 {an RF level 9.9 dB under the predicted P1dB is warned of} -body {
+    reportOf {p1db {min -12 unit dBm}} {p1db_dbm -5.0} -14.9
+} -errorOutput "*warning: key 'rf_dbm' is -14.9 dBm, 9.9 dB under*" -match glob -result {}
+
+test size-report-8 {an RF level 10.1 dB under the predicted P1dB is not} -body {
+    reportOf {p1db {min -12 unit dBm}} {p1db_dbm -5.0} -15.1
+} -errorOutput "" -result {}
+
+test size-report-9 {a design without a predicted figure fails} -body {
+    ::cocmix::size::report [dict create limits {iip3 {min -3 unit dBm}} rf_dbm -30] \
+        [dict create typical tt p1db_dbm -5]
+} -returnCodes error -match glob -result "*iip3_dbm*"
+
+# whole runs of the sizer
+
+test size-miss-1 {a 1.7 V spec predicts a P1dB under its limit, prints a MISS line and exits non-zero} -body {
+    lassign [sizeCase spec_low_supply.tcl] status output
+    list $status [missLines $output] [string match "*predicted p1db of tests/cases/spec_low_supply.tcl misses its limit*" $output]
+} -result {1 p1db 1}
+
+test size-shipped-1 {the shipped specs size without a miss} -body {
+    lmap name {sky130A ihp-sg13g2} {
+        set file [file join $::root build $name sizes.tcl]
+        set kitData [::cocmix::kit::load $::root $name]
+        set shipped [::cocmix::spec::load $::root [file join $::root specs $name.tcl]]
+        set sized [::cocmix::size::read $kitData $shipped specs/$name.tcl]
+        ::cocmix::size::report $shipped [dict get $sized design]
+    }
+} -output "*" -match glob -result {{} {}}
+
 test size-refuse-1 {a spec of a kit that is not on this machine never reaches the sizer, and nothing is written} -body {
-    set before [file mtime [file join $::root build sky130A sizes.tcl]]
+    set before [file mtime [sizesPath]]
     set status [catch {exec [file join $::root bin cocmix] size [file join $::root tests cases spec_nokit.tcl] 2>@1} output]
-    list $status [string match "*kit*nokit*" $output] [expr {[file mtime [file join $::root build sky130A sizes.tcl]] == $before}]
+    list $status [string match "*kit*nokit*" $output] [expr {[file mtime [sizesPath]] == $before}]
 } -result {1 1 1}
 
 test size-refuse-2 {a triode margin that leaves no VDS names its budget line and the corner} -body {
     set tight [dict replace $kit budget [dict replace [dict get $kit budget] vi_triode_margin 0.5]]
     ::cocmix::size::design $tight $spec
-} -returnCodes error -match glob -result "*budget line 'vi_triode_margin' cannot be met at tt*"
+} -returnCodes error -match glob -result "*budget line 'vi_triode_margin' cannot be met at tt, 27 C, 1.8 V*"
 
 test size-refuse-3 {a missing budget line is named} -body {
     set short [dict replace $kit budget [dict remove [dict get $kit budget] core_gain]]
     ::cocmix::size::design $short $spec
 } -returnCodes error -match glob -result "*no budget line 'core_gain'*"
 
-test size-refuse-4 {an overdrive whose quiescent VDS falls below the tables names its budget line} -body {
+# An overdrive of 0.25 V was refused while the common-source bisection probed
+# VDS under the table; its quiescent VDS is 0.092 V, inside the table.
+test size-refuse-4 {an overdrive of 0.25 V sizes, with its quiescent VDS inside the table} -body {
     set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.25]]
+    set lowDesign [::cocmix::size::design $low $spec]
+    expr {[dict get $lowDesign vi_vds_quiet] > 0.05 && [dict get $lowDesign vi_vds_quiet] < 0.1}
+} -result 1
+
+test size-refuse-6 {an overdrive whose quiescent VDS falls below the tables names its budget line} -body {
+    set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.12]]
     ::cocmix::size::design $low $spec
 } -returnCodes error -match glob -result "*budget line 'vi_overdrive' cannot be met at tt*past the table*"
+
+test size-refuse-5 {an LO of 15 dBm that the V-I pair cannot carry is refused with the key named} -body {
+    lassign [sizeCase spec_strong_lo.tcl] status output
+    list $status [string match "*budget line*'lo_dbm' = 15*" $output]
+} -result {1 1}
+
+# sizes made from another spec
+
+proc withTrialSizes {script} {
+    set saved [sizesPath].saved
+    file copy -force [sizesPath] $saved
+    try {
+        set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]]
+        ::cocmix::size::write $::kit $trial tests/cases/spec_trial_level.tcl $::design
+        uplevel 1 $script
+    } finally {
+        file rename -force $saved [sizesPath]
+    }
+}
+
+test size-other-1 {netlist refuses sizes made from another spec and names both} -body {
+    withTrialSizes {
+        set status [catch {exec tclsh [file join $::root bin cocmix] netlist [file join $::root specs sky130A.tcl] \
+            -out [file join $::root build tests other_spec.spice] 2>@1} output]
+    }
+    list $status [string match "*made from tests/cases/spec_trial_level.tcl*not from specs/sky130A.tcl*" $output] \
+        [file exists [file join $::root build tests other_spec.spice]]
+} -result {1 1 0}
+
+test size-other-2 {sim refuses sizes made from another spec and names both} -body {
+    withTrialSizes {
+        set status [catch {exec tclsh [file join $::root bin cocmix] sim [file join $::root specs sky130A.tcl] 2>@1} output]
+    }
+    list $status [string match "*made from tests/cases/spec_trial_level.tcl*not from specs/sky130A.tcl*" $output]
+} -result {1 1}
+
+test size-other-3 {the trial spec itself is accepted by the same check} -body {
+    withTrialSizes {
+        set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]]
+        set sized [::cocmix::size::read $::kit $trial tests/cases/spec_trial_level.tcl]
+    }
+    dict get $sized spec file
+} -result tests/cases/spec_trial_level.tcl
+
+test size-other-4 {sizes that record no spec are refused} -body {
+    set saved [sizesPath].saved
+    file copy -force [sizesPath] $saved
+    try {
+        set handle [open [sizesPath] w]
+        puts $handle "dict create sizes {} design {}"
+        close $handle
+        ::cocmix::size::read $kit $spec specs/sky130A.tcl
+    } finally {
+        file rename -force $saved [sizesPath]
+    }
+} -returnCodes error -match glob -result "*records no spec*"
+
+test size-other-5 {missing sizes are refused with the command that makes them} -body {
+    set saved [sizesPath].saved
+    file rename -force [sizesPath] $saved
+    try {
+        ::cocmix::size::read $kit $spec specs/sky130A.tcl
+    } finally {
+        file rename -force $saved [sizesPath]
+    }
+} -returnCodes error -match glob -result "*run cocmix size specs/sky130A.tcl first*"
+
+test size-margin-1 {a row with both bounds takes the nearer one, from either side} -body {
+    lmap value {5 9 1 -1 11} {
+        ::cocmix::size::margin $value {min 0 max 10 unit dB}
+    }
+} -result {5 1 1 -1 -1}

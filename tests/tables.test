@@ -38,7 +38,9 @@ foreach {kitName length vsb vds vgs} {
     sky130A 0.3 0.3 0.6 1.025
     ihp-sg13g2 0.15 0.3 0.45 0.725
 } {
-    set table [::cocmix::tables::read_device [file join $::root tables $kitName nmos_tt_27.tsv]]
+    set kit [::cocmix::kit::load $::root $kitName]
+    ::cocmix::tables::ensure $kit {{tt 27}}
+    set table [::cocmix::tables::read_device [::cocmix::tables::device_file $kit tt 27]]
     set direct [directOp $kitName $length $vsb $vds $vgs]
     foreach field {id_w gm_id gds_id ft_hz vdsat vth} {
         test tables-direct-$kitName-$field "interpolated $field off the grid agrees with a direct operating point within 2 %" -body {
@@ -53,7 +55,7 @@ foreach {kitName resistor width kitSheet} {
     ihp-sg13g2 rsil 1 7.0
     sky130A sky130_fd_pr__res_high_po 2.85 325.0
 } {
-    set file [file join $::root tables $kitName resistors.tsv]
+    set file [::cocmix::tables::resistor_file [::cocmix::kit::load $::root $kitName]]
     test tables-sheet-$resistor "typical sheet resistance of $resistor is the kit's $kitSheet ohm within 5 %" -body {
         set rsh [dict get [::cocmix::tables::resistor [::cocmix::tables::read_resistors $file] \
             $resistor $width typ 27] rsh]
@@ -84,7 +86,7 @@ foreach {case message} {
     } -returnCodes error -match glob -result $message
 }
 
-set table [::cocmix::tables::read_device [file join $::root tables sky130A nmos_tt_27.tsv]]
+set table [::cocmix::tables::read_device [::cocmix::tables::device_file [::cocmix::kit::load $::root sky130A] tt 27]]
 
 test tables-past-1 {a VGS just past the top of the table is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.3 0 0.5 1.8001
@@ -129,3 +131,24 @@ test tables-pdk-root-1 {with PDK_ROOT unset no kit is found} -body {
     set ::env(PDK_ROOT) $saved
     list $status $message
 } -result {1 {PDK_ROOT is not set, so no kit can be found}}
+
+test tables-temp-1 {temperatures name their tables with m for minus and p for a point} -body {
+    lmap temp {-40 125 27 -55 27.5 150.0} {::cocmix::tables::temp_name $temp}
+} -result {m40 125 27 m55 27p5 150}
+
+test tables-temp-2 {a temperature that is not a number is refused} -body {
+    ::cocmix::tables::temp_name hot
+} -returnCodes error -match glob -result "*temperature 'hot' is not a number*"
+
+test tables-ensure-1 {a missing table is built before it is read, and a present one is kept} -body {
+    set kit [::cocmix::kit::load $::root sky130A]
+    set path [::cocmix::tables::device_file $kit ff 125]
+    file delete -force $path
+    set keep [::cocmix::tables::device_file $kit tt 27]
+    set before [file mtime $keep]
+    after 1100
+    ::cocmix::tables::ensure $kit {{tt 27} {ff 125}}
+    set table [::cocmix::tables::read_device $path]
+    list [file exists $path] [expr {[file mtime $keep] == $before}] \
+        [expr {[::cocmix::tables::lookup $table id_w 0.15 0 0.5 1.0] > 0}]
+} -output "*building the tables nmos_ff_125.tsv of sky130A*" -match glob -result {1 1 1}

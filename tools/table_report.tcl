@@ -1,4 +1,4 @@
-# figures read from the committed device tables, for doc/tables.rst
+# figures read from the device tables for doc/tables.rst; missing tables are built first
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require cocmix
@@ -13,8 +13,10 @@ proc overdriveBias {table length vds overdrive} {
 }
 
 foreach {kit viLength viVds followerVds} {sky130A 0.3 0.15 1.4 ihp-sg13g2 0.13 0.08 0.9} {
-    foreach {corner file} {tt nmos_tt_27.tsv ss_cold_low nmos_ss_m40.tsv} {
-        set table [::cocmix::tables::read_device [file join $root tables $kit $file]]
+    set kitData [::cocmix::kit::load $root $kit]
+    ::cocmix::tables::ensure $kitData {{tt 27} {ss -40}}
+    foreach {corner process temp} {tt tt 27 ss_cold_low ss -40} {
+        set table [::cocmix::tables::read_device [::cocmix::tables::device_file $kitData $process $temp]]
         lassign [overdriveBias $table $viLength $viVds 0.3] vgs vth vdsat
         puts [format "%-10s %-11s V-I L %.2f um, VDS %.2f V, VGS-VT 0.3 V: VGS %.3f V, VT %.3f V, VDSAT %.3f V" \
             $kit $corner $viLength $viVds $vgs $vth $vdsat]

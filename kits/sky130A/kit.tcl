@@ -4,7 +4,9 @@ dict create \
     pdk sky130A \
     limits signoff/mixer_sky130.limits.toml \
     signoff signoff/mixer_sky130.toml \
-    spiceinit {} \
+    spiceinit [join {
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"} \n] \
     header [dict create \
         process {tt tt ss ss ff ff sf sf fs fs} \
         res {typ nom low low high high} \
