@@ -36,7 +36,6 @@ proc ::cocmix::benches::main {root arguments} {
     puts "[llength $written] benches for [dict get $kit name] in [::cocmix::spec::relative $root $out] from $source"
 }
 
-# every deck is built before any is written
 proc ::cocmix::benches::decks {kit spec source} {
     if {![dict exists $kit probes]} {
         error "kits/[dict get $kit name]/kit.tcl has no key 'probes'"
@@ -50,8 +49,8 @@ proc ::cocmix::benches::decks {kit spec source} {
         headroom [::cocmix::benches::headroom $kit $spec $source $mixing]
 }
 
-# all .new files are written before the first rename, so a failed write
-# leaves every previous bench in place
+# Every .new file is written before the first rename, so that a failed write
+# leaves the previous benches in place.
 proc ::cocmix::benches::write {out decks} {
     file mkdir $out
     set staged {}
@@ -82,9 +81,9 @@ proc ::cocmix::benches::gcd {a b} {
     return $a
 }
 
-# The window is the shortest span that holds whole periods of the common
-# divisor of the tones and whole steps, and is at least 10 ns long. The
-# first window is dropped to let the bias and the DC blocks settle.
+# The window is the shortest span of whole steps that holds whole periods of
+# the common divisor of the tones, and is at least 10 ns long. The first
+# window is dropped to let the bias and the DC blocks settle.
 proc ::cocmix::benches::timing {spec keys} {
     variable step
     variable shortest
@@ -117,7 +116,7 @@ proc ::cocmix::benches::timing {spec keys} {
         stop [expr {2 * $window}] samples $samples
 }
 
-# number formats: 2.4g in element lines, 100e6 in expressions, 10n and 5p for times
+# number formats
 proc ::cocmix::benches::suffixed {value} {
     foreach {scale suffix} {1e9 g 1e6 meg 1e3 k} {
         if {abs($value) >= $scale} {
@@ -177,7 +176,7 @@ proc ::cocmix::benches::probe {kit key instance} {
     string map [list {{instance}} $instance] [dict get $probes $key]
 }
 
-# available power from 100 ohm differential, as the amplitude a side
+# amplitude a side
 proc ::cocmix::benches::amplitude {name dbm} {
     return ".param $name = {sqrt(8*100*1e-3*pwr(10, $dbm/10))/2}"
 }
@@ -235,16 +234,17 @@ proc ::cocmix::benches::if_load {} {
         "rload ifpl ifnl 100"
 }
 
-# supply, driven RF and LO ports, IF load and the opening of the control block
+# driven ports and load
 proc ::cocmix::benches::driven_body {spec} {
     concat [::cocmix::benches::supply] {""} [::cocmix::benches::rf_driven $spec] {""} \
         [::cocmix::benches::lo_driven $spec] {""} [::cocmix::benches::if_load] {""} \
         [::cocmix::benches::control_start] {""}
 }
 
-# the first time step stalled at the supply node behind its bond wire on
-# SG13G2 at ss_cold_low: gear integration cured the clean netlist, and an
-# abstol of 0.1 nA the faulted ones, each moving the clean figures by under 0.002 dB
+# Gear integration and an abstol of 0.1 nA are set because the first time step
+# stalled at the supply node behind its bond wire on SG13G2 at ss_cold_low.
+# Gear cured the clean netlist and the abstol the faulted ones, and each moves
+# the clean figures by under 0.002 dB.
 proc ::cocmix::benches::control_start {} {
     list ".control" "set noaskquit" "option reltol=1e-4" "option method=gear" "option abstol=1e-10"
 }
@@ -349,7 +349,7 @@ proc ::cocmix::benches::startup {source} {
     join $lines \n
 }
 
-# mean and peak of the quad common sources over the last LO period
+# lift, last LO period
 proc ::cocmix::benches::lo_period {suffix from to} {
     set range "from=$from to=$to"
     list \

@@ -1,7 +1,6 @@
 namespace eval ::cocmix::figures {}
 
-# "name = value" lines of an ngspice print; a wanted name whose line does
-# not end in one finite number stops the parse
+# ngspice print lines
 proc ::cocmix::figures::parse_print {text wanted} {
     set figures [dict create]
     foreach line [split $text \n] {
@@ -23,7 +22,7 @@ proc ::cocmix::figures::parse_print {text wanted} {
     return [::cocmix::figures::require $figures $wanted "from the simulator output"]
 }
 
-# one line of signoff sim: "BENCH CORNER: a=1, b=2"
+# one signoff sim line
 proc ::cocmix::figures::parse_sim {text bench corner wanted} {
     set found 0
     foreach line [split $text \n] {
@@ -74,8 +73,7 @@ proc ::cocmix::figures::within_percent {measured expected percent} {
     expr {abs($measured - $expected) <= abs($expected) * $percent / 100.0}
 }
 
-# open-circuit amplitude a side of a 100 ohm differential source of this
-# available power
+# open-circuit amplitude a side
 proc ::cocmix::figures::side_amplitude {dbm} {
     expr {sqrt(8 * 100 * 1e-3 * pow(10, $dbm / 10.0)) / 2}
 }

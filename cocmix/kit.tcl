@@ -1,7 +1,6 @@
 namespace eval ::cocmix::kit {}
 
-# a kit is a folder kits/NAME with kit.tcl, which returns a dict, and a
-# process kit of the same PDK name under PDK_ROOT
+# kits/NAME/kit.tcl and its PDK
 proc ::cocmix::kit::load {root name} {
     if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
         error "kit '$name' is not a kit name"
@@ -32,7 +31,7 @@ proc ::cocmix::kit::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# the [[corner]] tables of a locked limits file, as a list of dicts
+# corner tables of the limits
 proc ::cocmix::kit::corners {kit} {
     set file [file join [dict get $kit root] [dict get $kit limits]]
     if {![file exists $file]} {
@@ -78,7 +77,7 @@ proc ::cocmix::kit::corners {kit} {
     return $corners
 }
 
-# deck lines that load the models of one process, resistor and capacitor corner
+# model lines of one corner
 proc ::cocmix::kit::header {kit process res cap} {
     set map [list {$PDK_ROOT} [::cocmix::kit::pdk_root]]
     set header [dict get $kit header]

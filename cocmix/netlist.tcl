@@ -1,6 +1,5 @@
 namespace eval ::cocmix::netlist {
-    # cell, instance, kind, pins, role; an instance with a count in the sizes
-    # is repeated as NAMEA, NAMEB ... (never m=, which ngspice can drop)
+    # instance, kind, pins and role
     variable topology {
         gilbert_core {
             ports {IFCP IFCN LOP LON RFP RFN VDD VSS}
@@ -81,7 +80,7 @@ namespace eval ::cocmix::netlist {
     }
 }
 
-# instance name, cell, kind, pins and role of every device, repeats expanded
+# every device, repeats expanded
 proc ::cocmix::netlist::devices {sizes} {
     variable topology
     set devices {}
@@ -101,6 +100,8 @@ proc ::cocmix::netlist::devices {sizes} {
     return $devices
 }
 
+# A count in the sizes is written as NAMEA, NAMEB ... and never as m=, which
+# ngspice can drop.
 proc ::cocmix::netlist::instances {sizes name} {
     if {![dict exists $sizes $name]} {
         error "the sizes have no entry for $name"

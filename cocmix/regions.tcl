@@ -4,7 +4,7 @@ namespace eval ::cocmix::regions {
     variable windowLow -0.050
     variable windowHigh 0.100
 
-    # role -> rules, each a rule name, a check and the figure it judges
+    # rules of each role
     variable rules {
         quad {
             threshold_low threshold_low vgs
@@ -35,14 +35,13 @@ namespace eval ::cocmix::regions {
         }
     }
 
-    # figures printed for every probed device, and the roles that need more
+    # printed figures by role
     variable quiescent {vgs vds vth vdsat}
     variable loPeriod {vi replica_vi}
     variable trough {sink}
 }
 
-# deck-level net names of every cell, from the block down; a port of a cell
-# takes the net of the pin it is placed on
+# deck net names per cell
 proc ::cocmix::regions::scopes {cell path ports} {
     set topology $::cocmix::netlist::topology
     set scopes [dict create $cell [dict create path $path ports $ports]]
@@ -74,8 +73,7 @@ proc ::cocmix::regions::net {scopes cell name} {
     return [dict get $scope path].[string tolower $name]
 }
 
-# the NMOS devices of a judged role, each with its path and its drain, gate
-# and source nets in the deck
+# NMOS devices of judged roles
 proc ::cocmix::regions::probed {sizes} {
     variable block
     variable rules
@@ -170,8 +168,7 @@ proc ::cocmix::regions::deck {kit sizes spec} {
         lappend deck "print ${figure}_vgs ${figure}_vds ${figure}_vth ${figure}_vdsat"
     }
 
-    # last LO period, RF at rest; measures get names of their own because
-    # meas prints its window on the same line
+    # LO period, RF at rest
     lappend deck "" "tran $step $stop 0 $step"
     foreach device $devices {
         if {[dict get $device role] ni $loPeriod} {
@@ -179,6 +176,9 @@ proc ::cocmix::regions::deck {kit sizes spec} {
         }
         set figure [dict get $device figure]
         lappend deck "let ${figure}_vds_wave = v([dict get $device drain]) - v([dict get $device source])"
+
+        # Each measure gets a name of its own, because meas prints its window
+        # on the same line.
         lappend deck "meas tran ${figure}_vds_mean_meas avg ${figure}_vds_wave from=$period to=$stop"
         lappend deck "meas tran ${figure}_vds_peak_meas max ${figure}_vds_wave from=$period to=$stop"
         lappend deck "let ${figure}_vds_mean = ${figure}_vds_mean_meas"
@@ -186,7 +186,7 @@ proc ::cocmix::regions::deck {kit sizes spec} {
         lappend deck "print ${figure}_vds_mean ${figure}_vds_peak"
     }
 
-    # sink trough with RF at the P1dB limit
+    # trough at the P1dB limit
     lappend deck "" "alterparam rf_on = 1" "reset" "tran $step $stop 0 $step"
     foreach device $devices {
         if {[dict get $device role] ni $trough} {
@@ -226,7 +226,7 @@ proc ::cocmix::regions::margin {check figure values} {
     error "no region check named '$check'"
 }
 
-# every rule of every probed device, with its margin in V (negative is a miss)
+# margins in V, negative misses
 proc ::cocmix::regions::judge {kit sizes figures} {
     variable rules
     set results [dict create]
@@ -266,7 +266,7 @@ proc ::cocmix::regions::judge {kit sizes figures} {
     dict create pass $pass devices $results worst $worst
 }
 
-# the deck at the typical point of the spec, with the netlist included
+# run at the typical point
 proc ::cocmix::regions::run {root kit sizes spec netlist} {
     set folder [file join $root build regions [dict get $kit name]]
     set output [::cocmix::sim::run_deck $kit $folder [::cocmix::regions::deck $kit $sizes $spec] \

@@ -1,5 +1,5 @@
 namespace eval ::cocmix::sim {
-    # figure of the conversion testbench, predicted figure, kind of tolerance, tolerance
+    # simulated against predicted figures
     variable compared {
         gain_db gain_db dB 1.5
         supply_ma supply_ma percent 15
@@ -52,7 +52,7 @@ proc ::cocmix::sim::main {root arguments} {
     close $handle
     file rename -force $path.new $path
 
-    # region of every device, quiescent and over the LO period
+    # device regions
     set regions [::cocmix::regions::run $root $kit $sizes $spec $netlist]
     set worst [dict get $regions worst]
     puts [format "regions    worst margin %+.1f mV, %s %s" [expr {1e3 * [dict get $worst margin]}] \
@@ -76,9 +76,8 @@ proc ::cocmix::sim::main {root arguments} {
     }
 }
 
-# One ngspice run in its own folder, with the kit's typical models, the
-# temperature, {vdd} and the netlist put after the title line. ngspice can
-# exit 0 after a failed analysis, so the log must hold the last printed mark.
+# The log must hold the last printed mark, because ngspice can exit 0 after a
+# failed analysis.
 proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} {
@@ -101,7 +100,6 @@ proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
     return $output
 }
 
-# rows of figure, predicted, simulated, difference, tolerance, met or miss
 proc ::cocmix::sim::compare {design simulated} {
     variable compared
     set rows {}

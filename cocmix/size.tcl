@@ -5,10 +5,10 @@ namespace eval ::cocmix::size {
     variable typicalTemp 27
     variable fitSteps {0.05 0.1}
 
-    # an RF level this close to the predicted P1dB is no longer small-signal
+    # small-signal margin in dB
     variable smallSignal 10
 
-    # limit row, predicted figure, scale to the row's unit, unit
+    # row, figure, scale and unit
     variable predicted {
         conversion_gain {gain_db 1 dB}
         iip3 {iip3_dbm 1 dBm}
@@ -17,7 +17,7 @@ namespace eval ::cocmix::size {
         if_bandwidth {if_bandwidth 1e-6 MHz}
     }
 
-    # the spec keys that each budget line reads
+    # spec keys per budget line
     variable specKeys {
         follower_gain {{supply nominal}}
         vi_overdrive {lo_dbm lo_hz}
@@ -47,14 +47,12 @@ proc ::cocmix::size::main {root arguments} {
     }
 }
 
-# typical point: tt at 27 C, or at the end of the spec's range nearest to it
 proc ::cocmix::size::typical_temp {spec} {
     variable typicalTemp
     expr {min(max($typicalTemp, [dict get $spec temperatures min]), [dict get $spec temperatures max])}
 }
 
-# headroom is judged at the low supply with the slow models at both ends of
-# the temperature range
+# headroom corners
 proc ::cocmix::size::extremes {spec} {
     set low [expr {[dict get $spec supply nominal] * (1 - [dict get $spec supply tolerance])}]
     set found {}
@@ -96,8 +94,7 @@ proc ::cocmix::size::infeasible {line corner message} {
     error "budget line '$line' cannot be met at $corner: $message"
 }
 
-# the point where a test that holds below it and fails above it turns over,
-# halving the interval a fixed number of times; geometric for widths
+# bisection, geometric for widths
 proc ::cocmix::size::bisect {low high steps below {scale linear}} {
     for {set step 0} {$step < $steps} {incr step} {
         if {$scale eq "log"} {
@@ -123,8 +120,6 @@ proc ::cocmix::size::gmb {table length vsb vds vgs} {
     expr {($idLow - $idHigh) / ($high - $low)}
 }
 
-# the switch pair of one V-I device over one LO period: the common source
-# solves W_sw (id(VG1 - VS) + id(VG2 - VS)) = W_vi id_vi(VGS_rf, VS)
 proc ::cocmix::size::switch_pair {table design loAmplitude} {
     variable pi
     variable phases
@@ -151,7 +146,8 @@ proc ::cocmix::size::switch_pair {table design loAmplitude} {
         switching [expr {$fundamental / (4 / $pi)}]
 }
 
-# common source of a switch pair on one V-I device, and the three currents there
+# The common source of a switch pair on one V-I device solves
+# W_sw (id(VG1 - VS) + id(VG2 - VS)) = W_vi id_vi(VGS_rf, VS).
 proc ::cocmix::size::common_source {table design gate1 gate2 gateRf high steps} {
     set test [list ::cocmix::size::switches_carry_more $table $design $gate1 $gate2 $gateRf]
     set source [expr {[tcl::mathop::+ {*}[::cocmix::size::bisect 0.01 $high $steps $test]] / 2.0}]
@@ -174,7 +170,7 @@ proc ::cocmix::size::pair_currents {table design gate1 gate2 gateRf source} {
     list $i1 $i2 $iv
 }
 
-# below the table's lowest VDS the triode current is taken as linear in VDS
+# The triode current is taken as linear in VDS below the lowest tabled VDS.
 proc ::cocmix::size::vi_density {table length vds vgs} {
     set lowest [lindex [dict get $table grid vds] 0]
     if {$vds < $lowest} {
@@ -189,7 +185,7 @@ proc ::cocmix::size::switch_current {table length vsb vds vgs width} {
     set lowest [lindex [dict get $table curves [list [expr {double($length)}] 0.0 [lindex $curve 0]]] 0 0]
     if {$vgs < $lowest} {
         set atLowest [::cocmix::tables::lookup $table id_w $length $vsb $vds $lowest]
-        # below the table the switch is off; 90 mV a decade stands in
+        # The switch is off below the table, so a slope of 90 mV a decade stands in.
         return [expr {$width * $atLowest * pow(10, ($vgs - $lowest) / 0.09)}]
     }
     expr {$width * [::cocmix::tables::lookup $table id_w $length $vsb $vds $vgs]}
@@ -207,8 +203,7 @@ proc ::cocmix::size::range {count} {
     return $values
 }
 
-# A table error inside a step is reported as the budget line of that step,
-# with the spec keys that the step reads.
+# errors named by budget line
 proc ::cocmix::size::design {kit spec} {
     variable stage {follower_gain tt}
     variable specKeys
@@ -233,7 +228,7 @@ proc ::cocmix::size::stage {line corner} {
     variable stage [list $line $corner]
 }
 
-# the steps of the method in doc/sizing.rst, each adding to the design
+# steps of doc/sizing.rst
 proc ::cocmix::size::steps {kit spec} {
     set typical [dict create process tt temp [::cocmix::size::typical_temp $spec] \
         vdd [dict get $spec supply nominal]]
@@ -255,7 +250,7 @@ proc ::cocmix::size::steps {kit spec} {
     ::cocmix::size::typical_figures $kit $tt $design
 }
 
-# step 1: follower current and width for its gain into 50 ohm
+# step 1, follower width
 proc ::cocmix::size::follower {kit tt design} {
     ::cocmix::size::stage follower_gain [dict get $design typical]
     set current [::cocmix::size::budget $kit follower_current]
@@ -263,7 +258,7 @@ proc ::cocmix::size::follower {kit tt design} {
     set outputDc [::cocmix::size::budget $kit output_dc]
     set vds [expr {[dict get $design vdd] - [::cocmix::size::budget $kit if_drop] - $outputDc}]
 
-    # the sink's own output conductance loads the 50 ohm as well
+    # sink output conductance
     set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
     set sinkLength [dict get $design sink_length]
     set sinkVgs [::cocmix::size::vgs_for_vdsat $tt $sinkLength $outputDc $sinkVdsat]
@@ -301,7 +296,7 @@ proc ::cocmix::size::follower_at {tt design current outputDc vds sinkGds width} 
         gain [::cocmix::size::follower_gain $gm $gmb [expr {$gds + $sinkGds}] 50.0]
 }
 
-# step 2: V-I pair bias at the budget's overdrive
+# step 2, V-I bias
 proc ::cocmix::size::vi_bias {kit tt design} {
     ::cocmix::size::stage vi_overdrive [dict get $design typical]
     set length [dict get $design vi_length]
@@ -315,8 +310,7 @@ proc ::cocmix::size::vi_bias {kit tt design} {
     return $design
 }
 
-# steps 3 and 4: quad near threshold at half the V-I current, and the LO
-# lift of the common source, iterated together
+# steps 3-4, quad and lift
 proc ::cocmix::size::switch_quad {kit spec tt design} {
     variable pi
     variable bond
@@ -359,8 +353,7 @@ proc ::cocmix::size::switch_quad {kit spec tt design} {
     return $design
 }
 
-# step 5: gm at the LO-period mean VDS, the gate divider at the RF frequency,
-# and the share of the RF current that reaches the conducting switch
+# step 5, transconductance
 proc ::cocmix::size::transconductance {kit spec tt design} {
     variable pi
     variable bond
@@ -376,8 +369,7 @@ proc ::cocmix::size::transconductance {kit spec tt design} {
     dict set design vi_cgg $cgg
     dict set design divider [::cocmix::size::divider $omega $bond $cgg [::cocmix::size::budget $kit bias_resistance]]
 
-    # the RF current splits at the common source between the triode V-I
-    # device and the switch that conducts
+    # RF current share
     set quadLength [dict get $design quad_length]
     set quadWidth [dict get $design quad_width]
     set current [dict get $design core_current_lo]
@@ -392,7 +384,7 @@ proc ::cocmix::size::transconductance {kit spec tt design} {
     return $design
 }
 
-# step 5, continued: RD for the core gain
+# step 5, load resistor
 proc ::cocmix::size::load_resistor {kit tt design} {
     set coreGain [::cocmix::size::budget $kit core_gain]
     set rd [expr {$coreGain / [::cocmix::size::core_gain [dict get $design vi_gm] 1.0 \
@@ -403,7 +395,7 @@ proc ::cocmix::size::load_resistor {kit tt design} {
     return $design
 }
 
-# step 9: IF node pole and follower output pole
+# step 9, poles
 proc ::cocmix::size::poles {kit tt design} {
     variable pi
     set drainCap [::cocmix::size::budget $kit drain_cap_per_um]
@@ -424,7 +416,7 @@ proc ::cocmix::size::poles {kit tt design} {
     return $design
 }
 
-# step 7: sinks, mirrors, replicas and reference
+# step 7, bias devices
 proc ::cocmix::size::bias {kit tt design} {
     ::cocmix::size::stage sink_vdsat [dict get $design typical]
     set reference [::cocmix::size::budget $kit reference_current]
@@ -451,8 +443,7 @@ proc ::cocmix::size::bias {kit tt design} {
     return $design
 }
 
-# IF outputs and the sink margin at the P1dB limit, at the low supply with
-# the slow models at both ends of the temperature range; the lower one counts
+# headroom at the P1dB limit
 proc ::cocmix::size::headroom {kit spec design} {
     ::cocmix::size::headroom_at $kit $spec $design [::cocmix::size::extremes $spec]
 }
@@ -485,9 +476,7 @@ proc ::cocmix::size::headroom_at {kit spec design corners} {
     return $design
 }
 
-# step 8: IIP3 from the first and third orders of the V-I current, P1dB
-# from the large-signal fundamental of the same current or from the IF
-# swing reaching the sink VDSAT, whichever comes first
+# step 8, IIP3 and P1dB
 proc ::cocmix::size::linearity {kit tt design} {
     ::cocmix::size::stage linearity [dict get $design typical]
     set divider [dict get $design divider]
@@ -507,19 +496,19 @@ proc ::cocmix::size::linearity {kit tt design} {
     return $design
 }
 
-# available power of a 100 ohm differential source of this open-circuit
-# differential amplitude
+# available power, 100 ohm source
 proc ::cocmix::size::source_dbm {amplitude} {
     expr {10 * log10($amplitude ** 2 / (8 * 100) / 1e-3)}
 }
 
-# step 6: conversion gain and supply current at the typical point
+# step 6, typical figures
 proc ::cocmix::size::typical_figures {kit tt design} {
     set gain [dict get $design follower_gain]
     dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
     set bias [expr {[::cocmix::size::budget $kit reference_current] * [::cocmix::size::budget $kit reference_branches]}]
 
-    # the sinks copy the mirror at a higher VDS, so channel-length modulation adds current
+    # The sink current is scaled by its VDS, because the sinks copy the mirror
+    # at a higher VDS and channel-length modulation adds current.
     set followerCurrent [::cocmix::size::budget $kit follower_current]
     set sinkLength [dict get $design sink_length]
     set sinkVgs [dict get $design sink_vgs]
@@ -533,19 +522,18 @@ proc ::cocmix::size::typical_figures {kit tt design} {
     return $design
 }
 
-# source follower into a resistive load, with its body effect and output conductances
 proc ::cocmix::size::follower_gain {gm gmb gds load} {
     set total [expr {1.0 / (1.0 / $load + $gds)}]
     expr {$gm * $total / (1 + ($gm + $gmb) * $total)}
 }
 
-# differential IF over differential gate voltage of a double-balanced core
+# IF over gate voltage, differential
 proc ::cocmix::size::core_gain {gm rd switching share} {
     variable pi
     expr {(2 / $pi) * $switching * $share * $gm * $rd}
 }
 
-# source 50 ohm and bond wire in series, gate capacitance and bias resistor across
+# gate divider with bond wire
 proc ::cocmix::size::divider {omega bond cgg bias} {
     set gateReal [expr {1.0 / $bias}]
     set gateImag [expr {$omega * $cgg}]
@@ -573,9 +561,8 @@ proc ::cocmix::size::vdsat_below {table length vds target vgs} {
     expr {[::cocmix::tables::lookup $table vdsat $length 0 $vds $vgs] < $target}
 }
 
-# odd part of the V-I current against a gate step, with the common source
-# moved by the switch pair held at the LO mid point; the steps span several
-# VGS grid points because the interpolated table has no smooth third derivative
+# The gate steps span several VGS grid points, because the interpolated
+# table has no smooth third derivative.
 proc ::cocmix::size::vi_polynomial {table design} {
     set samples {}
     foreach step {0.05 0.1} {
@@ -584,7 +571,7 @@ proc ::cocmix::size::vi_polynomial {table design} {
         lappend samples $step [expr {($plus - $minus) / 2}]
     }
     lassign $samples x1 y1 x2 y2
-    # y = a1 x + a3 x^3 through both points
+    # odd cubic through both points
     set third [expr {($y2 / $x2 - $y1 / $x1) / ($x2 ** 2 - $x1 ** 2)}]
     set first [expr {$y1 / $x1 - $third * $x1 ** 2}]
     list $first $third
@@ -596,11 +583,10 @@ proc ::cocmix::size::vi_current {table design step} {
     lindex [::cocmix::size::common_source $table $design $vbLo $vbLo $gate 0.6 50] 3
 }
 
-# Gate amplitude at which the IF fundamental of the switch pair falls 1 dB
-# under its linear part. The pure cubic puts P1dB 9.6 dB under IIP3, but the
-# triode device does not follow that rule, so the large-signal fundamental is
-# found instead. Its linear part is fitted at 50 and 100 mV, as for IIP3,
-# because a smaller amplitude reads the slope of one VGS grid segment.
+# The large-signal fundamental is searched, because the triode device does not
+# follow the pure cubic that puts P1dB 9.6 dB under IIP3. Its linear part is
+# fitted at 50 and 100 mV, as for IIP3, because a smaller amplitude reads the
+# slope of one VGS grid segment.
 proc ::cocmix::size::vi_compression {table design} {
     variable fitSteps
     set test [list ::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design]]
@@ -613,7 +599,7 @@ proc ::cocmix::size::vi_compression {table design} {
     expr {[tcl::mathop::+ {*}[::cocmix::size::bisect [lindex $fitSteps 0] $high 8 $test log]] / 2.0}
 }
 
-# y = a1 x + a3 x^3 through the IF current at both fitting amplitudes
+# linear term, odd cubic fit
 proc ::cocmix::size::linear_part {table design} {
     variable fitSteps
     lassign $fitSteps x1 x2
@@ -628,9 +614,8 @@ proc ::cocmix::size::uncompressed {table design linear amplitude} {
     expr {20 * log10($ratio) > -1}
 }
 
-# IF current of one V-I device and its switch pair at the product of the LO
-# and RF fundamentals, with the two phases taken as independent; half an LO
-# period serves, because the other half swaps the switches
+# Half an LO period is enough, because the other half swaps the switches.
+# The LO and RF phases are taken as independent.
 proc ::cocmix::size::conversion_current {table design amplitude} {
     variable pi
     set count 8
@@ -657,14 +642,14 @@ proc ::cocmix::size::round_width {width} {
     expr {max(0.42, round($width * 100) / 100.0)}
 }
 
-# a width or length on the 0.01 um grid, printed without float noise
+# grid value without float noise
 proc ::cocmix::size::tidy {value} {
     set text [format %.2f $value]
     regsub {\.?0+$} $text {} text
     return $text
 }
 
-# every limit row beside its prediction; the binding rows that miss are returned
+# limit rows against predictions
 proc ::cocmix::size::report {spec design} {
     variable predicted
     variable smallSignal
@@ -703,7 +688,7 @@ proc ::cocmix::size::report {spec design} {
     return $misses
 }
 
-# distance inside the nearer bound, negative outside
+# margin to the nearer bound
 proc ::cocmix::size::margin {value limit} {
     set margins {}
     if {[dict exists $limit min]} {
@@ -715,7 +700,7 @@ proc ::cocmix::size::margin {value limit} {
     tcl::mathfunc::min {*}$margins
 }
 
-# finger count for a width: even, each finger no wider than the budget's
+# finger count for a width
 proc ::cocmix::size::fingers {width finger multiple} {
     set count [expr {int(ceil($width / $finger / $multiple)) * $multiple}]
     set count [expr {max($multiple, $count)}]
@@ -734,7 +719,7 @@ proc ::cocmix::size::resistor_length {kit role resistance width} {
     ::cocmix::size::tidy $length
 }
 
-# instance sizes for the netlist writer
+# instance sizes for the netlist
 proc ::cocmix::size::sizes {kit design} {
     set fixed [::cocmix::size::budget $kit fixed]
     set sizes $fixed
@@ -796,7 +781,6 @@ proc ::cocmix::size::write {kit spec name design} {
     return $path
 }
 
-# the sizes of the kit, refused unless they were made from this spec
 proc ::cocmix::size::read {kit spec name} {
     set path [::cocmix::size::path $kit]
     set shown [::cocmix::spec::relative [dict get $kit root] $path]
@@ -815,7 +799,7 @@ proc ::cocmix::size::read {kit spec name} {
     return $sized
 }
 
-# the follower's source sits at VIF - VGS(VSB = source), solved by iteration
+# follower source, by iteration
 proc ::cocmix::size::follower_output {table current width length gate vdd} {
     set output 0.3
     for {set step 0} {$step < 30} {incr step} {

@@ -1,7 +1,7 @@
 package require sha256
 
 namespace eval ::cocmix::spec {
-    # key -> the keys it holds, empty for a plain value
+    # keys and their inner keys
     variable keys {
         kit {}
         supply {nominal tolerance}
@@ -14,7 +14,7 @@ namespace eval ::cocmix::spec {
         limits {}
     }
 
-    # physical ranges: key, unit, low, high, ends
+    # physical ranges
     variable ranges {
         {supply nominal}   V   0.5  5     closed
         {supply tolerance} {}  0    0.3   closed
@@ -39,7 +39,7 @@ proc ::cocmix::spec::main {root arguments} {
     puts [::cocmix::spec::show [::cocmix::spec::load $root [lindex $arguments 0]]]
 }
 
-# the file is sourced inside apply, so it sees no variable of the caller
+# The file is sourced inside apply, so that it sees no variable of the caller.
 proc ::cocmix::spec::load {root path} {
     set file [file normalize $path]
     if {![file isfile $file]} {
@@ -66,7 +66,7 @@ proc ::cocmix::spec::check {root spec} {
     variable ranges
     variable ifTolerance
 
-    # keys
+    # spec keys
     ::cocmix::spec::require_keys $spec {} [dict keys $keys]
     dict for {key inner} $keys {
         if {[llength $inner]} {
@@ -74,7 +74,7 @@ proc ::cocmix::spec::check {root spec} {
         }
     }
 
-    # kit
+    # kit on this machine
     if {[catch {::cocmix::kit::load $root [dict get $spec kit]} message]} {
         error "key 'kit': $message"
     }
@@ -178,8 +178,8 @@ proc ::cocmix::spec::check_limits {limits} {
     }
 }
 
-# a path inside the project as it stands in the project, so that a title
-# line does not depend on the folder a command was started from
+# Paths inside the project are given relative to it, so that a title line does
+# not depend on the folder a command was started from.
 proc ::cocmix::spec::relative {root path} {
     set file [file normalize $path]
     set prefix [file normalize $root]/
@@ -189,7 +189,7 @@ proc ::cocmix::spec::relative {root path} {
     return $file
 }
 
-# sha256 of the checked dict as `cocmix spec` prints it
+# sha256 of the printed spec
 proc ::cocmix::spec::digest {spec} {
     ::sha2::sha256 -hex [::cocmix::spec::show $spec]
 }
@@ -198,7 +198,7 @@ proc ::cocmix::spec::quantity {value unit} {
     string trim "$value $unit"
 }
 
-# one key a line and one limit row a line; the text reads back as the same dict
+# line per key or row
 proc ::cocmix::spec::show {spec} {
     set lines {}
     dict for {key value} $spec {

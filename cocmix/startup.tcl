@@ -4,8 +4,7 @@ namespace eval ::cocmix::startup {
     variable high 1.01
 }
 
-# results: corner -> {figure -> ratio of the settled value to the powered
-# operating point}; the worst ratio is the one farthest from 1
+# ratios to the powered point
 proc ::cocmix::startup::judge {results low high} {
     variable figures
     if {[dict size $results] == 0} {

@@ -64,7 +64,7 @@ proc ::cocmix::tables::resistor_file {kit} {
     file join [::cocmix::tables::folder $kit] resistors.tsv
 }
 
-# process and temperature of every locked corner, with the typical corner first
+# locked corners, typical first
 proc ::cocmix::tables::device_corners {kit} {
     set pairs [list [list tt 27]]
     foreach corner [::cocmix::kit::corners $kit] {
@@ -90,8 +90,7 @@ proc ::cocmix::tables::temp_text {temp} {
     string map {. p} [format %g $temp]
 }
 
-# tables that are missing, or older than the kit file or this builder, are
-# built in the default folder before a command reads them
+# missing or stale tables
 proc ::cocmix::tables::ensure {kit pairs} {
     set sources [list [file join [dict get $kit root] kits [dict get $kit name] kit.tcl] \
         [file join [dict get $kit root] cocmix tables.tcl]]
@@ -122,7 +121,7 @@ proc ::cocmix::tables::build {kit out jobs pairs resistors} {
     file delete -force $work
     file mkdir $work
 
-    # device runs, one for each corner and length
+    # device runs
     set runs {}
     set nmos [dict get $kit nmos]
     foreach pair $pairs {
@@ -135,7 +134,7 @@ proc ::cocmix::tables::build {kit out jobs pairs resistors} {
         }
     }
 
-    # resistor runs, one for each resistor corner and temperature
+    # resistor runs
     if {$resistors} {
         foreach res [dict get $kit res_corners] {
             foreach temp [dict get $kit res_temps] {
@@ -149,7 +148,7 @@ proc ::cocmix::tables::build {kit out jobs pairs resistors} {
 
     ::cocmix::tables::run_pool $runs $jobs
 
-    # tables are assembled in full before any is written
+    # every table before any write
     set tables [dict create]
     foreach pair $pairs {
         lassign $pair process temp
@@ -196,8 +195,9 @@ proc ::cocmix::tables::write_run {kit folder deck} {
     puts $handle $deck
     close $handle
 
-    # ngspice evaluates models on several threads unless told otherwise, and
-    # two such runs on two cores took 40 s where one thread each took 0.3 s
+    # Each run is held to one thread, because ngspice otherwise evaluates models
+    # on several, and two such runs on two cores took 40 s where one thread each
+    # took 0.3 s.
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"
     puts $handle [string map [list {$PDK_ROOT} [::cocmix::kit::pdk_root]] [dict get $kit spiceinit]]
@@ -266,7 +266,7 @@ proc ::cocmix::tables::resistor_deck {kit res temp} {
     join $deck \n
 }
 
-# ngspice runs, at most jobs at once, each in its own folder with one thread
+# ngspice run pool
 proc ::cocmix::tables::run_pool {folders jobs} {
     variable pending $folders
     variable running 0
@@ -308,7 +308,8 @@ proc ::cocmix::tables::finish {channel folder} {
     incr finished
 }
 
-# ngspice can exit 0 after a failed analysis, so the run must reach its last echo
+# A run counts only when it reaches its last echo, because ngspice can exit 0
+# after a failed analysis.
 proc ::cocmix::tables::completed {folder} {
     set log [file join $folder run.log]
     if {![file exists $log]} {
@@ -392,7 +393,7 @@ proc ::cocmix::tables::read_wrdata {file columns} {
     return $records
 }
 
-# R = rsh * L / W + rend, from the two lengths of each width
+# sheet and end resistance
 proc ::cocmix::tables::resistor_rows {kit folder res temp} {
     set handle [open [file join $folder run.log]]
     set text [read $handle]
@@ -423,7 +424,7 @@ proc ::cocmix::tables::resistor_rows {kit folder res temp} {
     return $rows
 }
 
-# every line of a table, after its generator line and column header are checked
+# checked table lines
 proc ::cocmix::tables::read_lines {file kind columns} {
     if {![file exists $file]} {
         error "$kind table $file is missing"
@@ -441,8 +442,7 @@ proc ::cocmix::tables::read_lines {file kind columns} {
     return $lines
 }
 
-# a device table as a dict: columns, and for each length, VSB and VDS the
-# VGS grid with every figure along it
+# device table as a dict
 proc ::cocmix::tables::read_device {file} {
     variable deviceColumns
     set columns $deviceColumns
@@ -479,8 +479,8 @@ proc ::cocmix::tables::read_device {file} {
         fields [lrange $columns 4 end]]
 }
 
-# multilinear interpolation in VGS, VDS and VSB at a tabled length; the
-# drain current density and gds/ID, both convex, are interpolated as logs
+# The drain current density and gds/ID are interpolated as logs, because both
+# are convex.
 proc ::cocmix::tables::lookup {table field length vsb vds vgs} {
     set index [lsearch -exact [dict get $table fields] $field]
     if {$index < 0} {
@@ -517,8 +517,8 @@ proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
         error "[string toupper $name] $value is past the table [dict get $table file] ([lindex $points 0] to [lindex $points end])"
     }
 
-    # lengths are taken as tabled, because the drain current between two
-    # tabled lengths is off by several percent
+    # Lengths are taken only as tabled, because the drain current interpolated
+    # between two tabled lengths is off by several percent.
     if {$axis == 0 || [llength $points] == 1} {
         foreach grid $points {
             if {abs($grid - $value) < 1e-9} {
@@ -546,8 +546,7 @@ proc ::cocmix::tables::vgs_range {table} {
     list [lindex $curve 0 0] [lindex $curve end 0]
 }
 
-# VGS at which a figure reaches a target, by bisection over the table's VGS
-# range; the figure must be monotonic in VGS there
+# bisection, monotonic figures only
 proc ::cocmix::tables::vgs_for {table field target length vsb vds} {
     set curve [dict get [dict get $table curves] [list [expr {double([lindex [dict get $table grid l] 0])}] [expr {double([lindex [dict get $table grid vsb] 0])}] [expr {double([lindex [dict get $table grid vds] 0])}]]]
     set low [lindex $curve 0 0]

@@ -43,7 +43,7 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
-The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.2 dBm on SG13G2, 2 dB under the -10.3 dBm where a scratch sweep of the conversion testbench at tt compressed by 1 dB (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=...``). The large-signal model reads -10.0 dBm there. A linear part taken at 5 mV instead of the fit read -14.2 dBm, because so small an amplitude sees the slope of one 50 mV VGS segment of the table.
+The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. The compression testbench will hold the prediction to the simulated figure at every corner.
 
 Predictions and limits
 ----------------------

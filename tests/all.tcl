@@ -1,5 +1,3 @@
-# runs every tests/*.test in one interpreter and ends with "N passed, N failed";
-# a failing case named in tests/misses is counted apart and does not fail the run
 package require tcltest
 
 set testsDir [file dirname [file normalize [info script]]]
@@ -18,6 +16,7 @@ proc test {name args} {
     }
 }
 
+# known misses
 set misses {}
 set missFile [file join $testsDir misses]
 if {[file exists $missFile]} {
@@ -41,6 +40,7 @@ foreach file [lsort [glob -directory $testsDir $pattern]] {
     }
 }
 
+# tally, listed misses apart
 set passed $::tcltest::numTests(Passed)
 set listed {}
 set failed {}

@@ -1,7 +1,3 @@
-# The gain and current arithmetic of the conversion testbench, with the block
-# replaced by a tone of known amplitude, against the hand calculation of
-# handGainDb in tests/standin.tcl.
-
 source [file join $::root tests standin.tcl]
 
 proc conversionRun {name amplitude hertz {standin conversion_standin.spice}} {

@@ -26,6 +26,7 @@ test figures-print-6 {empty simulator output fails} -body {
     ::cocmix::figures::parse_print "" {gain_db}
 } -returnCodes error -match glob -result "*missing*"
 
+# signoff sim lines
 set simLine "startup tt: rb_fast=0.56, startup_fast=1, supply_fast=0.999"
 
 test figures-sim-1 {a signoff sim line gives its figures} -body {
@@ -44,6 +45,7 @@ test figures-sim-4 {a missing figure fails} -body {
     ::cocmix::figures::parse_sim $simLine startup tt {startup_slow}
 } -returnCodes error -match glob -result "*startup_slow is missing*"
 
+# dB and percent tolerances
 test figures-db-1 {0.1 dB tolerance, just inside and just outside} -body {
     list [::cocmix::figures::within_db 3.0999 3.0 0.1] [::cocmix::figures::within_db 3.1001 3.0 0.1] \
         [::cocmix::figures::within_db 2.9001 3.0 0.1] [::cocmix::figures::within_db 2.8999 3.0 0.1]

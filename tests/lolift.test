@@ -1,15 +1,14 @@
-# The LO drive of the lolift testbench against a hand calculation. The source
-# gives 0.3594 V a side open-circuit (-1.9 dBm available from 100 ohm). The
-# 100 ohm termination puts 50 ohm a side against the 50 ohm source, and the
-# 1 nH bond wire adds 14.5 ohm of reactance at 2.3 GHz, so a gate sees
-# 0.3594 * 50 / |100 + j14.5| = 0.1778 V. With the termination opened the
-# gate sees about the open-circuit amplitude, twice as much.
-
 test lolift-hand-1 {terminated LO swing on a quad gate is the hand value within 5 %} -body {
     set output [exec signoff sim [file join $::root signoff mixer_sky130.toml] lolift \
         --corner tt --schematic 2>@1]
     set ::loliftFigures [::cocmix::figures::parse_sim $output lolift tt \
         {lo_gate_amp lo_gate_amp_open lift_mean lift_mean_open}]
+
+    # The source gives 0.3594 V a side open-circuit (-1.9 dBm available from
+    # 100 ohm). The 100 ohm termination puts 50 ohm a side against the 50 ohm
+    # source, and the 1 nH bond wire adds 14.5 ohm of reactance at 2.3 GHz,
+    # so a gate sees 0.3594 * 50 / |100 + j14.5| = 0.1778 V. With the termination
+    # opened a gate sees about the open-circuit amplitude, twice as much.
     ::cocmix::figures::within_percent [dict get $::loliftFigures lo_gate_amp] 0.1778 5
 } -result 1
 

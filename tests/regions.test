@@ -1,15 +1,10 @@
-# Region check of every NMOS device. The judge cases start from the synthetic
-# figures of tests/cases/regions_tt.txt, where every rule is met by 75 mV or
-# more, and move one figure to 1 mV either side of a limit.
-
-# every device of the topology at a placeholder size; the judge reads only
-# names, roles and counts
 proc regionSizes {{extra {}}} {
     set sizes [dict create]
     dict for {cell body} $::cocmix::netlist::topology {
         dict for {group members} [dict get $body groups] {
             foreach {name kind pins role} $members {
                 if {$kind ne "cell"} {
+                    # Any size serves, because the judge reads only names, roles and counts.
                     dict set sizes $name {w 1 l 1}
                 }
             }
@@ -18,7 +13,8 @@ proc regionSizes {{extra {}}} {
     dict merge $sizes $extra
 }
 
-# "name = value" lines as they stand, so that a garbled value reaches the judge
+# The "name = value" lines are taken as they stand, so that a garbled value
+# reaches the judge.
 proc caseFigures {name} {
     set handle [open [file join $::root tests cases $name]]
     set lines [split [read $handle] \n]
@@ -32,6 +28,8 @@ proc caseFigures {name} {
     return $figures
 }
 
+# The synthetic figures of tests/cases/regions_tt.txt meet every rule by 75 mV
+# or more, and each case moves one figure to 1 mV either side of a limit.
 proc judgeWith {changes {sizes {}}} {
     if {$sizes eq ""} {
         set sizes [regionSizes]
@@ -40,13 +38,14 @@ proc judgeWith {changes {sizes {}}} {
     ::cocmix::regions::judge $kit $sizes [dict merge [caseFigures regions_tt.txt] $changes]
 }
 
-# pass of the whole check, then the worst device, rule and margin in mV
+# verdict and worst margin
 proc verdict {result} {
     set worst [dict get $result worst]
     list [dict get $result pass] [dict get $worst device] [dict get $worst rule] \
         [format %.1f [expr {1000 * [dict get $worst margin]}]]
 }
 
+# judge cases
 test regions-judge-1 {the synthetic figures pass every rule} -body {
     set result [judgeWith {}]
     list [dict get $result pass] [dict size [dict get $result devices]]
@@ -152,6 +151,7 @@ test regions-judge-20 {no figures at all fail} -body {
     ::cocmix::regions::judge [::cocmix::kit::load $::root sky130A] [regionSizes] {}
 } -returnCodes error -match glob -result "*is missing*"
 
+# deck for the kit
 test regions-deck-1 {the deck starts with its title and takes the probe paths of the kit} -body {
     set kit [::cocmix::kit::load $::root ihp-sg13g2]
     set spec [::cocmix::spec::load $::root [file join $::root specs ihp-sg13g2.tcl]]
@@ -161,8 +161,7 @@ test regions-deck-1 {the deck starts with its title and takes the probe paths of
         [expr {"let xm13_vds = v(xdut.vblo) - v(xdut.rs)" in $lines}]
 } -result {1 1 1}
 
-# sizes of every topology device from the instance lines of a netlist, with
-# NAMEA, NAMEB ... counted as one device of that count
+# sizes from netlist instance lines
 proc netlistSizes {file} {
     set handle [open $file]
     set lines [split [read $handle] \n]
@@ -202,8 +201,7 @@ proc netlistSizes {file} {
     return $sizes
 }
 
-# node voltage of the common source TP from an operating point of its own,
-# with no bond wires and the RF and LO ports open
+# independent operating point of TP
 proc independentTp {kit spec netlist} {
     set folder [file join $::root build tests regions_op]
     set deck [list "operating point of gilbert_mixer" [::cocmix::kit::header $kit tt typ typ] \

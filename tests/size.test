@@ -1,9 +1,7 @@
-proc sizesPath {} {
-    file join $::root build sky130A sizes.tcl
-}
+source [file join $::root tests sizes.tcl]
 
-# a sizer run on a case spec rewrites build/sky130A/sizes.tcl, so each such
-# run puts the shipped sizes back afterwards
+# Each case run puts the shipped sizes back afterwards, because the sizer
+# rewrites build/sky130A/sizes.tcl.
 proc sizeCase {case} {
     set saved [sizesPath].saved
     file copy -force [sizesPath] $saved
@@ -223,7 +221,7 @@ test size-refuse-3 {a missing budget line is named} -body {
 } -returnCodes error -match glob -result "*no budget line 'core_gain'*"
 
 # An overdrive of 0.25 V was refused while the common-source bisection probed
-# VDS under the table; its quiescent VDS is 0.092 V, inside the table.
+# VDS under the table. Its quiescent VDS is 0.092 V, inside the table.
 test size-refuse-4 {an overdrive of 0.25 V sizes, with its quiescent VDS inside the table} -body {
     set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.25]]
     set lowDesign [::cocmix::size::design $low $spec]
@@ -241,18 +239,6 @@ test size-refuse-5 {an LO of 15 dBm that the V-I pair cannot carry is refused wi
 } -result {1 1}
 
 # sizes made from another spec
-
-proc withTrialSizes {script} {
-    set saved [sizesPath].saved
-    file copy -force [sizesPath] $saved
-    try {
-        set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]]
-        ::cocmix::size::write $::kit $trial tests/cases/spec_trial_level.tcl $::design
-        uplevel 1 $script
-    } finally {
-        file rename -force $saved [sizesPath]
-    }
-}
 
 test size-other-1 {netlist refuses sizes made from another spec and names both} -body {
     withTrialSizes {

@@ -6,7 +6,7 @@ proc caseFile {name} {
     file join $::root tests cases $name.tcl
 }
 
-# the [[spec]] rows of a locked limits file, without figure and about
+# locked spec rows
 proc lockedLimits {file} {
     set handle [open [file join $::root $file]]
     set lines [split [read $handle] \n]
@@ -92,10 +92,10 @@ test spec-file-1 {a missing spec file is refused} -body {
     ::cocmix::spec::load $::root [caseFile spec_absent]
 } -returnCodes error -match glob -result "*no such spec file*"
 
-# ranges, one step past each end and one step inside
+# ranges, past and inside
 
-# an inside value of a frequency or temperature moves the keys tied to it, so
-# that only the key under test sits near its end
+# An inside value of a frequency or temperature moves the keys tied to it, so
+# that only the key under test sits near its end.
 proc insideSpec {key value} {
     set spec $::shipped
     dict set spec {*}$key $value
@@ -160,7 +160,7 @@ test spec-if-1 {an IF 1 Hz off RF minus LO is accepted, 2 Hz is refused} -body {
     list [dict get $near if_hz] [catch {::cocmix::spec::check $::root [dict replace $shipped if_hz 100000002]}]
 } -result {100000001 1}
 
-# command
+# spec command
 
 set tclsh [info nameofexecutable]
 set here [pwd]

@@ -1,6 +1,3 @@
-# conversion decks run with gilbert_mixer replaced by the behavioural stand-in
-# of tests/cases/conversion_standin.spice
-
 proc standinRun {bench name parameters {standin conversion_standin.spice}} {
     set standin [file join $::root tests cases $standin]
     set folder [file join $::root build tests conversion_$name]

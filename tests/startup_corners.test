@@ -1,6 +1,3 @@
-# The bias reference must reach its operating point from an unpowered state at
-# every locked corner, for a fast and a slow supply ramp.
-
 proc lockedCorners {limits} {
     set handle [open $limits]
     set text [read $handle]

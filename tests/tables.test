@@ -1,8 +1,3 @@
-# Device and resistor tables: the committed tables against direct ngspice
-# runs, the kits' own sheet resistances, and tables that must be refused.
-# The case tables in tests/cases/ are cut from a generated table and edited.
-
-# every figure of a table row, from one direct operating point
 proc directOp {kitName length vsb vds vgs} {
     set kit [::cocmix::kit::load $::root $kitName]
     set nmos [dict get $kit nmos]
@@ -34,6 +29,7 @@ proc directOp {kitName length vsb vds vgs} {
         vdsat [dict get $values direct_vdsat] vth [dict get $values direct_vth]
 }
 
+# direct operating points
 foreach {kitName length vsb vds vgs} {
     sky130A 0.3 0.3 0.6 1.025
     ihp-sg13g2 0.15 0.3 0.45 0.725
@@ -51,6 +47,7 @@ foreach {kitName length vsb vds vgs} {
     }
 }
 
+# sheet resistance
 foreach {kitName resistor width kitSheet} {
     ihp-sg13g2 rsil 1 7.0
     sky130A sky130_fd_pr__res_high_po 2.85 325.0
@@ -69,6 +66,7 @@ foreach {kitName resistor width kitSheet} {
     } -result 0
 }
 
+# cut and edited case tables
 test tables-read-good {a well-formed case table is read} -body {
     set table [::cocmix::tables::read_device [file join $::root tests cases table_good.tsv]]
     ::cocmix::figures::within_percent [::cocmix::tables::lookup $table id_w 0.15 0 0.05 0.3] 5.8619e-11 1e-6
@@ -86,6 +84,7 @@ foreach {case message} {
     } -returnCodes error -match glob -result $message
 }
 
+# table edges
 set table [::cocmix::tables::read_device [::cocmix::tables::device_file [::cocmix::kit::load $::root sky130A] tt 27]]
 
 test tables-past-1 {a VGS just past the top of the table is refused} -body {
@@ -108,6 +107,7 @@ test tables-past-5 {a length between two tabled ones is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.4 0 0.5 1.0
 } -returnCodes error -match glob -result "*L 0.4 is not a tabled value*"
 
+# VGS search
 test tables-vgs-1 {the VGS found for a current density gives that density back} -body {
     set target [expr {3.5e-3 / 192}]
     set vgs [::cocmix::tables::vgs_for $table id_w $target 0.15 0.5 1.2]

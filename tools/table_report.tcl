@@ -1,4 +1,3 @@
-# figures read from the device tables for doc/tables.rst; missing tables are built first
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require cocmix
@@ -12,6 +11,7 @@ proc overdriveBias {table length vds overdrive} {
         [::cocmix::tables::lookup $table vdsat $length 0 $vds $vgs]
 }
 
+# figures for doc/tables.rst
 foreach {kit viLength viVds followerVds} {sky130A 0.3 0.15 1.4 ihp-sg13g2 0.13 0.08 0.9} {
     set kitData [::cocmix::kit::load $root $kit]
     ::cocmix::tables::ensure $kitData {{tt 27} {ss -40}}

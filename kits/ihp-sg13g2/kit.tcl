@@ -1,9 +1,9 @@
 set models {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models}
 set osdi {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi}
 
-# The rsil subcircuit holds an r3_cmc element, NR1, which has no resistance
-# parameter. Its multiplier is cut instead, and 1e-4 takes the 100 ohm LO
-# termination to 1 Mohm.
+# The LO termination is opened by cutting the multiplier of NR1, because the
+# rsil subcircuit holds it as an r3_cmc element with no resistance parameter.
+# A multiplier of 1e-4 takes the 100 ohm termination to 1 Mohm.
 set probes [dict create \
     nmos_vth {@n.{instance}.nsg13_lv_nmos[vth]} \
     nmos_vdsat {@n.{instance}.nsg13_lv_nmos[vdss]} \

@@ -2,14 +2,31 @@
 
 cocmix sizes, simulates and lays out a 2.4 GHz Gilbert-cell downconversion mixer for 2.4 GHz ISM receiver tiles on the open SKY130 (sky130A) and SG13G2 (ihp-sg13g2) kits. The block, `gilbert_mixer`, takes RF at 2.4 GHz and LO at 2.3 GHz from 100 ohm differential sources and drives a 100 MHz IF into a 100 ohm differential load through source followers. The circuit follows "2.4 GHz CMOS RF Front-end Circuits Design (II): 2.4 GHz Mixer" (sections 3 and 4), moved to 1.8 V and 1.2 V kits.
 
+Both kits are sized, netlisted and simulated. Only the core cell `gilbert_core` of SKY130 is laid out so far. The whole SKY130 block and the SG13G2 layout are open items.
+
 ## Set-up
 
-The machine needs ngspice, Magic, Netgen, KLayout, the kits under `$PDK_ROOT`, which must be set, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. Then:
+The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make and patch, the kits under `$PDK_ROOT` (which must be set), and `signoff`, the sign-off command that the project runs but does not contain. `.ci/run` installs the Debian packages it needs and checks for the rest.
 
-    make          # builds the layouts into build/
+    make          # tables, sizes, the gilbert_core layout and rebuilt copies, all under build/
     make test     # unit tests, own checks, and both sign-off configurations
 
-`make test` runs `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml`. `make findings` reruns the schematic figures of the design review (doc/design_review.rst) into build/findings/. A block is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of open items that CI prints.
+`make` writes only under build/. On a clean clone it takes about 25 s on eight cores and ends with
+
+    4 benches for ihp-sg13g2 in build/benches/ihp-sg13g2 from specs/ihp-sg13g2.tcl
+
+`make test` takes about 3 minutes on eight cores. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
+
+The committed netlists and testbenches are rewritten only on request:
+
+    make netlists   # design/KIT/gilbert_mixer.spice from the sizes
+    make benches    # benches/KIT/*.sp from the specs
+
+`make findings` reruns the schematic figures of the design review (doc/design_review.rst) into build/findings/.
+
+## Sign-off
+
+`signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml` judge what the build has made: DRC, LVS, extraction, the rows of the specification at the locked corners, the committed copies against the rebuilt ones, and the planted faults. A block is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of open items that CI prints. Both runs end `SIGNOFF OPEN` today.
 
 ## Specification
 
@@ -17,7 +34,7 @@ A specification is a Tcl file that returns one dict. The shipped specifications 
 
     bin/cocmix spec specs/sky130A.tcl
 
-A refused specification stops the command with exit status 1 and a message on stderr that names the offending key, and no file is written. The file is sourced in a scope of its own, and it is refused if it fails when sourced or does not return a dict. Every key below must be present, and any other key is refused.
+A refused specification stops the command with exit status 1 and a message on stderr that names the offending key, and no file is written. The file is sourced in a scope of its own, and it is refused if it fails when sourced (the message gives the line) or does not return a dict. Every key below must be present, and any other key is refused.
 
 | key | unit | accepted values |
 |---|---|---|
@@ -28,9 +45,9 @@ A refused specification stops the command with exit status 1 and a message on st
 | rf_hz, lo_hz, if_hz | Hz | above 0 and below 100 GHz, if_hz within 1 Hz of rf_hz minus lo_hz |
 | rf_dbm | dBm | -120 to 10 |
 | lo_dbm | dBm | -40 to 20 |
-| limits | | one row a specification row, as below |
+| limits | | a dict of limit rows, keyed by row name, as below |
 
-The limits hold the rows of the locked limits file of the kit (signoff/mixer_sky130.limits.toml, signoff/mixer_sg13g2.limits.toml), keyed by row name. The sign-off run judges against the locked file, not against the specification.
+Each limit row is keyed by the name of a row of the kit's locked limits file (signoff/mixer_sky130.limits.toml, signoff/mixer_sg13g2.limits.toml), for example `conversion_gain {min -4 unit dB}`. The sizer holds its predictions against these rows. The sign-off run judges against the locked file, not against the specification.
 
 | row key | value |
 |---|---|
@@ -39,23 +56,36 @@ The limits hold the rows of the locked limits file of the kit (signoff/mixer_sky
 | stretch | true for a stretch goal |
 | samples | number of mismatch samples, a positive whole number |
 
-## Tables
+## Commands
 
-`bin/cocmix tables KIT` builds the device and resistor tables of a kit from ngspice into tables/KIT/ (KIT is sky130A or ihp-sg13g2). The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. doc/tables.rst describes the columns and the interpolation.
+    bin/cocmix spec SPEC
+    bin/cocmix tables KIT [-out DIR] [-jobs N]
+    bin/cocmix size SPEC
+    bin/cocmix netlist SPEC [-out FILE]
+    bin/cocmix benches SPEC [-out DIR]
+    bin/cocmix sim SPEC
 
-## Sizing and netlists
+Every command works from any folder, and every generated file names its inputs as paths inside the project. An unknown command is named in the message and the usage is printed (exit status 2). Without `PDK_ROOT` every command, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
+
+### Tables
+
+`bin/cocmix tables KIT` builds the device and resistor tables of a kit with ngspice into build/tables/KIT/ (KIT is sky130A or ihp-sg13g2), in about 3 s. The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. `cocmix size` builds a missing table itself. doc/tables.rst describes the columns and the interpolation.
+
+### Sizing and netlists
 
     bin/cocmix size specs/sky130A.tcl       # build/sky130A/sizes.tcl and the predicted figures
     bin/cocmix netlist specs/sky130A.tcl    # design/sky130A/gilbert_mixer.spice
-    bin/cocmix sim specs/sky130A.tcl        # predicted against simulated, and the region check, at tt
+    bin/cocmix sim specs/sky130A.tcl        # predicted against simulated, and the region check
 
-The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables, and doc/sizing.rst gives its method and figures. The netlist writer fills the topology of cocmix/netlist.tcl, and the layout script of gilbert_core reads the same sizes. `cocmix sim` fails when a miss of the prediction (1.5 dB of gain, 15 % of current) or of a device's region has no row of its own in signoff/pending, or when a listed row is met. doc/regions.rst gives the region rules.
+The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables. It sizes at the typical point of the spec and judges headroom at its low supply and both ends of its temperature range. It prints every predicted figure beside the spec's limit with a MISS where it falls short, and it exits with status 1 when a binding row misses (the sizes are still written). It warns when the spec's RF level lies less than 10 dB under the predicted P1dB. doc/sizing.rst gives the method and figures.
 
-## Testbenches
+There is one sizes file a kit, and it records the spec it was made from. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. After a trial spec has been sized, `make` remakes the sizes from the shipped spec.
+
+`cocmix sim` writes the netlist and the conversion testbench of the spec into build/sim/KIT/, runs them at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check, and writes build/sim/KIT/sim.csv. It fails when a miss of the prediction (1.5 dB of gain, 15 % of current) or of a device's region has no row of its own in signoff/pending, or when a listed row is met. doc/regions.rst gives the region rules.
+
+### Testbenches
 
 `bin/cocmix benches SPEC` writes the four ngspice testbenches of the spec's kit into benches/KIT/, or into another folder with `-out DIR`. `signoff sim` and `signoff run` run the decks and supply the models, corner, temperature and {vdd}. Each deck names its generator and its spec in its title line. tests/benches.test regenerates the committed decks from the shipped specs and compares them, so a deck is changed through the spec or cocmix/benches.tcl.
-
-    bin/cocmix benches specs/sky130A.tcl
 
 | deck | figures | spec keys |
 |---|---|---|
@@ -75,15 +105,14 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | path | what it holds |
 |---|---|
 | design/KIT/gilbert_mixer.spice | the netlists, subcircuits gilbert_core and gilbert_mixer (generated by `cocmix netlist`) |
-| benches/ | ngspice testbenches of each kit (conversion, start-up, LO lift, output headroom), generated by `cocmix benches` |
-| layout/sky130A/ | Magic Tcl layout scripts |
+| benches/KIT/ | ngspice testbenches (conversion, start-up, LO lift, output headroom), generated by `cocmix benches` |
+| layout/sky130A/ | the Magic Tcl layout script of gilbert_core |
 | signoff/ | sign-off configurations, the locked limits of the specification, the open items |
 | specs/ | specification dicts, one a kit |
-| kits/ | kit data: model names, corner libraries, sweeps, resistors |
-| tables/ | device and resistor tables (generated by `cocmix tables`) |
-| tools/ | scripts that read the tables for the documents |
-| cocmix/ | Tcl package: specification checks, figure parsing and own checks |
-| tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/ |
+| kits/ | kit data: model names, corner libraries, sweeps, resistors, budgets |
+| tools/ | a script that reads the tables for the documents |
+| cocmix/ | Tcl package: specification checks, tables, sizer, netlist and bench writers, region check |
+| tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/, listed misses in tests/misses |
 | doc/ | design review and method notes |
 
-Generated files, waveforms, GDS and extraction output are written under build/ and never committed.
+Tables, sizes, layouts, waveforms and extraction output are written under build/ and never committed.
