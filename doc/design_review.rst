@@ -4,7 +4,7 @@ Design review
 Findings of the plan review
 ---------------------------
 
-The plan was reviewed against the specification before any design work (Design review of the architecture). The table holds each finding of that review with the case that showed it, its severity, the fix, and the test or run that now covers it.
+The design review of the plan (Design review of the architecture) was made against the specification before any design work. The table holds each finding of that review with the case that showed it, its severity, the fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ The plan was reviewed against the specification before any design work (Design r
      - 25 minutes on eight cores is about 100 minutes on two.
      - high
      - A budget of 100 core-minutes measured on two cores. Compression loops in one deck.
-     - .ci/run on a clean clone: 35 s on eight cores, 36 s pinned to two cores with taskset (1.2 core-minutes). The conversion testbench at all six corners took 2 s of the sign-off run. The compression testbench is not built yet.
+     - .ci/run on a clean clone took 3 min 18 s on eight cores and 3 min 21 s pinned to two cores with taskset, where it used 4.5 core-minutes of processor time (user and system). The sizer takes about 10 s a kit, and the conversion testbench at all six corners took 2 s of the sign-off run. The compression testbench is not built yet.
    * - 8
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
@@ -86,7 +86,7 @@ Cases from the second review
 Findings of the first-cut netlist
 ---------------------------------
 
-The followers of the first-cut SKY130 netlist (written by hand before the sizer existed) oscillated at ff_cold_high. With the first decoupling (four 30 x 30 um MIM capacitors, about 7 pF, straight across VDD and VSS), a 60 ns conversion transient at ff_cold_high settled into a large oscillation, with IFP swinging from -0.26 V to 0.85 V and the on-chip VDD from 1.70 V to 2.25 V. Shortening the VSS bond wire stopped it and shortening the VDD bond wire did not, so the loop closes through the ground inductance. An ideal 100 pF across the supply stopped it, and 10 to 40 pF of pure capacitance did not. The decoupling is now four nfet_01v8 gate capacitors (150/4 um, about 20 pF together) behind a 10 ohm res_generic_po damping resistor (XRCD). The same transient then kept IFP within 0.42 to 0.56 V and VDD within 11 mV. These runs were scratch decks and are not part of the repository. The conversion testbench now prints the peak-to-peak on-chip supply ripple over its window (7.6 to 13.2 mV at the six corners in ``make findings`` on the first-cut netlist). A separate stability check is still open (``cocmix:stability``).
+The followers of the first-cut SKY130 netlist, which predates the sizer, oscillated at ff_cold_high. With the first decoupling (four 30 x 30 um MIM capacitors, about 7 pF, straight across VDD and VSS), a 60 ns conversion transient at ff_cold_high settled into a large oscillation, with IFP swinging from -0.26 V to 0.85 V and the on-chip VDD from 1.70 V to 2.25 V. Shortening the VSS bond wire stopped it and shortening the VDD bond wire did not, so the loop closes through the ground inductance. An ideal 100 pF across the supply stopped it, and 10 to 40 pF of pure capacitance did not. The decoupling is now four nfet_01v8 gate capacitors (150/4 um, about 20 pF together) behind a 10 ohm res_generic_po damping resistor (XRCD). The same transient then kept IFP within 0.42 to 0.56 V and VDD within 11 mV. These runs were scratch decks and are not part of the repository. The conversion testbench now prints the peak-to-peak on-chip supply ripple over its window (7.6 to 13.2 mV at the six corners in ``make findings`` on the first-cut netlist). A separate stability check is still open (``cocmix:stability``).
 
 Runs on the first-cut netlist
 -----------------------------
