@@ -22,9 +22,7 @@ proc ::cocmix::benches::main {root arguments} {
     if {[llength $arguments]} {
         error "usage: $usage"
     }
-    set spec [::cocmix::spec::load $root $path]
-    set kit [::cocmix::kit::load $root [dict get $spec kit]]
-    set source [::cocmix::spec::relative $root $path]
+    lassign [::cocmix::spec::load_with_kit $root $path] spec source kit
     if {[catch {::cocmix::benches::decks $kit $spec $source} decks]} {
         error "$path: $decks"
     }

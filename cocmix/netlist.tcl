@@ -195,9 +195,7 @@ proc ::cocmix::netlist::main {root arguments} {
     if {[llength $arguments]} {
         error "usage: $usage"
     }
-    set spec [::cocmix::spec::load $root $specFile]
-    set name [::cocmix::spec::relative $root $specFile]
-    set kit [::cocmix::kit::load $root [dict get $spec kit]]
+    lassign [::cocmix::spec::load_with_kit $root $specFile] spec name kit
     set sized [::cocmix::size::read $kit $spec $name]
     set path $option(out)
     if {$path eq ""} {

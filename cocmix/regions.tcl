@@ -170,37 +170,37 @@ proc ::cocmix::regions::deck {kit sizes spec} {
 
     # LO period, RF at rest
     lappend deck "" "tran $step $stop 0 $step"
-    foreach device $devices {
-        if {[dict get $device role] ni $loPeriod} {
-            continue
-        }
-        set figure [dict get $device figure]
-        lappend deck "let ${figure}_vds_wave = v([dict get $device drain]) - v([dict get $device source])"
-
-        # Each measure gets a name of its own, because meas prints its window
-        # on the same line.
-        lappend deck "meas tran ${figure}_vds_mean_meas avg ${figure}_vds_wave from=$period to=$stop"
-        lappend deck "meas tran ${figure}_vds_peak_meas max ${figure}_vds_wave from=$period to=$stop"
-        lappend deck "let ${figure}_vds_mean = ${figure}_vds_mean_meas"
-        lappend deck "let ${figure}_vds_peak = ${figure}_vds_peak_meas"
-        lappend deck "print ${figure}_vds_mean ${figure}_vds_peak"
-    }
+    lappend deck {*}[::cocmix::regions::measures $devices $loPeriod [list mean avg $period peak max $period] $stop]
 
     # trough at the P1dB limit
     lappend deck "" "alterparam rf_on = 1" "reset" "tran $step $stop 0 $step"
-    foreach device $devices {
-        if {[dict get $device role] ni $trough} {
-            continue
-        }
-        set figure [dict get $device figure]
-        lappend deck "let ${figure}_vds_wave = v([dict get $device drain]) - v([dict get $device source])"
-        lappend deck "meas tran ${figure}_vds_trough_meas min ${figure}_vds_wave from=$settle to=$stop"
-        lappend deck "let ${figure}_vds_trough = ${figure}_vds_trough_meas"
-        lappend deck "print ${figure}_vds_trough"
-    }
+    lappend deck {*}[::cocmix::regions::measures $devices $trough [list trough min $settle] $stop]
 
     lappend deck "" "echo regions done" {*}[::cocmix::benches::control_end]
     join $deck \n
+}
+
+# Each measure gets a name of its own, because meas prints its window on
+# the same line.
+proc ::cocmix::regions::measures {devices roles measures stop} {
+    set lines {}
+    foreach device $devices {
+        if {[dict get $device role] ni $roles} {
+            continue
+        }
+        set figure [dict get $device figure]
+        lappend lines "let ${figure}_vds_wave = v([dict get $device drain]) - v([dict get $device source])"
+        set printed {}
+        foreach {suffix function from} $measures {
+            lappend lines "meas tran ${figure}_vds_${suffix}_meas $function ${figure}_vds_wave from=$from to=$stop"
+        }
+        foreach {suffix function from} $measures {
+            lappend lines "let ${figure}_vds_$suffix = ${figure}_vds_${suffix}_meas"
+            lappend printed ${figure}_vds_$suffix
+        }
+        lappend lines "print [join $printed { }]"
+    }
+    return $lines
 }
 
 proc ::cocmix::regions::margin {check figure values} {

@@ -11,9 +11,7 @@ proc ::cocmix::sim::main {root arguments} {
         error "usage: cocmix sim SPEC"
     }
     set specFile [lindex $arguments 0]
-    set spec [::cocmix::spec::load $root $specFile]
-    set name [::cocmix::spec::relative $root $specFile]
-    set kit [::cocmix::kit::load $root [dict get $spec kit]]
+    lassign [::cocmix::spec::load_with_kit $root $specFile] spec name kit
     set sized [::cocmix::size::read $kit $spec $name]
     set design [dict get $sized design]
     set sizes [dict get $sized sizes]

@@ -33,9 +33,7 @@ proc ::cocmix::size::main {root arguments} {
         error "usage: cocmix size SPEC"
     }
     set specFile [lindex $arguments 0]
-    set spec [::cocmix::spec::load $root $specFile]
-    set name [::cocmix::spec::relative $root $specFile]
-    set kit [::cocmix::kit::load $root [dict get $spec kit]]
+    lassign [::cocmix::spec::load_with_kit $root $specFile] spec name kit
     ::cocmix::tables::ensure $kit [::cocmix::size::table_corners $spec]
     set design [::cocmix::size::design $kit $spec]
     set path [::cocmix::size::write $kit $spec $name $design]

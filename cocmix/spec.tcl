@@ -178,6 +178,12 @@ proc ::cocmix::spec::check_limits {limits} {
     }
 }
 
+# the checked spec, its path inside the project and its kit
+proc ::cocmix::spec::load_with_kit {root path} {
+    set spec [::cocmix::spec::load $root $path]
+    list $spec [::cocmix::spec::relative $root $path] [::cocmix::kit::load $root [dict get $spec kit]]
+}
+
 # Paths inside the project are given relative to it, so that a title line does
 # not depend on the folder a command was started from.
 proc ::cocmix::spec::relative {root path} {
