@@ -4,7 +4,7 @@ LIMITS = signoff/mixer_sky130.limits.toml signoff/mixer_sg13g2.limits.toml
 SOURCES = $(wildcard cocmix/*.tcl)
 
 .DELETE_ON_ERROR:
-.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup signoff findings test clean FORCE
+.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup signoff findings halving test clean FORCE
 
 all: layout rebuilt
 
@@ -83,6 +83,24 @@ findings:
 		signoff sim signoff/mixer_sky130.toml headroom --corner $$corner --schematic | head -1; \
 	done > build/findings/headroom.txt
 	cat build/findings/*.txt
+
+# time-step check of doc/benches.rst: three decks at tt on the schematic with
+# the 5 ps step and again with 2.5 ps, one line each into build/halving/
+HALVED = conversion twotone compression
+CONFIGS = sky130A:mixer_sky130 ihp-sg13g2:mixer_sg13g2
+halving: rebuilt
+	mkdir -p build/halving
+	for pair in $(CONFIGS); do \
+		kit=$${pair%%:*}; config=$${pair##*:}; \
+		bin/cocmix benches specs/$$kit.tcl -out build/halving/$$kit -step_ps 2.5 || exit 1; \
+		sed -e "s#benches/$$kit/#build/halving/$$kit/#" -e "1i name = \"$${config}_halved\"" \
+			signoff/$$config.toml > build/halving/$$config.toml; \
+		for bench in $(HALVED); do \
+			echo "$$config 5 ps $$(signoff sim signoff/$$config.toml $$bench --corner tt --schematic | head -1)"; \
+			echo "$$config 2.5 ps $$(signoff sim build/halving/$$config.toml $$bench --corner tt --schematic | head -1)"; \
+		done; \
+	done > build/halving/figures.txt
+	cat build/halving/figures.txt
 
 test: layout rebuilt unit sim signoff
 

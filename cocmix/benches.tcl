@@ -9,8 +9,9 @@ namespace eval ::cocmix::benches {
 proc ::cocmix::benches::main {root arguments} {
     set options {
         {out.arg "" "folder for the benches (default benches/KIT)"}
+        {step_ps.arg "" "maximum time step in ps (default 5)"}
     }
-    set usage "cocmix benches SPEC \[-out DIR\]"
+    set usage "cocmix benches SPEC \[-out DIR\] \[-step_ps PS\]"
     set path [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     if {$path eq "" || [string index $path 0] eq "-"} {
@@ -22,8 +23,15 @@ proc ::cocmix::benches::main {root arguments} {
     if {[llength $arguments]} {
         error "usage: $usage"
     }
+    set step ""
+    if {$option(step_ps) ne ""} {
+        if {![string is double -strict $option(step_ps)] || $option(step_ps) <= 0} {
+            error "-step_ps '$option(step_ps)' is not a positive number of picoseconds"
+        }
+        set step [expr {$option(step_ps) * 1e-12}]
+    }
     lassign [::cocmix::spec::load_with_kit $root $path] spec source kit
-    if {[catch {::cocmix::benches::decks $kit $spec $source} decks]} {
+    if {[catch {::cocmix::benches::decks $kit $spec $source $step} decks]} {
         error "$path: $decks"
     }
     set out $option(out)
@@ -34,17 +42,22 @@ proc ::cocmix::benches::main {root arguments} {
     puts "[llength $written] benches for [dict get $kit name] in [::cocmix::spec::relative $root $out] from $source"
 }
 
-proc ::cocmix::benches::decks {kit spec source} {
+# step: the maximum time step in seconds, 5 ps unless given
+proc ::cocmix::benches::decks {kit spec source {step ""}} {
     if {![dict exists $kit probes]} {
         error "kits/[dict get $kit name]/kit.tcl has no key 'probes'"
     }
-    set mixing [::cocmix::benches::timing $spec {rf_hz lo_hz if_hz}]
-    set driving [::cocmix::benches::timing $spec {lo_hz}]
+    set mixing [::cocmix::benches::timing $spec {rf_hz lo_hz if_hz} $step]
+    set driving [::cocmix::benches::timing $spec {lo_hz} $step]
+    set twoTone [::cocmix::benches::two_tone_plan $spec]
+    set twoToneTiming [::cocmix::benches::window tone [dict get $twoTone tones] $step]
     dict create \
         conversion [::cocmix::benches::conversion $spec $source $mixing] \
         startup [::cocmix::benches::startup $source] \
         lolift [::cocmix::benches::lolift $kit $spec $source $driving] \
-        headroom [::cocmix::benches::headroom $kit $spec $source $mixing]
+        headroom [::cocmix::benches::headroom $kit $spec $source $mixing] \
+        twotone [::cocmix::benches::twotone $spec $source $twoTone $twoToneTiming] \
+        compression [::cocmix::benches::compression $spec $source $mixing]
 }
 
 # Every .new file is written before the first rename, so that a failed write
@@ -82,29 +95,43 @@ proc ::cocmix::benches::gcd {a b} {
 # The window is the shortest span of whole steps that holds whole periods of
 # the common divisor of the tones, and is at least 10 ns long. The first
 # window is dropped to let the bias and the DC blocks settle.
-proc ::cocmix::benches::timing {spec keys} {
-    variable step
-    variable shortest
-    variable longest
-    set rate [expr {round(1.0 / $step)}]
-    set divisor 0
+proc ::cocmix::benches::timing {spec keys {step ""}} {
     set tones {}
     foreach key $keys {
-        set hertz [dict get $spec $key]
-        set whole [expr {round($hertz)}]
-        if {abs($hertz - $whole) > 1e-3} {
-            error "key '$key' is $hertz Hz, which is not on a 1 Hz grid"
+        lappend tones '$key' [dict get $spec $key]
+    }
+    ::cocmix::benches::window key $tones $step
+}
+
+# tones: pairs of a label and a frequency in hertz; noun names a label in an error
+proc ::cocmix::benches::window {noun tones {step ""}} {
+    variable shortest
+    variable longest
+    if {$step eq ""} {
+        set step $::cocmix::benches::step
+    }
+    set rate [expr {round(1.0 / $step)}]
+    if {abs(1.0 / $step - $rate) > 1e-3 * $step * $rate} {
+        error "a time step of [::cocmix::benches::span $step] is not a whole fraction of a second"
+    }
+    set divisor 0
+    set labels {}
+    set whole {}
+    foreach {label hertz} $tones {
+        set rounded [expr {round($hertz)}]
+        if {abs($hertz - $rounded) > 1e-3} {
+            error "$noun $label is $hertz Hz, which is not on a 1 Hz grid"
         }
-        lappend tones $whole
-        set divisor [::cocmix::benches::gcd $divisor $whole]
+        lappend labels $label
+        lappend whole $rounded
+        set divisor [::cocmix::benches::gcd $divisor $rounded]
     }
 
     set periodSteps [expr {$rate / [::cocmix::benches::gcd $divisor $rate]}]
     set least [expr {round($shortest / $step)}]
     set samples [expr {$periodSteps * (($least + $periodSteps - 1) / $periodSteps)}]
     if {$samples > round($longest / $step)} {
-        set named [lmap key $keys {format '%s' $key}]
-        error "keys [join $named {, }] ([join $tones {, }] Hz) have a common\
+        error "${noun}s [join $labels {, }] ([join $whole {, }] Hz) have a common\
             divisor of $divisor Hz, which needs a window of\
             [::cocmix::benches::span [expr {$samples * $step}]], longer than\
             [::cocmix::benches::span $longest]"
@@ -180,11 +207,17 @@ proc ::cocmix::benches::amplitude {name dbm} {
 }
 
 # deck sections
+# The supply bond wires carry 0.2 ohm, the skin-effect loss of 1 mm of 25 um
+# gold at 2.4 GHz. Without it, the first time step of a two-tone or
+# compression run stalled at vdd on SG13G2 at fs_hot_low at some RF levels
+# (-18, -14 and -9 dBm of 31 levels from -30 to 0 dBm; doc/benches.rst).
 proc ::cocmix::benches::supply {} {
-    list "* supply through bond wires" \
+    list "* supply through bond wires of 1 nH and 0.2 ohm" \
         "vsup vdd_pad 0 {vdd}" \
-        "lvdd vdd_pad vdd 1n" \
-        "lvss vss 0 1n" \
+        "lvdd vdd_pad vdd_wire 1n" \
+        "rvdd vdd_wire vdd 0.2" \
+        "lvss vss vss_wire 1n" \
+        "rvss vss_wire 0 0.2" \
         "" \
         "xdut vdd vss rfp rfn lop lon ifp ifn gilbert_mixer"
 }
@@ -301,9 +334,12 @@ proc ::cocmix::benches::startup {source} {
     lappend lines \
         ".param ramp = 10n" \
         "" \
+        "* supply through bond wires of 1 nH and 0.2 ohm" \
         "vsup vdd_pad 0 dc {vdd} pwl(0 0 {ramp} {vdd})" \
-        "lvdd vdd_pad vdd 1n" \
-        "lvss vss 0 1n" \
+        "lvdd vdd_pad vdd_wire 1n" \
+        "rvdd vdd_wire vdd 0.2" \
+        "lvss vss vss_wire 1n" \
+        "rvss vss_wire 0 0.2" \
         "" \
         "xdut vdd vss rfp rfn lop lon ifp ifn gilbert_mixer" \
         "" \
@@ -446,6 +482,332 @@ proc ::cocmix::benches::headroom {kit spec source timing} {
         "meas tran ifp_mean avg v(ifp) from=$settle to=$stop" \
         "let sink_margin_trough = min(ifp_trough, ifn_trough) - \$sink_vdsat" \
         "print ifp_mean sink_margin_trough"
+    lappend lines {*}[::cocmix::benches::control_end]
+    join $lines \n
+}
+
+# Two-tone test. The tones lie a quarter of the IF either side of the RF, so
+# their spacing is half the IF: the IF tones fall at 3/4 and 5/4 of the IF
+# and the third-order products at 1/4 and 7/4 of it, all four apart and above
+# zero, and clear of the spacing itself (1/2 IF, where an even-order RF
+# product would land). Lower and upper name the side of the RF.
+proc ::cocmix::benches::two_tone_plan {spec} {
+    set rf [dict get $spec rf_hz]
+    set lo [dict get $spec lo_hz]
+    set offset [expr {[dict get $spec if_hz] / 4.0}]
+    set lower [expr {$rf - $offset}]
+    set upper [expr {$rf + $offset}]
+    dict create lower $lower upper $upper \
+        tones [list "'rf_hz' - 'if_hz'/4" $lower "'rf_hz' + 'if_hz'/4" $upper "'lo_hz'" $lo] \
+        fund_lower [expr {abs($lower - $lo)}] fund_upper [expr {abs($upper - $lo)}] \
+        im3_lower [expr {abs(2 * $lower - $upper - $lo)}] im3_upper [expr {abs(2 * $upper - $lower - $lo)}]
+}
+
+# amplitude of one IF tone, from a whole-period window of the vector vifw
+proc ::cocmix::benches::dft {name hertz} {
+    set hz [::cocmix::benches::exponent $hertz]
+    list \
+        "let ${name}_re = 2*mean(vifw*cos(2*pi*$hz*wt))" \
+        "let ${name}_im = 2*mean(vifw*sin(2*pi*$hz*wt))" \
+        "let ${name}_amp = sqrt(${name}_re^2 + ${name}_im^2)"
+}
+
+# power in the 100 ohm differential IF load; 1e-30 mW (-300 dBm) keeps an
+# exactly silent bin finite
+proc ::cocmix::benches::load_dbm {amplitude} {
+    return "10*log10($amplitude^2/(2*100)/1e-3 + 1e-30)"
+}
+
+# A transient that stops early (ngspice goes on with the next line) clears the
+# kept vector 'complete' and says so. The end is read from the run's own time
+# points before linearize, which makes a full time grid even for an aborted
+# run; 'reached' starts at 0 so that a run with no points is caught too.
+# Every other plot is destroyed first, so the vectors read are this run's.
+proc ::cocmix::benches::transient {timing bench what} {
+    set stepSeconds [dict get $timing step]
+    set stopSeconds [dict get $timing stop]
+    set step [::cocmix::benches::spice_time $stepSeconds]
+    set settle [::cocmix::benches::spice_time [dict get $timing settle]]
+    set stop [::cocmix::benches::spice_time $stopSeconds]
+    set last [expr {[dict get $timing samples] - 1}]
+    list \
+        "setplot const" \
+        "destroy all" \
+        "let reached = 0" \
+        "tran $step $stop $settle $step" \
+        "let reached = vecmax(time)" \
+        "if reached < [format %.6g [expr {$stopSeconds - $stepSeconds / 2}]]" \
+        "let complete = 0" \
+        "echo \"$bench: FAILED, the run $what stopped before the end of its window\"" \
+        "end" \
+        "linearize" \
+        "let wt = time\[0,$last\]" \
+        "let vif = v(ifpl) - v(ifnl)" \
+        "let vifw = vif\[0,$last\]"
+}
+
+proc ::cocmix::benches::window_comment {timing} {
+    return "* [::cocmix::benches::span [dict get $timing window]] window after\
+        [::cocmix::benches::span [dict get $timing settle]], [dict get $timing samples] samples of\
+        [::cocmix::benches::span [dict get $timing step]], no window function"
+}
+
+# one two-tone run read at the four IF tones; suffix names its level
+proc ::cocmix::benches::two_tone_run {plan timing suffix what} {
+    set lines [::cocmix::benches::transient $timing twotone $what]
+    foreach name {fund_lower fund_upper im3_lower im3_upper} {
+        lappend lines {*}[::cocmix::benches::dft $name [dict get $plan $name]]
+    }
+    lappend lines \
+        "let tone_sin = @vrfp1\[sin\]" \
+        "let pin_dbm$suffix = 10*log10((2*tone_sin\[1\])^2/(8*100)/1e-3)"
+    foreach name {fund_lower fund_upper im3_lower im3_upper} {
+        lappend lines "let ${name}_dbm$suffix = [::cocmix::benches::load_dbm ${name}_amp]"
+    }
+    foreach side {lower upper} {
+        lappend lines "let iip3_${side}_dbm$suffix = pin_dbm$suffix + (fund_${side}_dbm$suffix - im3_${side}_dbm$suffix)/2"
+    }
+    lappend lines \
+        "let iip3_worst$suffix = iip3_lower_dbm$suffix" \
+        "if iip3_upper_dbm$suffix < iip3_lower_dbm$suffix" \
+        "let iip3_worst$suffix = iip3_upper_dbm$suffix" \
+        "end" \
+        "let floor_margin${suffix}_db = im3_lower_dbm$suffix - floor_lower_dbm" \
+        "if im3_upper_dbm$suffix - floor_upper_dbm < floor_margin${suffix}_db" \
+        "let floor_margin${suffix}_db = im3_upper_dbm$suffix - floor_upper_dbm" \
+        "end"
+    return $lines
+}
+
+proc ::cocmix::benches::twotone {spec source plan timing} {
+    set rfDbm [::cocmix::benches::dbm [dict get $spec rf_dbm]]
+    set upDbm [::cocmix::benches::dbm [expr {[dict get $spec rf_dbm] + 5}]]
+    set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
+    set lower [::cocmix::benches::readable [dict get $plan lower]]
+    set upper [::cocmix::benches::readable [dict get $plan upper]]
+    set ifTones "[::cocmix::benches::readable [dict get $plan fund_lower]] and\
+        [::cocmix::benches::readable [dict get $plan fund_upper]]"
+    set products "[::cocmix::benches::readable [dict get $plan im3_lower]] and\
+        [::cocmix::benches::readable [dict get $plan im3_upper]]"
+    set purpose "two-tone third-order intercept of gilbert_mixer, $lower and $upper RF,\
+        [::cocmix::benches::readable [dict get $spec lo_hz]] LO"
+    set margin 10
+
+    set lines [list [::cocmix::benches::title $purpose $source] ""]
+    lappend lines \
+        "* two RF tones of $rfDbm dBm each, a quarter of the IF either side of the RF, and LO" \
+        "* $loDbm dBm, available from 100 ohm differential sources. The IF tones fall at" \
+        "* $ifTones, the third-order products 2f1-f2 and 2f2-f1 at $products." \
+        ".param tone_dbm = $rfDbm" \
+        [::cocmix::benches::amplitude tone_amp tone_dbm] \
+        [::cocmix::benches::amplitude lo_amp $loDbm] \
+        ".param rf_on = 1" ""
+    lappend lines {*}[::cocmix::benches::supply] ""
+    set lowerHz [::cocmix::benches::suffixed [dict get $plan lower]]
+    set upperHz [::cocmix::benches::suffixed [dict get $plan upper]]
+    lappend lines \
+        "* two RF tones in series a side, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
+        "vrfp1 rfsp rfsp2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 0)" \
+        "vrfp2 rfsp2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 0)" \
+        "vrfn1 rfsn rfsn2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 180)" \
+        "vrfn2 rfsn2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 180)" \
+        "rrfp rfsp rfrp 50" \
+        "rrfn rfsn rfrn 50" \
+        "crfp rfrp rfwp 1u" \
+        "crfn rfrn rfwn 1u" \
+        "lrfp rfwp rfp 1n" \
+        "lrfn rfwn rfn 1n" ""
+    lappend lines {*}[::cocmix::benches::lo_driven $spec] ""
+    lappend lines {*}[::cocmix::benches::if_load] ""
+    lappend lines {*}[::cocmix::benches::control_start] ""
+
+    set kept {complete reached floor_lower_dbm floor_upper_dbm}
+    foreach suffix {"" _plus5} {
+        foreach name {pin fund_lower fund_upper im3_lower im3_upper iip3_lower iip3_upper} {
+            lappend kept ${name}_dbm$suffix
+        }
+        lappend kept iip3_worst$suffix floor_margin${suffix}_db
+    }
+    lappend lines "* figures kept across the runs, made before the first analysis"
+    foreach name $kept {
+        lappend lines "let $name = [expr {$name eq "complete"}]"
+    }
+    lappend lines "" \
+        [::cocmix::benches::window_comment $timing] "" \
+        "* numerical floor at the two products: the same deck with the RF off" \
+        "alterparam rf_on = 0" \
+        "reset"
+    lappend lines {*}[::cocmix::benches::transient $timing twotone "with the RF off"]
+    foreach side {lower upper} {
+        lappend lines {*}[::cocmix::benches::dft floor_$side [dict get $plan im3_$side]] \
+            "let floor_${side}_dbm = [::cocmix::benches::load_dbm floor_${side}_amp]"
+    }
+    lappend lines "" \
+        "* $rfDbm dBm a tone, the spec's RF level, which the row's figure is read at" \
+        "alterparam rf_on = 1" \
+        "reset"
+    lappend lines {*}[::cocmix::benches::two_tone_run $plan $timing "" "at $rfDbm dBm"]
+    lappend lines "" \
+        "* $upDbm dBm a tone, 5 dB above, for the slopes" \
+        "alterparam tone_dbm = $upDbm" \
+        "reset"
+    lappend lines {*}[::cocmix::benches::two_tone_run $plan $timing _plus5 "at $upDbm dBm"]
+    lappend lines "" \
+        "* slopes in dB of output per dB of input" \
+        "let step_db = pin_dbm_plus5 - pin_dbm"
+    foreach name {fund_lower fund_upper im3_lower im3_upper} {
+        lappend lines "let ${name}_slope = (${name}_dbm_plus5 - ${name}_dbm)/step_db"
+    }
+    lappend lines \
+        "print pin_dbm fund_lower_dbm fund_upper_dbm im3_lower_dbm im3_upper_dbm floor_lower_dbm floor_upper_dbm" \
+        "print iip3_lower_dbm iip3_upper_dbm floor_margin_db" \
+        "print pin_dbm_plus5 fund_lower_dbm_plus5 fund_upper_dbm_plus5 im3_lower_dbm_plus5 im3_upper_dbm_plus5" \
+        "print iip3_lower_dbm_plus5 iip3_upper_dbm_plus5 floor_margin_plus5_db" \
+        "print fund_lower_slope fund_upper_slope im3_lower_slope im3_upper_slope" \
+        "" \
+        "* the worse of the two intercepts, void where a product lies within $margin dB of the floor"
+    foreach {suffix name} {"" iip3_dbm _plus5 iip3_plus5_dbm} {
+        lappend lines \
+            "if complete < 0.5" \
+            "echo \"twotone: $name void, a run stopped early\"" \
+            "else" \
+            "if floor_margin${suffix}_db < $margin" \
+            "echo \"twotone: $name void, a third-order product lies \$&floor_margin${suffix}_db dB over the numerical floor, under $margin dB\"" \
+            "else" \
+            "let $name = iip3_worst$suffix" \
+            "print $name" \
+            "end" \
+            "end"
+    }
+    lappend lines "" "* slopes outside their bounds, each on a line of its own"
+    foreach {name low high what} {
+        fund_lower_slope 0.9 1.1 "lower fundamental" fund_upper_slope 0.9 1.1 "upper fundamental"
+        im3_lower_slope 2.5 3.5 "lower product" im3_upper_slope 2.5 3.5 "upper product"
+    } {
+        lappend lines \
+            "if ($name < $low) | ($name > $high)" \
+            "echo \"twotone: slope of the $what is \$&$name dB/dB, outside $low to $high\"" \
+            "end"
+    }
+    lappend lines {*}[::cocmix::benches::control_end]
+    join $lines \n
+}
+
+# one compression run at the level in the vector 'level'; gain_now_db and
+# pin_now_dbm are kept vectors
+proc ::cocmix::benches::compression_run {spec timing} {
+    set lines [list \
+        "alterparam rf_dbm = \$&level" \
+        "reset"]
+    lappend lines {*}[::cocmix::benches::transient $timing compression "at \$&level dBm"]
+    lappend lines {*}[::cocmix::benches::dft if [dict get $spec if_hz]]
+    lappend lines \
+        "let rf_sin = @vrfp\[sin\]" \
+        "let gain_now_db = 20*log10(2*if_amp/(2*rf_sin\[1\]))" \
+        "let pin_now_dbm = 10*log10((2*rf_sin\[1\])^2/(8*100)/1e-3)" \
+        "let runs = runs + 1"
+}
+
+# the level of a run sorted to the side of the crossing that it lies on
+proc ::cocmix::benches::compression_sort {} {
+    list \
+        "if complete > 0.5" \
+        "let deviation = gain_now_db - gain_ref_db" \
+        "echo \"compression: \$&pin_now_dbm dBm in, \$&deviation dB from the small-signal gain\"" \
+        "if deviation > expansion_db" \
+        "let expansion_db = deviation" \
+        "end" \
+        "if deviation <= -1" \
+        "let hi_level = pin_now_dbm" \
+        "let hi_deviation = deviation" \
+        "let bracketed = 1" \
+        "else" \
+        "let lo_level = pin_now_dbm" \
+        "let lo_deviation = deviation" \
+        "end" \
+        "end"
+}
+
+proc ::cocmix::benches::compression {spec source timing} {
+    set limits [dict get $spec limits]
+    if {![dict exists $limits p1db min]} {
+        error "key 'limits p1db min' is missing, and it sets the top level of the compression bench"
+    }
+    set rfDbm [::cocmix::benches::dbm [dict get $spec rf_dbm]]
+    set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
+    set coarse 3
+    set resolution 0.1
+    set top [expr {[dict get $limits p1db min] + 12}]
+    if {[dict get $spec rf_dbm] + $coarse > $top} {
+        error "key 'rf_dbm' is $rfDbm dBm, which leaves no coarse step of $coarse dB\
+            under [::cocmix::benches::dbm $top] dBm (the P1dB limit + 12 dB)"
+    }
+    set topDbm [::cocmix::benches::dbm $top]
+    set purpose "input 1 dB compression point of gilbert_mixer,\
+        [::cocmix::benches::readable [dict get $spec rf_hz]] RF,\
+        [::cocmix::benches::readable [dict get $spec lo_hz]] LO,\
+        [::cocmix::benches::readable [dict get $spec if_hz]] IF"
+
+    set lines [list [::cocmix::benches::title $purpose $source] ""]
+    lappend lines "* RF from $rfDbm dBm up and LO $loDbm dBm available from 100 ohm differential sources" \
+        ".param rf_dbm = $rfDbm" \
+        [::cocmix::benches::amplitude rf_amp rf_dbm] \
+        [::cocmix::benches::amplitude lo_amp $loDbm] \
+        ".param rf_on = 1" ""
+    lappend lines {*}[::cocmix::benches::driven_body $spec]
+    lappend lines \
+        "* state kept across the runs, made before the first analysis" \
+        "let level = $rfDbm" \
+        "let gain_now_db = 0" \
+        "let pin_now_dbm = 0" \
+        "let gain_ref_db = 0" \
+        "let deviation = 0" \
+        "let lo_level = 0" \
+        "let lo_deviation = 0" \
+        "let hi_level = 0" \
+        "let hi_deviation = 0" \
+        "let expansion_db = 0" \
+        "let bracketed = 0" \
+        "let runs = 0" \
+        "let complete = 1" \
+        "let reached = 0" \
+        "" \
+        [::cocmix::benches::window_comment $timing] \
+        "" \
+        "* small-signal gain at the spec's RF level"
+    lappend lines {*}[::cocmix::benches::compression_run $spec $timing]
+    lappend lines \
+        "let gain_ref_db = gain_now_db" \
+        "let lo_level = pin_now_dbm" \
+        "" \
+        "* steps of $coarse dB up to $topDbm dBm (the P1dB limit + 12 dB), ended at the first level" \
+        "* whose gain lies 1 dB or more under the small-signal gain; no level above it is run," \
+        "* and a gain above the small-signal gain (expansion) counts as uncompressed" \
+        "while (bracketed < 0.5) & (complete > 0.5) & (level < [::cocmix::benches::dbm [expr {$top - $coarse + 0.001}]])" \
+        "let level = level + $coarse"
+    lappend lines {*}[::cocmix::benches::compression_run $spec $timing]
+    lappend lines {*}[::cocmix::benches::compression_sort]
+    lappend lines "end" "" \
+        "* bisection of the bracket to $resolution dB, then the crossing interpolated in it" \
+        "if (bracketed > 0.5) & (complete > 0.5)" \
+        "while (hi_level - lo_level > $resolution) & (complete > 0.5)" \
+        "let level = (lo_level + hi_level)/2"
+    lappend lines {*}[::cocmix::benches::compression_run $spec $timing]
+    lappend lines {*}[::cocmix::benches::compression_sort]
+    lappend lines \
+        "end" \
+        "end" \
+        "if (bracketed > 0.5) & (complete > 0.5)" \
+        "let p1db_dbm = lo_level + (hi_level - lo_level)*(lo_deviation + 1)/(lo_deviation - hi_deviation)" \
+        "print p1db_dbm" \
+        "else" \
+        "if complete > 0.5" \
+        "echo \"compression: FAILED, the gain never fell 1 dB under the small-signal gain up to $topDbm dBm, so there is no p1db_dbm\"" \
+        "else" \
+        "echo \"compression: FAILED, a run stopped early, so there is no p1db_dbm\"" \
+        "end" \
+        "end" \
+        "print gain_ref_db expansion_db lo_level hi_level runs"
     lappend lines {*}[::cocmix::benches::control_end]
     join $lines \n
 }

@@ -3,6 +3,15 @@ namespace eval ::cocmix::sim {
     variable compared {
         gain_db gain_db dB 1.5
         supply_ma supply_ma percent 15
+        iip3_dbm iip3_dbm dB 1.5
+        p1db_dbm p1db_typical_dbm dB 1.5
+    }
+    # testbenches run at tt, the line that a finished run prints, and the
+    # figures read from it
+    variable runs {
+        conversion "gain_db =" {gain_db supply_ma}
+        twotone "iip3_dbm =" {iip3_dbm}
+        compression "p1db_dbm =" {p1db_dbm}
     }
 }
 
@@ -22,11 +31,29 @@ proc ::cocmix::sim::main {root arguments} {
     set vdd [dict get $spec supply nominal]
     puts "simulated at tt, $temp C, $vdd V"
 
-    # conversion testbench of the spec
-    set deck [dict get [::cocmix::benches::decks $kit $spec $name] conversion]
-    set output [::cocmix::sim::run_deck $kit [file join $folder conversion] \
-        "$deck\n" $netlist $temp $vdd "gain_db ="]
-    set simulated [::cocmix::figures::parse_print $output {gain_db supply_ma}]
+    # testbenches of the spec, run side by side
+    variable runs
+    set decks [::cocmix::benches::decks $kit $spec $name]
+    set started {}
+    foreach {bench mark figures} $runs {
+        lappend started $bench [::cocmix::sim::start_deck $kit [file join $folder $bench] \
+            "[dict get $decks $bench]\n" $netlist $temp $vdd]
+    }
+    set simulated [dict create]
+    set failures {}
+    foreach {bench mark figures} $runs {
+        if {[catch {::cocmix::sim::finish_deck [dict get $started $bench] $mark} output]} {
+            lappend failures "$bench: $output"
+            continue
+        }
+        foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in).*\$" $output] {
+            puts $line
+        }
+        set simulated [dict merge $simulated [::cocmix::figures::parse_print $output $figures]]
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
     set rows [::cocmix::sim::compare $design $simulated]
     set pending [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:prediction]
     set unlisted {}
@@ -74,9 +101,13 @@ proc ::cocmix::sim::main {root arguments} {
     }
 }
 
-# The log must hold the last printed mark, because ngspice can exit 0 after a
-# failed analysis.
 proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
+    ::cocmix::sim::finish_deck [::cocmix::sim::start_deck $kit $folder $deck $netlist $temp $vdd] $mark
+}
+
+# ngspice started on a deck at tt, in the background; the run is the folder
+# and the pipe that finish_deck waits on
+proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} {
         error "netlist $netlist is missing"
@@ -87,12 +118,21 @@ proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
     file delete -force $folder
     ::cocmix::tables::write_run $kit $folder $text
     set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"}]
+    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1}" r]
+    list $folder $pipe
+}
+
+# The log must hold the last printed mark, because ngspice can exit 0 after a
+# failed analysis.
+proc ::cocmix::sim::finish_deck {run mark} {
+    lassign $run folder pipe
+    read $pipe
+    set status [catch {close $pipe}]
     set handle [open [file join $folder run.log]]
     set output [read $handle]
     close $handle
     if {$status || [string first $mark $output] < 0
-            || [regexp -nocase {\merror\M|aborted|singular matrix} $output]} {
+            || [regexp -nocase {\merror\M|aborted|singular matrix|FAILED} $output]} {
         error "ngspice failed in $folder: [string range $output end-600 end]"
     }
     return $output
@@ -104,6 +144,9 @@ proc ::cocmix::sim::compare {design simulated} {
     foreach {figure predictedKey kind tolerance} $compared {
         if {![dict exists $design $predictedKey]} {
             error "the sizes hold no predicted $predictedKey"
+        }
+        if {![dict exists $simulated $figure]} {
+            error "the testbenches gave no simulated $figure"
         }
         set predicted [dict get $design $predictedKey]
         set value [dict get $simulated $figure]

@@ -484,14 +484,20 @@ proc ::cocmix::size::linearity {kit tt design} {
 
     set gateP1db [::cocmix::size::vi_compression $tt $design]
     set p1dbVi [::cocmix::size::source_dbm [expr {2 * $gateP1db / $divider}]]
-    set clipping [expr {[dict get $design low_output_dc] - [::cocmix::size::budget $kit sink_vdsat]}]
-    set clippingSource [expr {2 * 2 * $clipping / ([dict get $design follower_gain] * [dict get $design core_gain] * $divider)}]
-    set p1dbOutput [::cocmix::size::source_dbm $clippingSource]
+    set p1dbOutput [::cocmix::size::clip_dbm $kit $design [dict get $design low_output_dc]]
     dict set design p1db_vi_dbm $p1dbVi
     dict set design p1db_output_dbm $p1dbOutput
     dict set design p1db_dbm [expr {min($p1dbVi, $p1dbOutput)}]
     dict set design p1db_corner [expr {$p1dbVi <= $p1dbOutput ? [dict get $design typical] : [dict get $design headroom_corner]}]
     return $design
+}
+
+# RF input at which the IF output trough from an output DC level reaches the
+# sink VDSAT
+proc ::cocmix::size::clip_dbm {kit design output} {
+    set clipping [expr {$output - [::cocmix::size::budget $kit sink_vdsat]}]
+    ::cocmix::size::source_dbm [expr {2 * 2 * $clipping / ([dict get $design follower_gain] \
+        * [dict get $design core_gain] * [dict get $design divider])}]
 }
 
 # available power, 100 ohm source
@@ -516,6 +522,10 @@ proc ::cocmix::size::typical_figures {kit tt design} {
         / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $sinkVgs $sinkVgs]}]
     dict set design output_dc $output
     dict set design sink_current $sinkCurrent
+
+    # P1dB at the typical corner alone, which cocmix sim compares
+    dict set design p1db_typical_dbm [expr {min([dict get $design p1db_vi_dbm], \
+        [::cocmix::size::clip_dbm $kit $design $output])}]
     dict set design supply_ma [expr {1e3 * (2 * [dict get $design core_current_lo] + 2 * $sinkCurrent + $bias)}]
     return $design
 }

@@ -47,14 +47,44 @@ test sim-run-2 {a missing netlist fails before ngspice starts} -body {
         [file join $::root build tests no_such_netlist.spice] 27 1.8 "done"
 } -returnCodes error -match glob -result "*netlist*is missing*"
 
-test sim-compare-1 {a gain 1.51 dB off the prediction is a miss, 1.49 dB is met, in both senses} -body {
-    lmap gain {5.51 2.49 5.49 2.51} {
-        lindex [::cocmix::sim::compare {gain_db 4.0 supply_ma 10.0} [dict create gain_db $gain supply_ma 10.0]] 0 5
+set ::predicted {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_typical_dbm -6.0}
+set ::simulated {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_dbm -6.0}
+
+proc verdict {figure value} {
+    set rows [::cocmix::sim::compare $::predicted [dict replace $::simulated $figure $value]]
+    foreach row $rows {
+        if {[lindex $row 0] eq $figure} {
+            return [lindex $row 5]
+        }
     }
+    error "no row for $figure"
+}
+
+test sim-compare-1 {a gain 1.51 dB off the prediction is a miss, 1.49 dB is met, in both senses} -body {
+    lmap gain {5.51 2.49 5.49 2.51} {verdict gain_db $gain}
 } -result {miss miss met met}
 
 test sim-compare-2 {a current 15.1 % off the prediction is a miss, 14.9 % is met} -body {
-    lmap current {11.51 8.49 11.49 8.51} {
-        lindex [::cocmix::sim::compare {gain_db 4.0 supply_ma 10.0} [dict create gain_db 4.0 supply_ma $current]] 1 5
-    }
+    lmap current {11.51 8.49 11.49 8.51} {verdict supply_ma $current}
 } -result {miss miss met met}
+
+test sim-compare-3 {an IIP3 1.51 dB off the prediction is a miss, 1.49 dB is met, in both senses} -body {
+    lmap iip3 {3.51 0.49 3.49 0.51} {verdict iip3_dbm $iip3}
+} -result {miss miss met met}
+
+test sim-compare-4 {a P1dB 1.51 dB off the typical prediction is a miss, 1.49 dB is met, in both senses} -body {
+    lmap p1db {-4.49 -7.51 -4.51 -7.49} {verdict p1db_dbm $p1db}
+} -result {miss miss met met}
+
+test sim-compare-5 {the P1dB is compared with the typical prediction, not the worst corner's} -body {
+    set rows [::cocmix::sim::compare [dict replace $::predicted p1db_dbm -9.0] $::simulated]
+    lindex [lsearch -index 0 -inline $rows p1db_dbm] 1
+} -result -6
+
+test sim-compare-6 {a simulated figure that is missing fails} -body {
+    ::cocmix::sim::compare $::predicted [dict remove $::simulated iip3_dbm]
+} -returnCodes error -match glob -result "*no simulated iip3_dbm*"
+
+test sim-compare-7 {sizes without the typical P1dB fail} -body {
+    ::cocmix::sim::compare [dict remove $::predicted p1db_typical_dbm] $::simulated
+} -returnCodes error -match glob -result "*no predicted p1db_typical_dbm*"

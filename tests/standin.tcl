@@ -1,6 +1,9 @@
-proc standinRun {bench name parameters {standin conversion_standin.spice}} {
+# the output of a bench run on a stand-in, with parameters set before the deck;
+# an ngspice exit status other than 0 fails unless mayFail is set
+proc standinOutput {bench name parameters standin {mayFail 0}} {
     set standin [file join $::root tests cases $standin]
-    set folder [file join $::root build tests conversion_$name]
+    set folder [file join $::root build tests standin_$name]
+    file delete -force $folder
     file mkdir $folder
     set handle [open $bench]
     set lines [split [read $handle] \n]
@@ -21,10 +24,14 @@ proc standinRun {bench name parameters {standin conversion_standin.spice}} {
     cd $folder
     set failed [catch {exec ngspice -b deck.sp 2>@1} output]
     cd $here
-    if {$failed} {
+    if {$failed && !$mayFail} {
         error "ngspice failed in $folder: [string range $output end-400 end]"
     }
-    ::cocmix::figures::parse_print $output {gain_db supply_ma}
+    return $output
+}
+
+proc standinRun {bench name parameters {standin conversion_standin.spice}} {
+    ::cocmix::figures::parse_print [standinOutput $bench conversion_$name $parameters $standin] {gain_db supply_ma}
 }
 
 # The RF source is -30 dBm available from 100 ohm, so its open-circuit

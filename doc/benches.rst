@@ -1,0 +1,301 @@
+Two-tone and compression testbenches
+====================================
+
+The IIP3 and P1dB rows are measured by two ngspice decks that ``cocmix benches`` writes from the spec, benches/KIT/twotone.sp and benches/KIT/compression.sp. Both share the sources, bond wires, IF load and simulator options of the conversion testbench (cocmix/benches.tcl), take the LO from the spec, and read each IF tone by correlating the differential load voltage over a whole-period window with no window function. Powers are available powers from the 100 ohm differential source and powers into the 100 ohm differential load.
+
+Two-tone testbench
+------------------
+
+Two RF tones of equal available power lie a quarter of the IF either side of the spec's RF, in series in each side of the source. With the shipped specs the tones are 2.375 and 2.425 GHz, the IF tones fall at 75 and 125 MHz, and the third-order products 2f1-f2 and 2f2-f1 at 25 and 175 MHz. A spacing of half the IF keeps the four IF tones apart and above zero, keeps the second-order beat (50 MHz) off every bin that is read, and puts all four tones far inside the IF bandwidth (the sizer predicts 1.1 to 1.7 GHz), so the two products see nearly the same gain. The tones lie on a 25 MHz grid, so the window is 40 ns after 40 ns of settling, 8000 samples of 5 ps.
+
+The deck makes three runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - level a tone
+     - figures
+   * - RF off (``rf_on = 0``)
+     - none
+     - floor_lower_dbm, floor_upper_dbm, the numerical floor at the two product bins
+   * - spec level
+     - rf_dbm (-30 dBm)
+     - fund_lower_dbm, fund_upper_dbm, im3_lower_dbm, im3_upper_dbm, iip3_lower_dbm, iip3_upper_dbm, floor_margin_db, iip3_dbm
+   * - 5 dB above
+     - rf_dbm + 5 (-25 dBm)
+     - the same with suffix _plus5, iip3_plus5_dbm
+
+Lower and upper name the side of the RF. Each intercept pairs a product with the fundamental beside it, IIP3 = Pin + (Pfund - Pim3)/2, and iip3_dbm is the lower of the two, read at the spec's level. The row is read at the spec's level because that is the level the receiver sizes its gain at, 21 dB (SKY130) and 20 dB (SG13G2) under the worst P1dB, where third order should dominate. The run 5 dB above gives the slopes fund_lower_slope, fund_upper_slope, im3_lower_slope and im3_upper_slope in dB per dB. A fundamental slope outside 0.9 to 1.1 or a product slope outside 2.5 to 3.5 is printed on a line of its own, ``twotone: slope of the upper product is 2.49262 dB/dB, outside 2.5 to 3.5``, and the figure is kept.
+
+The floor margin is the lesser of the two products over its own floor bin at the spec's level. Under 10 dB the deck prints ``twotone: iip3_dbm void, ...`` in place of iip3_dbm, so the row has no figure and fails. The RF-off floor lies at -190 to -282 dBm, 89 dB or more under the products. It shows that the LO alone puts nothing into the product bins. The error that the time step adds with the RF on is read from the halved-step runs below.
+
+Compression testbench
+---------------------
+
+The deck runs the conversion testbench's single tone in one ngspice session and moves the level with ``alterparam rf_dbm`` and ``reset``. The first run, at the spec's RF level (-30 dBm), gives the small-signal gain gain_ref_db. The level then rises in 3 dB steps and stops at the first level whose gain lies 1 dB or more under gain_ref_db. Bisection of that bracket goes on until it is 0.1 dB wide, and p1db_dbm is interpolated in dB between its ends. A gain above gain_ref_db counts as uncompressed, so expansion is never taken for the 1 dB point, and the largest rise is printed as expansion_db.
+
+No level above the bracketing step is ever run, so a run that would stop converging higher up cannot void a bracketed figure. The steps go up to the P1dB limit plus 12 dB (0 dBm). A crossing that is not bracketed there prints ``compression: FAILED, the gain never fell 1 dB under the small-signal gain up to 0 dBm, so there is no p1db_dbm`` and no figure. Each run is 20 ns with a 10 ns window, and a measurement takes 13 to 16 runs.
+
+Runs that stop
+--------------
+
+ngspice goes on with the next control line after an aborted transient, and ``linearize`` then makes a full time grid with no data, so a naive deck reads the previous run's vectors. Both decks destroy every plot but the constants before each run, read the last time point of the run itself, and on a short run print ``BENCH: FAILED, the run ... stopped before the end of its window`` and no figure. Figures that must survive a run are made before the first analysis, in the constants plot.
+
+On SG13G2 at fs_hot_low the first time step stalled at vdd ("Timestep too small" at 0.1 ps) at RF levels of -18, -14 and -9 dBm, 3 of 372 runs of a scan of 31 levels (-30 to 0 dBm in 1 dB steps) at the six corners of both kits, with lossless 1 nH supply bond wires. Tighter or looser tolerances, trap integration, itl4 = 100 and a smaller first step did not help. The supply bond wires of every testbench now carry 0.2 ohm, the skin-effect resistance of 1 mm of 25 um gold wire at 2.4 GHz, and the same scan stalled in none of the 372 runs. In ``signoff sim CONFIG twotone --schematic`` before and after, the loss moved the SKY130 IIP3 by -0.55 dB at tt and by up to -1.01 dB (sf_hot_low), the SG13G2 IIP3 by +0.01 dB at tt, and the conversion gain at tt by -0.01 dB on both kits. The third-order products at -30 dBm are 10 uV at the load, so supply ripple at the product frequencies matters. The lab's package model should be used when the block is placed.
+
+Sign-off figures
+----------------
+
+From ``signoff run signoff/mixer_sky130.toml`` and ``signoff run signoff/mixer_sg13g2.toml`` of this change, on the schematic (build/signoff/NAME/spec/values.csv and the run logs). Limits are -3 dBm (IIP3) and -12 dBm (P1dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sky130A IIP3 (dBm)
+     - sky130A P1dB (dBm)
+     - sky130A expansion (dB)
+     - ihp-sg13g2 IIP3 (dBm)
+     - ihp-sg13g2 P1dB (dBm)
+   * - tt
+     - 1.06
+     - -5.79
+     - 0.12
+     - -1.54
+     - -10.34
+   * - ss_hot_low
+     - 4.60
+     - -6.12
+     - 0.03
+     - -1.28
+     - -10.30
+   * - ss_cold_low
+     - -0.13
+     - -5.54
+     - 0.25
+     - -0.65
+     - -9.62
+   * - ff_cold_high
+     - 6.83
+     - -8.58
+     - 0.00
+     - -1.40
+     - -10.16
+   * - sf_hot_low
+     - 1.27
+     - -3.83
+     - 0.18
+     - 1.31
+     - -7.87
+   * - fs_hot_low
+     - 0.90
+     - -2.12
+     - 0.42
+     - 0.76
+     - -8.28
+   * - worst, margin
+     - -0.13 at ss_cold_low, 2.87 dB
+     - -8.58 at ff_cold_high, 3.42 dB
+     -
+     - -1.54 at tt, 1.46 dB
+     - -10.34 at tt, 1.66 dB
+
+SG13G2 never expanded. The same runs gave the conversion gain and supply current below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sky130A gain (dB)
+     - sky130A current (mA)
+     - ihp-sg13g2 gain (dB)
+     - ihp-sg13g2 current (mA)
+   * - tt
+     - 3.48
+     - 9.70
+     - 2.17
+     - 10.49
+   * - ss_hot_low
+     - 1.46
+     - 7.39
+     - 3.13
+     - 8.96
+   * - ss_cold_low
+     - 2.46
+     - 9.34
+     - -0.73
+     - 11.00
+   * - ff_cold_high
+     - 7.22
+     - 12.32
+     - -0.24
+     - 12.68
+   * - sf_hot_low
+     - -0.28
+     - 9.24
+     - 1.29
+     - 13.33
+   * - fs_hot_low
+     - -1.38
+     - 9.50
+     - 1.40
+     - 13.15
+
+Slopes and intercepts at both levels, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - product slopes lower, upper (dB/dB)
+     - fundamental slopes
+     - IIP3 lower, upper at -30 dBm
+     - IIP3 at -25 dBm
+     - floor margin (dB)
+   * - sky130A tt
+     - 2.55, 2.56
+     - 1.01
+     - 1.39, 1.06
+     - 2.17
+     - 113
+   * - sky130A ss_hot_low
+     - 2.66, **2.49**
+     - 1.00
+     - 5.64, 4.60
+     - 5.87
+     - 115
+   * - sky130A ss_cold_low
+     - 2.79, 2.84
+     - 1.01
+     - -0.10, -0.13
+     - 0.30
+     - 115
+   * - sky130A ff_cold_high
+     - **4.55**, 3.49
+     - 1.00
+     - 9.30, 6.83
+     - 5.42
+     - 89
+   * - sky130A sf_hot_low
+     - 2.56, **2.47**
+     - 1.01
+     - 1.83, 1.27
+     - 2.61
+     - 179
+   * - sky130A fs_hot_low
+     - 2.62, 2.61
+     - 1.01
+     - 1.18, 0.90
+     - 1.88
+     - 180
+   * - ihp-sg13g2 tt
+     - 2.96, 2.98
+     - 0.98
+     - -1.54, -1.46
+     - -1.47
+     - 117
+   * - ihp-sg13g2 ss_hot_low
+     - 2.97, 2.99
+     - 0.99
+     - -1.28, -1.22
+     - -1.25
+     - 192
+   * - ihp-sg13g2 ss_cold_low
+     - 2.93, 2.99
+     - 0.99
+     - -0.65, -0.53
+     - -0.53
+     - 185
+   * - ihp-sg13g2 ff_cold_high
+     - 2.89, 2.96
+     - 0.99
+     - -1.40, -1.28
+     - -1.22
+     - 184
+   * - ihp-sg13g2 sf_hot_low
+     - 3.02, 3.16
+     - 0.99
+     - 1.31, 1.66
+     - 1.24
+     - 180
+   * - ihp-sg13g2 fs_hot_low
+     - 3.01, 3.18
+     - 0.99
+     - 0.76, 1.20
+     - 0.72
+     - 107
+
+The slopes in bold lie outside 2.5 to 3.5 and were printed so: the upper product at ss_hot_low (2.49) and sf_hot_low (2.47) and the lower product at ff_cold_high (4.55) on SKY130. SG13G2 follows third order at every corner. On SKY130 the products grow by 2.5 to 2.8 dB per dB near tt, and the gain expands by up to 0.42 dB before it compresses, so a term of opposite sign to the third-order one (fifth order, or the output stage) partly cancels it. The intercept then rises with level, by 1.1 dB at tt from -30 to -25 dBm, and the row's figure at the spec's level is the lower, safer one. At ff_cold_high the lower product falls 4.55 dB per dB near a cancellation, and its intercept falls from 9.30 to 5.42 dBm, still far from the worst corner.
+
+Halved time step
+----------------
+
+``make halving`` writes the decks with ``cocmix benches SPEC -out build/halving/KIT -step_ps 2.5`` and runs the conversion, two-tone and compression testbenches at tt on the schematic with ``signoff sim``, once with the committed 5 ps decks and once with the 2.5 ps decks (build/halving/figures.txt). Every figure moved by less than 0.2 dB, so the 5 ps step stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, figure
+     - 5 ps
+     - 2.5 ps
+     - change (dB)
+   * - sky130A gain_db
+     - 3.4808
+     - 3.4811
+     - +0.0003
+   * - sky130A iip3_dbm
+     - 1.0584
+     - 1.0826
+     - +0.024
+   * - sky130A p1db_dbm
+     - -5.7879
+     - -5.7791
+     - +0.009
+   * - ihp-sg13g2 gain_db
+     - 2.1681
+     - 2.1708
+     - +0.003
+   * - ihp-sg13g2 iip3_dbm
+     - -1.5371
+     - -1.4864
+     - +0.051
+   * - ihp-sg13g2 p1db_dbm
+     - -10.339
+     - -10.339
+     - 0.000
+
+The single products moved by up to 0.52 dB at -25 dBm (SKY130 lower product), which moved the SKY130 lower intercept at -30 dBm by 0.05 dB. The RF-off floor fell from -202 to -280 dBm on SKY130 with the halved step, so it measures the step's error with the LO alone, not with the RF on.
+
+Predicted against simulated
+---------------------------
+
+``cocmix sim`` runs the conversion, two-tone and compression testbenches side by side at tt and compares the sizer's IIP3 with iip3_dbm and its P1dB at the typical corner alone (p1db_typical_dbm, the lower of the switch pair's compression and the output clipping at tt) with p1db_dbm, within 1.5 dB each. From ``bin/cocmix sim`` of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sky130A predicted
+     - sky130A simulated
+     - ihp-sg13g2 predicted
+     - ihp-sg13g2 simulated
+   * - IIP3
+     - 5.04 dBm
+     - 1.06 dBm, miss by 3.98 dB
+     - -2.62 dBm
+     - -1.54 dBm
+   * - P1dB at tt
+     - -6.20 dBm
+     - -5.79 dBm
+     - -10.01 dBm
+     - -10.34 dBm
+
+The SKY130 IIP3 miss stays open (``cocmix:prediction:sky130A:iip3_dbm``). The sizer's third-order term is the V-I pair's alone, while the simulated products grow at 2.55 dB per dB and the gain expands, so other stages add terms that the sizer does not model. The own runs read the same figures as ``signoff sim`` at tt to the printed digits (1.058 and -5.788 dBm on SKY130, -1.537 and -10.340 dBm on SG13G2).
+
+Tests
+-----
+
+tests/twotone.test and tests/compression.test run the committed SKY130 decks on behavioural stand-ins in tests/cases/, which exist in tests only. cubic_standin.spice multiplies y = x + a3 x^3 + a5 x^5 of the differential RF voltage by the LO. With a3 = -1/0.6 its intercept is 0 dBm, read within 0.2 dB, and a doubled a3 reads 3 dB lower. Its 1 dB point, -9.60 dBm from the describing function, is read within 0.2 dB, a knee 2 dB lower reads 2 dB lower, and a quintic that first rises 1.4 dB is read at its 1 dB fall (-4.0 dBm). With a square root that fails above a set input, a failure above the bracketing step leaves the figure, and one below it gives a failed line. tones_standin.spice writes the four IF tones at set amplitudes and slopes, and a floor tone with the RF off. It checks the worse of the two products in both orders, slopes just outside and inside each bound, a product 10.2 dB and 9.8 dB over the floor (figure, then void), and a missing, garbled or voided figure. The B source's ``^`` takes the magnitude of a negative base, so the stand-ins write powers as products.
+
+The two decks at the six corners of both kits used 6.1 core-minutes of the sign-off runs (user time of ``signoff sim CONFIG BENCH --schematic`` of each deck, run before the supply bond wires gained their loss: twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2).
