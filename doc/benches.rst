@@ -291,7 +291,29 @@ Predicted against simulated
      - -10.01 dBm
      - -10.34 dBm
 
-The SKY130 IIP3 miss stays open (``cocmix:prediction:sky130A:iip3_dbm``). The sizer's third-order term is the V-I pair's alone, while the simulated products grow at 2.55 dB per dB and the gain expands, so other stages add terms that the sizer does not model. The own runs read the same figures as ``signoff sim`` at tt to the printed digits (1.058 and -5.788 dBm on SKY130, -1.537 and -10.340 dBm on SG13G2).
+The own runs read the same figures as ``signoff sim`` at tt to the printed digits (1.058 and -5.788 dBm on SKY130, -1.537 and -10.340 dBm on SG13G2).
+
+The SKY130 IIP3 miss stays open (``cocmix:prediction:sky130A:iip3_dbm``). It is a matter of level. The sizer fits its cubic to the V-I current at 50 and 100 mV a gate, which the source reaches at about -19 and -13 dBm. Copies of benches/sky130A/twotone.sp with the first level moved, run at tt by cocmix's own runner, gave these intercepts (the worse of the two):
+
+.. list-table::
+   :header-rows: 1
+
+   * - level a tone
+     - -40 dBm
+     - -35 dBm
+     - -30 dBm
+     - -25 dBm
+     - -20 dBm
+     - -15 dBm
+   * - sky130A IIP3 at tt
+     - -0.04 dBm
+     - 0.00 dBm
+     - 1.06 dBm
+     - 2.17 dBm
+     - 4.55 dBm
+     - 4.34 dBm
+
+At the fit's levels the simulated intercept lies within 0.7 dB of the predicted 5.04 dBm. At the spec's level the gate swings 14 mV a side, and the third-order part of the V-I current there is 0.04 to 0.06 % of the linear part, while the current read from the tables between VGS grid points is not smooth to 0.3 % (the odd part over the gate step reads 3.468, 3.481, 3.487, 3.533, 3.524 and 3.546 mS at 25 to 150 mV in 25 mV steps). The tables cannot give the small-signal term, so the sizer keeps the fitted one. The products come from the core: the same deck read at the core IF nodes (IFCP, IFCN) gave 0.57 dBm on the lower side at -30 dBm, against 1.39 dBm at the load.
 
 Tests
 -----
