@@ -228,17 +228,34 @@ proc ::cocmix::benches::supply {} {
         "xdut vdd vss rfp rfn lop lon ifp ifn gilbert_mixer"
 }
 
+# 50 ohm a side, ideal DC blocks and bond wires from the source nodes of a
+# port (rfsp, rfsn) to its pins (rfp, rfn)
+proc ::cocmix::benches::feed {port} {
+    list \
+        "r${port}p ${port}sp ${port}rp 50" \
+        "r${port}n ${port}sn ${port}rn 50" \
+        "c${port}p ${port}rp ${port}wp 1u" \
+        "c${port}n ${port}rn ${port}wn 1u" \
+        "l${port}p ${port}wp ${port}p 1n" \
+        "l${port}n ${port}wn ${port}n 1n"
+}
+
 proc ::cocmix::benches::rf_driven {spec} {
     set hertz [::cocmix::benches::suffixed [dict get $spec rf_hz]]
-    list "* RF, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
+    concat [list "* RF, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
         "vrfp rfsp 0 dc 0 sin(0 {rf_amp*rf_on} $hertz 0 0 0)" \
-        "vrfn rfsn 0 dc 0 sin(0 {rf_amp*rf_on} $hertz 0 0 180)" \
-        "rrfp rfsp rfrp 50" \
-        "rrfn rfsn rfrn 50" \
-        "crfp rfrp rfwp 1u" \
-        "crfn rfrn rfwn 1u" \
-        "lrfp rfwp rfp 1n" \
-        "lrfn rfwn rfn 1n"
+        "vrfn rfsn 0 dc 0 sin(0 {rf_amp*rf_on} $hertz 0 0 180)"] [::cocmix::benches::feed rf]
+}
+
+# two tones in series a side
+proc ::cocmix::benches::two_tones_driven {plan} {
+    set lowerHz [::cocmix::benches::suffixed [dict get $plan lower]]
+    set upperHz [::cocmix::benches::suffixed [dict get $plan upper]]
+    concat [list "* two RF tones in series a side, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
+        "vrfp1 rfsp rfsp2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 0)" \
+        "vrfp2 rfsp2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 0)" \
+        "vrfn1 rfsn rfsn2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 180)" \
+        "vrfn2 rfsn2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 180)"] [::cocmix::benches::feed rf]
 }
 
 proc ::cocmix::benches::rf_at_rest {} {
@@ -253,15 +270,9 @@ proc ::cocmix::benches::rf_at_rest {} {
 
 proc ::cocmix::benches::lo_driven {spec} {
     set hertz [::cocmix::benches::suffixed [dict get $spec lo_hz]]
-    list "* LO, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
+    concat [list "* LO, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
         "vlop losp 0 dc 0 sin(0 {lo_amp} $hertz 0 0 0)" \
-        "vlon losn 0 dc 0 sin(0 {lo_amp} $hertz 0 0 180)" \
-        "rlop losp lorp 50" \
-        "rlon losn lorn 50" \
-        "clop lorp lowp 1u" \
-        "clon lorn lown 1u" \
-        "llop lowp lop 1n" \
-        "llon lown lon 1n"
+        "vlon losn 0 dc 0 sin(0 {lo_amp} $hertz 0 0 180)"] [::cocmix::benches::feed lo]
 }
 
 proc ::cocmix::benches::if_load {} {
@@ -271,16 +282,20 @@ proc ::cocmix::benches::if_load {} {
         "rload ifpl ifnl 100"
 }
 
-# title, levels, driven ports and load
-proc ::cocmix::benches::driven_deck {title comment rfLines loDbm spec} {
-    concat [list $title "" $comment] $rfLines \
+# title, levels, driven ports and load; rfSources stands in for the single
+# RF tone
+proc ::cocmix::benches::driven_deck {title comments rfLines loDbm spec {rfSources ""}} {
+    concat [list $title ""] $comments $rfLines \
         [list [::cocmix::benches::amplitude lo_amp $loDbm] ".param rf_on = 1" ""] \
-        [::cocmix::benches::driven_body $spec]
+        [::cocmix::benches::driven_body $spec $rfSources]
 }
 
 # driven ports and load
-proc ::cocmix::benches::driven_body {spec} {
-    concat [::cocmix::benches::supply] {""} [::cocmix::benches::rf_driven $spec] {""} \
+proc ::cocmix::benches::driven_body {spec {rfSources ""}} {
+    if {$rfSources eq ""} {
+        set rfSources [::cocmix::benches::rf_driven $spec]
+    }
+    concat [::cocmix::benches::supply] {""} $rfSources {""} \
         [::cocmix::benches::lo_driven $spec] {""} [::cocmix::benches::if_load] {""} \
         [::cocmix::benches::control_start] {""}
 }
@@ -308,7 +323,7 @@ proc ::cocmix::benches::conversion {spec source timing} {
     set ifHz [::cocmix::benches::exponent [dict get $spec if_hz]]
 
     set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
-        "* RF $rfDbm dBm and LO $loDbm dBm available from 100 ohm differential sources" \
+        [list "* RF $rfDbm dBm and LO $loDbm dBm available from 100 ohm differential sources"] \
         [list [::cocmix::benches::amplitude rf_amp $rfDbm]] $loDbm $spec]
     lappend lines \
         "* [::cocmix::benches::span [dict get $timing window]] window after [::cocmix::benches::span [dict get $timing settle]],\
@@ -465,7 +480,7 @@ proc ::cocmix::benches::headroom {kit spec source timing} {
     set stop [::cocmix::benches::spice_time [dict get $timing stop]]
 
     set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
-        "* RF $rfDbm dBm (the P1dB limit) and LO $loDbm dBm available from 100 ohm differential sources" \
+        [list "* RF $rfDbm dBm (the P1dB limit) and LO $loDbm dBm available from 100 ohm differential sources"] \
         [list [::cocmix::benches::amplitude rf_amp $rfDbm]] $loDbm $spec]
     lappend lines \
         "op" \
@@ -597,33 +612,12 @@ proc ::cocmix::benches::twotone {spec source plan timing} {
         [::cocmix::benches::readable [dict get $spec lo_hz]] LO"
     set margin 10
 
-    set lines [list [::cocmix::benches::title $purpose $source] ""]
-    lappend lines \
-        "* two RF tones of $rfDbm dBm each, a quarter of the IF either side of the RF, and LO" \
-        "* $loDbm dBm, available from 100 ohm differential sources. The IF tones fall at" \
-        "* $ifTones, the third-order products 2f1-f2 and 2f2-f1 at $products." \
-        ".param tone_dbm = $rfDbm" \
-        [::cocmix::benches::amplitude tone_amp tone_dbm] \
-        [::cocmix::benches::amplitude lo_amp $loDbm] \
-        ".param rf_on = 1" ""
-    lappend lines {*}[::cocmix::benches::supply] ""
-    set lowerHz [::cocmix::benches::suffixed [dict get $plan lower]]
-    set upperHz [::cocmix::benches::suffixed [dict get $plan upper]]
-    lappend lines \
-        "* two RF tones in series a side, 50 ohm a side in antiphase, ideal DC blocks, bond wires" \
-        "vrfp1 rfsp rfsp2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 0)" \
-        "vrfp2 rfsp2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 0)" \
-        "vrfn1 rfsn rfsn2 dc 0 sin(0 {tone_amp*rf_on} $lowerHz 0 0 180)" \
-        "vrfn2 rfsn2 0 dc 0 sin(0 {tone_amp*rf_on} $upperHz 0 0 180)" \
-        "rrfp rfsp rfrp 50" \
-        "rrfn rfsn rfrn 50" \
-        "crfp rfrp rfwp 1u" \
-        "crfn rfrn rfwn 1u" \
-        "lrfp rfwp rfp 1n" \
-        "lrfn rfwn rfn 1n" ""
-    lappend lines {*}[::cocmix::benches::lo_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::if_load] ""
-    lappend lines {*}[::cocmix::benches::control_start] ""
+    set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
+        [list "* two RF tones of $rfDbm dBm each, a quarter of the IF either side of the RF, and LO" \
+            "* $loDbm dBm, available from 100 ohm differential sources. The IF tones fall at" \
+            "* $ifTones, the third-order products 2f1-f2 and 2f2-f1 at $products."] \
+        [list ".param tone_dbm = $rfDbm" [::cocmix::benches::amplitude tone_amp tone_dbm]] \
+        $loDbm $spec [::cocmix::benches::two_tones_driven $plan]]
 
     set kept {complete reached floor_lower_dbm floor_upper_dbm}
     foreach suffix {"" _plus5} {
@@ -750,7 +744,7 @@ proc ::cocmix::benches::compression {spec source timing} {
     set purpose "input 1 dB compression point of gilbert_mixer, [::cocmix::benches::tones $spec]"
 
     set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
-        "* RF from $rfDbm dBm up and LO $loDbm dBm available from 100 ohm differential sources" \
+        [list "* RF from $rfDbm dBm up and LO $loDbm dBm available from 100 ohm differential sources"] \
         [list ".param rf_dbm = $rfDbm" [::cocmix::benches::amplitude rf_amp rf_dbm]] $loDbm $spec]
     lappend lines \
         "* state kept across the runs, made before the first analysis" \
