@@ -1,4 +1,3 @@
-package require cmdline
 
 namespace eval ::cocmix::benches {
     variable step 5e-12
@@ -12,17 +11,8 @@ proc ::cocmix::benches::main {root arguments} {
         {step_ps.arg "" "maximum time step in ps (default 5)"}
     }
     set usage "cocmix benches SPEC \[-out DIR\] \[-step_ps PS\]"
-    set path [lindex $arguments 0]
-    set arguments [lrange $arguments 1 end]
-    if {$path eq "" || [string index $path 0] eq "-"} {
-        error "usage: $usage"
-    }
-    if {[catch {array set option [::cmdline::getoptions arguments $options $usage]} message]} {
-        error $message
-    }
-    if {[llength $arguments]} {
-        error "usage: $usage"
-    }
+    lassign [::cocmix::spec::arguments $arguments $options $usage] path parsed
+    array set option $parsed
     set step ""
     if {$option(step_ps) ne ""} {
         if {![string is double -strict $option(step_ps)] || $option(step_ps) <= 0} {

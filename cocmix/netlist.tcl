@@ -184,17 +184,8 @@ proc ::cocmix::netlist::write {kit sizes name path} {
 
 proc ::cocmix::netlist::main {root arguments} {
     set usage "cocmix netlist SPEC \[-out FILE\]"
-    set specFile [lindex $arguments 0]
-    set arguments [lrange $arguments 1 end]
-    if {$specFile eq "" || [string index $specFile 0] eq "-"} {
-        error "usage: $usage"
-    }
-    if {[catch {array set option [::cmdline::getoptions arguments {{out.arg "" "netlist file"}} $usage]} message]} {
-        error $message
-    }
-    if {[llength $arguments]} {
-        error "usage: $usage"
-    }
+    lassign [::cocmix::spec::arguments $arguments {{out.arg "" "netlist file"}} $usage] specFile parsed
+    array set option $parsed
     lassign [::cocmix::spec::load_with_kit $root $specFile] spec name kit
     set sized [::cocmix::size::read $kit $spec $name]
     set path $option(out)

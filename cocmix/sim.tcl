@@ -152,10 +152,10 @@ proc ::cocmix::sim::compare {design simulated} {
         set value [dict get $simulated $figure]
         if {$kind eq "dB"} {
             set difference [expr {$value - $predicted}]
-            set met [expr {abs($difference) <= $tolerance}]
+            set met [::cocmix::figures::within_db $value $predicted $tolerance]
         } else {
             set difference [expr {100.0 * ($value - $predicted) / $predicted}]
-            set met [expr {abs($difference) <= $tolerance}]
+            set met [::cocmix::figures::within_percent $value $predicted $tolerance]
         }
         lappend rows [list $figure [format %.4g $predicted] [format %.4g $value] \
             [format %.3g $difference] "$tolerance $kind" [expr {$met ? "met" : "miss"}]]

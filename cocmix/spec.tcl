@@ -1,3 +1,4 @@
+package require cmdline
 package require sha256
 
 namespace eval ::cocmix::spec {
@@ -176,6 +177,22 @@ proc ::cocmix::spec::check_limits {limits} {
             }
         }
     }
+}
+
+# a command's leading name (SPEC or KIT) and its options as a dict
+proc ::cocmix::spec::arguments {arguments options usage} {
+    set name [lindex $arguments 0]
+    set arguments [lrange $arguments 1 end]
+    if {$name eq "" || [string index $name 0] eq "-"} {
+        error "usage: $usage"
+    }
+    if {[catch {::cmdline::getoptions arguments $options $usage} parsed]} {
+        error $parsed
+    }
+    if {[llength $arguments]} {
+        error "usage: $usage"
+    }
+    list $name $parsed
 }
 
 # the checked spec, its path inside the project and its kit

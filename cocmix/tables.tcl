@@ -1,4 +1,3 @@
-package require cmdline
 package require math::interpolate
 
 namespace eval ::cocmix::tables {
@@ -12,17 +11,8 @@ proc ::cocmix::tables::main {root arguments} {
         {jobs.arg 0 "ngspice runs at once (default: the cores)"}
     }
     set usage "cocmix tables KIT \[-out DIR\] \[-jobs N\]"
-    set name [lindex $arguments 0]
-    set arguments [lrange $arguments 1 end]
-    if {$name eq "" || [string index $name 0] eq "-"} {
-        error "usage: $usage"
-    }
-    if {[catch {array set option [::cmdline::getoptions arguments $options $usage]} message]} {
-        error $message
-    }
-    if {[llength $arguments]} {
-        error "usage: $usage"
-    }
+    lassign [::cocmix::spec::arguments $arguments $options $usage] name parsed
+    array set option $parsed
     set kit [::cocmix::kit::load $root $name]
     set out $option(out)
     if {$out eq ""} {
@@ -425,7 +415,9 @@ proc ::cocmix::tables::resistor_rows {kit folder res temp} {
 }
 
 # checked table lines
-proc ::cocmix::tables::read_lines {file kind columns} {
+# rows of a table as lists of fields; numeric names the columns that must
+# hold numbers
+proc ::cocmix::tables::read_rows {file kind columns numeric} {
     if {![file exists $file]} {
         error "$kind table $file is missing"
     }
@@ -439,15 +431,7 @@ proc ::cocmix::tables::read_lines {file kind columns} {
     if {$found ne $columns} {
         error "$file has columns '[join $found { }]', not '[join $columns { }]'"
     }
-    return $lines
-}
-
-# device table as a dict
-proc ::cocmix::tables::read_device {file} {
-    variable deviceColumns
-    set columns $deviceColumns
-    set lines [::cocmix::tables::read_lines $file device $columns]
-    set curves [dict create]
+    set rows {}
     set number 2
     foreach line [lrange $lines 2 end] {
         incr number
@@ -455,11 +439,27 @@ proc ::cocmix::tables::read_device {file} {
         if {[llength $values] != [llength $columns]} {
             error "$file line $number has [llength $values] fields, not [llength $columns]"
         }
-        foreach value $values {
+        foreach index $numeric {
+            set value [lindex $values $index]
             if {![::cocmix::figures::finite $value]} {
                 error "$file line $number has '$value' where a number belongs"
             }
         }
+        lappend rows $values
+    }
+    return $rows
+}
+
+# device table as a dict
+proc ::cocmix::tables::read_device {file} {
+    variable deviceColumns
+    set columns $deviceColumns
+    set every {}
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        lappend every $index
+    }
+    set curves [dict create]
+    foreach values [::cocmix::tables::read_rows $file device $columns $every] {
         lassign $values length vsb vds
         set key [list [expr {double($length)}] [expr {double($vsb)}] [expr {double($vds)}]]
         dict lappend curves $key [lrange $values 3 end]
@@ -571,21 +571,9 @@ proc ::cocmix::tables::vgs_for {table field target length vsb vds} {
 
 proc ::cocmix::tables::read_resistors {file} {
     variable resistorColumns
-    set lines [::cocmix::tables::read_lines $file resistor $resistorColumns]
     set table [dict create]
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set values [split $line \t]
-        if {[llength $values] != [llength $resistorColumns]} {
-            error "$file line $number has [llength $values] fields, not [llength $resistorColumns]"
-        }
+    foreach values [::cocmix::tables::read_rows $file resistor $resistorColumns {1 3 4 5}] {
         lassign $values resistor width res temp rsh rend
-        foreach value [list $width $temp $rsh $rend] {
-            if {![::cocmix::figures::finite $value]} {
-                error "$file line $number has '$value' where a number belongs"
-            }
-        }
         dict set table [list $resistor [expr {double($width)}] $res [expr {double($temp)}]] \
             [dict create rsh $rsh rend $rend]
     }
