@@ -4,7 +4,7 @@ LIMITS = signoff/mixer_sky130.limits.toml signoff/mixer_sg13g2.limits.toml
 SOURCES = $(wildcard cocmix/*.tcl)
 
 .DELETE_ON_ERROR:
-.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup signoff findings halving test clean FORCE
+.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup check-feedthrough signoff findings halving test clean FORCE
 
 all: layout rebuilt
 
@@ -64,6 +64,9 @@ unit: sizes
 
 check-startup:
 	TESTS=startup_corners.test tclsh tests/all.tcl
+
+check-feedthrough:
+	TESTS=feedthrough_target.test tclsh tests/all.tcl
 
 signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml

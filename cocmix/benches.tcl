@@ -41,13 +41,19 @@ proc ::cocmix::benches::decks {kit spec source {step ""}} {
     set driving [::cocmix::benches::timing $spec {lo_hz} $step]
     set twoTone [::cocmix::benches::two_tone_plan $spec]
     set twoToneTiming [::cocmix::benches::window tone [dict get $twoTone tones] $step]
+    set bandPlan [::cocmix::benches::ifband_plan $spec]
+    set bandTiming [::cocmix::benches::window tone [dict get $bandPlan pairs] $step]
     dict create \
         conversion [::cocmix::benches::conversion $spec $source $mixing] \
         startup [::cocmix::benches::startup $source] \
         lolift [::cocmix::benches::lolift $kit $spec $source $driving] \
         headroom [::cocmix::benches::headroom $kit $spec $source $mixing] \
         twotone [::cocmix::benches::twotone $spec $source $twoTone $twoToneTiming] \
-        compression [::cocmix::benches::compression $spec $source $mixing]
+        compression [::cocmix::benches::compression $spec $source $mixing] \
+        ifband [::cocmix::benches::ifband $spec $source $bandPlan $bandTiming] \
+        ifband_frozen [::cocmix::benches::ifband $spec $source $bandPlan $bandTiming 1] \
+        ifpath [::cocmix::benches::ifpath $spec $source] \
+        feedthrough [::cocmix::benches::feedthrough $spec $source $driving]
 }
 
 # Every .new file is written before the first rename, so that a failed write
@@ -302,6 +308,16 @@ proc ::cocmix::benches::control_end {} {
     list ".endc" "" ".end"
 }
 
+# title, levels, the LO driven with the RF port at rest, and load
+proc ::cocmix::benches::lo_alone_deck {title comments loDbm spec} {
+    set lines [concat [list $title ""] $comments [list [::cocmix::benches::amplitude lo_amp $loDbm] ""]]
+    foreach section [list [::cocmix::benches::supply] [::cocmix::benches::rf_at_rest] \
+            [::cocmix::benches::lo_driven $spec] [::cocmix::benches::if_load] [::cocmix::benches::control_start]] {
+        lappend lines {*}$section ""
+    }
+    return $lines
+}
+
 proc ::cocmix::benches::conversion {spec source timing} {
     set rfDbm [::cocmix::benches::dbm [dict get $spec rf_dbm]]
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
@@ -419,14 +435,8 @@ proc ::cocmix::benches::lolift {kit spec source timing} {
     set stop [::cocmix::benches::spice_time [dict get $timing stop]]
     set from [::cocmix::benches::spice_time [expr {[dict get $timing stop] - 1.0 / [dict get $spec lo_hz]}]]
 
-    set lines [list [::cocmix::benches::title $purpose $source] ""]
-    lappend lines "* LO $loDbm dBm available from 100 ohm differential" \
-        [::cocmix::benches::amplitude lo_amp $loDbm] ""
-    lappend lines {*}[::cocmix::benches::supply] ""
-    lappend lines {*}[::cocmix::benches::rf_at_rest] ""
-    lappend lines {*}[::cocmix::benches::lo_driven $spec] ""
-    lappend lines {*}[::cocmix::benches::if_load] ""
-    lappend lines {*}[::cocmix::benches::control_start] ""
+    set lines [::cocmix::benches::lo_alone_deck [::cocmix::benches::title $purpose $source] \
+        [list "* LO $loDbm dBm available from 100 ohm differential"] $loDbm $spec]
     lappend lines \
         "op" \
         "let tp_now = v(xdut.xcore.tp)" \
@@ -789,6 +799,34 @@ proc ::cocmix::benches::compression {spec source timing} {
         "end" \
         "end" \
         "print gain_ref_db expansion_db lo_level hi_level runs"
+    lappend lines {*}[::cocmix::benches::control_end]
+    join $lines \n
+}
+
+# LO at the IF load with the RF port terminated. The neighbouring bin, one
+# window resolution above the LO, is empty and gives the floor.
+proc ::cocmix::benches::feedthrough {spec source timing} {
+    set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
+    set loHz [dict get $spec lo_hz]
+    set neighbour [expr {$loHz + 1.0 / [dict get $timing window]}]
+    set purpose "LO feedthrough to the IF load of gilbert_mixer, [::cocmix::benches::readable $loHz] LO, RF port terminated"
+    set lines [::cocmix::benches::lo_alone_deck [::cocmix::benches::title $purpose $source] \
+        [list "* LO $loDbm dBm available from 100 ohm differential; the RF port is terminated in its" \
+            "* 50 ohm a side and carries no signal"] $loDbm $spec]
+    lappend lines \
+        "let complete = 1" \
+        [::cocmix::benches::window_comment $timing]
+    lappend lines {*}[::cocmix::benches::transient $timing feedthrough "with the LO alone"]
+    lappend lines {*}[::cocmix::benches::dft lo $loHz]
+    lappend lines {*}[::cocmix::benches::dft lo2 [expr {2 * $loHz}]]
+    lappend lines {*}[::cocmix::benches::dft neighbour $neighbour]
+    lappend lines \
+        "let floor_dbm = [::cocmix::benches::load_dbm neighbour_amp]" \
+        "if complete > 0.5" \
+        "let lo_if_dbm = [::cocmix::benches::load_dbm lo_amp]" \
+        "let lo2_if_dbm = [::cocmix::benches::load_dbm lo2_amp]" \
+        "print lo_if_dbm lo2_if_dbm floor_dbm" \
+        "end"
     lappend lines {*}[::cocmix::benches::control_end]
     join $lines \n
 }

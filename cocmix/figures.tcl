@@ -47,6 +47,26 @@ proc ::cocmix::figures::parse_sim {text bench corner wanted} {
     return [::cocmix::figures::require $figures $wanted "for $bench at $corner"]
 }
 
+# A bandwidth that a bench prints as a lower bound carries a line of its own
+# that names the same figure and value; dict with keys value and bound.
+proc ::cocmix::figures::bandwidth {text bench name} {
+    set value [dict get [::cocmix::figures::parse_print $text [list $name]] $name]
+    set pattern "^$bench: $name is a lower bound\\M.* up to (\\S+) MHz\$"
+    set lines [regexp -all -inline -line $pattern $text]
+    set mentions [regexp -all -line "^$bench: $name is a lower bound" $text]
+    if {$mentions != [llength $lines] / 2 || $mentions > 1} {
+        error "garbled lower-bound line for $name: [lindex [regexp -all -inline -line "^$bench: $name is a lower bound.*\$" $text] 0]"
+    }
+    if {$mentions == 0} {
+        return [dict create value $value bound 0]
+    }
+    set top [lindex $lines 1]
+    if {![::cocmix::figures::finite $top] || abs($top - $value) > 1e-6 * abs($top)} {
+        error "$name = $value, but its lower-bound line says up to $top MHz"
+    }
+    dict create value $value bound 1
+}
+
 proc ::cocmix::figures::require {figures wanted where} {
     foreach name $wanted {
         if {![dict exists $figures $name]} {

@@ -1,10 +1,17 @@
 namespace eval ::cocmix::sim {
-    # simulated against predicted figures
+    # simulated against predicted figures, the prediction scaled to the
+    # figure's unit
     variable compared {
-        gain_db gain_db dB 1.5
-        supply_ma supply_ma percent 15
-        iip3_dbm iip3_dbm dB 1.5
-        p1db_dbm p1db_typical_dbm dB 1.5
+        gain_db gain_db 1 dB 1.5
+        supply_ma supply_ma 1 percent 15
+        iip3_dbm iip3_dbm 1 dB 1.5
+        p1db_dbm p1db_typical_dbm 1 dB 1.5
+        bw_mhz if_bandwidth 1e-6 percent 15
+    }
+    # the transient bandwidths against the .ac run of the IF path
+    variable agreed {
+        bw_mhz path_bw_mhz percent 15
+        frozen_bw_mhz path_bw_mhz percent 5
     }
     # testbenches run at tt, the line that a finished run prints, and the
     # figures read from it
@@ -12,7 +19,12 @@ namespace eval ::cocmix::sim {
         conversion "gain_db =" {gain_db supply_ma}
         twotone "iip3_dbm =" {iip3_dbm}
         compression "p1db_dbm =" {p1db_dbm}
+        ifband "bw_mhz =" {bw_mhz}
+        ifband_frozen "frozen_bw_mhz =" {frozen_bw_mhz}
+        ifpath "gate_rise_db =" {path_bw_mhz core_bw_mhz gate_rise_db}
     }
+    # figures that a bench may print as a lower bound
+    variable bounded {bw_mhz frozen_bw_mhz}
 }
 
 proc ::cocmix::sim::main {root arguments} {
@@ -40,31 +52,48 @@ proc ::cocmix::sim::main {root arguments} {
             "[dict get $decks $bench]\n" $netlist $temp $vdd]
     }
     set simulated [dict create]
+    set bounds [dict create]
     set failures {}
     foreach {bench mark figures} $runs {
         if {[catch {::cocmix::sim::finish_deck [dict get $started $bench] $mark} output]} {
             lappend failures "$bench: $output"
             continue
         }
-        foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in).*\$" $output] {
+        foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in|\\S+ MHz IF).*\$" $output] {
             puts $line
+        }
+        variable bounded
+        foreach figure $figures {
+            if {$figure in $bounded} {
+                dict set bounds $figure [dict get [::cocmix::figures::bandwidth $output $bench $figure] bound]
+            }
         }
         set simulated [dict merge $simulated [::cocmix::figures::parse_print $output $figures]]
     }
     if {[llength $failures]} {
         error [join $failures \n]
     }
-    set rows [::cocmix::sim::compare $design $simulated]
-    set pending [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:prediction]
+    puts [format "ifpath        .ac -3 dB at the core %.0f MHz, at the load %.0f MHz; RF gates %+.2f dB from %s to LO + %.0f MHz" \
+        [dict get $simulated core_bw_mhz] [dict get $simulated path_bw_mhz] [dict get $simulated gate_rise_db] \
+        [::cocmix::benches::readable [dict get $spec rf_hz]] [dict get $simulated path_bw_mhz]]
+    set rows [concat [::cocmix::sim::compare $design $simulated $bounds] \
+        [::cocmix::sim::agree $simulated $bounds]]
+    set pending [concat [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:prediction] \
+        [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:agreement]]
     set unlisted {}
     set report {}
     lappend report "figure,predicted,simulated,difference,tolerance,verdict"
     foreach row $rows {
         lassign $row figure predicted value difference tolerance verdict
         lappend report [join $row ,]
-        puts [format "%-10s predicted %9.3f simulated %9.3f  %s" $figure $predicted $value $verdict]
-        set key "cocmix:prediction:[dict get $kit name]:$figure"
-        if {$verdict eq "miss" && $key ni $pending} {
+        if {[string match "* ac" $figure]} {
+            puts [format "%-13s .ac       %9.3f transient %9.3f  %s" [lindex $figure 0] $predicted $value $verdict]
+            set key "cocmix:agreement:[dict get $kit name]:[lindex $figure 0]"
+        } else {
+            puts [format "%-13s predicted %9.3f simulated %9.3f  %s" $figure $predicted $value $verdict]
+            set key "cocmix:prediction:[dict get $kit name]:$figure"
+        }
+        if {$verdict ne "met" && $key ni $pending} {
             lappend unlisted $key
         }
         if {$verdict eq "met" && $key in $pending} {
@@ -138,29 +167,58 @@ proc ::cocmix::sim::finish_deck {run mark} {
     return $output
 }
 
-proc ::cocmix::sim::compare {design simulated} {
+# bounds: figures that were printed as lower bounds, which are never met
+proc ::cocmix::sim::compare {design simulated {bounds {}}} {
     variable compared
     set rows {}
-    foreach {figure predictedKey kind tolerance} $compared {
+    foreach {figure predictedKey scale kind tolerance} $compared {
         if {![dict exists $design $predictedKey]} {
             error "the sizes hold no predicted $predictedKey"
         }
         if {![dict exists $simulated $figure]} {
             error "the testbenches gave no simulated $figure"
         }
-        set predicted [dict get $design $predictedKey]
-        set value [dict get $simulated $figure]
-        if {$kind eq "dB"} {
-            set difference [expr {$value - $predicted}]
-            set met [::cocmix::figures::within_db $value $predicted $tolerance]
-        } else {
-            set difference [expr {100.0 * ($value - $predicted) / $predicted}]
-            set met [::cocmix::figures::within_percent $value $predicted $tolerance]
-        }
-        lappend rows [list $figure [format %.4g $predicted] [format %.4g $value] \
-            [format %.3g $difference] "$tolerance $kind" [expr {$met ? "met" : "miss"}]]
+        set predicted [expr {$scale * [dict get $design $predictedKey]}]
+        lappend rows [::cocmix::sim::row $figure $predicted $simulated $bounds $kind $tolerance]
     }
     return $rows
+}
+
+# The second simulations of the bandwidth; a row's figure names the
+# transient figure and ends in 'ac'.
+proc ::cocmix::sim::agree {simulated {bounds {}}} {
+    variable agreed
+    set rows {}
+    foreach {figure reference kind tolerance} $agreed {
+        foreach name [list $figure $reference] {
+            if {![dict exists $simulated $name]} {
+                error "the testbenches gave no simulated $name"
+            }
+        }
+        if {[dict exists $bounds $reference] && [dict get $bounds $reference]} {
+            error "the .ac figure $reference is a bound"
+        }
+        lappend rows [::cocmix::sim::row $figure [dict get $simulated $reference] $simulated $bounds $kind $tolerance]
+        lset rows end 0 "$figure ac"
+    }
+    return $rows
+}
+
+proc ::cocmix::sim::row {figure expected simulated bounds kind tolerance} {
+    set value [dict get $simulated $figure]
+    if {$kind eq "dB"} {
+        set difference [expr {$value - $expected}]
+        set met [::cocmix::figures::within_db $value $expected $tolerance]
+    } else {
+        set difference [expr {100.0 * ($value - $expected) / $expected}]
+        set met [::cocmix::figures::within_percent $value $expected $tolerance]
+    }
+    if {[dict exists $bounds $figure] && [dict get $bounds $figure]} {
+        set verdict bound
+    } else {
+        set verdict [expr {$met ? "met" : "miss"}]
+    }
+    list $figure [format %.4g $expected] [format %.4g $value] [format %.3g $difference] "$tolerance $kind" $verdict
 }
 
 proc ::cocmix::sim::pending_rows {file prefix} {

@@ -28,8 +28,8 @@ The design review of the plan (Design review of the architecture) was made again
    * - 3
      - The IF bandwidth testbench stopped at 400 MHz of IF and found no -3 dB point for a 600 MHz pole.
      - high
-     - Tones of -50 dBm from 2.4 to 3.4 GHz with Schroeder phases, and 1100 MHz printed as a lower bound when there is no crossing.
-     - not yet built: the ifband testbench (``cocmix:benches:ifband``).
+     - Tones of -50 dBm with Schroeder phases, and the top tone's IF printed as a lower bound when there is no crossing. The tones now run from 25 MHz to 2225 MHz of IF (2.325 to 4.525 GHz RF), past the sizer's 1692 MHz (SKY130) and 1136 MHz (SG13G2).
+     - The ifband testbench found a crossing at all six corners of both kits in ``signoff sim``, at 1005 to 1774 MHz (SKY130) and 802 to 1604 MHz (SG13G2). tests/ifband.test runs it on a stand-in with a single pole: a 1 GHz pole reads its hand crossing (992.3 MHz) within 0.5 %, a crossing at 2200 MHz gives a figure and one at 2250 MHz gives the 2225 MHz bound (Linearity, bandwidth and feedthrough testbenches, section IF bandwidth testbench).
    * - 4
      - A beta-multiplier reference rose to 1.6 to 2.2 times its typical current at 125 C with low resistors, so the total reached 16.7 to 24.6 mA.
      - high
@@ -43,8 +43,8 @@ The design review of the plan (Design review of the architecture) was made again
    * - 6
      - M1 narrowed to 0.7 of its width gave -43 to -68 dBm of LO at the IF load, inside the -30 dBm limit, so the fault cannot fail the row.
      - high
-     - The fault is kept as a listed miss with its figure, and the design is not weakened. A goal between the clean worst case and the faulted figure may stand in.
-     - not yet built: the feedthrough testbench and the fault (``cocmix:benches:feedthrough``, ``cocmix:fault:quad_device_narrowed``).
+     - The fault is simulated as specified, and the design is not weakened. Where the locked row does not catch it, an own target on the same figure between the clean worst sample and the faulted one stands in.
+     - With 30 mismatch samples at tt the clean worst was -44.84 dBm (SKY130) and -41.68 dBm (SG13G2). With XM1 at 0.7 of its width the samples ran from -30.26 to -27.18 dBm on SKY130, which the -30 dBm row catches, and from -61.98 to -35.55 dBm on SG13G2, which the own feedthrough target of -38.6 dBm (``make check-feedthrough``) catches by 3.05 dB. The fault quad_device_narrowed is a [[fault]] entry of both configurations (Linearity, bandwidth and feedthrough testbenches, section Faults of the feedthrough row). Its layout part comes with the whole-block layout (``cocmix:fault:quad_device_narrowed:layout``).
    * - 7
      - 25 minutes on eight cores is about 100 minutes on two.
      - high
@@ -168,12 +168,12 @@ The lolift testbench measures the lift of the quad's common source TP (the M5 dr
 
 M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
 
-The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. On the sized netlist the compression testbench puts P1dB at -5.54 dBm at ss_cold_low on SKY130 (Two-tone and compression testbenches, section Sign-off figures).
+The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). In scratch decks of the conversion testbench at -12 dBm, the gain stayed within 0.5 dB of its -30 dBm value at every corner, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. On the sized netlist the compression testbench puts P1dB at -5.54 dBm at ss_cold_low on SKY130 (Linearity, bandwidth and feedthrough testbenches, section Sign-off figures).
 
 Runs on the sized netlist
 -------------------------
 
-The netlists generated by ``cocmix size`` and ``cocmix netlist`` were run on the schematic at the six locked corners, with lossless supply bond wires. With the 0.2 ohm that the supply bond wires now carry, gain and current move by about 0.01 dB and 0.2 % at tt (Two-tone and compression testbenches, sections Runs that stop and Sign-off figures). The SKY130 gain, current and trough margin come from ``make findings``. Its M5 margin comes from the lolift testbench, which ``make findings`` runs at tt and ss_cold_low, and at the other corners from ``signoff sim signoff/mixer_sky130.toml lolift --corner CORNER --schematic``. The SG13G2 figures come from ``signoff sim signoff/mixer_sg13g2.toml BENCH --corner CORNER --schematic`` with the conversion and headroom testbenches. The M5 margin is the LO-period mean of VDS less VDSAT of M5, and the triode rule asks for -50 mV or less. The trough margin is the IF trough at an RF input of -12 dBm less the sink's model VDSAT, against +50 mV.
+The netlists generated by ``cocmix size`` and ``cocmix netlist`` were run on the schematic at the six locked corners, with lossless supply bond wires. With the 0.2 ohm that the supply bond wires now carry, gain and current move by about 0.01 dB and 0.2 % at tt (Linearity, bandwidth and feedthrough testbenches, sections Runs that stop and Sign-off figures). The SKY130 gain, current and trough margin come from ``make findings``. Its M5 margin comes from the lolift testbench, which ``make findings`` runs at tt and ss_cold_low, and at the other corners from ``signoff sim signoff/mixer_sky130.toml lolift --corner CORNER --schematic``. The SG13G2 figures come from ``signoff sim signoff/mixer_sg13g2.toml BENCH --corner CORNER --schematic`` with the conversion and headroom testbenches. The M5 margin is the LO-period mean of VDS less VDSAT of M5, and the triode rule asks for -50 mV or less. The trough margin is the IF trough at an RF input of -12 dBm less the sink's model VDSAT, against +50 mV.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ Findings of the sizer and the own runs
    * - 2
      - The sizer predicted P1dB as IIP3 - 9.6 dB, which gave -12.22 dBm on SG13G2, a miss of the -12 dBm limit. A sweep of the conversion testbench at tt compressed by 1 dB only at -10.4 dBm.
      - P1dB comes from the large-signal IF fundamental of the switch pair over LO and RF phases, against a linear part fitted at 50 and 100 mV (Sizing, section Method). It reads -10.01 dBm on SG13G2 and -6.20 dBm on SKY130 at tt, where the sink clipping at ss, -40 C, 1.62 V (-7.33 dBm) comes first.
-     - tests/size.test checks that the IF current is linear at small amplitude and that the search lands where the fundamental is 1 dB under the fitted line. ``cocmix sim`` compares the P1dB predicted for tt with the compression testbench: -6.20 against -5.79 dBm on SKY130, -10.01 against -10.34 dBm on SG13G2 (Two-tone and compression testbenches, section Predicted against simulated).
+     - tests/size.test checks that the IF current is linear at small amplitude and that the search lands where the fundamental is 1 dB under the fitted line. ``cocmix sim`` compares the P1dB predicted for tt with the compression testbench: -6.20 against -5.79 dBm on SKY130, -10.01 against -10.34 dBm on SG13G2 (Linearity, bandwidth and feedthrough testbenches, section Predicted against simulated).
    * - 3
      - A V-I overdrive of 0.25 V was refused as "past the table", although its quiescent VDS is 0.092 V. The bisection of the common source probed VDS under the table's lowest 0.05 V.
      - Under the table's lowest VDS the triode current is taken as linear in VDS.

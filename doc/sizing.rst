@@ -198,4 +198,4 @@ The SG13G2 output stack is the tight one. With the first budget (follower gain 0
      - -0.70 dB
      - -1, +116, -39, +32 mV
 
-A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench puts it at -7.87 dBm there (Two-tone and compression testbenches, section Sign-off figures).
+A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench puts it at -7.87 dBm there (Linearity, bandwidth and feedthrough testbenches, section Sign-off figures).

@@ -47,11 +47,11 @@ test sim-run-2 {a missing netlist fails before ngspice starts} -body {
         [file join $::root build tests no_such_netlist.spice] 27 1.8 "done"
 } -returnCodes error -match glob -result "*netlist*is missing*"
 
-set ::predicted {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_typical_dbm -6.0}
-set ::simulated {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_dbm -6.0}
+set ::predicted {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_typical_dbm -6.0 if_bandwidth 1.0e9}
+set ::simulated {gain_db 4.0 supply_ma 10.0 iip3_dbm 2.0 p1db_dbm -6.0 bw_mhz 1000.0}
 
-proc verdict {figure value} {
-    set rows [::cocmix::sim::compare $::predicted [dict replace $::simulated $figure $value]]
+proc verdict {figure value {bounds {}}} {
+    set rows [::cocmix::sim::compare $::predicted [dict replace $::simulated $figure $value] $bounds]
     foreach row $rows {
         if {[lindex $row 0] eq $figure} {
             return [lindex $row 5]
@@ -88,3 +88,39 @@ test sim-compare-6 {a simulated figure that is missing fails} -body {
 test sim-compare-7 {sizes without the typical P1dB fail} -body {
     ::cocmix::sim::compare [dict remove $::predicted p1db_typical_dbm] $::simulated
 } -returnCodes error -match glob -result "*no predicted p1db_typical_dbm*"
+
+test sim-compare-8 {a bandwidth 15.1 % off the prediction in MHz is a miss, 14.9 % is met, in both senses} -body {
+    lmap bandwidth {1151 849 1149 851} {verdict bw_mhz $bandwidth}
+} -result {miss miss met met}
+
+test sim-compare-9 {a bandwidth printed as a lower bound is never met, even at the prediction} -body {
+    list [verdict bw_mhz 1000 {bw_mhz 1}] [verdict bw_mhz 1000 {bw_mhz 0}]
+} -result {bound met}
+
+# the transient bandwidths against the .ac run
+set ::bandwidths {bw_mhz 1000.0 frozen_bw_mhz 1000.0 path_bw_mhz 1000.0}
+
+proc agreement {figure value {bounds {}}} {
+    set rows [::cocmix::sim::agree [dict replace $::bandwidths $figure $value] $bounds]
+    lindex [lsearch -index 0 -inline $rows [lindex $figure 0]*] 5
+}
+
+test sim-agree-1 {a transient bandwidth 15.1 % off the .ac figure is a miss, 14.9 % is met, in both senses} -body {
+    lmap bandwidth {1151 849 1149 851} {agreement bw_mhz $bandwidth}
+} -result {miss miss met met}
+
+test sim-agree-2 {the frozen transient must lie within 5 % of the .ac figure, in both senses} -body {
+    lmap bandwidth {1051 949 1049 951} {agreement frozen_bw_mhz $bandwidth}
+} -result {miss miss met met}
+
+test sim-agree-3 {a transient bound is never an agreement} -body {
+    agreement bw_mhz 1000 {bw_mhz 1}
+} -result bound
+
+test sim-agree-4 {a missing .ac figure fails} -body {
+    ::cocmix::sim::agree [dict remove $::bandwidths path_bw_mhz]
+} -returnCodes error -match glob -result "*no simulated path_bw_mhz*"
+
+test sim-agree-5 {the rows name the transient figure and the .ac run} -body {
+    lmap row [::cocmix::sim::agree $::bandwidths] {lindex $row 0}
+} -result {{bw_mhz ac} {frozen_bw_mhz ac}}

@@ -1,0 +1,49 @@
+namespace eval ::cocmix::feedthrough {
+    # own targets for the worst of the mismatch samples at tt, in dBm; the
+    # SG13G2 one lies 3 dB over the clean worst and 3 dB under the worst with
+    # XM1 narrowed (doc/benches.rst)
+    variable targets {mixer_sg13g2 -38.6}
+    variable count 30
+}
+
+# one row's values by sample, from the values.csv that signoff sim leaves
+proc ::cocmix::feedthrough::samples {text row} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv starts with '[lindex $lines 0]', not its header"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "garbled line in values.csv: '$line'"
+        }
+        lassign $fields name where value
+        if {$name ne $row} {
+            continue
+        }
+        if {![regexp {^tt sample ([0-9]+)$} $where -> sample] || ![::cocmix::figures::finite $value]} {
+            error "garbled line in values.csv: '$line'"
+        }
+        if {[dict exists $values $sample]} {
+            error "sample $sample of $row is in values.csv twice"
+        }
+        dict set values $sample $value
+    }
+    return $values
+}
+
+# the worst (highest) sample against the target
+proc ::cocmix::feedthrough::judge {values target count} {
+    if {[dict size $values] != $count} {
+        error "[dict size $values] samples, not $count"
+    }
+    set worst ""
+    dict for {sample value} $values {
+        if {$worst eq "" || $value > [dict get $values $worst]} {
+            set worst $sample
+        }
+    }
+    set value [dict get $values $worst]
+    dict create pass [expr {$value <= $target}] sample $worst value $value margin [expr {$target - $value}]
+}
