@@ -494,6 +494,6 @@ Tests
 
 tests/twotone.test and tests/compression.test run the committed SKY130 decks on behavioural stand-ins in tests/cases/, which exist in tests only. cubic_standin.spice multiplies y = x + a3 x^3 + a5 x^5 of the differential RF voltage by the LO. With a3 = -1/0.6 its intercept is 0 dBm, read within 0.2 dB, and a doubled a3 reads 3 dB lower. Its 1 dB point, -9.60 dBm from the describing function, is read within 0.2 dB, a knee 2 dB lower reads 2 dB lower, and a quintic that first rises 1.4 dB is read at its 1 dB fall (-4.0 dBm). With a square root that fails above a set input, a failure above the bracketing step leaves the figure, and one below it gives a failed line. tones_standin.spice writes the four IF tones at set amplitudes and slopes, and a floor tone with the RF off. It checks the worse of the two products in both orders, slopes just outside and inside each bound, a product 10.2 dB and 9.8 dB over the floor (figure, then void), and a missing, garbled or voided figure. The B source's ``^`` takes the magnitude of a negative base, so the stand-ins write powers as products.
 
-tests/ifband.test runs the SKY130 ifband deck on ifband_standin.spice, which multiplies the differential RF by the differential LO over its amplitude and passes the product through one RC pole. Against the pole's hand crossing, with the two IF bond wires counted, a 1 GHz pole reads 991.7 MHz against 992.3 MHz and a 400 MHz pole within 0.5 %. A crossing placed at 2200 MHz gives a figure and one at 2250 MHz gives the 2225 MHz bound with its line, and a flat response gives the bound. A floor tone 19.8 dB under the weakest tone voids the figure and one 20.2 dB under it does not. The tests also check the tone plan of the shipped spec, the move of the tones to whole multiples of the IF for an LO of 2.35 GHz, the refusal of a tone list whose image lands on a read bin, and the lowered level of tones that would sum to within 20 dB of the P1dB limit. The own reader of bw_mhz takes a bound only with its line and never as a crossing, and fails on a bound line without its figure, a line and figure that disagree, a garbled line or figure, and a voided run. tests/sim.test holds each comparison of ``cocmix sim`` just inside and just outside its tolerance in both senses, and a bound is never met.
+tests/ifband.test runs the SKY130 ifband deck on ifband_standin.spice, which multiplies the differential RF by the differential LO over its amplitude and passes the product through one RC pole. Against the pole's hand crossing, with the two IF bond wires counted, a 1 GHz pole reads 991.7 MHz against 992.3 MHz and a 400 MHz pole within 0.5 %. A crossing placed at 2200 MHz gives a figure and one at 2250 MHz gives the 2225 MHz bound with its line, and a flat response gives the bound. A floor tone 19.8 dB under the weakest tone voids the figure and one 20.2 dB under it does not. The tests also check the tone plan of the shipped spec, the move of the tones to whole multiples of the IF for an LO of 2.35 GHz, the refusal of a tone list whose image lands on a read bin, and the lowered level of tones that would sum to within 20 dB of the P1dB limit. The own reader of bw_mhz takes a bound only with its line and never as a crossing, and fails on a bound line without its figure, a line and figure that disagree, a garbled line or figure, and a voided run. tests/ifpath.test runs the SKY130 ifpath deck on ifpath_standin.spice, whose core IF nodes are 500 ohm parallel 200 fF behind ideal followers and whose RF gates are 300 fF. The core and load -3 dB points read their hand figures (1594.0 and 1536.1 MHz) to 0.1 MHz, a doubled capacitance halves them, the transimpedance at 100 MHz reads its hand value within 0.1 %, the LO gates are held 0.359 V apart, and gate_rise_db reads the hand divider of 50 ohm, 1 nH and the gate capacitance (0.530 dB) within 0.02 dB. tests/sim.test holds each comparison of ``cocmix sim`` just inside and just outside its tolerance in both senses, and a bound is never met.
 
-The two decks at the six corners of both kits used 6.1 core-minutes of the sign-off runs (user time of ``signoff sim CONFIG BENCH --schematic`` of each deck, run before the supply bond wires gained their loss: twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2).
+The two decks at the six corners of both kits used 6.1 core-minutes of the sign-off runs (user time of ``signoff sim CONFIG BENCH --schematic`` of each deck, run before the supply bond wires gained their loss: twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2). The ifband deck at the six corners took 0.5 (SKY130) and 0.9 (SG13G2) core-minutes, and the feedthrough deck over its 30 samples 1.1 and 0.6 (user time of ``signoff sim``).

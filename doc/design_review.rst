@@ -49,7 +49,7 @@ The design review of the plan (Design review of the architecture) was made again
      - 25 minutes on eight cores is about 100 minutes on two.
      - high
      - A budget of 100 core-minutes measured on two cores. Compression loops in one deck.
-     - .ci/run on a clean clone took 3 min 18 s on eight cores and 3 min 21 s pinned to two cores with taskset, where it used 4.5 core-minutes of processor time (user and system). The sizer takes about 10 s a kit, and the conversion testbench at all six corners took 2 s of the sign-off run. The two-tone and compression testbenches at six corners on both kits use 6.1 core-minutes (twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2, user time of ``signoff sim CONFIG BENCH --schematic``), and their own runs at tt in ``cocmix sim`` and the stand-in tests add less than 1 core-minute. The compression testbench loops over 13 to 16 levels in one ngspice session. With both testbenches, .ci/run on a clean clone took 5 min 8 s on eight cores and 7 min 30 s pinned to two cores with taskset, where it used 12.4 core-minutes of processor time (user and system), inside the budget of 100.
+     - .ci/run on a clean clone took 3 min 18 s on eight cores and 3 min 21 s pinned to two cores with taskset, where it used 4.5 core-minutes of processor time (user and system). The sizer takes about 10 s a kit, and the conversion testbench at all six corners took 2 s of the sign-off run. The two-tone and compression testbenches at six corners on both kits use 6.1 core-minutes (twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2, user time of ``signoff sim CONFIG BENCH --schematic``), and their own runs at tt in ``cocmix sim`` and the stand-in tests add less than 1 core-minute. The compression testbench loops over 13 to 16 levels in one ngspice session. With both testbenches, .ci/run on a clean clone took 5 min 8 s on eight cores and 7 min 30 s pinned to two cores with taskset, where it used 12.4 core-minutes of processor time (user and system), inside the budget of 100. The IF bandwidth testbench at six corners takes 0.5 (SKY130) and 0.9 (SG13G2) core-minutes and the feedthrough testbench over 30 samples 1.1 and 0.6, and the four feedthrough faults of each kit run the 30 samples again in copies of the project. With them, .ci/run on a clean clone of e9e693d pinned to two cores took 16 min 30 s and used 29.2 core-minutes (1707.7 s user, 46.8 s system).
    * - 8
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium

@@ -15,7 +15,7 @@ The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make
 
     10 benches for ihp-sg13g2 in build/benches/ihp-sg13g2 from specs/ihp-sg13g2.tcl
 
-`make test` takes about 5 minutes on eight cores and 7.5 minutes on two. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
+`make test` takes about 9 minutes on eight cores and 16.5 minutes on two. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
 
 The committed netlists and testbenches are rewritten only on request:
 
