@@ -45,6 +45,7 @@ proc ::cocmix::sim::main {root arguments} {
 
     # testbenches of the spec, run side by side
     variable runs
+    variable bounded
     set decks [::cocmix::benches::decks $kit $spec $name]
     set started {}
     foreach {bench mark figures} $runs {
@@ -62,7 +63,6 @@ proc ::cocmix::sim::main {root arguments} {
         foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in|\\S+ MHz IF).*\$" $output] {
             puts $line
         }
-        variable bounded
         foreach figure $figures {
             if {$figure in $bounded} {
                 dict set bounds $figure [dict get [::cocmix::figures::bandwidth $output $bench $figure] bound]
