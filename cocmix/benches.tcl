@@ -392,23 +392,25 @@ proc ::cocmix::benches::startup {source} {
         "set isup_op = \$&isup_now" \
         "" \
         "* every node and capacitor starts at 0 V" \
-        "tran 1n 3u 0 2n uic" \
-        "meas tran rb_fast find v(xdut.rb) at=2.9u" \
-        "meas tran isup_fast find i(vsup) at=2.9u" \
-        "let startup_fast = rb_fast/\$rb_op" \
-        "let supply_fast = -isup_fast/\$isup_op" \
-        "print startup_fast supply_fast" \
-        "" \
+        "tran 1n 3u 0 2n uic"
+    lappend lines {*}[::cocmix::benches::settled fast 2.9u] "" \
         "alterparam ramp = 10u" \
         "reset" \
-        "tran 10n 40u 0 20n uic" \
-        "meas tran rb_slow find v(xdut.rb) at=39u" \
-        "meas tran isup_slow find i(vsup) at=39u" \
-        "let startup_slow = rb_slow/\$rb_op" \
-        "let supply_slow = -isup_slow/\$isup_op" \
-        "print startup_slow supply_slow"
+        "tran 10n 40u 0 20n uic"
+    lappend lines {*}[::cocmix::benches::settled slow 39u]
     lappend lines {*}[::cocmix::benches::control_end]
     join $lines \n
+}
+
+# reference and supply current near the end of a start-up run, as ratios to
+# the powered operating point
+proc ::cocmix::benches::settled {ramp at} {
+    list \
+        "meas tran rb_$ramp find v(xdut.rb) at=$at" \
+        "meas tran isup_$ramp find i(vsup) at=$at" \
+        "let startup_$ramp = rb_$ramp/\$rb_op" \
+        "let supply_$ramp = -isup_$ramp/\$isup_op" \
+        "print startup_$ramp supply_$ramp"
 }
 
 # lift, last LO period
