@@ -1,9 +1,13 @@
 namespace eval ::cocmix::feedthrough {
-    # own targets for the worst of the mismatch samples at tt, in dBm; the
-    # SG13G2 one lies 3 dB over the clean worst and 3 dB under the worst with
-    # XM1 narrowed (doc/benches.rst)
-    variable targets {mixer_sg13g2 -38.6}
     variable count 30
+}
+
+# the kit's own target for the worst mismatch sample at tt, in dBm
+proc ::cocmix::feedthrough::target {kit} {
+    if {![dict exists $kit targets lo_feedthrough]} {
+        error "kits/[dict get $kit name]/kit.tcl sets no own target for lo_feedthrough"
+    }
+    dict get $kit targets lo_feedthrough
 }
 
 # one row's values by sample, from the values.csv that signoff sim leaves

@@ -1,4 +1,3 @@
-# The own feedthrough target of SG13G2, which the quad faults must fail
 proc signoffSamples {config out} {
     set output [exec signoff sim [file join $::root signoff $config.toml] feedthrough --corner tt --schematic \
         --samples $::cocmix::feedthrough::count --out $out 2>@1]
@@ -13,7 +12,7 @@ proc signoffSamples {config out} {
 }
 
 test feedthrough-target-1 "the worst SG13G2 feedthrough sample lies under the own target" -body {
-    set target [dict get $::cocmix::feedthrough::targets mixer_sg13g2]
+    set target [::cocmix::feedthrough::target [::cocmix::kit::load $::root ihp-sg13g2]]
     set values [signoffSamples mixer_sg13g2 [file join $::root build tests feedthrough_target]]
     set verdict [::cocmix::feedthrough::judge $values $target $::cocmix::feedthrough::count]
     puts "feedthrough of mixer_sg13g2: worst [dict get $verdict value] dBm at sample [dict get $verdict sample],\

@@ -9,6 +9,15 @@ set probes [dict create \
     nmos_vdsat {@n.{instance}.nsg13_lv_nmos[vdss]} \
     poly_open {@n.{instance}.nr1[m] = 1e-4}]
 
+# highest drain-source voltage of the low-voltage MOS, from the header of the
+# Low Voltage (lv) MOS Transistors section of the SG13G2 ngspice MOS corner library
+set supplyRating {volts 1.5 source "the SG13G2 ngspice model library, Low Voltage (lv) MOS Transistors, maximum drain-source voltage"}
+
+# The own feedthrough target, in dBm for the worst of 30 mismatch samples at
+# tt, lies 3 dB over the clean worst and 3 dB under the worst with XM1
+# narrowed (doc/benches.rst).
+set targets {lo_feedthrough -38.6}
+
 dict create \
     pdk ihp-sg13g2 \
     limits signoff/mixer_sg13g2.limits.toml \
@@ -75,5 +84,7 @@ dict create \
         poly "{name} {a} {b} VSS rsil w={w}u l={l}u" \
         mim "{name} {a} {b} cap_cmim w={w}u l={l}u"] \
     probes $probes \
+    supply_rating $supplyRating \
+    targets $targets \
     res_corners {typ bcs wcs} \
     res_temps {-40 27 125}

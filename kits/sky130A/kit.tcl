@@ -1,5 +1,9 @@
 set continuous {$PDK_ROOT/sky130A/libs.tech/combined/continuous}
 
+# The locked ff_cold_high corner runs at 1.98 V, 30 mV above this rating, and
+# the spec check admits the locked corners' highest supply as well.
+set supplyRating {volts 1.95 source "SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET, operating voltages where the SPICE models are valid"}
+
 dict create \
     pdk sky130A \
     limits signoff/mixer_sky130.limits.toml \
@@ -74,5 +78,6 @@ dict create \
         nmos_vth {@m.{instance}.msky130_fd_pr__nfet_01v8[vth]} \
         nmos_vdsat {@m.{instance}.msky130_fd_pr__nfet_01v8[vdsat]} \
         poly_open {@r.{instance}.rsky130_fd_pr__res_generic_po[resistance] = 1e6}] \
+    supply_rating $supplyRating \
     res_corners {typ low high} \
     res_temps {-40 27 125}
