@@ -134,6 +134,15 @@ proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
     set ifWords "[join [lmap tone $tones {::cocmix::benches::megahertz $tone}] {, }] MHz"
     set margin 20
 
+    # a dead path reads as flat, so a gain this far under the limit voids the figure
+    set shortfall 20
+    if {![dict exists $spec limits conversion_gain min]} {
+        error "key 'limits conversion_gain min' is missing, and the $bench bench voids its figure\
+            at a gain more than $shortfall dB under it"
+    }
+    set gainLimit [::cocmix::benches::dbm [dict get $spec limits conversion_gain min]]
+    set deadDb [::cocmix::benches::dbm [expr {$gainLimit - $shortfall}]]
+
     if {$frozen} {
         set gateAmplitude [format %.6g [::cocmix::figures::side_amplitude [dict get $spec lo_dbm]]]
         set purpose "IF path response of gilbert_mixer with the LO frozen, $count tones at their IF into the RF port"
@@ -220,6 +229,10 @@ proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
         "if complete < 0.5" \
         "echo \"$bench: $figure void, the run stopped early\"" \
         "else" \
+        "if gain_ref_db < $deadDb" \
+        "echo \"$bench: $figure void, the gain at $referenceMhz MHz is \$&gain_ref_db dB, more than $shortfall dB\
+            under the conversion gain limit of $gainLimit dB\"" \
+        "else" \
         "if floor_margin_db < $margin" \
         "echo \"$bench: $figure void, a tone lies \$&floor_margin_db dB over the numerical floor, under $margin dB\"" \
         "else" \
@@ -229,6 +242,7 @@ proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
         "let $figure = $topMhz" \
         "echo \"$bench: $figure is a lower bound, the gain stays within 3 dB of its $referenceMhz MHz value up to $topMhz MHz\"" \
         "print $figure" \
+        "end" \
         "end" \
         "end" \
         "end"

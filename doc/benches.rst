@@ -42,7 +42,7 @@ IF bandwidth testbench
 
 The deck drives 24 RF tones at once, in series in each side of the source, with Schroeder phases to keep the crest factor low. The tones are placed by their IF. The spec's IF (100 MHz) is the reference, and the others lie a quarter of the IF above each multiple of it, from 25 MHz up to the last one under the LO (2225 MHz), so the RF runs from 2.325 to 4.525 GHz. Every RF tone also mixes with the other harmonics of the LO. On this grid the product of a tone with twice the LO, at the LO minus its IF, falls at 75 MHz past a multiple of 100 MHz (or at 2200 MHz for the reference), never on a bin that is read. ``cocmix benches`` checks the products with the LO's harmonics 0, 2, 3, 4 and 5 against every bin read and refuses a spec where one lands. An IF of 200 MHz is refused, for example, because the 50 MHz tone's image falls on the 2250 MHz tone. The window is 40 ns after 40 ns of settling.
 
-Each tone is 20 dB under the spec's RF level, -50 dBm, so the 24 tones carry -36.2 dBm in all, 24 dB under the P1dB limit. The deck prints the gain at every tone on lines such as ``ifband: 1325 MHz IF, gain 0.488731 dB``, and gain_ref_db at 100 MHz. bw_mhz is the first IF above 100 MHz whose gain lies 3 dB or more under gain_ref_db, interpolated in dB from the tone below it. When no tone falls that far, the deck prints ``ifband: bw_mhz is a lower bound, the gain stays within 3 dB of its 100 MHz value up to 2225 MHz`` and then bw_mhz = 2225. The row's minimum is then met by a bound, which is sound for a minimum. cocmix's own comparisons read the bound line and never take that figure for a crossing. Empty bins at 50 and 2250 MHz give floor_dbm, and a tone within 20 dB of it voids the figure. At tt the floor lay 77 dB (SKY130) and 80 dB (SG13G2) under the weakest tone.
+Each tone is 20 dB under the spec's RF level, -50 dBm, so the 24 tones carry -36.2 dBm in all, 24 dB under the P1dB limit. The deck prints the gain at every tone on lines such as ``ifband: 1325 MHz IF, gain 0.488731 dB``, and gain_ref_db at 100 MHz. bw_mhz is the first IF above 100 MHz whose gain lies 3 dB or more under gain_ref_db, interpolated in dB from the tone below it. When no tone falls that far, the deck prints ``ifband: bw_mhz is a lower bound, the gain stays within 3 dB of its 100 MHz value up to 2225 MHz`` and then bw_mhz = 2225. The row's minimum is then met by a bound, which is sound for a minimum. cocmix's own comparisons read the bound line and never take that figure for a crossing. Empty bins at 50 and 2250 MHz give floor_dbm, and a tone within 20 dB of it voids the figure. At tt the floor lay 77 dB (SKY130) and 80 dB (SG13G2) under the weakest tone. A gain_ref_db more than 20 dB under the spec's conversion gain minimum (-24 dB with the shipped specs) voids the figure too, because a core that is off reads as a flat response and would otherwise pass as a lower bound. The deck then prints a line such as ``ifband: bw_mhz void, the gain at 100 MHz is -85.2 dB, more than 20 dB under the conversion gain limit of -4 dB``, and ``cocmix benches`` refuses a spec without ``limits conversion_gain min``.
 
 From ``signoff run signoff/mixer_sky130.toml`` and ``signoff run signoff/mixer_sg13g2.toml`` of this change, on the schematic, with the gain at 100 MHz from the same runs. The limit is 150 MHz, and every corner found a crossing.
 
@@ -494,6 +494,6 @@ Tests
 
 tests/twotone.test and tests/compression.test run the committed SKY130 decks on behavioural stand-ins in tests/cases/, which exist in tests only. cubic_standin.spice multiplies y = x + a3 x^3 + a5 x^5 of the differential RF voltage by the LO. With a3 = -1/0.6 its intercept is 0 dBm, read within 0.2 dB, and a doubled a3 reads 3 dB lower. Its 1 dB point, -9.60 dBm from the describing function, is read within 0.2 dB, a knee 2 dB lower reads 2 dB lower, and a quintic that first rises 1.4 dB is read at its 1 dB fall (-4.0 dBm). With a square root that fails above a set input, a failure above the bracketing step leaves the figure, and one below it gives a failed line. tones_standin.spice writes the four IF tones at set amplitudes and slopes, and a floor tone with the RF off. It checks the worse of the two products in both orders, slopes just outside and inside each bound, a product 10.2 dB and 9.8 dB over the floor (figure, then void), and a missing, garbled or voided figure. The B source's ``^`` takes the magnitude of a negative base, so the stand-ins write powers as products.
 
-tests/ifband.test runs the SKY130 ifband deck on ifband_standin.spice, which multiplies the differential RF by the differential LO over its amplitude and passes the product through one RC pole. Against the pole's hand crossing, with the two IF bond wires counted, a 1 GHz pole reads 991.7 MHz against 992.3 MHz and a 400 MHz pole within 0.5 %. A crossing placed at 2200 MHz gives a figure and one at 2250 MHz gives the 2225 MHz bound with its line, and a flat response gives the bound. A floor tone 19.8 dB under the weakest tone voids the figure and one 20.2 dB under it does not. The tests also check the tone plan of the shipped spec, the move of the tones to whole multiples of the IF for an LO of 2.35 GHz, the refusal of a tone list whose image lands on a read bin, and the lowered level of tones that would sum to within 20 dB of the P1dB limit. The own reader of bw_mhz takes a bound only with its line and never as a crossing, and fails on a bound line without its figure, a line and figure that disagree, a garbled line or figure, and a voided run. tests/ifpath.test runs the SKY130 ifpath deck on ifpath_standin.spice, whose core IF nodes are 500 ohm parallel 200 fF behind ideal followers and whose RF gates are 300 fF. The core and load -3 dB points read their hand figures (1594.0 and 1536.1 MHz) to 0.1 MHz, a doubled capacitance halves them, the transimpedance at 100 MHz reads its hand value within 0.1 %, the LO gates are held 0.359 V apart, and gate_rise_db reads the hand divider of 50 ohm, 1 nH and the gate capacitance (0.530 dB) within 0.02 dB. tests/sim.test holds each comparison of ``cocmix sim`` just inside and just outside its tolerance in both senses, and a bound is never met.
+tests/ifband.test runs the SKY130 ifband deck on ifband_standin.spice, which multiplies the differential RF by the differential LO over its amplitude and passes the product through one RC pole. Against the pole's hand crossing, with the two IF bond wires counted, a 1 GHz pole reads 991.7 MHz against 992.3 MHz and a 400 MHz pole within 0.5 %. A crossing placed at 2200 MHz gives a figure and one at 2250 MHz gives the 2225 MHz bound with its line, and a flat response gives the bound. A floor tone 19.8 dB under the weakest tone voids the figure and one 20.2 dB under it does not. A stand-in gain of -24.1 dB at 100 MHz voids the figure and one of -23.9 dB gives it. The tests also check the tone plan of the shipped spec, the move of the tones to whole multiples of the IF for an LO of 2.35 GHz, the refusal of a tone list whose image lands on a read bin, and the lowered level of tones that would sum to within 20 dB of the P1dB limit. The own reader of bw_mhz takes a bound only with its line and never as a crossing, and fails on a bound line without its figure, a line and figure that disagree, a garbled line or figure, and a voided run. tests/ifpath.test runs the SKY130 ifpath deck on ifpath_standin.spice, whose core IF nodes are 500 ohm parallel 200 fF behind ideal followers and whose RF gates are 300 fF. The core and load -3 dB points read their hand figures (1594.0 and 1536.1 MHz) to 0.1 MHz, a doubled capacitance halves them, the transimpedance at 100 MHz reads its hand value within 0.1 %, the LO gates are held 0.359 V apart, and gate_rise_db reads the hand divider of 50 ohm, 1 nH and the gate capacitance (0.530 dB) within 0.02 dB. tests/sim.test holds each comparison of ``cocmix sim`` just inside and just outside its tolerance in both senses, and a bound is never met.
 
 The two decks at the six corners of both kits used 6.1 core-minutes of the sign-off runs (user time of ``signoff sim CONFIG BENCH --schematic`` of each deck, run before the supply bond wires gained their loss: twotone 0.9 and compression 1.2 on SKY130, 1.9 and 2.2 on SG13G2). The ifband deck at the six corners took 0.5 (SKY130) and 0.9 (SG13G2) core-minutes, and the feedthrough deck over its 30 samples 1.1 and 0.6 (user time of ``signoff sim``).

@@ -130,6 +130,46 @@ test ifband-floor-2 {a tone 20.2 dB over the floor gives the figure} -body {
     list [regexp -line {void} $output] [format %.1f [dict get [::cocmix::figures::parse_print $output floor_margin_db] floor_margin_db]]
 } -result {0 20.2}
 
+# gain at 100 MHz just past 20 dB under the -4 dB conversion gain limit
+proc standinGainFor {gainDb pole} {
+    format %.10g [expr {pow(10, ($gainDb - [standinGainDb 100e6 $pole]) / 20.0)}]
+}
+
+set ::deadLine {^ifband: bw_mhz void, the gain at 100 MHz is (\S+) dB, more than 20 dB under the conversion gain limit of -4 dB$}
+
+test ifband-dead-1 {a gain of -24.1 dB at 100 MHz voids the figure} -body {
+    set output [ifbandOutput dead_under [list standin_pole_hz 1e9 standin_gain [standinGainFor -24.1 1e9]]]
+    set gain [lindex [regexp -inline -line $::deadLine $output] 1]
+    list [::cocmix::figures::within_db $gain -24.1 0.01] [regexp -line {^bw_mhz =} $output] \
+        [catch {::cocmix::figures::bandwidth $output ifband bw_mhz}]
+} -result {1 0 1}
+
+test ifband-dead-2 {a gain of -23.9 dB at 100 MHz gives the figure} -body {
+    set output [ifbandOutput dead_over [list standin_pole_hz 1e9 standin_gain [standinGainFor -23.9 1e9]]]
+    set figure [lindex [regexp -inline -line {^bw_mhz = (\S+)$} $output] 1]
+    list [regexp -line {void} $output] [::cocmix::figures::within_percent $figure [handCrossingMhz 1e9] 0.5] \
+        [::cocmix::figures::within_db [dict get [::cocmix::figures::parse_print $output gain_ref_db] gain_ref_db] -23.9 0.01]
+} -result {0 1 1}
+
+test ifband-dead-3 {the frozen-LO deck carries the same void} -body {
+    set spec [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
+    set plan [::cocmix::benches::ifband_plan $spec]
+    set timing [::cocmix::benches::window tone [dict get $plan pairs]]
+    set deck [::cocmix::benches::ifband $spec specs/sky130A.tcl $plan $timing 1]
+    regexp -line {^if gain_ref_db < -24\necho "ifband_frozen: frozen_bw_mhz void, the gain at 100 MHz is \$&gain_ref_db dB, more than 20 dB under the conversion gain limit of -4 dB"$} $deck
+} -result 1
+
+test ifband-dead-4 {a spec without a conversion gain minimum is refused by the deck writer} -body {
+    set spec [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
+    dict unset spec limits conversion_gain
+    set plan [::cocmix::benches::ifband_plan $spec]
+    set timing [::cocmix::benches::window tone [dict get $plan pairs]]
+    lmap frozen {0 1} {
+        catch {::cocmix::benches::ifband $spec specs/sky130A.tcl $plan $timing $frozen} message
+        string match "key 'limits conversion_gain min' is missing*" $message
+    }
+} -result {1 1}
+
 # the own reader of the figure
 set ::crossed "ifband: 100 MHz IF, gain 3.4 dB\nbw_mhz = 1.327864e+03\n"
 set ::bounded "ifband: bw_mhz is a lower bound, the gain stays within 3 dB of its 100 MHz value up to 2225 MHz\nbw_mhz = 2.225000e+03\n"
@@ -160,4 +200,8 @@ test ifband-read-6 {a garbled figure fails} -body {
 
 test ifband-read-7 {a void run, with no figure, fails} -body {
     ::cocmix::figures::bandwidth "ifband: bw_mhz void, the run stopped early\n" ifband bw_mhz
+} -returnCodes error -match glob -result "*bw_mhz is missing*"
+
+test ifband-read-8 {a run voided by its gain at 100 MHz has no figure} -body {
+    ::cocmix::figures::bandwidth "ifband: bw_mhz void, the gain at 100 MHz is -85.2 dB, more than 20 dB under the conversion gain limit of -4 dB\n" ifband bw_mhz
 } -returnCodes error -match glob -result "*bw_mhz is missing*"
