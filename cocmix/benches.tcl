@@ -7,8 +7,8 @@ namespace eval ::cocmix::benches {
 
 proc ::cocmix::benches::main {root arguments} {
     set options {
-        {out.arg "" "folder for the benches (default benches/KIT)"}
-        {step_ps.arg "" "maximum time step in ps (default 5)"}
+        {out.arg "" "folder of the testbenches (benches/KIT for the shipped spec, else build/KIT/NAME/benches)"}
+        {step_ps.arg "" "maximum time step in ps (5 unless given)"}
     }
     set usage "cocmix benches SPEC \[-out DIR\] \[-step_ps PS\]"
     lassign [::cocmix::spec::arguments $arguments $options $usage] path parsed
@@ -16,7 +16,7 @@ proc ::cocmix::benches::main {root arguments} {
     set step ""
     if {$option(step_ps) ne ""} {
         if {![string is double -strict $option(step_ps)] || $option(step_ps) <= 0} {
-            error "-step_ps '$option(step_ps)' is not a positive number of picoseconds"
+            ::cocmix::spec::usage "-step_ps '$option(step_ps)' is not a positive number of picoseconds" $usage
         }
         set step [expr {$option(step_ps) * 1e-12}]
     }
@@ -25,8 +25,10 @@ proc ::cocmix::benches::main {root arguments} {
         error "$path: $decks"
     }
     set out $option(out)
-    if {$out eq ""} {
+    if {$out eq "" && [::cocmix::spec::shipped $kit $source]} {
         set out [file join $root benches [dict get $kit name]]
+    } elseif {$out eq ""} {
+        set out [file join [::cocmix::spec::home $kit $source] benches]
     }
     set written [::cocmix::benches::write $out $decks]
     puts "[llength $written] benches for [dict get $kit name] in [::cocmix::spec::relative $root $out] from $source"
@@ -42,7 +44,9 @@ proc ::cocmix::benches::decks {kit spec source {step ""}} {
     set twoTone [::cocmix::benches::two_tone_plan $spec]
     set twoToneTiming [::cocmix::benches::window tone [dict get $twoTone tones] $step]
     set bandPlan [::cocmix::benches::ifband_plan $spec]
-    set bandTiming [::cocmix::benches::window tone [dict get $bandPlan pairs] $step]
+    if {[catch {::cocmix::benches::window tone [dict get $bandPlan pairs] $step} bandTiming]} {
+        error "keys 'lo_hz' and 'if_hz' set the ifband tones, and $bandTiming"
+    }
     dict create \
         conversion [::cocmix::benches::conversion $spec $source $mixing] \
         startup [::cocmix::benches::startup $source] \
@@ -129,7 +133,7 @@ proc ::cocmix::benches::window {noun tones {step ""}} {
     if {$samples > round($longest / $step)} {
         error "${noun}s [join $labels {, }] ([join $whole {, }] Hz) have a common\
             divisor of $divisor Hz, which needs a window of\
-            [::cocmix::benches::span [expr {$samples * $step}]], longer than\
+            [::cocmix::benches::span [expr {$samples * $step}] 4], longer than\
             [::cocmix::benches::span $longest]"
     }
     set window [expr {$samples * $step}]
@@ -163,13 +167,13 @@ proc ::cocmix::benches::spice_time {seconds} {
     return [format %.6g [expr {$seconds * 1e9}]]n
 }
 
-proc ::cocmix::benches::span {seconds} {
+proc ::cocmix::benches::span {seconds {digits 6}} {
     foreach {scale unit} {1 s 1e-6 us 1e-9 ns} {
         if {$seconds >= 0.999999 * $scale} {
-            return "[format %.6g [expr {$seconds / $scale}]] $unit"
+            return "[format %.${digits}g [expr {$seconds / $scale}]] $unit"
         }
     }
-    return "[format %.6g [expr {$seconds * 1e12}]] ps"
+    return "[format %.${digits}g [expr {$seconds * 1e12}]] ps"
 }
 
 proc ::cocmix::benches::readable {hertz} {

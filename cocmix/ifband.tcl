@@ -46,7 +46,8 @@ proc ::cocmix::benches::ifband_plan {spec} {
         }
     }
     if {![llength $empty]} {
-        error "every empty IF bin under the LO holds a product of an ifband tone, so there is no floor bin"
+        error "keys 'lo_hz' and 'if_hz' leave no empty IF bin under the LO for the ifband floor,\
+            every one holds a product of an ifband tone"
     }
     set floors [lsort -real -unique [list [lindex $empty 0] [lindex $empty end]]]
 
@@ -76,9 +77,9 @@ proc ::cocmix::benches::ifband_products {lo tones bins} {
             set product [expr {abs($rf - $harmonic * $lo)}]
             foreach bin $bins {
                 if {abs($product - $bin) < 1.0} {
-                    error "the ifband tone at [::cocmix::benches::readable $rf] RF mixes with LO harmonic\
-                        $harmonic to [::cocmix::benches::readable $product], onto the IF bin at\
-                        [::cocmix::benches::readable $bin]"
+                    error "keys 'lo_hz' and 'if_hz' put an ifband tone at [::cocmix::benches::readable $rf] RF,\
+                        which mixes with LO harmonic $harmonic to [::cocmix::benches::readable $product],\
+                        onto the IF bin at [::cocmix::benches::readable $bin]"
                 }
             }
         }

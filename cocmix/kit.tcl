@@ -31,8 +31,8 @@ proc ::cocmix::kit::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# corner tables of the limits
-proc ::cocmix::kit::corners {kit} {
+# tables of one kind ([[corner]], [[spec]]) in the locked limits
+proc ::cocmix::kit::tables {kit kind} {
     set file [file join [dict get $kit root] [dict get $kit limits]]
     if {![file exists $file]} {
         error "limits file [dict get $kit limits] is missing"
@@ -40,30 +40,35 @@ proc ::cocmix::kit::corners {kit} {
     set handle [open $file]
     set lines [split [read $handle] \n]
     close $handle
-    set corners {}
+    set tables {}
     set current {}
-    set inCorner 0
-    foreach line $lines {
+    set inside 0
+    foreach line [concat $lines {{[end]}}] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$inCorner} {
-                lappend corners $current
+            if {$inside} {
+                lappend tables $current
             }
-            set inCorner [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             set current {}
             continue
         }
-        if {!$inCorner || $line eq "" || [string index $line 0] eq "#"} {
+        if {!$inside || $line eq "" || [string index $line 0] eq "#"} {
             continue
         }
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "unreadable corner line in [dict get $kit limits]: '$line'"
+            error "unreadable $kind line in [dict get $kit limits]: '$line'"
         }
         dict set current $key [string trim $value {"}]
     }
-    if {$inCorner} {
-        lappend corners $current
+    if {[llength $tables] == 0} {
+        error "no $kind in [dict get $kit limits]"
     }
+    return $tables
+}
+
+proc ::cocmix::kit::corners {kit} {
+    set corners [::cocmix::kit::tables $kit corner]
     foreach corner $corners {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
@@ -71,10 +76,21 @@ proc ::cocmix::kit::corners {kit} {
             }
         }
     }
-    if {[llength $corners] == 0} {
-        error "no corner in [dict get $kit limits]"
-    }
     return $corners
+}
+
+# the specification's rows by name, each with its unit and bounds
+proc ::cocmix::kit::rows {kit} {
+    set rows [dict create]
+    foreach row [::cocmix::kit::tables $kit spec] {
+        foreach key {name unit} {
+            if {![dict exists $row $key]} {
+                error "a spec row in [dict get $kit limits] has no $key"
+            }
+        }
+        dict set rows [dict get $row name] [dict remove $row name figure about]
+    }
+    return $rows
 }
 
 # model lines of one corner

@@ -267,8 +267,7 @@ proc ::cocmix::regions::judge {kit sizes figures} {
 }
 
 # run at the typical point
-proc ::cocmix::regions::run {root kit sizes spec netlist} {
-    set folder [file join $root build regions [dict get $kit name]]
+proc ::cocmix::regions::run {kit sizes spec netlist folder} {
     set output [::cocmix::sim::run_deck $kit $folder [::cocmix::regions::deck $kit $sizes $spec] \
         $netlist [::cocmix::size::typical_temp $spec] [dict get $spec supply nominal] "regions done"]
     ::cocmix::regions::judge $kit $sizes \

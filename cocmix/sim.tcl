@@ -28,25 +28,85 @@ namespace eval ::cocmix::sim {
 }
 
 proc ::cocmix::sim::main {root arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: cocmix sim SPEC"
-    }
-    set specFile [lindex $arguments 0]
+    lassign [::cocmix::spec::arguments $arguments {} "cocmix sim SPEC"] specFile
     lassign [::cocmix::spec::load_with_kit $root $specFile] spec name kit
     set sized [::cocmix::size::read $kit $spec $name]
-    set design [dict get $sized design]
-    set sizes [dict get $sized sizes]
-    set folder [file join $root build sim [dict get $kit name]]
-    file mkdir $folder
-    set netlist [::cocmix::netlist::write $kit $sizes $name [file join $folder gilbert_mixer.spice]]
-    set temp [::cocmix::size::typical_temp $spec]
-    set vdd [dict get $spec supply nominal]
-    puts "simulated at tt, $temp C, $vdd V"
+    set decks [::cocmix::benches::decks $kit $spec $name]
+    set digest [::cocmix::spec::digest $spec]
+    set folder [::cocmix::sim::folder $kit $name $digest]
+    ::cocmix::sim::claim $folder $name [::cocmix::spec::relative $root $folder]
+    try {
+        file delete [file join $folder sim.csv]
+        set netlist [::cocmix::netlist::write $kit [dict get $sized sizes] $name \
+            [file join $folder gilbert_mixer.spice]]
+        set temp [::cocmix::size::typical_temp $spec]
+        set vdd [dict get $spec supply nominal]
+        puts "simulated at tt, $temp C, $vdd V in [::cocmix::spec::relative $root $folder]"
+        lassign [::cocmix::sim::run_benches $kit $folder $decks $netlist $temp $vdd] simulated bounds
+        ::cocmix::sim::show_path $spec $simulated
+        set listed [::cocmix::sim::listed [file join $root signoff pending] $name $digest]
+        set rows [concat [::cocmix::sim::compare [dict get $sized design] $simulated $bounds] \
+            [::cocmix::sim::agree $simulated $bounds]]
+        set unlisted [::cocmix::sim::judge_rows $kit $rows $listed]
+        ::cocmix::sim::write_csv [file join $folder sim.csv] $name $digest $rows
+        set regions [::cocmix::regions::run $kit [dict get $sized sizes] $spec $netlist [file join $folder regions]]
+        lappend unlisted {*}[::cocmix::sim::judge_regions $kit $regions $listed]
+    } finally {
+        file delete [file join $folder lock]
+    }
+    if {[llength $unlisted]} {
+        error "$name misses without a row of its own in signoff/pending: [join $unlisted {, }]"
+    }
+}
 
-    # testbenches of the spec, run side by side
+# one folder a spec and digest, so that runs of different specs share no file
+proc ::cocmix::sim::folder {kit name digest} {
+    file join [dict get $kit root] build sim [dict get $kit name] \
+        [file rootname [file tail $name]]-[string range $digest 0 11]
+}
+
+# A second run of the same spec is refused while the first one lives. A lock
+# left by a killed run names a process that is gone, and is taken over.
+proc ::cocmix::sim::claim {folder name shown} {
+    file mkdir $folder
+    set lock [file join $folder lock]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            return
+        }
+        set owner ""
+        catch {
+            set handle [open $lock]
+            set owner [string trim [read $handle]]
+            close $handle
+        }
+        if {[::cocmix::sim::running $owner]} {
+            error "another cocmix sim of $name is running (process $owner) in $shown"
+        }
+        file delete $lock
+    }
+    error "cannot take the lock $lock"
+}
+
+proc ::cocmix::sim::running {process} {
+    if {![string is integer -strict $process] || $process == [pid]} {
+        return 0
+    }
+    if {[catch {open /proc/$process/cmdline} handle]} {
+        return 0
+    }
+    set command [read $handle]
+    close $handle
+    string match *cocmix* $command
+}
+
+# testbenches of the spec side by side; the simulated figures and which of
+# them are lower bounds
+proc ::cocmix::sim::run_benches {kit folder decks netlist temp vdd} {
     variable runs
     variable bounded
-    set decks [::cocmix::benches::decks $kit $spec $name]
     set started {}
     foreach {bench mark figures} $runs {
         lappend started $bench [::cocmix::sim::start_deck $kit [file join $folder $bench] \
@@ -60,6 +120,8 @@ proc ::cocmix::sim::main {root arguments} {
             lappend failures "$bench: $output"
             continue
         }
+
+        # the bench's own notes, without its tone-by-tone lines
         foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in|\\S+ MHz IF).*\$" $output] {
             puts $line
         }
@@ -73,50 +135,61 @@ proc ::cocmix::sim::main {root arguments} {
     if {[llength $failures]} {
         error [join $failures \n]
     }
+    list $simulated $bounds
+}
+
+proc ::cocmix::sim::show_path {spec simulated} {
     puts [format "ifpath        .ac -3 dB at the core %.0f MHz, at the load %.0f MHz; RF gates %+.2f dB from %s to LO + %.0f MHz" \
         [dict get $simulated core_bw_mhz] [dict get $simulated path_bw_mhz] [dict get $simulated gate_rise_db] \
         [::cocmix::benches::readable [dict get $spec rf_hz]] [dict get $simulated path_bw_mhz]]
-    set rows [concat [::cocmix::sim::compare $design $simulated $bounds] \
-        [::cocmix::sim::agree $simulated $bounds]]
-    set pending [concat [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:prediction] \
-        [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:agreement]]
+}
+
+# Each row is printed. A miss is excused only by a row of signoff/pending
+# measured on this spec, and a listed row that is met is a fault of the list.
+proc ::cocmix::sim::judge_rows {kit rows listed} {
     set unlisted {}
-    set report {}
-    lappend report "figure,predicted,simulated,difference,tolerance,verdict"
     foreach row $rows {
         lassign $row figure predicted value difference tolerance verdict
-        lappend report [join $row ,]
         if {[string match "* ac" $figure]} {
-            puts [format "%-13s .ac       %9.3f transient %9.3f  %s" [lindex $figure 0] $predicted $value $verdict]
             set key "cocmix:agreement:[dict get $kit name]:[lindex $figure 0]"
+            set words [list [lindex $figure 0] .ac $predicted transient $value]
         } else {
-            puts [format "%-13s predicted %9.3f simulated %9.3f  %s" $figure $predicted $value $verdict]
             set key "cocmix:prediction:[dict get $kit name]:$figure"
+            set words [list $figure predicted $predicted simulated $value]
         }
-        if {$verdict ne "met" && $key ni $pending} {
+        set shown [::cocmix::sim::verdict $verdict $key $listed]
+        puts [format "%-13s %-9s %9.3f %-9s %9.3f  %s" {*}$words $shown]
+        if {$shown eq "MISS"} {
             lappend unlisted $key
         }
-        if {$verdict eq "met" && $key in $pending} {
+        if {$verdict eq "met" && $key in $listed} {
             lappend unlisted "$key (listed, but met)"
         }
     }
-    set path [file join $folder sim.csv]
-    set handle [open $path.new w]
-    puts $handle [join $report \n]
-    close $handle
-    file rename -force $path.new $path
+    return $unlisted
+}
 
-    # device regions
-    set regions [::cocmix::regions::run $root $kit $sizes $spec $netlist]
+proc ::cocmix::sim::verdict {verdict key listed} {
+    if {$verdict eq "met"} {
+        return met
+    }
+    if {$key in $listed} {
+        return "miss, listed"
+    }
+    return MISS
+}
+
+proc ::cocmix::sim::judge_regions {kit regions listed} {
     set worst [dict get $regions worst]
     puts [format "regions    worst margin %+.1f mV, %s %s" [expr {1e3 * [dict get $worst margin]}] \
         [dict get $worst device] [dict get $worst rule]]
-    set listed [::cocmix::sim::pending_rows [file join $root signoff pending] cocmix:regions]
+    set unlisted {}
     dict for {device result} [dict get $regions devices] {
         dict for {rule result} [dict get $result rules] {
             set key "cocmix:regions:[dict get $kit name]:$device:$rule"
             if {![dict get $result pass]} {
-                puts [format "regions    miss %s %s, margin %+.1f mV" $device $rule [expr {1e3 * [dict get $result margin]}]]
+                puts [format "regions    %s %s %s, margin %+.1f mV" [::cocmix::sim::verdict miss $key $listed] \
+                    $device $rule [expr {1e3 * [dict get $result margin]}]]
                 if {$key ni $listed} {
                     lappend unlisted $key
                 }
@@ -125,9 +198,18 @@ proc ::cocmix::sim::main {root arguments} {
             }
         }
     }
-    if {[llength $unlisted]} {
-        error "signoff/pending does not match the predictions: [join $unlisted {, }]"
+    return $unlisted
+}
+
+proc ::cocmix::sim::write_csv {path name digest rows} {
+    set handle [open $path.new w]
+    puts $handle "# generated by cocmix sim (cocmix/sim.tcl) from $name, sha256 $digest"
+    puts $handle "figure,predicted,simulated,difference,tolerance,verdict"
+    foreach row $rows {
+        puts $handle [join $row ,]
     }
+    close $handle
+    file rename -force $path.new $path
 }
 
 proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
@@ -146,9 +228,7 @@ proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
         ".option temp=$temp" ".param vdd=$vdd" ".include $netlist"] [lrange $lines 1 end]] \n]
     file delete -force $folder
     ::cocmix::tables::write_run $kit $folder $text
-    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
-    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1}" r]
-    list $folder $pipe
+    list $folder [::cocmix::tables::spawn $folder]
 }
 
 # The log must hold the last printed mark, because ngspice can exit 0 after a
@@ -221,17 +301,27 @@ proc ::cocmix::sim::row {figure expected simulated bounds kind tolerance} {
     list $figure [format %.4g $expected] [format %.4g $value] [format %.3g $difference] "$tolerance $kind" $verdict
 }
 
-proc ::cocmix::sim::pending_rows {file prefix} {
+# The keys of the prediction, agreement and region rows of signoff/pending
+# that were measured on this spec. Such a row's reason starts with the spec's
+# path and the first 12 digits of its sha256.
+proc ::cocmix::sim::listed {file name digest} {
     if {![file exists $file]} {
         error "$file is missing"
     }
     set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
     set keys {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(\S+)} $line -> key] && [string match $prefix:* $key]} {
+    foreach line $lines {
+        if {![regexp {^(cocmix:(?:prediction|agreement|regions):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
+            continue
+        }
+        if {![regexp {^[0-9a-f]{12}$} $prefix]} {
+            error "signoff/pending row $key names no spec and sha256 prefix"
+        }
+        if {$path eq $name && $prefix eq [string range $digest 0 11]} {
             lappend keys $key
         }
     }
-    close $handle
     return $keys
 }

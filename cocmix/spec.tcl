@@ -30,29 +30,29 @@ namespace eval ::cocmix::spec {
 
     variable limitKeys {min max unit stretch samples}
 
+    # rows whose lower bound sets a testbench level
+    variable benchBounds {
+        p1db "the top level of the compression testbench and the RF level of the headroom testbench"
+        conversion_gain "the gain under which the IF bandwidth testbenches void their figure"
+    }
+
     variable ifTolerance 1.0
+
+    # file subcommands a spec may use, all on names only
+    variable nameCommands {dirname join tail rootname extension split normalize}
 }
 
 proc ::cocmix::spec::main {root arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: cocmix spec SPEC"
-    }
-    puts [::cocmix::spec::show [::cocmix::spec::load $root [lindex $arguments 0]]]
+    lassign [::cocmix::spec::arguments $arguments {} "cocmix spec SPEC"] path
+    puts [::cocmix::spec::show [::cocmix::spec::load $root $path]]
 }
 
-# The file is sourced inside apply, so that it sees no variable of the caller.
 proc ::cocmix::spec::load {root path} {
     set file [file normalize $path]
     if {![file isfile $file]} {
         error "$path: no such spec file"
     }
-    if {[catch {apply [list {} [list source $file]]} spec options]} {
-        set where ""
-        if {[regexp {\(file "[^"]*" line (\d+)\)} [dict get $options -errorinfo] -> line]} {
-            set where " at line $line"
-        }
-        error "$path: the spec fails when sourced$where: $spec"
-    }
+    set spec [::cocmix::spec::evaluate $path $file]
     if {[catch {dict size $spec} size] || $size == 0} {
         error "$path: the spec does not return a dict"
     }
@@ -62,10 +62,97 @@ proc ::cocmix::spec::load {root path} {
     return $spec
 }
 
+# A spec runs in a safe interpreter, so that it sees no variable of the
+# caller and cannot exit. Its dict create refuses a key given twice, which
+# the real one would keep silently.
+proc ::cocmix::spec::evaluate {path file} {
+    set interp [interp create -safe]
+    try {
+        interp alias $interp source {} ::cocmix::spec::nested $interp
+        interp alias $interp file {} ::cocmix::spec::file_name
+        interp alias $interp exit {} ::cocmix::spec::no_exit
+        interp alias $interp ::tcl::dict::strict_create {} ::cocmix::spec::strict_create
+        interp eval $interp {
+            namespace ensemble configure ::dict -map \
+                [dict replace [namespace ensemble configure ::dict -map] create ::tcl::dict::strict_create]
+        }
+        set status [catch {interp invokehidden $interp source $file} spec options]
+    } finally {
+        interp delete $interp
+    }
+    if {$status == 1} {
+        error "$path: the spec fails when sourced[::cocmix::spec::where $file $options]: $spec"
+    }
+    if {$status != 0} {
+        error "$path: the spec ends with a [lindex {ok error return break continue} $status] outside a loop"
+    }
+    return $spec
+}
+
+proc ::cocmix::spec::nested {interp path} {
+    interp invokehidden $interp source $path
+}
+
+proc ::cocmix::spec::file_name {subcommand args} {
+    variable nameCommands
+    if {$subcommand ni $nameCommands} {
+        error "a spec may use file only on names ([join $nameCommands {, }]), not file $subcommand"
+    }
+    file $subcommand {*}$args
+}
+
+proc ::cocmix::spec::no_exit {args} {
+    error "a spec may not call exit"
+}
+
+proc ::cocmix::spec::strict_create {args} {
+    if {[llength $args] % 2} {
+        return -code error -errorcode [list COCMIX SPEC KEY [lindex $args end]] \
+            "key '[lindex $args end]' has no value"
+    }
+    set seen {}
+    foreach {key value} $args {
+        if {$key in $seen} {
+            return -code error -errorcode [list COCMIX SPEC KEY $key] "key '$key' is given twice"
+        }
+        lappend seen $key
+    }
+    dict create {*}$args
+}
+
+# The line of a failure. Tcl gives the first line of the failing command, so a
+# key named by the error is looked for in the lines that the command spans.
+proc ::cocmix::spec::where {file options} {
+    if {![regexp {\(file "([^"]*)" line (\d+)\)} [dict get $options -errorinfo] -> source line]} {
+        return ""
+    }
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 2] eq {COCMIX SPEC KEY} && ![catch {open $source} handle]} {
+        set lines [split [read $handle] \n]
+        close $handle
+        set key [lindex $code 3]
+        set text ""
+        for {set index [expr {$line - 1}]} {$index < [llength $lines]} {incr index} {
+            append text [lindex $lines $index] \n
+            if {[regexp "(^|\\s)[regsub -all {\W} $key {\\&}](\\s|\$)" [lindex $lines $index]]} {
+                set found [expr {$index + 1}]
+            }
+            if {[info complete $text]} {
+                break
+            }
+        }
+        if {[info exists found]} {
+            set line $found
+        }
+    }
+    if {[file normalize $source] ne $file} {
+        return " at line $line of $source"
+    }
+    return " at line $line"
+}
+
 proc ::cocmix::spec::check {root spec} {
     variable keys
-    variable ranges
-    variable ifTolerance
 
     # spec keys
     ::cocmix::spec::require_keys $spec {} [dict keys $keys]
@@ -76,11 +163,23 @@ proc ::cocmix::spec::check {root spec} {
     }
 
     # kit on this machine
-    if {[catch {::cocmix::kit::load $root [dict get $spec kit]} message]} {
-        error "key 'kit': $message"
+    if {[catch {::cocmix::kit::load $root [dict get $spec kit]} kit]} {
+        error "key 'kit': $kit"
     }
 
-    # numbers and ranges
+    ::cocmix::spec::check_ranges $spec
+    ::cocmix::spec::check_supply $kit $spec
+    ::cocmix::spec::check_limits [dict get $spec limits] [::cocmix::kit::rows $kit] [dict get $kit limits]
+
+    # every refusal of the testbench writer, before anything is written
+    ::cocmix::benches::decks $kit $spec ""
+    return $spec
+}
+
+# physical ranges, temperature order and IF
+proc ::cocmix::spec::check_ranges {spec} {
+    variable ranges
+    variable ifTolerance
     foreach {key unit low high ends} $ranges {
         set value [dict get $spec {*}$key]
         if {![::cocmix::figures::finite $value]} {
@@ -97,28 +196,62 @@ proc ::cocmix::spec::check {root spec} {
         }
     }
 
-    # temperature order
     set coldest [dict get $spec temperatures min]
     set hottest [dict get $spec temperatures max]
     if {$coldest >= $hottest} {
         error "key 'temperatures' has min $coldest C, which is not below max $hottest C"
     }
 
-    # intermediate frequency
     set rfHz [dict get $spec rf_hz]
     set loHz [dict get $spec lo_hz]
     set ifHz [dict get $spec if_hz]
     if {abs($ifHz - ($rfHz - $loHz)) > $ifTolerance} {
         error "key 'if_hz' is $ifHz Hz, but rf_hz - lo_hz is [expr {$rfHz - $loHz}] Hz"
     }
+}
 
-    ::cocmix::spec::check_limits [dict get $spec limits]
-    return $spec
+# The high supply must lie within the core devices' rating, or within the
+# highest supply of the locked corners where that is higher.
+proc ::cocmix::spec::check_supply {kit spec} {
+    set nominal [dict get $spec supply nominal]
+    set tolerance [dict get $spec supply tolerance]
+    set high [expr {$nominal * (1 + $tolerance)}]
+    if {![dict exists $kit supply_rating volts] || ![dict exists $kit supply_rating source]} {
+        error "kits/[dict get $kit name]/kit.tcl gives no supply_rating with its volts and source"
+    }
+    set rating [dict get $kit supply_rating volts]
+    set locked [tcl::mathfunc::max {*}[lmap corner [::cocmix::kit::corners $kit] {dict get $corner vdd}]]
+    set allowed [expr {max($rating, $locked)}]
+    if {$high > $allowed + 1e-9} {
+        set reason "the core devices are rated for $rating V ([dict get $kit supply_rating source])"
+        if {$locked > $rating} {
+            append reason " and the locked corners reach $locked V"
+        }
+        error "key 'supply nominal' is $nominal V, so the high supply (tolerance $tolerance) is\
+            [format %.4g $high] V, above [format %.4g $allowed] V: $reason"
+    }
+}
+
+# a dict whose keys are each given once
+proc ::cocmix::spec::pairs {value where} {
+    if {[catch {dict size $value} size] || $size == 0} {
+        return 0
+    }
+    if {[llength $value] != 2 * $size} {
+        set seen {}
+        foreach {key inner} $value {
+            if {$key in $seen} {
+                error "key '[string trim "$where $key"]' is given twice"
+            }
+            lappend seen $key
+        }
+    }
+    return 1
 }
 
 proc ::cocmix::spec::require_keys {value parent wanted} {
     set where [expr {$parent eq "" ? "the spec" : "key '$parent'"}]
-    if {[catch {dict size $value} size] || $size == 0} {
+    if {![::cocmix::spec::pairs $value $parent]} {
         error "$where is not a dict of [join $wanted {, }]"
     }
     foreach key [dict keys $value] {
@@ -133,17 +266,20 @@ proc ::cocmix::spec::require_keys {value parent wanted} {
     }
 }
 
-proc ::cocmix::spec::check_limits {limits} {
+# rows: the specification's rows from the kit's locked limits, by name
+proc ::cocmix::spec::check_limits {limits rows file} {
     variable limitKeys
-    if {[catch {dict size $limits} size] || $size == 0} {
+    variable benchBounds
+    if {![::cocmix::spec::pairs $limits limits]} {
         error "key 'limits' holds no limit row"
     }
     dict for {name row} $limits {
         set key "limits $name"
-        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-            error "key 'limits' has a row named '$name', which is not a row name"
+        if {![dict exists $rows $name]} {
+            error "key 'limits' has a row '$name', which is not a row of the specification\
+                ($file has [join [dict keys $rows] {, }])"
         }
-        if {[catch {dict size $row} size] || $size == 0} {
+        if {![::cocmix::spec::pairs $row $key]} {
             error "key '$key' is not a dict of [join $limitKeys {, }]"
         }
         foreach field [dict keys $row] {
@@ -167,6 +303,10 @@ proc ::cocmix::spec::check_limits {limits} {
         if {![dict exists $row unit] || [dict get $row unit] eq ""} {
             error "key '$key unit' is missing"
         }
+        set unit [dict get $rows $name unit]
+        if {[dict get $row unit] ne $unit} {
+            error "key '$key unit' is '[dict get $row unit]', but the row $name is in $unit"
+        }
         if {[dict exists $row stretch] && ![string is boolean -strict [dict get $row stretch]]} {
             error "key '$key stretch' is not true or false: '[dict get $row stretch]'"
         }
@@ -177,22 +317,64 @@ proc ::cocmix::spec::check_limits {limits} {
             }
         }
     }
+    foreach name [dict keys $rows] {
+        if {![dict exists $limits $name]} {
+            error "key 'limits $name' is missing"
+        }
+    }
+    dict for {name use} $benchBounds {
+        if {![dict exists $limits $name min]} {
+            error "key 'limits $name min' is missing, and it sets $use"
+        }
+    }
 }
 
-# a command's leading name (SPEC or KIT) and its options as a dict
+# A command's leading name (SPEC or KIT) and its options as a dict. options
+# holds {name.arg default description} lists. A usage error carries the
+# error code {COCMIX USAGE usage}, and -help the code {COCMIX HELP}.
 proc ::cocmix::spec::arguments {arguments options usage} {
+    set help [::cocmix::spec::help $options $usage]
     set name [lindex $arguments 0]
-    set arguments [lrange $arguments 1 end]
-    if {$name eq "" || [string index $name 0] eq "-"} {
-        error "usage: $usage"
+    if {$name in {-help --help}} {
+        return -code error -errorcode {COCMIX HELP} $help
     }
-    if {[catch {::cmdline::getoptions arguments $options $usage} parsed]} {
-        error $parsed
+    if {$name eq "" || [string index $name 0] eq "-"} {
+        ::cocmix::spec::usage "the [lindex $usage 2] is missing" $usage
+    }
+    set arguments [lrange $arguments 1 end]
+    set parsed [dict create]
+    set wanted {help}
+    foreach option $options {
+        lassign $option key default
+        dict set parsed [string map {.arg ""} $key] $default
+        lappend wanted $key
+    }
+    while {[set found [::cmdline::getopt arguments $wanted option value]] == 1} {
+        if {$option eq "help"} {
+            return -code error -errorcode {COCMIX HELP} $help
+        }
+        dict set parsed $option $value
+    }
+    if {$found < 0} {
+        ::cocmix::spec::usage [string map {"Illegal option" "unknown option"} $value] $usage
     }
     if {[llength $arguments]} {
-        error "usage: $usage"
+        ::cocmix::spec::usage "unexpected argument '[lindex $arguments 0]'" $usage
     }
     list $name $parsed
+}
+
+proc ::cocmix::spec::help {options usage} {
+    set lines [list "usage: $usage"]
+    foreach option $options {
+        lassign $option key default description
+        lappend lines [format "    %-10s %s" -[string map {.arg ""} $key] $description]
+    }
+    join $lines \n
+}
+
+proc ::cocmix::spec::usage {message usage} {
+    return -code error -errorcode [list COCMIX USAGE $usage] $message
 }
 
 # the checked spec, its path inside the project and its kit
@@ -210,6 +392,69 @@ proc ::cocmix::spec::relative {root path} {
         return [string range $file [string length $prefix] end]
     }
     return $file
+}
+
+# The shipped spec of a kit is specs/KIT.tcl. Its outputs go to build/KIT,
+# the committed design/ and benches/; every other spec's go to
+# build/KIT/NAME, so that a trial never overwrites what sign-off judges.
+proc ::cocmix::spec::shipped {kit name} {
+    expr {$name eq "specs/[dict get $kit name].tcl"}
+}
+
+proc ::cocmix::spec::home {kit name} {
+    set folder [file join [dict get $kit root] build [dict get $kit name]]
+    if {[::cocmix::spec::shipped $kit $name]} {
+        return $folder
+    }
+    file join $folder [file rootname [file tail $name]]
+}
+
+# The keys in which a spec differs from its kit's shipped spec, as
+# "'key' = value (shipped value)", which is what a trial's refusal names.
+proc ::cocmix::spec::differences {kit spec} {
+    set path [file join [dict get $kit root] specs [dict get $kit name].tcl]
+    if {[catch {::cocmix::spec::load [dict get $kit root] $path} shipped]} {
+        return {}
+    }
+    set ours [::cocmix::spec::flat $spec]
+    set theirs [::cocmix::spec::flat $shipped]
+    set found {}
+    dict for {key value} $ours {
+        if {![dict exists $theirs $key]} {
+            lappend found "'$key' = $value (not in the shipped spec)"
+        } elseif {$value ne [dict get $theirs $key]
+                && !([string is double -strict $value] && [string is double -strict [dict get $theirs $key]]
+                     && $value == [dict get $theirs $key])} {
+            lappend found "'$key' = $value (shipped [dict get $theirs $key])"
+        }
+    }
+    dict for {key value} $theirs {
+        if {![dict exists $ours $key]} {
+            lappend found "'$key' missing (shipped $value)"
+        }
+    }
+    return $found
+}
+
+proc ::cocmix::spec::flat {spec} {
+    variable keys
+    set flat [dict create]
+    dict for {key inner} $keys {
+        if {$key eq "limits"} {
+            dict for {name row} [dict get $spec limits] {
+                dict for {field value} $row {
+                    dict set flat "limits $name $field" $value
+                }
+            }
+        } elseif {[llength $inner]} {
+            foreach name $inner {
+                dict set flat "$key $name" [dict get $spec $key $name]
+            }
+        } else {
+            dict set flat $key [dict get $spec $key]
+        }
+    }
+    return $flat
 }
 
 # sha256 of the printed spec

@@ -7,8 +7,8 @@ namespace eval ::cocmix::tables {
 
 proc ::cocmix::tables::main {root arguments} {
     set options {
-        {out.arg "" "folder for the tables (default build/tables/KIT)"}
-        {jobs.arg 0 "ngspice runs at once (default: the cores)"}
+        {out.arg "" "folder of the tables (build/tables/KIT unless given)"}
+        {jobs.arg 0 "ngspice runs at once (the cores unless given)"}
     }
     set usage "cocmix tables KIT \[-out DIR\] \[-jobs N\]"
     lassign [::cocmix::spec::arguments $arguments $options $usage] name parsed
@@ -18,11 +18,14 @@ proc ::cocmix::tables::main {root arguments} {
     if {$out eq ""} {
         set out [::cocmix::tables::folder $kit]
     }
-    set jobs [::cocmix::tables::jobs $option(jobs)]
+    if {[catch {::cocmix::tables::jobs $option(jobs)} jobs]} {
+        ::cocmix::spec::usage $jobs $usage
+    }
     set start [clock milliseconds]
     set written [::cocmix::tables::build $kit $out $jobs [::cocmix::tables::device_corners $kit] 1]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "[llength $written] tables for [dict get $kit name] in $out, $seconds s with $jobs ngspice runs at once"
+    puts "[llength $written] tables for [dict get $kit name] in [::cocmix::spec::relative $root $out],\
+        $seconds s with $jobs ngspice runs at once"
 }
 
 proc ::cocmix::tables::jobs {requested} {
@@ -194,6 +197,14 @@ proc ::cocmix::tables::write_run {kit folder deck} {
     close $handle
 }
 
+# ngspice on a run folder's deck, in the background. setpriv has the kernel
+# kill it when the calling process ends, so that a killed command leaves no
+# run behind.
+proc ::cocmix::tables::spawn {folder} {
+    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
+    open |[list setpriv --pdeathsig KILL sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder] r
+}
+
 proc ::cocmix::tables::device_deck {kit process temp length} {
     set nmos [dict get $kit nmos]
     set op [dict get $nmos op]
@@ -262,13 +273,11 @@ proc ::cocmix::tables::run_pool {folders jobs} {
     variable running 0
     variable failures {}
     variable finished 0
-    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
     while {[llength $pending] || $running} {
         while {$running < $jobs && [llength $pending]} {
             set folder [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
-            set channel [open |$command r]
+            set channel [::cocmix::tables::spawn $folder]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ::cocmix::tables::finish $channel $folder]
             incr running
@@ -502,7 +511,7 @@ proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
             lappend ys [expr {$logarithmic ? log($y) : $y}]
         }
         if {$vgs < [lindex $xs 0] - 1e-9 || $vgs > [lindex $xs end] + 1e-9} {
-            error "VGS $vgs is past the table [dict get $table file] ([lindex $xs 0] to [lindex $xs end])"
+            error "VGS [format %.6g $vgs] V is past the table [file tail [dict get $table file]] ([lindex $xs 0] to [lindex $xs end] V)"
         }
         set pairs {}
         foreach x $xs y $ys {
@@ -514,7 +523,8 @@ proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
     set points [dict get $table grid $name]
     set value [expr {double([lindex $point $axis])}]
     if {$value < [lindex $points 0] - 1e-9 || $value > [lindex $points end] + 1e-9} {
-        error "[string toupper $name] $value is past the table [dict get $table file] ([lindex $points 0] to [lindex $points end])"
+        set unit [expr {$name eq "l" ? "um" : "V"}]
+        error "[string toupper $name] [format %.6g $value] $unit is past the table [file tail [dict get $table file]] ([lindex $points 0] to [lindex $points end] $unit)"
     }
 
     # Lengths are taken only as tabled, because the drain current interpolated
@@ -554,7 +564,7 @@ proc ::cocmix::tables::vgs_for {table field target length vsb vds} {
     set atLow [expr {[::cocmix::tables::lookup $table $field $length $vsb $vds $low] - $target}]
     set atHigh [expr {[::cocmix::tables::lookup $table $field $length $vsb $vds $high] - $target}]
     if {$atLow * $atHigh > 0} {
-        error "$field $target is not reached between VGS $low and $high in [dict get $table file]"
+        error "$field [format %.4g $target] is not reached between VGS $low and $high V in [file tail [dict get $table file]]"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2.0}]

@@ -273,3 +273,15 @@ Findings of the sizer and the own runs
      - The sizer judged headroom at a fixed ss, -40 C, whatever the spec's temperature range, and ``cocmix sim`` ran at the locked tt corner whatever the spec's supply.
      - Headroom is judged at the low supply and both ends of the spec's range, and ``cocmix sim`` runs at the spec's nominal supply and typical temperature (Sizing, section Corners).
      - tests/size.test sizes a spec of -55 to 150 C, whose outputs at ss, -55 C sit 8.6 mV lower and whose P1dB prediction falls from -7.33 to -8.30 dBm.
+   * - 5
+     - The specification's study: the SKY130 locked corners run the high supply at 1.98 V, 30 mV over the 1.95 V at which "SkyWater SKY130 PDK documentation", Device Details, 1.8V NMOS FET, gives the SPICE models as valid. The SG13G2 high corners run at 1.32 V, under the 1.5 V of the low-voltage devices (SG13G2 ngspice model library, Low Voltage MOS Transistors). A spec at 2.0 V nominal sized on SKY130 without a word before this check.
+     - kits/KIT/kit.tcl gives ``supply_rating`` with its volts and source. The spec check refuses a high supply above the greater of the rating and the highest locked corner supply, so the shipped SKY130 spec stays accepted at 1.98 V and the limit of the specification is not changed.
+     - tests/spec.test refuses spec_high_supply_sky130 (2.0 V nominal, 2.2 V high) and spec_high_supply_sg13g2 (1.5 V nominal), and accepts both shipped specs.
+   * - 6
+     - ``cocmix sim`` of a trial spec with temperatures from 30.5 C predicted IIP3 9.08 dBm against 1.26 dBm simulated and exited 0, because the pending row of the shipped spec's IIP3 miss excused every spec.
+     - A prediction, agreement or region row of signoff/pending names the spec path and the first 12 digits of its sha256 first, and excuses only that spec.
+     - tests/sim.test runs the shipped SKY130 spec and spec_warm_range side by side: the shipped run exits 0 with its IIP3 miss listed, the trial exits 1 with IIP3 printed as MISS (9.076 against 1.255 dBm in the run for the third review's repairs).
+   * - 7
+     - The third review's draw of ten netlist changes left three that no row sees: XM7 at half width, XCDB at half width, XCDB off. The conversion testbench at tt on the patched netlists gives an IF output DC offset of -31.7 mV for the narrowed follower (+0.001 mV shipped) and moves the on-chip supply ripple from 9.708 mV to 9.725 and 9.733 mV for the two decoupling changes.
+     - None yet: the IF output offset is not an own target, and the supply ripple does not see the decoupling. The three stay on signoff/pending.
+     - ``cocmix:fault:follower_narrowed``, ``cocmix:fault:decoupling_narrowed`` and ``cocmix:fault:decoupling_reversed`` in signoff/pending, with the figures.

@@ -1,10 +1,14 @@
+# the exit status and the output of one command
 proc cocmixFrom {folder args} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec tclsh [file join $::root bin cocmix] {*}$args 2>@1} output]
+        set status [catch {exec tclsh [file join $::root bin cocmix] {*}$args 2>@1} output options]
     } finally {
         cd $here
+    }
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
     }
     list $status [regsub {\nchild process exited abnormally$} $output {}]
 }
@@ -16,16 +20,63 @@ proc scratchFolder {name} {
     return $folder
 }
 
-test cli-command-1 {an unknown command is named in the message} -body {
+test cli-command-1 {an unknown command is named in the message and exits 2} -body {
     lassign [cocmixFrom $::root frobnicate specs/sky130A.tcl] status output
     list $status [string match "*'frobnicate' is not a command*" $output]
-} -result {1 1}
+} -result {2 1}
 
-test cli-command-2 {no command at all prints the usage with every option} -body {
+test cli-command-2 {no command at all prints the usage with every option and exits 2} -body {
     lassign [cocmixFrom $::root] status output
     list $status [expr {[string first {cocmix netlist SPEC [-out FILE]} $output] >= 0}] \
         [expr {[string first {cocmix tables KIT [-out DIR] [-jobs N]} $output] >= 0}]
-} -result {1 1 1}
+} -result {2 1 1}
+
+test cli-help-1 {cocmix help prints the usage and exits 0} -body {
+    lassign [cocmixFrom $::root help] status output
+    list $status [string match "usage: cocmix spec SPEC*cocmix COMMAND -help" $output]
+} -result {0 1}
+
+# every command, its leading argument and one of its refusals
+set ::commandCases {
+    spec    specs/sky130A.tcl tests/cases/spec_nokit.tcl
+    size    specs/sky130A.tcl tests/cases/spec_nokit.tcl
+    netlist specs/sky130A.tcl tests/cases/spec_nokit.tcl
+    benches specs/sky130A.tcl tests/cases/spec_nokit.tcl
+    sim     specs/sky130A.tcl tests/cases/spec_nokit.tcl
+    tables  sky130A           nokit
+}
+
+foreach {command good refused} $::commandCases {
+    test cli-help-$command "cocmix $command -help prints its usage and exits 0" -body {
+        lassign [cocmixFrom $::root $command -help] status output
+        list $status [string match "usage: cocmix $command *" $output]
+    } -result {0 1}
+
+    test cli-option-$command "an unknown option of cocmix $command is named and exits 2" -body {
+        lassign [cocmixFrom $::root $command $good -foo 1] status output
+        list $status [string match "cocmix $command: unknown option \"-foo\"\nusage: cocmix $command *" $output]
+    } -result {2 1}
+
+    test cli-missing-$command "cocmix $command without its first argument exits 2" -body {
+        lassign [cocmixFrom $::root $command] status output
+        list $status [string match "cocmix $command: the * is missing\nusage: cocmix $command *" $output]
+    } -result {2 1}
+
+    test cli-refusal-$command "a refusal of cocmix $command exits 1" -body {
+        lassign [cocmixFrom $::root $command $refused] status output
+        list $status [string match "cocmix: *nokit*" $output]
+    } -result {1 1}
+}
+
+test cli-option-2 {a bad option value is a usage error} -body {
+    list [lindex [cocmixFrom $::root benches specs/sky130A.tcl -step_ps -1] 0] \
+        [lindex [cocmixFrom $::root tables sky130A -jobs many] 0]
+} -result {2 2}
+
+test cli-tables-1 {tables names its folder inside the project} -body {
+    lassign [cocmixFrom $::root tables sky130A -out build/tests/tables_sky130A -jobs 4] status output
+    list $status [string match "* tables for sky130A in build/tests/tables_sky130A, *" $output]
+} -result {0 1}
 
 test cli-syntax-1 {a spec with a Tcl error gives the line} -body {
     lassign [cocmixFrom $::root spec tests/cases/spec_syntax_error.tcl] status output

@@ -68,7 +68,7 @@ test ifband-plan-2 {an LO of 2.35 GHz, no multiple of the IF, moves the tones to
 
 test ifband-plan-4 {a tone whose image about twice the LO lands on another tone is refused} -body {
     ::cocmix::benches::ifband_products 2.3e9 {25e6 100e6 2275e6} {25e6 100e6 2275e6}
-} -returnCodes error -match glob -result "*2.325 GHz RF mixes with LO harmonic 2 to 2.275 GHz, onto the IF bin at 2.275 GHz*"
+} -returnCodes error -match glob -result "*2.325 GHz RF, which mixes with LO harmonic 2 to 2.275 GHz, onto the IF bin at 2.275 GHz*"
 
 test ifband-plan-5 {a tone whose image lands on a floor bin is refused, and on no bin is passed} -body {
     list [catch {::cocmix::benches::ifband_products 2.3e9 {25e6} {2275e6}}] \

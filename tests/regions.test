@@ -218,7 +218,8 @@ test regions-run-1 {quiescent VDS of XM5 on the SKY130 netlist equals TP of an i
     set kit [::cocmix::kit::load $::root sky130A]
     set spec [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
     set netlist [file join $::root design sky130A gilbert_mixer.spice]
-    set ::regionsResult [::cocmix::regions::run $::root $kit [netlistSizes $netlist] $spec $netlist]
+    set ::regionsResult [::cocmix::regions::run $kit [netlistSizes $netlist] $spec $netlist \
+        [file join $::root build tests regions_sky130A]]
     set ::regionsTp [independentTp $kit $spec $netlist]
     set xm5 [dict get $::regionsResult devices XM5 figures]
     puts "regions tt: pass [dict get $::regionsResult pass], worst [dict get $::regionsResult worst];\

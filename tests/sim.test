@@ -124,3 +124,260 @@ test sim-agree-4 {a missing .ac figure fails} -body {
 test sim-agree-5 {the rows name the transient figure and the .ac run} -body {
     lmap row [::cocmix::sim::agree $::bandwidths] {lindex $row 0}
 } -result {{bw_mhz ac} {frozen_bw_mhz ac}}
+
+# the rows of signoff/pending that excuse a miss
+
+proc pendingFile {name text} {
+    file mkdir [file join $::root build tests]
+    set path [file join $::root build tests $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set ::digestA [string repeat a 64]
+set ::digestB [string repeat b 64]
+
+test sim-listed-1 {a row applies only to the spec path and digest that it names} -body {
+    set file [pendingFile pending_listed_1 [join [list \
+        "cocmix:prediction:sky130A:iip3_dbm specs/sky130A.tcl aaaaaaaaaaaa predicted 5, simulated 1" \
+        "cocmix:prediction:sky130A:bw_mhz   specs/sky130A.tcl bbbbbbbbbbbb predicted 1692, simulated 1328" \
+        "cocmix:agreement:sky130A:bw_mhz    tests/cases/other.tcl aaaaaaaaaaaa the transient and .ac differ" \
+        "cocmix:regions:corners             the region check runs at tt only" ""] \n]]
+    list [::cocmix::sim::listed $file specs/sky130A.tcl $::digestA] \
+        [::cocmix::sim::listed $file specs/sky130A.tcl $::digestB] \
+        [::cocmix::sim::listed $file tests/cases/other.tcl $::digestA] \
+        [::cocmix::sim::listed $file tests/cases/third.tcl $::digestA]
+} -result {cocmix:prediction:sky130A:iip3_dbm cocmix:prediction:sky130A:bw_mhz cocmix:agreement:sky130A:bw_mhz {}}
+
+test sim-listed-2 {a prediction row that names no spec and digest fails} -body {
+    set file [pendingFile pending_listed_2 "cocmix:prediction:sky130A:iip3_dbm predicted 5.04 dBm, simulated 1.06 dBm\n"]
+    ::cocmix::sim::listed $file specs/sky130A.tcl $::digestA
+} -returnCodes error -match glob -result "*cocmix:prediction:sky130A:iip3_dbm names no spec and sha256 prefix*"
+
+test sim-listed-3 {a region row with a short digest fails} -body {
+    set file [pendingFile pending_listed_3 "cocmix:regions:sky130A:XM5:triode specs/sky130A.tcl aaaaaaaaaaa margin -20 mV\n"]
+    ::cocmix::sim::listed $file specs/sky130A.tcl $::digestA
+} -returnCodes error -match glob -result "*names no spec and sha256 prefix*"
+
+test sim-listed-4 {a missing signoff/pending fails} -body {
+    ::cocmix::sim::listed [file join $::root build tests no_such_pending] specs/sky130A.tcl $::digestA
+} -returnCodes error -match glob -result "*no_such_pending is missing*"
+
+test sim-listed-5 {the shipped list excuses the shipped SKY130 spec and not a trial spec} -body {
+    set pending [file join $::root signoff pending]
+    set shipped [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
+    set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_warm_range.tcl]]
+    list [llength [::cocmix::sim::listed $pending specs/sky130A.tcl [::cocmix::spec::digest $shipped]]] \
+        [::cocmix::sim::listed $pending tests/cases/spec_warm_range.tcl [::cocmix::spec::digest $trial]]
+} -result {3 {}}
+
+# how each row is judged
+
+set ::kitSky [::cocmix::kit::load $::root sky130A]
+
+test sim-verdict-1 {a miss is listed only with its own key, and a met row stays met} -body {
+    set listed {cocmix:prediction:sky130A:iip3_dbm}
+    list [::cocmix::sim::verdict miss cocmix:prediction:sky130A:iip3_dbm $listed] \
+        [::cocmix::sim::verdict miss cocmix:prediction:sky130A:gain_db $listed] \
+        [::cocmix::sim::verdict met cocmix:prediction:sky130A:gain_db $listed] \
+        [::cocmix::sim::verdict bound cocmix:prediction:sky130A:gain_db {}]
+} -result {{miss, listed} MISS met MISS}
+
+test sim-judge-1 {an unlisted miss is returned, a listed miss is not, and a met row that is listed is a fault of the list} -body {
+    set rows {
+        {gain_db 4 9 5 {1.5 dB} miss}
+        {iip3_dbm 5 1 -4 {1.5 dB} miss}
+        {supply_ma 10 10 0 {15 percent} met}
+        {{bw_mhz ac} 1140 1328 16.5 {15 percent} miss}
+    }
+    set listed {cocmix:prediction:sky130A:iip3_dbm cocmix:prediction:sky130A:supply_ma}
+    ::cocmix::sim::judge_rows $::kitSky $rows $listed
+} -output "*gain_db       predicted     4.000 simulated     9.000  MISS*iip3_dbm*miss, listed*supply_ma*met*bw_mhz        .ac        1140.000 transient  1328.000  MISS*" \
+    -match glob -result {cocmix:prediction:sky130A:gain_db {cocmix:prediction:sky130A:supply_ma (listed, but met)} cocmix:agreement:sky130A:bw_mhz}
+
+test sim-judge-2 {the same rows in the other order give the same keys in that order} -body {
+    set rows {
+        {{bw_mhz ac} 1140 1328 16.5 {15 percent} miss}
+        {supply_ma 10 10 0 {15 percent} met}
+        {iip3_dbm 5 1 -4 {1.5 dB} miss}
+        {gain_db 4 9 5 {1.5 dB} miss}
+    }
+    ::cocmix::sim::judge_rows $::kitSky $rows {cocmix:prediction:sky130A:iip3_dbm}
+} -output * -match glob -result {cocmix:agreement:sky130A:bw_mhz cocmix:prediction:sky130A:gain_db}
+
+test sim-judge-3 {a region rule that misses is returned unless listed; a listed rule that passes is a fault of the list} -body {
+    set regions {
+        worst {margin -0.02 device XM5 rule triode}
+        devices {
+            XM5 {rules {triode {pass 0 margin -0.02} saturation {pass 1 margin 0.1}}}
+            XM7 {rules {saturation {pass 0 margin -0.001}}}
+            XM9 {rules {saturation {pass 1 margin 0.2}}}
+        }
+    }
+    set listed {cocmix:regions:sky130A:XM7:saturation cocmix:regions:sky130A:XM9:saturation}
+    ::cocmix::sim::judge_regions $::kitSky $regions $listed
+} -output "*worst margin -20.0 mV, XM5 triode*MISS XM5 triode, margin -20.0 mV*miss, listed XM7 saturation, margin -1.0 mV*" \
+    -match glob -result {cocmix:regions:sky130A:XM5:triode {cocmix:regions:sky130A:XM9:saturation (listed, but met)}}
+
+# run folders, the lock and the table
+
+test sim-folder-1 {two specs, or one spec with two digests, get two folders} -body {
+    set a [::cocmix::sim::folder $::kitSky specs/sky130A.tcl $::digestA]
+    set b [::cocmix::sim::folder $::kitSky specs/sky130A.tcl $::digestB]
+    set c [::cocmix::sim::folder $::kitSky tests/cases/spec_warm_range.tcl $::digestA]
+    list [file tail $a] [file tail $b] [file tail $c] [file tail [file dirname $a]]
+} -result {sky130A-aaaaaaaaaaaa sky130A-bbbbbbbbbbbb spec_warm_range-aaaaaaaaaaaa sky130A}
+
+proc lockFolder {name} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc writeLock {folder text} {
+    set handle [open [file join $folder lock] w]
+    puts $handle $text
+    close $handle
+}
+
+test sim-claim-1 {a lock held by a running cocmix is refused and names its process} -body {
+    set folder [lockFolder claim_live]
+    set owner [exec sh -c {sleep 30; : cocmix sim} &]
+    try {
+        writeLock $folder $owner
+        list [catch {::cocmix::sim::claim $folder specs/sky130A.tcl shown} message] \
+            [string match "*another cocmix sim of specs/sky130A.tcl is running (process $owner) in shown*" $message]
+    } finally {
+        exec kill $owner
+    }
+} -result {1 1}
+
+test sim-claim-2 {a lock of a process that is gone, of a process that is not cocmix, or garbled is taken over} -body {
+    lmap text {999999999 1 {not a process} {}} {
+        set folder [lockFolder claim_stale]
+        writeLock $folder $text
+        ::cocmix::sim::claim $folder specs/sky130A.tcl shown
+        set handle [open [file join $folder lock]]
+        set held [string trim [read $handle]]
+        close $handle
+        expr {$held == [pid]}
+    }
+} -result {1 1 1 1}
+
+test sim-claim-3 {a folder without a lock is claimed with this process} -body {
+    set folder [lockFolder claim_new]
+    ::cocmix::sim::claim $folder specs/sky130A.tcl shown
+    set handle [open [file join $folder lock]]
+    set held [string trim [read $handle]]
+    close $handle
+    expr {$held == [pid]}
+} -result 1
+
+test sim-csv-1 {the table names the spec and its digest on its first line} -body {
+    set path [file join [lockFolder csv] sim.csv]
+    ::cocmix::sim::write_csv $path tests/cases/spec_warm_range.tcl $::digestA {{gain_db 4 4.1 0.1 {1.5 dB} met}}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [lindex $lines 0] [lindex $lines 2]
+} -result [list "# generated by cocmix sim (cocmix/sim.tcl) from tests/cases/spec_warm_range.tcl, sha256 $::digestA" \
+    {gain_db,4,4.1,0.1,1.5 dB,met}]
+
+# whole runs
+
+proc simFolders {kitName stem} {
+    glob -nocomplain -directory [file join $::root build sim $kitName] $stem-*
+}
+
+test sim-refuse-1 {a spec that the check refuses makes no run folder} -body {
+    file delete -force {*}[simFolders sky130A spec_lo_under_if]
+    set status [catch {exec tclsh [file join $::root bin cocmix] sim \
+        [file join $::root tests cases spec_lo_under_if.tcl] 2>@1} output]
+    list $status [llength [simFolders sky130A spec_lo_under_if]]
+} -result {1 0}
+
+test sim-refuse-2 {a trial spec without sizes is refused with the command that makes them, and makes no run folder} -body {
+    set case [file join $::root tests cases spec_trial_level.tcl]
+    file delete -force [file join $::root build sky130A spec_trial_level sizes.tcl] {*}[simFolders sky130A spec_trial_level]
+    set status [catch {exec tclsh [file join $::root bin cocmix] sim $case 2>@1} output]
+    list $status [string match "*run cocmix size tests/cases/spec_trial_level.tcl first*" $output] \
+        [llength [simFolders sky130A spec_trial_level]]
+} -result {1 1 0}
+
+proc startSim {spec} {
+    open "|tclsh [list [file join $::root bin cocmix]] sim [list $spec] 2>@1" r
+}
+
+proc finishSim {pipe} {
+    set output [read $pipe]
+    set status [catch {close $pipe} message options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+# The shipped spec and a trial spec whose temperature range starts at 30.5 C
+# run side by side. The trial's typical point moves off 27 C, its IIP3 row is
+# not listed for it, and it fails with the key named; the shipped run is not
+# touched by it.
+test sim-side-1 {the shipped spec and a trial spec run side by side, each in its own folder} -body {
+    set case [file join $::root tests cases spec_warm_range.tcl]
+    exec tclsh [file join $::root bin cocmix] size $case 2>@1
+    set shipped [startSim [file join $::root specs sky130A.tcl]]
+    set trial [startSim $case]
+    lassign [finishSim $shipped] shippedStatus shippedOutput
+    lassign [finishSim $trial] trialStatus trialOutput
+    set trialFolder [lindex [simFolders sky130A spec_warm_range] 0]
+    set handle [open [file join $trialFolder sim.csv]]
+    set first [gets $handle]
+    close $handle
+    list $shippedStatus [regexp -line {^iip3_dbm .*miss, listed$} $shippedOutput] \
+        $trialStatus [regexp -line {^iip3_dbm .*MISS$} $trialOutput] \
+        [string match "*misses without a row of its own in signoff/pending: *cocmix:prediction:sky130A:iip3_dbm*" $trialOutput] \
+        [string match "*from tests/cases/spec_warm_range.tcl, sha256 *" $first] \
+        [llength [simFolders sky130A spec_warm_range]]
+} -result {0 1 1 1 1 1 1}
+
+# ngspice processes whose working folder lies under a run folder
+proc ngspiceUnder {folder} {
+    set found {}
+    foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+        if {[catch {file readlink $entry/cwd} cwd] || [catch {open $entry/comm} handle]} {
+            continue
+        }
+        set command [string trim [read $handle]]
+        close $handle
+        if {$command eq "ngspice" && [string match $folder/* $cwd]} {
+            lappend found [file tail $entry]
+        }
+    }
+    return $found
+}
+
+test sim-kill-1 {a sim that is killed leaves no ngspice running, and its lock is taken over by the next run} -body {
+    set case [file join $::root tests cases spec_warm_range.tcl]
+    exec tclsh [file join $::root bin cocmix] size $case 2>@1
+    set pipe [startSim $case]
+    set owner [pid $pipe]
+    set folder [file normalize [::cocmix::sim::folder $::kitSky tests/cases/spec_warm_range.tcl \
+        [::cocmix::spec::digest [::cocmix::spec::load $::root $case]]]]
+    set seen {}
+    for {set poll 0} {$poll < 300 && [llength $seen] == 0} {incr poll} {
+        after 100
+        set seen [ngspiceUnder $folder]
+    }
+    exec kill $owner
+    catch {close $pipe}
+    set left [ngspiceUnder $folder]
+    for {set poll 0} {$poll < 50 && [llength $left]} {incr poll} {
+        after 100
+        set left [ngspiceUnder $folder]
+    }
+    ::cocmix::sim::claim $folder tests/cases/spec_warm_range.tcl shown
+    file delete [file join $folder lock]
+    list [expr {[llength $seen] > 0}] $left
+} -result {1 {}}

@@ -1,7 +1,8 @@
 source [file join $::root tests sizes.tcl]
 
-# Each case run puts the shipped sizes back afterwards, because the sizer
-# rewrites build/sky130A/sizes.tcl.
+# A case spec sizes into build/sky130A/CASE/ and leaves the shipped sizes
+# alone; they are still put back afterwards, so that a sizer that wrote the
+# shipped path by mistake cannot spoil the tests after it.
 proc sizeCase {case} {
     set saved [sizesPath].saved
     file copy -force [sizesPath] $saved
@@ -286,6 +287,44 @@ test size-other-5 {missing sizes are refused with the command that makes them} -
         file rename -force $saved [sizesPath]
     }
 } -returnCodes error -match glob -result "*run cocmix size specs/sky130A.tcl first*"
+
+# trial specs write their own files
+
+proc fileDigest {path} {
+    ::sha2::sha256 -hex -filename $path
+}
+
+test size-trial-1 {a trial spec sizes into build/sky130A/NAME/ and leaves the shipped sizes as they were} -body {
+    set home [file join $::root build sky130A spec_trial_level]
+    file delete -force $home
+    set before [fileDigest [sizesPath]]
+    lassign [sizeCase spec_trial_level.tcl] status output
+    set sized [::cocmix::size::read $kit \
+        [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]] tests/cases/spec_trial_level.tcl]
+    list $status [string match "*in build/sky130A/spec_trial_level/sizes.tcl*" $output] \
+        [expr {[fileDigest [sizesPath]] eq $before}] [dict get $sized spec file]
+} -result {0 1 1 tests/cases/spec_trial_level.tcl}
+
+test size-trial-2 {a weak LO is refused with the key that differs from the shipped spec, in short numbers} -body {
+    lassign [sizeCase spec_weak_lo.tcl] status output
+    list $status [string match "*'lo_dbm' = -40 (shipped -1.9)*" $output] \
+        [regexp {[0-9]\.[0-9]{6,}} $output]
+} -result {1 1 0}
+
+test size-trial-3 {a trial netlist and trial benches without -out go under build/sky130A/NAME/, and design/ and benches/ stay as they were} -body {
+    set shippedNetlist [file join $::root design sky130A gilbert_mixer.spice]
+    set shippedDeck [file join $::root benches sky130A conversion.sp]
+    set before [list [fileDigest $shippedNetlist] [fileDigest $shippedDeck]]
+    set case [file join $::root tests cases spec_trial_level.tcl]
+    lassign [sizeCase spec_trial_level.tcl] status output
+    set home [file join $::root build sky130A spec_trial_level]
+    file delete -force [file join $home gilbert_mixer.spice] [file join $home benches]
+    exec tclsh [file join $::root bin cocmix] netlist $case 2>@1
+    exec tclsh [file join $::root bin cocmix] benches $case 2>@1
+    set after [list [fileDigest $shippedNetlist] [fileDigest $shippedDeck]]
+    list $status [file exists [file join $home gilbert_mixer.spice]] \
+        [file exists [file join $home benches conversion.sp]] [expr {$before eq $after}]
+} -result {0 1 1 1}
 
 test size-margin-1 {a row with both bounds takes the nearer one, from either side} -body {
     lmap value {5 9 1 -1 11} {

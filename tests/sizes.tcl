@@ -2,7 +2,10 @@ proc sizesPath {} {
     file join $::root build sky130A sizes.tcl
 }
 
-# the shipped sizes are put back after each run on trial sizes
+# A trial spec writes its sizes under build/sky130A/spec_trial_level/ and
+# leaves the shipped sizes alone. To make the shipped path hold sizes made
+# from another spec, as a hand copy or an older tool would, the trial sizes
+# are copied onto it; the shipped sizes are put back afterwards.
 proc withTrialSizes {script} {
     set saved [sizesPath].saved
     file copy -force [sizesPath] $saved
@@ -11,7 +14,8 @@ proc withTrialSizes {script} {
         set shipped [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
         set design [dict get [::cocmix::size::read $kit $shipped specs/sky130A.tcl] design]
         set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]]
-        ::cocmix::size::write $kit $trial tests/cases/spec_trial_level.tcl $design
+        set trialPath [::cocmix::size::write $kit $trial tests/cases/spec_trial_level.tcl $design]
+        file copy -force $trialPath [sizesPath]
         uplevel 1 $script
     } finally {
         file rename -force $saved [sizesPath]

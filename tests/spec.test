@@ -6,31 +6,6 @@ proc caseFile {name} {
     file join $::root tests cases $name.tcl
 }
 
-# locked spec rows
-proc lockedLimits {file} {
-    set handle [open [file join $::root $file]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set rows [dict create]
-    set row {}
-    set inSpec 0
-    foreach line [concat $lines {{[end]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inSpec} {
-                dict set rows [dict get $row name] [dict remove $row name figure about]
-            }
-            set inSpec [expr {$line eq {[[spec]]}}]
-            set row {}
-            continue
-        }
-        if {$inSpec && [regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            dict set row $key [string trim $value {"}]
-        }
-    }
-    return $rows
-}
-
 proc sortedRows {rows} {
     dict map {name row} $rows {lsort -stride 2 $row}
 }
@@ -48,7 +23,7 @@ foreach kitName {sky130A ihp-sg13g2} {
     test spec-shipped-$kitName {the shipped spec loads and its limits are the locked rows} -body {
         set spec [::cocmix::spec::load $::root [specFile $kitName]]
         set kit [::cocmix::kit::load $::root [dict get $spec kit]]
-        set locked [lockedLimits [dict get $kit limits]]
+        set locked [::cocmix::kit::rows $kit]
         list [dict get $spec kit] [dict keys [dict get $spec limits]] \
             [expr {[sortedRows [dict get $spec limits]] eq [sortedRows $locked]}]
     } -result [list $kitName {conversion_gain iip3 p1db supply_current if_bandwidth lo_feedthrough noise_figure area} 1]
@@ -74,6 +49,22 @@ foreach {case pattern} {
     spec_limit_garbled       "*key 'limits p1db min' is not a number*"
     spec_not_a_dict          "*does not return a dict*"
     spec_source_error        "*fails when sourced*gain*"
+    spec_lo_under_if         "*key 'if_hz' is 100 MHz, not under the LO of 50 MHz*"
+    spec_strong_rf           "*key 'rf_dbm' is -2 dBm, which leaves no coarse step*"
+    spec_long_window         "*keys 'rf_hz', 'lo_hz', 'if_hz'*window of 1000 us, longer than 1 us*"
+    spec_tone_grid           "*keys 'rf_hz', 'lo_hz', 'if_hz'*common divisor of 3 Hz*"
+    spec_half_hertz          "*key 'rf_hz' is 2400000000.5 Hz, which is not on a 1 Hz grid*"
+    spec_no_p1db             "*key 'limits p1db' is missing*"
+    spec_high_supply_sky130  "*key 'supply nominal' is 2.0 V*high supply*2.2 V, above 1.98 V*1.95 V (SkyWater SKY130*"
+    spec_high_supply_sg13g2  "*key 'supply nominal' is 1.5 V*high supply*1.65 V, above 1.5 V*"
+    spec_current_in_amperes  "*key 'limits supply_current unit' is 'A', but the row supply_current is in mA*"
+    spec_iip3_in_db          "*key 'limits iip3 unit' is 'dB', but the row iip3 is in dBm*"
+    spec_unknown_row         "*row 'image_rejection', which is not a row of the specification*"
+    spec_key_twice           "*fails when sourced at line 10: key 'rf_dbm' is given twice*"
+    spec_inner_key_twice     "*key 'supply nominal' is given twice*"
+    spec_row_twice           "*key 'limits iip3' is given twice*"
+    spec_odd_words           "*fails when sourced at line 8: key 'rf_dbm' has no value*"
+    spec_exit                "*fails when sourced at line 2: a spec may not call exit*"
 } {
     test spec-case-$case "tests/cases/$case.tcl is refused" -body {
         ::cocmix::spec::load $::root [caseFile $case]
@@ -87,6 +78,25 @@ test spec-scope-1 {a spec sees no variable of the caller} -setup {
 } -cleanup {
     unset gain
 } -returnCodes error -match glob -result "*can't read \"gain\"*"
+
+test spec-safe-1 {a spec may read names with file but not touch files} -body {
+    set folder [file join $::root build tests spec_safe]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder spec_delete.tcl]
+    set handle [open $path w]
+    puts $handle "file delete [file join $folder victim]"
+    close $handle
+    set handle [open [file join $folder victim] w]
+    close $handle
+    list [catch {::cocmix::spec::load $::root $path} message] \
+        [string match "*may use file only on names*not file delete*" $message] \
+        [file exists [file join $folder victim]]
+} -result {1 1 1}
+
+test spec-safe-2 {a spec given as a list with a key twice is refused} -body {
+    ::cocmix::spec::check $::root [concat $::shipped [list rf_dbm -20]]
+} -returnCodes error -match glob -result "*key 'rf_dbm' is given twice*"
 
 test spec-file-1 {a missing spec file is refused} -body {
     ::cocmix::spec::load $::root [caseFile spec_absent]
@@ -142,7 +152,8 @@ foreach {key unit low high ends} $::cocmix::spec::ranges {
         } -returnCodes error -match glob -result "*key '$key' is*"
 
         test spec-range-$label-$end-inside "$key just inside its $end end is accepted" -body {
-            dict get [::cocmix::spec::check $::root [insideSpec $key $inside]] {*}$key
+            ::cocmix::spec::check_ranges [insideSpec $key $inside]
+            dict get [insideSpec $key $inside] {*}$key
         } -result $inside
     }
 }
@@ -151,14 +162,44 @@ test spec-range-open-1 {a frequency of exactly 0 Hz is refused} -body {
     ::cocmix::spec::check $::root [dict replace $shipped lo_hz 0]
 } -returnCodes error -match glob -result "*key 'lo_hz' is 0 Hz*"
 
-test spec-range-closed-1 {a supply of exactly 0.5 V is accepted} -body {
-    dict get [::cocmix::spec::check $::root [dict replace $shipped supply {nominal 0.5 tolerance 0.1}]] supply
-} -result {nominal 0.5 tolerance 0.1}
+test spec-range-closed-1 {a supply of exactly 0.5 V passes the range} -body {
+    ::cocmix::spec::check_ranges [dict replace $shipped supply {nominal 0.5 tolerance 0.1}]
+} -result {}
 
-test spec-if-1 {an IF 1 Hz off RF minus LO is accepted, 2 Hz is refused} -body {
-    set near [::cocmix::spec::check $::root [dict replace $shipped if_hz 100000001]]
-    list [dict get $near if_hz] [catch {::cocmix::spec::check $::root [dict replace $shipped if_hz 100000002]}]
-} -result {100000001 1}
+# high supply against the rating, or the locked corners' top where higher
+proc supplyVerdict {kitName nominal} {
+    set spec [::cocmix::spec::load $::root [specFile $kitName]]
+    dict set spec supply nominal $nominal
+    expr {![catch {::cocmix::spec::check $::root $spec}]}
+}
+
+test spec-supply-1 {SKY130: a high supply 1 mV over the locked 1.98 V is refused, 1 mV under is accepted} -body {
+    list [supplyVerdict sky130A [expr {1.981 / 1.1}]] [supplyVerdict sky130A [expr {1.979 / 1.1}]]
+} -result {0 1}
+
+test spec-supply-2 {SG13G2: a high supply 1 mV over the rated 1.5 V is refused, 1 mV under is accepted} -body {
+    list [supplyVerdict ihp-sg13g2 [expr {1.501 / 1.1}]] [supplyVerdict ihp-sg13g2 [expr {1.499 / 1.1}]]
+} -result {0 1}
+
+test spec-supply-3 {a kit file without its supply rating is refused} -body {
+    set kit [dict remove [::cocmix::kit::load $::root sky130A] supply_rating]
+    ::cocmix::spec::check_supply $kit $::shipped
+} -returnCodes error -match glob -result "*gives no supply_rating*"
+
+test spec-rows-1 {the rows read from the locked limits carry their units} -body {
+    dict map {name row} [::cocmix::kit::rows [::cocmix::kit::load $::root ihp-sg13g2]] {dict get $row unit}
+} -result {conversion_gain dB iip3 dBm p1db dBm supply_current mA if_bandwidth MHz lo_feedthrough dBm noise_figure dB area um2}
+
+test spec-rows-2 {a spec without the conversion gain minimum is refused with the key named} -body {
+    set spec $::shipped
+    dict set spec limits conversion_gain {max 10 unit dB}
+    ::cocmix::spec::check $::root $spec
+} -returnCodes error -match glob -result "*key 'limits conversion_gain min' is missing*"
+
+test spec-if-1 {an IF 1 Hz off RF minus LO passes the IF rule, 2 Hz is refused} -body {
+    list [catch {::cocmix::spec::check_ranges [dict replace $shipped if_hz 100000001]}] \
+        [catch {::cocmix::spec::check_ranges [dict replace $shipped if_hz 100000002]} message] $message
+} -result {0 1 {key 'if_hz' is 100000002 Hz, but rf_hz - lo_hz is 100000000.0 Hz}}
 
 # spec command
 

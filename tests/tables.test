@@ -89,7 +89,7 @@ set table [::cocmix::tables::read_device [::cocmix::tables::device_file [::cocmi
 
 test tables-past-1 {a VGS just past the top of the table is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.3 0 0.5 1.8001
-} -returnCodes error -match glob -result "*VGS 1.8001 is past the table*"
+} -returnCodes error -match glob -result "*VGS 1.8001 V is past the table nmos_tt_27.tsv (0.2 to 1.8 V)*"
 
 test tables-past-2 {a VGS at the top of the table is read} -body {
     expr {[::cocmix::tables::lookup $table id_w 0.3 0 0.5 1.8] > 0}
@@ -97,11 +97,11 @@ test tables-past-2 {a VGS at the top of the table is read} -body {
 
 test tables-past-3 {a VSB just past 0.8 V is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.3 0.8001 0.5 1.0
-} -returnCodes error -match glob -result "*VSB 0.8001 is past the table*"
+} -returnCodes error -match glob -result "*VSB 0.8001 V is past the table nmos_tt_27.tsv (0.0 to 0.8 V)*"
 
 test tables-past-4 {a length under the shortest tabled one is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.149 0 0.5 1.0
-} -returnCodes error -match glob -result "*L 0.149 is past the table*"
+} -returnCodes error -match glob -result "*L 0.149 um is past the table nmos_tt_27.tsv (0.15 to 1.0 um)*"
 
 test tables-past-5 {a length between two tabled ones is refused} -body {
     ::cocmix::tables::lookup $table id_w 0.4 0 0.5 1.0

@@ -6,7 +6,9 @@ Both kits are sized, netlisted and simulated. Only the core cell `gilbert_core` 
 
 ## Set-up
 
-The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make and patch, the kits under `$PDK_ROOT` (which must be set), and `signoff`, the sign-off command that the project runs but does not contain. `.ci/run` installs the Debian packages it needs and checks for the rest.
+The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make, patch, rsync and setpriv (util-linux), the kits under `$PDK_ROOT` (which must be set), and `signoff`, the sign-off command that the project runs but does not contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs a block off.
+
+`.ci/run` is the CI script, not an install step. It installs the Debian packages that are missing (which needs root), checks for the other tools and the kits, runs the whole `make -k test`, prints signoff/pending and ends with a line `N passed, N failed`.
 
     make          # tables, sizes, the gilbert_core layout and rebuilt copies, all under build/
     make test     # unit tests, own checks, and both sign-off configurations
@@ -15,7 +17,7 @@ The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make
 
     10 benches for ihp-sg13g2 in build/benches/ihp-sg13g2 from specs/ihp-sg13g2.tcl
 
-`make test` takes about 9 minutes on eight cores and 16.5 minutes on two. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
+`make test` took about 9 minutes on eight cores and 16.5 minutes on two before the side-by-side and interrupted `cocmix sim` tests of tests/sim.test were added, which run three more `cocmix sim` runs of about 20 s each. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
 
 The committed netlists and testbenches are rewritten only on request:
 
@@ -32,16 +34,16 @@ The committed netlists and testbenches are rewritten only on request:
 
 ## Specification
 
-A specification is a Tcl file that returns one dict. The shipped specifications are specs/sky130A.tcl and specs/ihp-sg13g2.tcl. Commands that take a SPEC argument check it before they write anything. `cocmix spec` runs that check alone and prints the checked dict:
+A specification is a Tcl file that returns one dict. The shipped specifications are specs/sky130A.tcl and specs/ihp-sg13g2.tcl; any other file is a trial spec. Commands that take a SPEC argument check it before they write anything, and the check holds every refusal that a later command would make, the testbench writer's too. `cocmix spec` runs that check alone and prints the checked dict:
 
     bin/cocmix spec specs/sky130A.tcl
 
-A refused specification stops the command with exit status 1 and a message on stderr that names the offending key, and no file is written. The file is sourced in a scope of its own, and it is refused if it fails when sourced (the message gives the line) or does not return a dict. Every key below must be present, and any other key is refused.
+A refused specification stops the command with exit status 1 and a message on stderr that names the offending key, and no file is written. The file is evaluated in a safe Tcl interpreter: it may `source` other files (a trial spec usually sources a shipped one and changes a key) and use `file` on names only (dirname, join, tail, rootname, extension, split, normalize). It is refused if it fails (the message gives the line of the failing command), calls `exit`, gives a key twice in one `dict create`, or does not return a dict. Every key below must be present, once, and any other key is refused.
 
 | key | unit | accepted values |
 |---|---|---|
 | kit | | a kit with kits/KIT/kit.tcl and its PDK under `$PDK_ROOT` |
-| supply nominal | V | 0.5 to 5 |
+| supply nominal | V | 0.5 to 5, and the high supply, nominal times (1 + tolerance), not above the kit's rating (below) |
 | supply tolerance | fraction of nominal | 0 to 0.3 |
 | temperatures min, max | C | -55 to 175, min below max |
 | rf_hz, lo_hz, if_hz | Hz | above 0 and below 100 GHz, if_hz within 1 Hz of rf_hz minus lo_hz |
@@ -49,7 +51,9 @@ A refused specification stops the command with exit status 1 and a message on st
 | lo_dbm | dBm | -40 to 20 |
 | limits | | a dict of limit rows, keyed by row name, as below |
 
-Each limit row is keyed by the name of a row of the kit's locked limits file (signoff/mixer_sky130.limits.toml, signoff/mixer_sg13g2.limits.toml), for example `conversion_gain {min -4 unit dB}`. The sizer holds its predictions against these rows. The sign-off run judges against the locked file, not against the specification.
+Each limit row is keyed by the name of a row of the kit's locked limits file (signoff/mixer_sky130.limits.toml, signoff/mixer_sg13g2.limits.toml), for example `conversion_gain {min -4 unit dB}`. Every row of that file must be given, in the unit of that row, and a name that is not one of its rows is refused. `limits p1db min` sets the top level of the compression testbench and the RF level of the headroom testbench, and `limits conversion_gain min` the gain under which the IF bandwidth testbenches void their figure, so both are required. The sizer holds its predictions against these rows. The sign-off run judges against the locked file, not against the specification.
+
+The highest supply that a spec may ask for is the `supply_rating` of kits/KIT/kit.tcl, which names the document it comes from: 1.95 V for the SKY130 1.8 V devices ("SkyWater SKY130 PDK documentation", Device Details, 1.8V NMOS FET), 1.5 V for the SG13G2 low-voltage devices (the header of the SG13G2 ngspice model library, Low Voltage MOS Transistors). Where a locked corner's supply lies higher, the locked figure is the bound: the SKY130 high corners run at 1.98 V, 30 mV over the rating, so the shipped SKY130 spec at 1.8 V and 10 % is accepted and 2.0 V nominal is refused (doc/design_review.rst).
 
 | row key | value |
 |---|---|
@@ -60,6 +64,7 @@ Each limit row is keyed by the name of a row of the kit's locked limits file (si
 
 ## Commands
 
+    bin/cocmix help
     bin/cocmix spec SPEC
     bin/cocmix tables KIT [-out DIR] [-jobs N]
     bin/cocmix size SPEC
@@ -67,7 +72,9 @@ Each limit row is keyed by the name of a row of the kit's locked limits file (si
     bin/cocmix benches SPEC [-out DIR] [-step_ps PS]
     bin/cocmix sim SPEC
 
-Every command works from any folder, and every generated file names its inputs as paths inside the project. An unknown command is named in the message and the usage is printed (exit status 2). Without `PDK_ROOT` every command, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
+`bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, a testbench that gives no figure, a miss) exits 1. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
+
+A trial spec writes under build/KIT/NAME/, NAME being its file name without .tcl: its sizes, and its netlist and testbenches unless `-out` is given. Only the shipped specs write build/KIT/sizes.tcl, design/KIT/ and benches/KIT/.
 
 ### Tables
 
@@ -81,13 +88,13 @@ Every command works from any folder, and every generated file names its inputs a
 
 The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables. It sizes at the typical point of the spec and judges headroom at its low supply and both ends of its temperature range. It prints every predicted figure beside the spec's limit with a MISS where it falls short, and it exits with status 1 when a binding row misses (the sizes are still written). It warns when the spec's RF level lies less than 10 dB under the predicted P1dB. doc/sizing.rst gives the method and figures.
 
-There is one sizes file a kit, and it records the spec it was made from. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. After a trial spec has been sized, `make` remakes the sizes from the shipped spec.
+Each sizes file records the spec it was made from, by path and sha256. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. A budget line that cannot be met names the spec keys in which a trial spec differs from the shipped one, with both values. `make` remakes build/KIT/sizes.tcl from the shipped spec when it was made from another one.
 
-`cocmix sim` writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches of the spec into build/sim/KIT/, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check, and writes build/sim/KIT/sim.csv. It compares gain (1.5 dB), current (15 %), IIP3 (1.5 dB), the P1dB predicted for the typical corner (1.5 dB) and the IF bandwidth (15 %) with the simulated figures, and holds the transient bandwidth within 15 % and the frozen-LO transient within 5 % of the .ac run of the IF path. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. doc/regions.rst gives the region rules and doc/benches.rst the two-tone, compression, bandwidth and feedthrough figures.
+`cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/NAME-DIGEST/, DIGEST being the first 12 digits of the spec's sha256, so runs of different specs share no file. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal). The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures. It compares gain (1.5 dB), current (15 %), IIP3 (1.5 dB), the P1dB predicted for the typical corner (1.5 dB) and the IF bandwidth (15 %) with the simulated figures, and holds the transient bandwidth within 15 % and the frozen-LO transient within 5 % of the .ac run of the IF path. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. doc/regions.rst gives the region rules and doc/benches.rst the two-tone, compression, bandwidth and feedthrough figures.
 
 ### Testbenches
 
-`bin/cocmix benches SPEC` writes the ten ngspice testbenches of the spec's kit into benches/KIT/, or into another folder with `-out DIR`. `-step_ps PS` sets another maximum time step (5 ps by default). `signoff sim` and `signoff run` run the decks and supply the models, corner, temperature and {vdd}. Each deck names its generator and its spec in its title line. tests/benches.test regenerates the committed decks from the shipped specs and compares them, so a deck is changed through the spec or cocmix/benches.tcl.
+`bin/cocmix benches SPEC` writes the ten ngspice testbenches of the spec's kit into benches/KIT/ for a shipped spec, build/KIT/NAME/benches/ for a trial spec, or into another folder with `-out DIR`. `-step_ps PS` sets another maximum time step (5 ps by default). `signoff sim` and `signoff run` run the decks and supply the models, corner, temperature and {vdd}. Each deck names its generator and its spec in its title line. tests/benches.test regenerates the committed decks from the shipped specs and compares them, so a deck is changed through the spec or cocmix/benches.tcl.
 
 | deck | figures | spec keys |
 |---|---|---|
@@ -97,14 +104,14 @@ There is one sizes file a kit, and it records the spec it was made from. `cocmix
 | headroom.sp | follower output DC and sink margin, quiescent and with RF at the P1dB limit | rf_hz, lo_hz, if_hz, lo_dbm, limits p1db min |
 | twotone.sp | iip3_dbm (the lower of iip3_lower_dbm and iip3_upper_dbm at rf_dbm a tone), the same at rf_dbm + 5 dB, product and fundamental slopes, the RF-off floor and the products' margin over it | rf_hz, lo_hz, if_hz, rf_dbm, lo_dbm |
 | compression.sp | p1db_dbm, gain_ref_db (at rf_dbm), expansion_db, the final bracket and the number of runs | rf_hz, lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min |
-| ifband.sp | bw_mhz (or the top tone's IF as a lower bound), gain_ref_db at if_hz, the gain at each tone, floor_dbm and the tones' margin over it | lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min |
+| ifband.sp | bw_mhz (or the top tone's IF as a lower bound), gain_ref_db at if_hz, the gain at each tone, floor_dbm and the tones' margin over it; no bw_mhz when the gain at if_hz lies more than 20 dB under limits conversion_gain min | lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min, limits conversion_gain min |
 | ifband_frozen.sp | frozen_bw_mhz, the same tones at their IF through the quad held in one state | the same |
 | ifpath.sp | .ac of the IF path with the LO frozen: path_bw_mhz, core_bw_mhz, transimpedance_ohm, gate_rise_db of the RF input network | rf_hz, lo_hz, if_hz, lo_dbm |
 | feedthrough.sp | lo_if_dbm (LO at the IF load, RF port terminated), lo2_if_dbm (twice the LO), floor_dbm | lo_hz, lo_dbm |
 
 Each transient window is the shortest span that holds a whole number of periods of the greatest common divisor of the bench's tones and a whole number of 5 ps steps, and that is at least 10 ns long. The first window is dropped, and the conversion deck correlates window/5 ps samples. The shipped tones lie on a 100 MHz grid and give a 10 ns window. RF at 2.45 GHz with LO at 2.35 GHz lies on a 50 MHz grid and gives 20 ns. The two tones lie a quarter of the IF either side of the RF (2.375 and 2.425 GHz), on a 25 MHz grid, and give 40 ns, as do the 24 IF bandwidth tones (IF 25 MHz to 2225 MHz). The LO lift is read over the last LO period of the run. The supply bond wires are 1 nH and 0.2 ohm, the signal bond wires 1 nH. doc/benches.rst describes the two-tone, compression, IF bandwidth and feedthrough decks.
 
-A spec is refused when a tone is not a whole number of hertz, when its tones need a window longer than 1 us, when it has no p1db min, or when its rf_dbm lies less than 3 dB under the p1db min + 12 dB. The message names the keys, and no deck is written. The decks are written under temporary names and renamed only when all of them are written, so a failed run leaves the previous decks in place.
+A spec is refused, by the spec check, when a tone is not a whole number of hertz, when its tones need a window longer than 1 us, when the IF does not lie under the LO, when a product of an IF bandwidth tone with an LO harmonic falls on a bin that the deck reads, when it has no p1db min, or when its rf_dbm lies less than 3 dB under the p1db min + 12 dB. The message names the keys, and no deck is written. The decks are written under temporary names and renamed only when all of them are written, so a failed run leaves the previous decks in place.
 
 The device probes and the alter that opens the LO termination depend on the kit and come from the `probes` entry of kits/KIT/kit.tcl. On SG13G2 the termination is an rsil, whose r3_cmc element has no resistance parameter, so the element's multiplier is cut by 1e4 instead.
 
@@ -112,6 +119,7 @@ The device probes and the alter that opens the LO termination depend on the kit 
 
 | path | what it holds |
 |---|---|
+| bin/cocmix | the command |
 | design/KIT/gilbert_mixer.spice | the netlists, subcircuits gilbert_core and gilbert_mixer (generated by `cocmix netlist`) |
 | benches/KIT/ | ngspice testbenches (conversion, start-up, LO lift, output headroom, two-tone, compression, IF bandwidth, IF path, LO feedthrough), generated by `cocmix benches` |
 | layout/sky130A/ | the Magic Tcl layout script of gilbert_core |
@@ -122,5 +130,7 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | cocmix/ | Tcl package: specification checks, tables, sizer, netlist and bench writers, region check |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/, listed misses in tests/misses |
 | doc/ | design review and method notes |
+| .ci/run | the CI script |
+| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/NAME-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
 
-Tables, sizes, layouts, waveforms and extraction output are written under build/ and never committed.
+Layouts, waveforms and extraction output are written under build/ and never committed.
