@@ -47,7 +47,7 @@ proc ::cocmix::benches::decks {kit spec source {step ""}} {
     if {[catch {::cocmix::benches::window tone [dict get $bandPlan pairs] $step} bandTiming]} {
         error "keys 'lo_hz' and 'if_hz' set the ifband tones, and $bandTiming"
     }
-    dict create \
+    set decks [dict create \
         conversion [::cocmix::benches::conversion $spec $source $mixing] \
         startup [::cocmix::benches::startup $source] \
         lolift [::cocmix::benches::lolift $kit $spec $source $driving] \
@@ -55,9 +55,77 @@ proc ::cocmix::benches::decks {kit spec source {step ""}} {
         twotone [::cocmix::benches::twotone $spec $source $twoTone $twoToneTiming] \
         compression [::cocmix::benches::compression $spec $source $mixing] \
         ifband [::cocmix::benches::ifband $spec $source $bandPlan $bandTiming] \
-        ifband_frozen [::cocmix::benches::ifband $spec $source $bandPlan $bandTiming 1] \
+        ifband_frozen [::cocmix::benches::ifband_frozen $spec $source $bandPlan $bandTiming] \
         ifpath [::cocmix::benches::ifpath $spec $source] \
-        feedthrough [::cocmix::benches::feedthrough $spec $source $driving]
+        feedthrough [::cocmix::benches::feedthrough $spec $source $driving]]
+    set runners [::cocmix::benches::signed_benches $kit $source]
+    dict map {name text} $decks {
+        set lines [::cocmix::benches::indent [split $text \n]]
+        join [linsert $lines 1 {*}[::cocmix::benches::runner $kit $source $name $runners]] \n
+    }
+}
+
+# the decks that the kit's sign-off configuration runs, for a shipped spec
+proc ::cocmix::benches::signed_benches {kit source} {
+    if {![::cocmix::spec::shipped $kit $source]} {
+        return {}
+    }
+    set config [::cocmix::benches::config $kit]
+    set path [file join [dict get $kit root] $config]
+    if {[catch {open $path} handle]} {
+        error "$config is missing, so the decks cannot name their runner"
+    }
+    set text [read $handle]
+    close $handle
+    set pattern "deck = \"benches/[dict get $kit name]/(\\w+)\\.sp\""
+    lmap {whole name} [regexp -all -inline $pattern $text] {set name}
+}
+
+proc ::cocmix::benches::config {kit} {
+    regsub {\.limits\.toml$} [dict get $kit limits] .toml
+}
+
+# A deck holds no models, corner, temperature or supply, so it cannot run in
+# ngspice alone.
+proc ::cocmix::benches::runner {kit source name signed} {
+    set lines [list "* no models, corner, temperature or supply here: the runner adds the kit's library" \
+        "* at a corner, .option temp and .param vdd, as in"]
+    if {$name in $signed} {
+        lappend lines "*   signoff sim [::cocmix::benches::config $kit] $name --corner tt --schematic"
+    }
+    if {$name in [lmap {bench mark figures} $::cocmix::sim::runs {set bench}]} {
+        lappend lines "*   bin/cocmix sim $source   (at tt, with the other decks of cocmix sim)"
+    }
+    if {[llength $lines] == 2} {
+        lset lines 1 "* at a corner, .option temp and .param vdd; signoff sim runs the decks of the shipped specs"
+    }
+    return $lines
+}
+
+# control blocks indented by their if, while and repeat nesting
+proc ::cocmix::benches::indent {lines} {
+    set depth 0
+    set inside 0
+    lmap line $lines {
+        set word [lindex [split [string trim $line]] 0]
+        if {$line eq ".control"} {
+            set inside 1
+        } elseif {$line eq ".endc"} {
+            set inside 0
+        }
+        if {!$inside || $line eq ".control"} {
+            set line
+        } else {
+            if {$word in {end else}} {
+                incr depth -1
+            }
+            set shown [expr {$line eq "" ? "" : "[string repeat {    } $depth]$line"}]
+            if {$word in {if while repeat foreach dowhile else}} {
+                incr depth
+            }
+            set shown
+        }
+    }
 }
 
 # Every .new file is written before the first rename, so that a failed write
@@ -305,7 +373,11 @@ proc ::cocmix::benches::driven_body {spec {rfSources ""}} {
 # Gear cured the clean netlist and the abstol the faulted ones, and each moves
 # the clean figures by under 0.002 dB.
 proc ::cocmix::benches::control_start {} {
-    list ".control" "set noaskquit" "option reltol=1e-4" "option method=gear" "option abstol=1e-10"
+    list ".control" "set noaskquit" "option reltol=1e-4" "option method=gear" "option abstol=1e-10" "" \
+        "* dBm into the 100 ohm differential IF load from a peak amplitude, and available" \
+        "* from a 100 ohm differential source of a peak EMF" \
+        "define load_dbm(amp) 10*log10(amp^2/(2*100)/1e-3 + 1e-30)" \
+        "define source_dbm(emf) 10*log10(emf^2/(8*100)/1e-3)"
 }
 
 proc ::cocmix::benches::control_end {} {
@@ -352,7 +424,7 @@ proc ::cocmix::benches::conversion {spec source timing} {
         "let vs_amp = 2*rf_sin\[1\]" \
         "let gain_db = 20*log10(2*if_amp/vs_amp)" \
         "let supply_ma = mean(isupw)*1000" \
-        "let if_dbm = 10*log10(if_amp^2/(2*100)/1e-3)" \
+        "let if_dbm = [::cocmix::benches::load_dbm if_amp]" \
         "let vddw = v(vdd)\[0,$last\]" \
         "let vdd_ripple_mv = (vecmax(vddw) - vecmin(vddw))*1000" \
         "print gain_db supply_ma if_dbm vdd_ripple_mv"
@@ -537,10 +609,9 @@ proc ::cocmix::benches::dft {name hertz} {
         "let ${name}_amp = sqrt(${name}_re^2 + ${name}_im^2)"
 }
 
-# power in the 100 ohm differential IF load; 1e-30 mW (-300 dBm) keeps an
-# exactly silent bin finite
+# 1e-30 mW (-300 dBm) in the deck's load_dbm keeps an exactly silent bin finite
 proc ::cocmix::benches::load_dbm {amplitude} {
-    return "10*log10($amplitude^2/(2*100)/1e-3 + 1e-30)"
+    return "load_dbm($amplitude)"
 }
 
 # A transient that stops early (ngspice goes on with the next line) clears the
@@ -585,7 +656,7 @@ proc ::cocmix::benches::two_tone_run {plan timing suffix what} {
     }
     lappend lines \
         "let tone_sin = @vrfp1\[sin\]" \
-        "let pin_dbm$suffix = 10*log10((2*tone_sin\[1\])^2/(8*100)/1e-3)"
+        "let pin_dbm$suffix = source_dbm(2*tone_sin\[1\])"
     foreach name {fund_lower fund_upper im3_lower im3_upper} {
         lappend lines "let ${name}_dbm$suffix = [::cocmix::benches::load_dbm ${name}_amp]"
     }
@@ -708,7 +779,7 @@ proc ::cocmix::benches::compression_run {spec timing} {
     lappend lines \
         "let rf_sin = @vrfp\[sin\]" \
         "let gain_now_db = 20*log10(2*if_amp/(2*rf_sin\[1\]))" \
-        "let pin_now_dbm = 10*log10((2*rf_sin\[1\])^2/(8*100)/1e-3)" \
+        "let pin_now_dbm = source_dbm(2*rf_sin\[1\])" \
         "let runs = runs + 1"
 }
 

@@ -11,18 +11,18 @@ namespace eval ::cocmix::benches {
 # offset is tried. The window holds whole periods of a quarter of the IF.
 proc ::cocmix::benches::ifband_plan {spec} {
     set lo [dict get $spec lo_hz]
-    set if [dict get $spec if_hz]
-    set quarter [expr {$if / 4.0}]
-    if {$if >= $lo} {
-        error "key 'if_hz' is [::cocmix::benches::readable $if], not under the LO of\
+    set ifHz [dict get $spec if_hz]
+    set quarter [expr {$ifHz / 4.0}]
+    if {$ifHz >= $lo} {
+        error "key 'if_hz' is [::cocmix::benches::readable $ifHz], not under the LO of\
             [::cocmix::benches::readable $lo]"
     }
     foreach fraction {0.25 0 0.5 0.75} {
-        set offset [expr {$fraction * $if}]
-        set tones [list $quarter $if]
-        for {set multiple 1} {$multiple * $if + $offset < $lo} {incr multiple} {
-            set tone [expr {$multiple * $if + $offset}]
-            if {$tone != $if} {
+        set offset [expr {$fraction * $ifHz}]
+        set tones [list $quarter $ifHz]
+        for {set multiple 1} {$multiple * $ifHz + $offset < $lo} {incr multiple} {
+            set tone [expr {$multiple * $ifHz + $offset}]
+            if {$tone != $ifHz} {
                 lappend tones $tone
             }
         }
@@ -63,7 +63,7 @@ proc ::cocmix::benches::ifband_plan {spec} {
     foreach hertz [concat $tones $floors] {
         lappend pairs "IF [::cocmix::benches::readable $hertz]" $hertz [::cocmix::benches::readable [expr {$lo + $hertz}]] [expr {$lo + $hertz}]
     }
-    dict create lo $lo reference $if tones $tones floors $floors top $top \
+    dict create lo $lo reference $ifHz tones $tones floors $floors top $top \
         tone_dbm $toneDbm total_dbm $totalDbm pairs $pairs
 }
 
@@ -116,23 +116,64 @@ proc ::cocmix::benches::megahertz {hertz} {
     format %.6g [expr {$hertz / 1e6}]
 }
 
-# frozen: the same tones at their IF through the quad held in one state, as
-# in ifpath, so that the reading of the tones can be set beside the .ac run
-proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
+proc ::cocmix::benches::ifband {spec source plan timing} {
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
-    set bench [expr {$frozen ? "ifband_frozen" : "ifband"}]
-    set figure [expr {$frozen ? "frozen_bw_mhz" : "bw_mhz"}]
-    set toneDbm [::cocmix::benches::dbm [dict get $plan tone_dbm]]
+    set tones [dict get $plan tones]
+    set lowest [::cocmix::benches::readable [expr {[dict get $plan lo] + [lindex $tones 0]}]]
+    set highest [::cocmix::benches::readable [expr {[dict get $plan lo] + [dict get $plan top]}]]
+    set purpose "IF bandwidth of gilbert_mixer, [llength $tones] RF tones from $lowest to $highest,\
+        [::cocmix::benches::readable [dict get $spec lo_hz]] LO"
+    set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
+        [list "[::cocmix::benches::ifband_tone_words $plan], and LO" \
+            "* $loDbm dBm, available from 100 ohm differential sources. The IF tones fall at" \
+            "* [::cocmix::benches::ifband_if_words $plan]."] \
+        [::cocmix::benches::ifband_levels $plan] $loDbm $spec [::cocmix::benches::ifband_sources $plan 0]]
+    lappend lines {*}[::cocmix::benches::ifband_reading $spec $plan $timing ifband bw_mhz]
+    join $lines \n
+}
+
+# The same tones at their IF through the quad held in one state, as in
+# ifpath, so that the reading of the tones can be set beside the .ac run.
+proc ::cocmix::benches::ifband_frozen {spec source plan timing} {
+    set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
+    set gateAmplitude [format %.6g [::cocmix::figures::side_amplitude [dict get $spec lo_dbm]]]
+    set purpose "IF path response of gilbert_mixer with the LO frozen,\
+        [llength [dict get $plan tones]] tones at their IF into the RF port"
+    set lines [list [::cocmix::benches::title $purpose $source] "" \
+        "[::cocmix::benches::ifband_tone_words $plan], at" \
+        "* [::cocmix::benches::ifband_if_words $plan]." \
+        "* The LO port is held at a DC difference of $gateAmplitude V, the gate amplitude" \
+        "* of $loDbm dBm of LO into a matched 100 ohm termination." \
+        {*}[::cocmix::benches::ifband_levels $plan] ""]
+    foreach section [list [::cocmix::benches::supply] [::cocmix::benches::ifband_sources $plan 1] \
+            [::cocmix::benches::lo_frozen] [::cocmix::benches::if_load] [::cocmix::benches::control_start] \
+            [::cocmix::benches::freeze $gateAmplitude]] {
+        lappend lines {*}$section ""
+    }
+    lappend lines {*}[::cocmix::benches::ifband_reading $spec $plan $timing ifband_frozen frozen_bw_mhz]
+    join $lines \n
+}
+
+proc ::cocmix::benches::ifband_tone_words {plan} {
+    format "* %d RF tones of %s dBm each (%.1f dBm in all) with Schroeder phases" \
+        [llength [dict get $plan tones]] [::cocmix::benches::dbm [dict get $plan tone_dbm]] [dict get $plan total_dbm]
+}
+
+proc ::cocmix::benches::ifband_if_words {plan} {
+    return "[join [lmap tone [dict get $plan tones] {::cocmix::benches::megahertz $tone}] {, }] MHz"
+}
+
+proc ::cocmix::benches::ifband_levels {plan} {
+    list ".param tone_dbm = [::cocmix::benches::dbm [dict get $plan tone_dbm]]" \
+        [::cocmix::benches::amplitude tone_amp tone_dbm]
+}
+
+# the run, the gain at every tone, the floor, and the -3 dB crossing
+proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
     set tones [dict get $plan tones]
     set count [llength $tones]
     set referenceMhz [::cocmix::benches::megahertz [dict get $plan reference]]
     set topMhz [::cocmix::benches::megahertz [dict get $plan top]]
-    set lowest [::cocmix::benches::readable [expr {[dict get $plan lo] + [lindex $tones 0]}]]
-    set highest [::cocmix::benches::readable [expr {[dict get $plan lo] + [dict get $plan top]}]]
-    set purpose "IF bandwidth of gilbert_mixer, $count RF tones from $lowest to $highest,\
-        [::cocmix::benches::readable [dict get $spec lo_hz]] LO"
-    set toneWords "* $count RF tones of $toneDbm dBm each ([format %.1f [dict get $plan total_dbm]] dBm in all) with Schroeder phases"
-    set ifWords "[join [lmap tone $tones {::cocmix::benches::megahertz $tone}] {, }] MHz"
     set margin 20
 
     # a dead path reads as flat, so a gain this far under the limit voids the figure
@@ -144,33 +185,10 @@ proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
     set gainLimit [::cocmix::benches::dbm [dict get $spec limits conversion_gain min]]
     set deadDb [::cocmix::benches::dbm [expr {$gainLimit - $shortfall}]]
 
-    if {$frozen} {
-        set gateAmplitude [format %.6g [::cocmix::figures::side_amplitude [dict get $spec lo_dbm]]]
-        set purpose "IF path response of gilbert_mixer with the LO frozen, $count tones at their IF into the RF port"
-        set lines [list [::cocmix::benches::title $purpose $source] "" \
-            "$toneWords, at" \
-            "* $ifWords." \
-            "* The LO port is held at a DC difference of $gateAmplitude V, the gate amplitude" \
-            "* of $loDbm dBm of LO into a matched 100 ohm termination." \
-            ".param tone_dbm = $toneDbm" [::cocmix::benches::amplitude tone_amp tone_dbm] ""]
-        lappend lines {*}[::cocmix::benches::supply] ""
-        lappend lines {*}[::cocmix::benches::ifband_sources $plan 1] ""
-        lappend lines {*}[::cocmix::benches::lo_frozen] ""
-        lappend lines {*}[::cocmix::benches::if_load] ""
-        lappend lines {*}[::cocmix::benches::control_start] ""
-        lappend lines {*}[::cocmix::benches::freeze $gateAmplitude] ""
-    } else {
-        set lines [::cocmix::benches::driven_deck [::cocmix::benches::title $purpose $source] \
-            [list "$toneWords, and LO" \
-                "* $loDbm dBm, available from 100 ohm differential sources. The IF tones fall at" \
-                "* $ifWords."] \
-            [list ".param tone_dbm = $toneDbm" [::cocmix::benches::amplitude tone_amp tone_dbm]] \
-            $loDbm $spec [::cocmix::benches::ifband_sources $plan 0]]
-    }
-    lappend lines \
+    set lines [list \
         "setplot const" \
         "let complete = 1" \
-        [::cocmix::benches::window_comment $timing]
+        [::cocmix::benches::window_comment $timing]]
     lappend lines {*}[::cocmix::benches::transient $timing $bench "with $count tones"]
     lappend lines "" \
         "let tone_sin = @vrfp1\[sin\]" \
@@ -248,7 +266,6 @@ proc ::cocmix::benches::ifband {spec source plan timing {frozen 0}} {
         "end" \
         "end"
     lappend lines {*}[::cocmix::benches::control_end]
-    join $lines \n
 }
 
 # The IF path alone in .ac: the LO port held at a DC difference equal to the

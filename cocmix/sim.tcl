@@ -1,6 +1,5 @@
 namespace eval ::cocmix::sim {
-    # simulated against predicted figures, the prediction scaled to the
-    # figure's unit
+    # figure, predicted key, scale to the figure's unit (1e-6: Hz to MHz), tolerance
     variable compared {
         gain_db gain_db 1 dB 1.5
         supply_ma supply_ma 1 percent 15
@@ -121,7 +120,7 @@ proc ::cocmix::sim::run_benches {kit folder decks netlist temp vdd} {
             continue
         }
 
-        # the bench's own notes, without its tone-by-tone lines
+        # the bench's notes, less the level-by-level and tone-by-tone lines
         foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in|\\S+ MHz IF).*\$" $output] {
             puts $line
         }

@@ -155,7 +155,7 @@ test ifband-dead-3 {the frozen-LO deck carries the same void} -body {
     set spec [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
     set plan [::cocmix::benches::ifband_plan $spec]
     set timing [::cocmix::benches::window tone [dict get $plan pairs]]
-    set deck [::cocmix::benches::ifband $spec specs/sky130A.tcl $plan $timing 1]
+    set deck [::cocmix::benches::ifband_frozen $spec specs/sky130A.tcl $plan $timing]
     regexp -line {^if gain_ref_db < -24\necho "ifband_frozen: frozen_bw_mhz void, the gain at 100 MHz is \$&gain_ref_db dB, more than 20 dB under the conversion gain limit of -4 dB"$} $deck
 } -result 1
 
@@ -164,8 +164,8 @@ test ifband-dead-4 {a spec without a conversion gain minimum is refused by the d
     dict unset spec limits conversion_gain
     set plan [::cocmix::benches::ifband_plan $spec]
     set timing [::cocmix::benches::window tone [dict get $plan pairs]]
-    lmap frozen {0 1} {
-        catch {::cocmix::benches::ifband $spec specs/sky130A.tcl $plan $timing $frozen} message
+    lmap bench {ifband ifband_frozen} {
+        catch {::cocmix::benches::$bench $spec specs/sky130A.tcl $plan $timing} message
         string match "key 'limits conversion_gain min' is missing*" $message
     }
 } -result {1 1}
