@@ -43,7 +43,7 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
-The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. The compression testbench reads -10.34 dBm (SG13G2) and -5.79 dBm (SKY130) at tt, and ``cocmix sim`` holds the typical prediction to it (section Predicted against simulated).
+The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. ``cocmix sim`` holds the typical prediction to the compression testbench at tt (:doc:`benches`, section Predicted against simulated).
 
 Predictions and limits
 ----------------------
@@ -121,7 +121,7 @@ The SG13G2 sink VDSAT is 0.16 V because the PSP model's vdss does not fall below
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` of the two-tone change (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). Gain, IIP3 and P1dB must agree within 1.5 dB and current within 15 %. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The IF bandwidth prediction has no testbench to compare with yet (``cocmix:prediction:unsimulated``).
+From ``bin/cocmix sim`` at e2a3925 (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The SKY130 IF bandwidth miss is listed as ``cocmix:prediction:sky130A:bw_mhz``.
 
 .. list-table::
    :header-rows: 1
@@ -141,16 +141,6 @@ From ``bin/cocmix sim`` of the two-tone change (conversion, two-tone and compres
      - 9.70 mA
      - 9.63 mA
      - 10.49 mA
-   * - IIP3
-     - 5.04 dBm
-     - 1.06 dBm (miss, ``cocmix:prediction:sky130A:iip3_dbm``)
-     - -2.62 dBm
-     - -1.54 dBm
-   * - P1dB at tt
-     - -6.20 dBm
-     - -5.79 dBm
-     - -10.01 dBm
-     - -10.34 dBm
 
 The region check at tt passes on both kits. Its worst margin is +22.5 mV for the triode rule of XM5 on SKY130 and +32.3 mV for the same rule on SG13G2. M5 sits at these drain voltages in the same run:
 
@@ -198,4 +188,4 @@ The SG13G2 output stack is the tight one. With the first budget (follower gain 0
      - -0.70 dB
      - -1, +116, -39, +32 mV
 
-A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench puts it at -7.87 dBm there (Linearity, bandwidth and feedthrough testbenches, section Sign-off figures).
+A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench figure at sf_hot_low is given in :doc:`benches`, section Two-tone and compression figures.
