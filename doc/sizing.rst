@@ -8,7 +8,7 @@ The record holds the spec's path, as it stands in the project, and the sha256 of
 Corners
 -------
 
-The design is sized at the typical point, tt at the spec's nominal supply and at 27 C, or at the end of the spec's temperature range nearest to 27 C when the range leaves 27 C out. Headroom is judged at the low supply (nominal times one minus the tolerance) with the ss models at both ends of the temperature range, and the lower IF output of the two counts. A table that these corners need and that is missing is built first (Device and resistor tables, section Device tables).
+The design is sized at the typical point, tt at the spec's nominal supply and at 27 C, or at the end of the spec's temperature range nearest to 27 C when the range leaves 27 C out. Headroom is judged at the low supply (nominal times one minus the tolerance) with the ss models at both ends of the temperature range, and the lower IF output of the two counts. ``cocmix sim`` and the region check run at the typical point. A table that these corners need and that is missing is built first (:doc:`tables`, section Device tables).
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 
 1. ``follower``: the follower width is the narrowest that gives the budget's follower gain into 50 ohm, gm RL / (1 + (gm + gmb) RL), with RL the 50 ohm in parallel with the follower's and the sink's output conductance. gmb is the difference quotient of the drain current across VSB in the table.
 2. ``vi_bias``: the V-I pair is biased at the budget's overdrive.
-3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times.
+3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times. Under the lowest tabled VDS the triode current of the V-I device is taken as linear in VDS, so the bisection of the common source can probe a quiescent VDS under the table.
 4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor.
 5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
 6. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
@@ -43,7 +43,7 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
-The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. The compression testbench reads -10.34 dBm (SG13G2) and -5.79 dBm (SKY130) at tt, and ``cocmix sim`` holds the typical prediction to it (section Predicted against simulated).
+The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. tests/size.test checks that the IF current is linear at small amplitude and that the search lands where the fundamental is 1 dB under the fitted line. The compression testbench reads -10.34 dBm (SG13G2) and -5.79 dBm (SKY130) at tt, and ``cocmix sim`` holds the typical prediction to it (section Predicted against simulated).
 
 Predictions and limits
 ----------------------
@@ -118,10 +118,15 @@ Budgets
 
 The SG13G2 sink VDSAT is 0.16 V because the PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V target asks for a sink of 3000 um.
 
+Own runs
+--------
+
+``cocmix sim``, the region check and ``cocmix tables`` run ngspice in run folders of their own, whose .spiceinit carries the kit's ``spiceinit`` lines (:doc:`tables`). On SKY130 these lines set the HSPICE compatibility mode, which sets how a multi-finger device reads its width. Without it the conversion testbench read 3.19 dB and 9.52 mA at tt on the generated netlist, against the ``signoff sim`` figures of :doc:`design_review`, section Runs on the sized netlist. tests/sim.test runs the committed conversion testbench both ways at tt on both kits and holds the own run to ``signoff sim`` within 0.01 dB and 0.1 %. Without the hsa line the SKY130 comparison fails (3.188 dB).
+
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` of the two-tone change (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). Gain, IIP3 and P1dB must agree within 1.5 dB and current within 15 %. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The IF bandwidth prediction has no testbench to compare with yet (``cocmix:prediction:unsimulated``).
+From ``bin/cocmix sim`` of the two-tone change (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). Gain, IIP3 and P1dB must agree within 1.5 dB and current within 15 %. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The IF bandwidth prediction has no testbench to compare with yet (``cocmix:prediction:unsimulated``). A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +178,9 @@ The region check at tt passes on both kits. Its worst margin is +22.5 mV for the
      - 0.159 V
      - 0.198 V
 
-The sizer's LO lift agrees with a 20 ns transient of gilbert_core alone with ideal bias to 4 mV (tests/size.test).
+tests/size.test holds the sizer's LO lift within 20 mV of a 20 ns transient of gilbert_core alone with ideal bias. At tt the two agree to 4 mV.
 
-The schematic figures at the six locked corners are given in Design review, section Runs on the sized netlist.
+The schematic figures at the six locked corners are given in :doc:`design_review`, section Runs on the sized netlist.
 
 SG13G2 output stack
 -------------------
@@ -198,4 +203,4 @@ The SG13G2 output stack is the tight one. With the first budget (follower gain 0
      - -0.70 dB
      - -1, +116, -39, +32 mV
 
-A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). A scratch run of the first budget at sf_hot_low gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench puts it at -7.87 dBm there (Linearity, bandwidth and feedthrough testbenches, section Sign-off figures).
+With attempt C the IF outputs sit at 0.29 to 0.65 V. A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). The conversion testbench at sf_hot_low with the first budget, run on a copy of the deck that is not kept in the repository, gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench puts it at -7.87 dBm there (:doc:`benches`, section Sign-off figures).

@@ -3,7 +3,7 @@ Device and resistor tables
 
 The sizer reads every device figure from tables that cocmix builds with ngspice. ``bin/cocmix tables KIT`` writes them into build/tables/KIT/, ``make tables`` does so for both kits, and ``bin/cocmix size`` builds a missing table of its own corners before it reads it. The tables are rebuilt in about 3 s, so they are not committed. A table is rebuilt when it is older than kits/KIT/kit.tcl or cocmix/tables.tcl.
 
-Each run of ngspice has its own folder under build/runs/tables/KIT/ and runs one model thread (``set num_threads=1`` in the folder's .spiceinit). ngspice otherwise evaluates models on several threads, and two such runs pinned to two cores took 40 s where they take 0.3 s on one thread each. The .spiceinit also carries the kit's own lines (``spiceinit`` of kits/KIT/kit.tcl). On SKY130 these are ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, as in the kit's own ngspice start-up file, because without the HSPICE compatibility mode a multi-finger device reads its width differently and the conversion gain of the block came out 0.30 dB low. The runs are shared out over as many workers as the machine has cores (``-jobs N`` sets another count). A run counts only when its log ends with the deck's last echo and holds no error.
+Each run of ngspice has its own folder under build/runs/tables/KIT/ and runs one model thread (``set num_threads=1`` in the folder's .spiceinit). ngspice otherwise evaluates models on several threads, and two such runs pinned to two cores took 40 s where they take 0.3 s on one thread each. The .spiceinit also carries the kit's own lines (``spiceinit`` of kits/KIT/kit.tcl). On SKY130 these are ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, as in the kit's own ngspice start-up file, because without the HSPICE compatibility mode a multi-finger device reads its width differently and the conversion gain of the block came out 0.30 dB low (:doc:`sizing`, section Own runs). The one-finger devices of the tables read the same either way, so the sizes did not move when the lines were added. The runs are shared out over as many workers as the machine has cores (``-jobs N`` sets another count). A run counts only when its log ends with the deck's last echo and holds no error.
 
 Device tables
 -------------
