@@ -19,6 +19,9 @@ proc ::cocmix::benches::main {root arguments} {
             ::cocmix::spec::usage "-step_ps '$option(step_ps)' is not a positive number of picoseconds" $usage
         }
         set step [expr {$option(step_ps) * 1e-12}]
+        if {[catch {::cocmix::benches::whole_rate $step} message]} {
+            ::cocmix::spec::usage "-step_ps $option(step_ps): $message" $usage
+        }
     }
     lassign [::cocmix::spec::load_with_kit $root $path] spec source kit
     if {[catch {::cocmix::benches::decks $kit $spec $source $step} decks]} {
@@ -172,16 +175,21 @@ proc ::cocmix::benches::timing {spec keys {step ""}} {
 }
 
 # tones: pairs of a label and a frequency in hertz; noun names a label in an error
+proc ::cocmix::benches::whole_rate {step} {
+    set rate [expr {round(1.0 / $step)}]
+    if {$rate < 1 || abs(1.0 / $step - $rate) > 1e-3 * $step * $rate} {
+        error "a time step of [::cocmix::benches::span $step] is not a whole fraction of a second"
+    }
+    return $rate
+}
+
 proc ::cocmix::benches::window {noun tones {step ""}} {
     variable shortest
     variable longest
     if {$step eq ""} {
         set step $::cocmix::benches::step
     }
-    set rate [expr {round(1.0 / $step)}]
-    if {abs(1.0 / $step - $rate) > 1e-3 * $step * $rate} {
-        error "a time step of [::cocmix::benches::span $step] is not a whole fraction of a second"
-    }
+    set rate [::cocmix::benches::whole_rate $step]
     set divisor 0
     set labels {}
     set whole {}

@@ -58,10 +58,11 @@ proc ::cocmix::sim::main {root arguments} {
     }
 }
 
-# one folder a spec and digest, so that runs of different specs share no file
+# The folder is named by the spec's whole path, because two specs of one
+# file name and content in two folders would otherwise share it.
 proc ::cocmix::sim::folder {kit name digest} {
-    file join [dict get $kit root] build sim [dict get $kit name] \
-        [file rootname [file tail $name]]-[string range $digest 0 11]
+    set stem [string map {/ -} [string trimleft [file rootname $name] /]]
+    file join [dict get $kit root] build sim [dict get $kit name] $stem-[string range $digest 0 11]
 }
 
 # A second run of the same spec is refused while the first one lives. A lock

@@ -206,7 +206,7 @@ proc ::cocmix::spec::check_ranges {spec} {
     set loHz [dict get $spec lo_hz]
     set ifHz [dict get $spec if_hz]
     if {abs($ifHz - ($rfHz - $loHz)) > $ifTolerance} {
-        error "key 'if_hz' is $ifHz Hz, but rf_hz - lo_hz is [expr {$rfHz - $loHz}] Hz"
+        error "key 'if_hz' is [format %.10g $ifHz] Hz, but rf_hz - lo_hz is [format %.10g [expr {$rfHz - $loHz}]] Hz"
     }
 }
 
@@ -334,14 +334,6 @@ proc ::cocmix::spec::check_limits {limits rows file} {
 # error code {COCMIX USAGE usage}, and -help the code {COCMIX HELP}.
 proc ::cocmix::spec::arguments {arguments options usage} {
     set help [::cocmix::spec::help $options $usage]
-    set name [lindex $arguments 0]
-    if {$name in {-help --help}} {
-        return -code error -errorcode {COCMIX HELP} $help
-    }
-    if {$name eq "" || [string index $name 0] eq "-"} {
-        ::cocmix::spec::usage "the [lindex $usage 2] is missing" $usage
-    }
-    set arguments [lrange $arguments 1 end]
     set parsed [dict create]
     set wanted {help}
     foreach option $options {
@@ -349,19 +341,34 @@ proc ::cocmix::spec::arguments {arguments options usage} {
         dict set parsed [string map {.arg ""} $key] $default
         lappend wanted $key
     }
-    while {[set found [::cmdline::getopt arguments $wanted option value]] == 1} {
-        if {$option eq "help"} {
-            return -code error -errorcode {COCMIX HELP} $help
+    set names {}
+    while {[llength $arguments]} {
+        set found [::cmdline::getopt arguments $wanted option value]
+        if {$found == 1} {
+            if {$option eq "help"} {
+                return -code error -errorcode {COCMIX HELP} $help
+            }
+            dict set parsed $option $value
+        } elseif {$found < 0} {
+            if {[regexp {^Option "(\S+)" requires an argument} $value -> missing]} {
+                ::cocmix::spec::usage "option -$missing needs a value" $usage
+            }
+            ::cocmix::spec::usage [string map {"Illegal option" "unknown option"} $value] $usage
+        } else {
+            if {[lindex $arguments 0] eq "--"} {
+                set arguments [lrange $arguments 1 end]
+            }
+            lappend names [lindex $arguments 0]
+            set arguments [lrange $arguments 1 end]
         }
-        dict set parsed $option $value
     }
-    if {$found < 0} {
-        ::cocmix::spec::usage [string map {"Illegal option" "unknown option"} $value] $usage
+    if {![llength $names]} {
+        ::cocmix::spec::usage "the [lindex $usage 2] is missing" $usage
     }
-    if {[llength $arguments]} {
-        ::cocmix::spec::usage "unexpected argument '[lindex $arguments 0]'" $usage
+    if {[llength $names] > 1} {
+        ::cocmix::spec::usage "unexpected argument '[lindex $names 1]'" $usage
     }
-    list $name $parsed
+    list [lindex $names 0] $parsed
 }
 
 proc ::cocmix::spec::help {options usage} {

@@ -8,7 +8,7 @@ namespace eval ::cocmix::tables {
 proc ::cocmix::tables::main {root arguments} {
     set options {
         {out.arg "" "folder of the tables (build/tables/KIT unless given)"}
-        {jobs.arg 0 "ngspice runs at once (the cores unless given)"}
+        {jobs.arg "" "ngspice runs at once (the cores unless given)"}
     }
     set usage "cocmix tables KIT \[-out DIR\] \[-jobs N\]"
     lassign [::cocmix::spec::arguments $arguments $options $usage] name parsed
@@ -29,11 +29,11 @@ proc ::cocmix::tables::main {root arguments} {
 }
 
 proc ::cocmix::tables::jobs {requested} {
-    if {![string is integer -strict $requested] || $requested < 0} {
-        error "-jobs takes a whole number, not '$requested'"
-    }
-    if {$requested == 0} {
+    if {$requested eq ""} {
         return [::cocmix::tables::cores]
+    }
+    if {![string is integer -strict $requested] || $requested < 1} {
+        error "-jobs $requested is not a whole number of runs from 1 up"
     }
     return $requested
 }

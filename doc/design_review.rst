@@ -82,7 +82,7 @@ The second review of the plan gave two failing cases. Both are fixed, the first 
      - tests/startup_corners.test at the six locked corners, worst ratio 1.000. Without the start-up device (fault ``startup_device_removed``) the test fails, with IREF under 1e-5 of its value at five corners. fs_hot_low starts through leakage. Sweep crossings: ``cocmix:startup:crossings``.
    * - 2
      - A specification off the 100 MHz grid (RF 2.45, LO 2.35 GHz) was accepted with a 10 ns window of 23.5 LO periods. Half a bin off, -28 dBm of feedthrough would print 3.9 dB low, about -32 dBm.
-     - ``cocmix benches`` derives every tone from the specification and sets each window to a whole number of periods of the tones' greatest common divisor. Tones off whole hertz and windows over 1 us are refused (README.md, section Testbenches).
+     - ``cocmix benches`` derives every tone from the specification and sets each window to a whole number of periods of the tones' greatest common divisor. Tones off whole hertz and windows over 1 us are refused (the README, section Testbenches).
      - tests/benches.test runs the ISM-centre specification, which gets a 20 ns window, on a stand-in that adds an LO tone at 2.35 GHz. The gain reads to 0.0007 dB, and a 10 ns window moves it by 0.27 dB.
 
 Runs: tests/startup_corners.test (``make check-startup``), commit 4d3b1e4, and tests/benches.test, commit 69b5ee4.
@@ -322,7 +322,7 @@ Findings of the sizer and the own runs
      - Headroom is judged at the low supply and both ends of the spec's range, and ``cocmix sim`` runs at the spec's nominal supply and typical temperature (:doc:`sizing`, section Corners).
      - tests/size.test sizes a spec of -55 to 150 C (:doc:`sizing`, section Corners).
    * - 5
-     - On SKY130 the locked high corners run above the supply for which the kit rates its models, on SG13G2 (1.32 V) under it (README.md, section Specification). A spec at 2.0 V nominal was sized on SKY130 without a warning.
+     - On SKY130 the locked high corners run above the supply for which the kit rates its models, on SG13G2 (1.32 V) under it (the README, section Specification). A spec at 2.0 V nominal was sized on SKY130 without a warning.
      - kits/KIT/kit.tcl gives ``supply_rating`` with its volts and source. The spec check refuses a high supply above the greater of the rating and the highest locked corner supply, so the shipped specs and the limits of the specification stand.
      - tests/spec.test refuses spec_high_supply_sky130 (2.0 V nominal, 2.2 V high) and spec_high_supply_sg13g2 (1.5 V nominal), and accepts both shipped specs.
    * - 6

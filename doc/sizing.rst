@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl for a shipped spec and build/KIT/NAME/sizes.tcl for a trial spec, which holds the instance sizes, every intermediate figure of the design and a record of the spec it was made from, and it prints each predicted figure beside the spec's limit. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix sim SPEC`` writes the netlist and the testbenches of the spec into build/sim/KIT/NAME-DIGEST/ and runs them with the region check. The same Tcl code sizes both kits.
+``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl for a shipped spec and build/KIT/NAME/sizes.tcl for a trial spec, which holds the instance sizes, every intermediate figure of the design and a record of the spec it was made from, and it prints each predicted figure beside the spec's limit. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix sim SPEC`` writes the netlist and the testbenches of the spec into build/sim/KIT/PATH-DIGEST/ and runs them with the region check. The same Tcl code sizes both kits.
 
 The record holds the spec's path, as it stands in the project, and the sha256 of the checked spec dict as ``cocmix spec`` prints it. ``cocmix netlist``, ``cocmix sim`` and the layout script refuse sizes whose digest is not that of the spec they are given, and the message names both specs. The sizes of a kit therefore always belong to the last spec sized, and ``make`` remakes them from the shipped spec when they came from another one.
 

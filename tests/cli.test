@@ -73,6 +73,29 @@ test cli-option-2 {a bad option value is a usage error} -body {
         [lindex [cocmixFrom $::root tables sky130A -jobs many] 0]
 } -result {2 2}
 
+test cli-option-3 {-jobs 0, -jobs -1 and -step_ps 3 are usage errors, named with their value} -body {
+    lmap arguments {{tables sky130A -jobs 0} {tables sky130A -jobs -1} {benches specs/sky130A.tcl -step_ps 3}} {
+        lassign [cocmixFrom $::root {*}$arguments] status output
+        list $status [string match "*[lrange $arguments end-1 end]*usage: *" [string map {' {}} $output]]
+    }
+} -result {{2 1} {2 1} {2 1}}
+
+test cli-option-4 {an option may come before the spec} -body {
+    set folder [scratchFolder option_first]
+    lassign [cocmixFrom $::root benches -out $folder [file join $::root specs sky130A.tcl]] status output
+    list $status [file exists [file join $folder conversion.sp]]
+} -result {0 1}
+
+test cli-option-5 {an option without its value is named} -body {
+    cocmixFrom $::root benches specs/sky130A.tcl -step_ps
+} -result {2 {cocmix benches: option -step_ps needs a value
+usage: cocmix benches SPEC [-out DIR] [-step_ps PS]}}
+
+test cli-help-2 {cocmix help COMMAND prints that command's usage and options} -body {
+    lassign [cocmixFrom $::root help benches] status output
+    list $status [string match "usage: cocmix benches SPEC*-step_ps *" $output] [string match "*cocmix sim*" $output]
+} -result {0 1 0}
+
 test cli-tables-1 {tables names its folder inside the project} -body {
     lassign [cocmixFrom $::root tables sky130A -out build/tests/tables_sky130A -jobs 4] status output
     list $status [string match "* tables for sky130A in build/tests/tables_sky130A, *" $output]

@@ -228,7 +228,14 @@ test sim-folder-1 {two specs, or one spec with two digests, get two folders} -bo
     set b [::cocmix::sim::folder $::kitSky specs/sky130A.tcl $::digestB]
     set c [::cocmix::sim::folder $::kitSky tests/cases/spec_warm_range.tcl $::digestA]
     list [file tail $a] [file tail $b] [file tail $c] [file tail [file dirname $a]]
-} -result {sky130A-aaaaaaaaaaaa sky130A-bbbbbbbbbbbb spec_warm_range-aaaaaaaaaaaa sky130A}
+} -result {specs-sky130A-aaaaaaaaaaaa specs-sky130A-bbbbbbbbbbbb tests-cases-spec_warm_range-aaaaaaaaaaaa sky130A}
+
+test sim-folder-2 {a trial spec of the shipped spec's file name and content in another folder gets a folder of its own} -body {
+    set shipped [::cocmix::sim::folder $::kitSky specs/sky130A.tcl $::digestA]
+    set trial [::cocmix::sim::folder $::kitSky trials/sky130A.tcl $::digestA]
+    set outside [::cocmix::sim::folder $::kitSky /tmp/trials/sky130A.tcl $::digestA]
+    list [expr {$shipped ne $trial}] [file tail $trial] [file tail $outside]
+} -result {1 trials-sky130A-aaaaaaaaaaaa tmp-trials-sky130A-aaaaaaaaaaaa}
 
 proc lockFolder {name} {
     set folder [file join $::root build tests $name]
@@ -289,7 +296,7 @@ test sim-csv-1 {the table names the spec and its digest on its first line} -body
 # whole runs
 
 proc simFolders {kitName stem} {
-    glob -nocomplain -directory [file join $::root build sim $kitName] $stem-*
+    glob -nocomplain -directory [file join $::root build sim $kitName] tests-cases-$stem-*
 }
 
 test sim-refuse-1 {a spec that the check refuses makes no run folder} -body {

@@ -199,7 +199,7 @@ test spec-rows-2 {a spec without the conversion gain minimum is refused with the
 test spec-if-1 {an IF 1 Hz off RF minus LO passes the IF rule, 2 Hz is refused} -body {
     list [catch {::cocmix::spec::check_ranges [dict replace $shipped if_hz 100000001]}] \
         [catch {::cocmix::spec::check_ranges [dict replace $shipped if_hz 100000002]} message] $message
-} -result {0 1 {key 'if_hz' is 100000002 Hz, but rf_hz - lo_hz is 100000000.0 Hz}}
+} -result {0 1 {key 'if_hz' is 100000002 Hz, but rf_hz - lo_hz is 100000000 Hz}}
 
 # spec command
 

@@ -4,6 +4,20 @@ cocmix sizes, simulates and lays out a 2.4 GHz Gilbert-cell downconversion mixer
 
 Both kits are sized, netlisted and simulated. Only the core cell `gilbert_core` of SKY130 is laid out so far. The whole SKY130 block and the SG13G2 layout are open items.
 
+## Pins
+
+The ports of `gilbert_mixer`, in the order of the subcircuit. The DC levels are those of an operating point of the conversion testbench at tt, 27 C and the nominal supply, with its sources at rest.
+
+| pin | direction | DC level, SKY130 / SG13G2 | driven or loaded by |
+|---|---|---|---|
+| VDD | supply | 1.8 V / 1.2 V nominal, plus or minus 10 % | the supply through a bond wire; 9.7 mA / 10.5 mA at tt |
+| VSS | ground | 0 V | ground through a bond wire |
+| RFP, RFN | input | 0.942 V / 0.683 V, set inside the block | a 100 ohm differential source, AC coupled |
+| LOP, LON | input | 0.881 V / 0.602 V, set inside the block; 100 ohm termination across the pair | a 100 ohm differential source, AC coupled, -1.9 dBm available |
+| IFP, IFN | output | 0.459 V / 0.493 V, source followers | a 100 ohm differential load, DC coupled |
+
+The testbenches hold no models, corner, temperature or supply. The runner adds them (`signoff sim`, or `cocmix sim` at tt), and each deck gives the command that runs it under its title line.
+
 ## Set-up
 
 The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make, patch, rsync and setpriv (util-linux), the kits under `$PDK_ROOT` (which must be set), and `signoff`, the sign-off command that the project runs but does not contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs a block off.
@@ -24,9 +38,9 @@ The committed netlists and testbenches are rewritten only on request:
     make netlists   # design/KIT/gilbert_mixer.spice from the sizes
     make benches    # benches/KIT/*.sp from the specs
 
-`make check-startup` and `make check-feedthrough` run the own checks that planted faults must fail: the start-up of the reference at the six locked corners, and the worst of the 30 SG13G2 feedthrough samples against the design's own -38.6 dBm target (doc/benches.rst). Both also run in `make test`.
+`make check-startup` and `make check-feedthrough` run the own checks that planted faults must fail: the start-up of the reference at the six locked corners, and the worst of the 30 SG13G2 feedthrough samples against the design's own target, which kits/ihp-sg13g2/kit.tcl holds (Linearity, bandwidth and feedthrough testbenches, section SG13G2 feedthrough target). Both also run in `make test`.
 
-`make findings` reruns the schematic figures of the design review (doc/design_review.rst) into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (doc/benches.rst).
+`make findings` reruns the schematic figures of the Design review into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (Linearity, bandwidth and feedthrough testbenches, section Halved time step).
 
 ## Sign-off
 
@@ -72,13 +86,13 @@ The highest supply that a spec may ask for is the `supply_rating` of kits/KIT/ki
     bin/cocmix benches SPEC [-out DIR] [-step_ps PS]
     bin/cocmix sim SPEC
 
-`bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, a testbench that gives no figure, a miss) exits 1. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
+`bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, a testbench that gives no figure, a miss) exits 1. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command but help, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
 
 A trial spec writes under build/KIT/NAME/, NAME being its file name without .tcl: its sizes, and its netlist and testbenches unless `-out` is given. Only the shipped specs write build/KIT/sizes.tcl, design/KIT/ and benches/KIT/.
 
 ### Tables
 
-`bin/cocmix tables KIT` builds the device and resistor tables of a kit with ngspice into build/tables/KIT/ (KIT is sky130A or ihp-sg13g2), in about 3 s. The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. `cocmix size` builds a missing table itself. doc/tables.rst describes the columns and the interpolation.
+`bin/cocmix tables KIT` builds the device and resistor tables of a kit with ngspice into build/tables/KIT/ (KIT is sky130A or ihp-sg13g2), in about 3 s. The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. `cocmix size` builds a missing table itself. Device and resistor tables, in doc/, describes the columns and the interpolation.
 
 ### Sizing and netlists
 
@@ -86,11 +100,13 @@ A trial spec writes under build/KIT/NAME/, NAME being its file name without .tcl
     bin/cocmix netlist specs/sky130A.tcl    # design/sky130A/gilbert_mixer.spice
     bin/cocmix sim specs/sky130A.tcl        # predicted against simulated, and the region check
 
-The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables. It sizes at the typical point of the spec and judges headroom at its low supply and both ends of its temperature range. It prints every predicted figure beside the spec's limit with a MISS where it falls short, and it exits with status 1 when a binding row misses (the sizes are still written). It warns when the spec's RF level lies less than 10 dB under the predicted P1dB. doc/sizing.rst gives the method and figures.
+The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables. It sizes at the typical point of the spec and judges headroom at its low supply and both ends of its temperature range. It prints every predicted figure beside the spec's limit with a MISS where it falls short, and it exits with status 1 when a binding row misses (the sizes are still written). It warns when the spec's RF level lies less than 10 dB under the predicted P1dB. Sizing, in doc/, gives the method and figures.
 
-Each sizes file records the spec it was made from, by path and sha256. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. A budget line that cannot be met names the spec keys in which a trial spec differs from the shipped one, with both values. `make` remakes build/KIT/sizes.tcl from the shipped spec when it was made from another one.
+Each sizes file records the spec it was made from, by path and sha256. The sha256 is taken of the checked spec as `cocmix spec` prints it, without its last newline (`printf %s "$(bin/cocmix spec SPEC)" | sha256sum`), so a comment or a change of layout in the file keeps it. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. A budget line that cannot be met names the spec keys in which a trial spec differs from the shipped one, with both values. `make` remakes build/KIT/sizes.tcl from the shipped spec when it was made from another one.
 
-`cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/NAME-DIGEST/, DIGEST being the first 12 digits of the spec's sha256, so runs of different specs share no file. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal). The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures. It compares gain (1.5 dB), current (15 %), IIP3 (1.5 dB), the P1dB predicted for the typical corner (1.5 dB) and the IF bandwidth (15 %) with the simulated figures, and holds the transient bandwidth within 15 % and the frozen-LO transient within 5 % of the .ac run of the IF path. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. doc/regions.rst gives the region rules and doc/benches.rst the two-tone, compression, bandwidth and feedthrough figures.
+`cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/PATH-DIGEST/, so runs of different specs share no file. PATH is the spec's path inside the project without .tcl and with each / made a - (specs-sky130A for the shipped SKY130 spec), and DIGEST is the first 12 digits of the spec's sha256. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal). The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
+
+`cocmix sim` compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
 
 ### Testbenches
 
@@ -104,12 +120,12 @@ Each sizes file records the spec it was made from, by path and sha256. `cocmix n
 | headroom.sp | follower output DC and sink margin, quiescent and with RF at the P1dB limit | rf_hz, lo_hz, if_hz, lo_dbm, limits p1db min |
 | twotone.sp | iip3_dbm (the lower of iip3_lower_dbm and iip3_upper_dbm at rf_dbm a tone), the same at rf_dbm + 5 dB, product and fundamental slopes, the RF-off floor and the products' margin over it | rf_hz, lo_hz, if_hz, rf_dbm, lo_dbm |
 | compression.sp | p1db_dbm, gain_ref_db (at rf_dbm), expansion_db, the final bracket and the number of runs | rf_hz, lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min |
-| ifband.sp | bw_mhz (or the top tone's IF as a lower bound), gain_ref_db at if_hz, the gain at each tone, floor_dbm and the tones' margin over it; no bw_mhz when the gain at if_hz lies more than 20 dB under limits conversion_gain min | lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min, limits conversion_gain min |
+| ifband.sp | bw_mhz (or the top tone's IF as a lower bound), gain_ref_db at if_hz, the gain at each tone, floor_dbm and the tones' margin over it; no bw_mhz on a dead path (section IF bandwidth testbench) | lo_hz, if_hz, rf_dbm, lo_dbm, limits p1db min, limits conversion_gain min |
 | ifband_frozen.sp | frozen_bw_mhz, the same tones at their IF through the quad held in one state | the same |
 | ifpath.sp | .ac of the IF path with the LO frozen: path_bw_mhz, core_bw_mhz, transimpedance_ohm, gate_rise_db of the RF input network | rf_hz, lo_hz, if_hz, lo_dbm |
 | feedthrough.sp | lo_if_dbm (LO at the IF load, RF port terminated), lo2_if_dbm (twice the LO), floor_dbm | lo_hz, lo_dbm |
 
-Each transient window is the shortest span that holds a whole number of periods of the greatest common divisor of the bench's tones and a whole number of 5 ps steps, and that is at least 10 ns long. The first window is dropped, and the conversion deck correlates window/5 ps samples. The shipped tones lie on a 100 MHz grid and give a 10 ns window. RF at 2.45 GHz with LO at 2.35 GHz lies on a 50 MHz grid and gives 20 ns. The two tones lie a quarter of the IF either side of the RF (2.375 and 2.425 GHz), on a 25 MHz grid, and give 40 ns, as do the 24 IF bandwidth tones (IF 25 MHz to 2225 MHz). The LO lift is read over the last LO period of the run. The supply bond wires are 1 nH and 0.2 ohm, the signal bond wires 1 nH. doc/benches.rst describes the two-tone, compression, IF bandwidth and feedthrough decks.
+The window rule, the tones of each deck and the bond wires are described in Linearity, bandwidth and feedthrough testbenches, in doc/.
 
 A spec is refused, by the spec check, when a tone is not a whole number of hertz, when its tones need a window longer than 1 us, when the IF does not lie under the LO, when a product of an IF bandwidth tone with an LO harmonic falls on a bin that the deck reads, when it has no p1db min, or when its rf_dbm lies less than 3 dB under the p1db min + 12 dB. The message names the keys, and no deck is written. The decks are written under temporary names and renamed only when all of them are written, so a failed run leaves the previous decks in place.
 
@@ -121,16 +137,18 @@ The device probes and the alter that opens the LO termination depend on the kit 
 |---|---|
 | bin/cocmix | the command |
 | design/KIT/gilbert_mixer.spice | the netlists, subcircuits gilbert_core and gilbert_mixer (generated by `cocmix netlist`) |
-| benches/KIT/ | ngspice testbenches (conversion, start-up, LO lift, output headroom, two-tone, compression, IF bandwidth, IF path, LO feedthrough), generated by `cocmix benches` |
+| benches/KIT/ | the ngspice testbenches themselves (conversion, start-up, LO lift, output headroom, two-tone, compression, IF bandwidth, IF path, LO feedthrough), generated by `cocmix benches` and never edited by hand |
 | layout/sky130A/ | the Magic Tcl layout script of gilbert_core |
-| signoff/ | sign-off configurations, the locked limits of the specification, the open items |
+| signoff/ | sign-off configurations and the locked limits of the specification |
+| signoff/pending | the open items of the design: every row, cell, fault and view that is not met or not built yet, printed by CI |
 | specs/ | specification dicts, one a kit |
 | kits/ | kit data: model names, corner libraries, sweeps, resistors, budgets |
 | tools/ | a script that reads the tables for the documents |
-| cocmix/ | Tcl package: specification checks, tables, sizer, netlist and bench writers, region check |
-| tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/, listed misses in tests/misses |
+| cocmix/ | Tcl package: specification checks, tables, sizer, the netlist writer (netlist.tcl), the testbench writers (benches.tcl, ifband.tcl), region check |
+| tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/ |
+| tests/misses | the test cases of the own suite that fail and are counted apart; a design figure that misses goes to signoff/pending instead |
 | doc/ | design review and method notes |
 | .ci/run | the CI script |
-| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/NAME-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
+| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
 
 Layouts, waveforms and extraction output are written under build/ and never committed.
