@@ -17,7 +17,7 @@ tables: $(foreach kit,$(KITS),build/tables/$(kit)/resistors.tsv)
 build/tables/%/resistors.tsv: kits/%/kit.tcl cocmix/tables.tcl $(LIMITS) | pdk-root
 	bin/cocmix tables $*
 
-# sizes, remade from the shipped spec also when they were made from another one
+# sizes made from another spec are forced stale, so that make remakes them
 sized_from = $(shell sed -n 's/^    spec {file \([^ ]*\) .*/\1/p' build/$(1)/sizes.tcl 2>/dev/null)
 sizes_stale = $(if $(filter specs/$(1).tcl,$(call sized_from,$(1))),,FORCE)
 
@@ -31,8 +31,8 @@ build/ihp-sg13g2/sizes.tcl: specs/ihp-sg13g2.tcl kits/ihp-sg13g2/kit.tcl build/t
 
 FORCE:
 
-# layout; magic exits 0 when a script fails and waits at its prompt without
-# </dev/null, so only a GDS newer than the script counts
+# magic exits 0 when a script fails and waits at its prompt without </dev/null,
+# so only a GDS newer than the script counts
 layout: pdk-root build/sky130A/gilbert_core.gds
 
 build/sky130A/gilbert_core.gds: layout/sky130A/gilbert_core.tcl build/sky130A/sizes.tcl | pdk-root
@@ -40,7 +40,7 @@ build/sky130A/gilbert_core.gds: layout/sky130A/gilbert_core.tcl build/sky130A/si
 	$(MAGIC) $< </dev/null > build/sky130A/gilbert_core.magic.log 2>&1
 	test $@ -nt $< || { tail -20 build/sky130A/gilbert_core.magic.log; exit 1; }
 
-# copies built beside the committed netlists and benches for the sign-off [[rebuilt]] check
+# copies for the [[rebuilt]] check
 rebuilt: $(foreach kit,$(KITS),build/netlist/$(kit)/gilbert_mixer.spice build/benches/$(kit)/conversion.sp)
 
 build/netlist/%/gilbert_mixer.spice: build/%/sizes.tcl
@@ -49,7 +49,7 @@ build/netlist/%/gilbert_mixer.spice: build/%/sizes.tcl
 build/benches/%/conversion.sp: specs/%.tcl kits/%/kit.tcl $(SOURCES) | pdk-root
 	bin/cocmix benches specs/$*.tcl -out build/benches/$*
 
-# the committed netlists and benches, rewritten only on request
+# committed netlists and benches
 netlists: sizes
 	for kit in $(KITS); do bin/cocmix netlist specs/$$kit.tcl || exit 1; done
 
@@ -72,7 +72,7 @@ signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml
 	signoff run signoff/mixer_sg13g2.toml
 
-# design-review runs on the schematic, one line a bench and corner
+# corner findings on the schematic
 CORNERS = tt ss_hot_low ss_cold_low ff_cold_high sf_hot_low fs_hot_low
 findings:
 	mkdir -p build/findings
@@ -87,8 +87,7 @@ findings:
 	done > build/findings/headroom.txt
 	cat build/findings/*.txt
 
-# time-step check of doc/benches.rst: three decks at tt on the schematic with
-# the 5 ps step and again with 2.5 ps, one line each into build/halving/
+# 5 ps against 2.5 ps
 HALVED = conversion twotone compression
 CONFIGS = sky130A:mixer_sky130 ihp-sg13g2:mixer_sg13g2
 halving: rebuilt

@@ -34,7 +34,6 @@ proc ::cocmix::benches::main {root arguments} {
     puts "[llength $written] benches for [dict get $kit name] in [::cocmix::spec::relative $root $out] from $source"
 }
 
-# step: the maximum time step in seconds, 5 ps unless given
 proc ::cocmix::benches::decks {kit spec source {step ""}} {
     if {![dict exists $kit probes]} {
         error "kits/[dict get $kit name]/kit.tcl has no key 'probes'"
@@ -65,7 +64,6 @@ proc ::cocmix::benches::decks {kit spec source {step ""}} {
     }
 }
 
-# the decks that the kit's sign-off configuration runs, for a shipped spec
 proc ::cocmix::benches::signed_benches {kit source} {
     if {![::cocmix::spec::shipped $kit $source]} {
         return {}
@@ -85,8 +83,6 @@ proc ::cocmix::benches::config {kit} {
     regsub {\.limits\.toml$} [dict get $kit limits] .toml
 }
 
-# A deck holds no models, corner, temperature or supply, so it cannot run in
-# ngspice alone.
 proc ::cocmix::benches::runner {kit source name signed} {
     set lines [list "* no models, corner, temperature or supply here: the runner adds the kit's library" \
         "* at a corner, .option temp and .param vdd, as in"]
@@ -102,7 +98,6 @@ proc ::cocmix::benches::runner {kit source name signed} {
     return $lines
 }
 
-# control blocks indented by their if, while and repeat nesting
 proc ::cocmix::benches::indent {lines} {
     set depth 0
     set inside 0
@@ -128,8 +123,8 @@ proc ::cocmix::benches::indent {lines} {
     }
 }
 
-# Every .new file is written before the first rename, so that a failed write
-# leaves the previous benches in place.
+# every .new file is written before the first rename, so that a failed write
+# leaves the previous benches in place
 proc ::cocmix::benches::write {out decks} {
     file mkdir $out
     set staged {}
@@ -160,9 +155,6 @@ proc ::cocmix::benches::gcd {a b} {
     return $a
 }
 
-# The window is the shortest span of whole steps that holds whole periods of
-# the common divisor of the tones, and is at least 10 ns long. The first
-# window is dropped to let the bias and the DC blocks settle.
 proc ::cocmix::benches::timing {spec keys {step ""}} {
     set tones {}
     foreach key $keys {
@@ -171,7 +163,6 @@ proc ::cocmix::benches::timing {spec keys {step ""}} {
     ::cocmix::benches::window key $tones $step
 }
 
-# tones: pairs of a label and a frequency in hertz; noun names a label in an error
 proc ::cocmix::benches::window {noun tones {step ""}} {
     variable shortest
     variable longest
@@ -281,10 +272,10 @@ proc ::cocmix::benches::amplitude {name dbm} {
 }
 
 # deck sections
-# The supply bond wires carry 0.2 ohm, the skin-effect loss of 1 mm of 25 um
-# gold at 2.4 GHz. Without it, the first time step of a two-tone or
-# compression run stalled at vdd on SG13G2 at fs_hot_low at some RF levels
-# (-18, -14 and -9 dBm of 31 levels from -30 to 0 dBm; doc/benches.rst).
+
+# the supply bond wires carry 0.2 ohm, the skin loss of 1 mm of 25 um gold at
+# 2.4 GHz, because without it a two-tone or compression run on SG13G2 can stall
+# at vdd on its first time step at fs_hot_low
 proc ::cocmix::benches::supply {} {
     list "* supply through bond wires of 1 nH and 0.2 ohm" \
         "vsup vdd_pad 0 {vdd}" \
@@ -296,8 +287,7 @@ proc ::cocmix::benches::supply {} {
         "xdut vdd vss rfp rfn lop lon ifp ifn gilbert_mixer"
 }
 
-# 50 ohm a side, ideal DC blocks and bond wires from the source nodes of a
-# port (rfsp, rfsn) to its pins (rfp, rfn)
+# 50 ohm port feed
 proc ::cocmix::benches::feed {port} {
     list \
         "r${port}p ${port}sp ${port}rp 50" \
@@ -315,7 +305,7 @@ proc ::cocmix::benches::rf_driven {spec} {
         "vrfn rfsn 0 dc 0 sin(0 {rf_amp*rf_on} $hertz 0 0 180)"] [::cocmix::benches::feed rf]
 }
 
-# two tones in series a side
+# two tones in series
 proc ::cocmix::benches::two_tones_driven {plan} {
     set lowerHz [::cocmix::benches::suffixed [dict get $plan lower]]
     set upperHz [::cocmix::benches::suffixed [dict get $plan upper]]
@@ -350,8 +340,6 @@ proc ::cocmix::benches::if_load {} {
         "rload ifpl ifnl 100"
 }
 
-# title, levels, driven ports and load; rfSources stands in for the single
-# RF tone
 proc ::cocmix::benches::driven_deck {title comments rfLines loDbm spec {rfSources ""}} {
     concat [list $title ""] $comments $rfLines \
         [list [::cocmix::benches::amplitude lo_amp $loDbm] ".param rf_on = 1" ""] \
@@ -368,10 +356,9 @@ proc ::cocmix::benches::driven_body {spec {rfSources ""}} {
         [::cocmix::benches::control_start] {""}
 }
 
-# Gear integration and an abstol of 0.1 nA are set because the first time step
-# stalled at the supply node behind its bond wire on SG13G2 at ss_cold_low.
-# Gear cured the clean netlist and the abstol the faulted ones, and each moves
-# the clean figures by under 0.002 dB.
+# gear integration and an abstol of 0.1 nA keep the first time step from
+# stalling at the supply node behind its bond wire on SG13G2 at ss_cold_low;
+# each moves the figures by under 0.002 dB
 proc ::cocmix::benches::control_start {} {
     list ".control" "set noaskquit" "option reltol=1e-4" "option method=gear" "option abstol=1e-10" "" \
         "* dBm into the 100 ohm differential IF load from a peak amplitude, and available" \
@@ -384,7 +371,6 @@ proc ::cocmix::benches::control_end {} {
     list ".endc" "" ".end"
 }
 
-# title, levels, the LO driven with the RF port at rest, and load
 proc ::cocmix::benches::lo_alone_deck {title comments loDbm spec} {
     set lines [concat [list $title ""] $comments [list [::cocmix::benches::amplitude lo_amp $loDbm] ""]]
     foreach section [list [::cocmix::benches::supply] [::cocmix::benches::rf_at_rest] \
@@ -478,8 +464,7 @@ proc ::cocmix::benches::startup {source} {
     join $lines \n
 }
 
-# reference and supply current near the end of a start-up run, as ratios to
-# the powered operating point
+# ratios to the powered point
 proc ::cocmix::benches::settled {ramp at} {
     list \
         "meas tran rb_$ramp find v(xdut.rb) at=$at" \
@@ -583,11 +568,9 @@ proc ::cocmix::benches::headroom {kit spec source timing} {
     join $lines \n
 }
 
-# Two-tone test. The tones lie a quarter of the IF either side of the RF, so
-# their spacing is half the IF: the IF tones fall at 3/4 and 5/4 of the IF
-# and the third-order products at 1/4 and 7/4 of it, all four apart and above
-# zero, and clear of the spacing itself (1/2 IF, where an even-order RF
-# product would land). Lower and upper name the side of the RF.
+# the tones sit a quarter of the IF either side of the RF, so that the IF tones
+# (3/4 and 5/4 IF) and the third-order products (1/4 and 7/4 IF) stay apart and
+# clear of the even-order product at 1/2 IF
 proc ::cocmix::benches::two_tone_plan {spec} {
     set rf [dict get $spec rf_hz]
     set lo [dict get $spec lo_hz]
@@ -600,7 +583,7 @@ proc ::cocmix::benches::two_tone_plan {spec} {
         im3_lower [expr {abs(2 * $lower - $upper - $lo)}] im3_upper [expr {abs(2 * $upper - $lower - $lo)}]
 }
 
-# amplitude of one IF tone, from a whole-period window of the vector vifw
+# one IF tone's amplitude
 proc ::cocmix::benches::dft {name hertz} {
     set hz [::cocmix::benches::exponent $hertz]
     list \
@@ -614,11 +597,9 @@ proc ::cocmix::benches::load_dbm {amplitude} {
     return "load_dbm($amplitude)"
 }
 
-# A transient that stops early (ngspice goes on with the next line) clears the
-# kept vector 'complete' and says so. The end is read from the run's own time
-# points before linearize, which makes a full time grid even for an aborted
-# run; 'reached' starts at 0 so that a run with no points is caught too.
-# Every other plot is destroyed first, so the vectors read are this run's.
+# ngspice goes on with the next line after a transient stops early, so the end
+# is read from the run's own time points before linearize pads out the grid.
+# every other plot is destroyed first so that no vector of an earlier run is read
 proc ::cocmix::benches::transient {timing bench what} {
     set stepSeconds [dict get $timing step]
     set stopSeconds [dict get $timing stop]
@@ -648,7 +629,6 @@ proc ::cocmix::benches::window_comment {timing} {
         [::cocmix::benches::span [dict get $timing step]], no window function"
 }
 
-# one two-tone run read at the four IF tones; suffix names its level
 proc ::cocmix::benches::two_tone_run {plan timing suffix what} {
     set lines [::cocmix::benches::transient $timing twotone $what]
     foreach name {fund_lower fund_upper im3_lower im3_upper} {
@@ -768,8 +748,6 @@ proc ::cocmix::benches::twotone {spec source plan timing} {
     join $lines \n
 }
 
-# one compression run at the level in the vector 'level'; gain_now_db and
-# pin_now_dbm are kept vectors
 proc ::cocmix::benches::compression_run {spec timing} {
     set lines [list \
         "alterparam rf_dbm = \$&level" \
@@ -783,7 +761,7 @@ proc ::cocmix::benches::compression_run {spec timing} {
         "let runs = runs + 1"
 }
 
-# the level of a run sorted to the side of the crossing that it lies on
+# side of the crossing
 proc ::cocmix::benches::compression_sort {} {
     list \
         "if complete > 0.5" \
@@ -880,8 +858,6 @@ proc ::cocmix::benches::compression {spec source timing} {
     join $lines \n
 }
 
-# LO at the IF load with the RF port terminated. The neighbouring bin, one
-# window resolution above the LO, is empty and gives the floor.
 proc ::cocmix::benches::feedthrough {spec source timing} {
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
     set loHz [dict get $spec lo_hz]

@@ -2,7 +2,7 @@ namespace eval ::cocmix::feedthrough {
     variable count 30
 }
 
-# the kit's own target for the worst mismatch sample at tt, in dBm
+# worst-sample target in dBm
 proc ::cocmix::feedthrough::target {kit} {
     if {![dict exists $kit targets lo_feedthrough]} {
         error "kits/[dict get $kit name]/kit.tcl sets no own target for lo_feedthrough"
@@ -10,7 +10,7 @@ proc ::cocmix::feedthrough::target {kit} {
     dict get $kit targets lo_feedthrough
 }
 
-# one row's values by sample, from the values.csv that signoff sim leaves
+# values.csv by sample
 proc ::cocmix::feedthrough::samples {text row} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -37,7 +37,7 @@ proc ::cocmix::feedthrough::samples {text row} {
     return $values
 }
 
-# the worst (highest) sample against the target
+# worst sample against target
 proc ::cocmix::feedthrough::judge {values target count} {
     if {[dict size $values] != $count} {
         error "[dict size $values] samples, not $count"

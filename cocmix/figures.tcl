@@ -47,8 +47,7 @@ proc ::cocmix::figures::parse_sim {text bench corner wanted} {
     return [::cocmix::figures::require $figures $wanted "for $bench at $corner"]
 }
 
-# A bandwidth that a bench prints as a lower bound carries a line of its own
-# that names the same figure and value; dict with keys value and bound.
+# lower-bound bandwidths
 proc ::cocmix::figures::bandwidth {text bench name} {
     set value [dict get [::cocmix::figures::parse_print $text [list $name]] $name]
     set pattern "^$bench: $name is a lower bound\\M.* up to (\\S+) MHz\$"

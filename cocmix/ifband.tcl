@@ -1,14 +1,8 @@
 namespace eval ::cocmix::benches {
-    # LO harmonics whose products with the RF tones are checked against the IF bins
+    # LO harmonics checked for images
     variable harmonics {0 2 3 4 5}
 }
 
-# IF bandwidth tones. The spec's IF is the reference tone, and a tone at a
-# quarter of the IF lies well under it. The others lie at one offset above
-# each whole multiple of the IF up to the last one under the LO. A quarter of
-# the IF comes first; where a tone's image about a harmonic of the LO would
-# land on a bin that is read (an LO that is no multiple of the IF), the next
-# offset is tried. The window holds whole periods of a quarter of the IF.
 proc ::cocmix::benches::ifband_plan {spec} {
     set lo [dict get $spec lo_hz]
     set ifHz [dict get $spec if_hz]
@@ -17,6 +11,9 @@ proc ::cocmix::benches::ifband_plan {spec} {
         error "key 'if_hz' is [::cocmix::benches::readable $ifHz], not under the LO of\
             [::cocmix::benches::readable $lo]"
     }
+
+    # the next offset is tried while an image about an LO harmonic lands on a bin
+    # that is read, as it does for an LO that is no multiple of the IF
     foreach fraction {0.25 0 0.5 0.75} {
         set offset [expr {$fraction * $ifHz}]
         set tones [list $quarter $ifHz]
@@ -36,7 +33,7 @@ proc ::cocmix::benches::ifband_plan {spec} {
         error $refusal
     }
 
-    # floor bins, the lowest and highest empty ones on the window's grid
+    # floor bins
     set empty {}
     for {set step 1} {$step * $quarter < $lo} {incr step} {
         set bin [expr {$step * $quarter}]
@@ -67,8 +64,7 @@ proc ::cocmix::benches::ifband_plan {spec} {
         tone_dbm $toneDbm total_dbm $totalDbm pairs $pairs
 }
 
-# Each RF tone also mixes with the other harmonics of the LO; none of those
-# products may fall on a bin that is read.
+# images about LO harmonics
 proc ::cocmix::benches::ifband_products {lo tones bins} {
     variable harmonics
     foreach tone $tones {
@@ -92,7 +88,6 @@ proc ::cocmix::benches::schroeder {index count} {
     format %.6g [expr {fmod($degrees, 360.0)}]
 }
 
-# frozen: each tone at its IF, for the quad held in one state
 proc ::cocmix::benches::ifband_sources {plan frozen} {
     set tones [dict get $plan tones]
     set offset [expr {$frozen ? 0 : [dict get $plan lo]}]
@@ -132,8 +127,6 @@ proc ::cocmix::benches::ifband {spec source plan timing} {
     join $lines \n
 }
 
-# The same tones at their IF through the quad held in one state, as in
-# ifpath, so that the reading of the tones can be set beside the .ac run.
 proc ::cocmix::benches::ifband_frozen {spec source plan timing} {
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
     set gateAmplitude [format %.6g [::cocmix::figures::side_amplitude [dict get $spec lo_dbm]]]
@@ -168,7 +161,6 @@ proc ::cocmix::benches::ifband_levels {plan} {
         [::cocmix::benches::amplitude tone_amp tone_dbm]
 }
 
-# the run, the gain at every tone, the floor, and the -3 dB crossing
 proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
     set tones [dict get $plan tones]
     set count [llength $tones]
@@ -194,7 +186,7 @@ proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
         "let tone_sin = @vrfp1\[sin\]" \
         "let vs_amp = 2*tone_sin\[1\]"
 
-    # gain at every tone, floor at the empty bins
+    # tone gains and floor
     set index 0
     foreach tone $tones {
         incr index
@@ -229,7 +221,7 @@ proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
     }
     lappend lines "print gain_ref_db floor_dbm floor_margin_db" ""
 
-    # first fall of 3 dB above the reference, interpolated in dB
+    # -3 dB crossing
     lappend lines "* first tone above $referenceMhz MHz whose gain lies 3 dB or more under the gain at $referenceMhz MHz," \
         "* the crossing interpolated in dB from the tone before it" \
         "let found = 0" \
@@ -268,9 +260,6 @@ proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
     lappend lines {*}[::cocmix::benches::control_end]
 }
 
-# The IF path alone in .ac: the LO port held at a DC difference equal to the
-# LO's gate amplitude, so that one switch of each pair conducts, and a
-# differential test current into the core's IF nodes.
 proc ::cocmix::benches::ifpath {spec source} {
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
     set ifHz [::cocmix::benches::exponent [dict get $spec if_hz]]
@@ -339,8 +328,6 @@ proc ::cocmix::benches::lo_frozen {} {
         "ifreeze lon lop dc 1m"
 }
 
-# the freeze current that gives the gates the wanted difference, from a first
-# operating point at 1 mA
 proc ::cocmix::benches::freeze {gateAmplitude} {
     list "op" \
         "let per_amp = (v(lop) - v(lon))/1e-3" \

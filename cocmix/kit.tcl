@@ -31,7 +31,7 @@ proc ::cocmix::kit::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# tables of one kind ([[corner]], [[spec]]) in the locked limits
+# [[corner]] or [[spec]] tables
 proc ::cocmix::kit::tables {kit kind} {
     set file [file join [dict get $kit root] [dict get $kit limits]]
     if {![file exists $file]} {
@@ -79,7 +79,7 @@ proc ::cocmix::kit::corners {kit} {
     return $corners
 }
 
-# the specification's rows by name, each with its unit and bounds
+# spec rows by name
 proc ::cocmix::kit::rows {kit} {
     set rows [dict create]
     foreach row [::cocmix::kit::tables $kit spec] {

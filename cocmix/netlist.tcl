@@ -100,8 +100,7 @@ proc ::cocmix::netlist::devices {sizes} {
     return $devices
 }
 
-# A count in the sizes is written as NAMEA, NAMEB ... and never as m=, which
-# ngspice can drop.
+# a count is written as NAMEA, NAMEB ... and never as m=, which ngspice can drop
 proc ::cocmix::netlist::instances {sizes name} {
     if {![dict exists $sizes $name]} {
         error "the sizes have no entry for $name"

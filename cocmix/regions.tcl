@@ -180,8 +180,8 @@ proc ::cocmix::regions::deck {kit sizes spec} {
     join $deck \n
 }
 
-# Each measure gets a name of its own, because meas prints its window on
-# the same line.
+# each measure gets a name of its own, because meas prints its window on the
+# same line
 proc ::cocmix::regions::measures {devices roles measures stop} {
     set lines {}
     foreach device $devices {

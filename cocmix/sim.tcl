@@ -1,5 +1,5 @@
 namespace eval ::cocmix::sim {
-    # figure, predicted key, scale to the figure's unit (1e-6: Hz to MHz), tolerance
+    # figure, key, scale, kind, tolerance
     variable compared {
         gain_db gain_db 1 dB 1.5
         supply_ma supply_ma 1 percent 15
@@ -7,13 +7,12 @@ namespace eval ::cocmix::sim {
         p1db_dbm p1db_typical_dbm 1 dB 1.5
         bw_mhz if_bandwidth 1e-6 percent 15
     }
-    # the transient bandwidths against the .ac run of the IF path
+    # transient against .ac bandwidths
     variable agreed {
         bw_mhz path_bw_mhz percent 15
         frozen_bw_mhz path_bw_mhz percent 5
     }
-    # testbenches run at tt, the line that a finished run prints, and the
-    # figures read from it
+    # bench, end mark, figures
     variable runs {
         conversion "gain_db =" {gain_db supply_ma}
         twotone "iip3_dbm =" {iip3_dbm}
@@ -22,7 +21,6 @@ namespace eval ::cocmix::sim {
         ifband_frozen "frozen_bw_mhz =" {frozen_bw_mhz}
         ifpath "gate_rise_db =" {path_bw_mhz core_bw_mhz gate_rise_db}
     }
-    # figures that a bench may print as a lower bound
     variable bounded {bw_mhz frozen_bw_mhz}
 }
 
@@ -58,14 +56,12 @@ proc ::cocmix::sim::main {root arguments} {
     }
 }
 
-# one folder a spec and digest, so that runs of different specs share no file
 proc ::cocmix::sim::folder {kit name digest} {
     file join [dict get $kit root] build sim [dict get $kit name] \
         [file rootname [file tail $name]]-[string range $digest 0 11]
 }
 
-# A second run of the same spec is refused while the first one lives. A lock
-# left by a killed run names a process that is gone, and is taken over.
+# a lock naming a process that is gone comes from a killed run and is taken over
 proc ::cocmix::sim::claim {folder name shown} {
     file mkdir $folder
     set lock [file join $folder lock]
@@ -101,8 +97,7 @@ proc ::cocmix::sim::running {process} {
     string match *cocmix* $command
 }
 
-# testbenches of the spec side by side; the simulated figures and which of
-# them are lower bounds
+# benches side by side
 proc ::cocmix::sim::run_benches {kit folder decks netlist temp vdd} {
     variable runs
     variable bounded
@@ -120,7 +115,7 @@ proc ::cocmix::sim::run_benches {kit folder decks netlist temp vdd} {
             continue
         }
 
-        # the bench's notes, less the level-by-level and tone-by-tone lines
+        # notes without per-step lines
         foreach line [regexp -all -inline -line "^$bench: (?!\\S+ dBm in|\\S+ MHz IF).*\$" $output] {
             puts $line
         }
@@ -143,8 +138,7 @@ proc ::cocmix::sim::show_path {spec simulated} {
         [::cocmix::benches::readable [dict get $spec rf_hz]] [dict get $simulated path_bw_mhz]]
 }
 
-# Each row is printed. A miss is excused only by a row of signoff/pending
-# measured on this spec, and a listed row that is met is a fault of the list.
+# rows against signoff/pending
 proc ::cocmix::sim::judge_rows {kit rows listed} {
     set unlisted {}
     foreach row $rows {
@@ -215,8 +209,6 @@ proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
     ::cocmix::sim::finish_deck [::cocmix::sim::start_deck $kit $folder $deck $netlist $temp $vdd] $mark
 }
 
-# ngspice started on a deck at tt, in the background; the run is the folder
-# and the pipe that finish_deck waits on
 proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} {
@@ -230,8 +222,8 @@ proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
     list $folder [::cocmix::tables::spawn $folder]
 }
 
-# The log must hold the last printed mark, because ngspice can exit 0 after a
-# failed analysis.
+# the log must hold the last printed mark, because ngspice can exit 0 after a
+# failed analysis
 proc ::cocmix::sim::finish_deck {run mark} {
     lassign $run folder pipe
     read $pipe
@@ -246,7 +238,6 @@ proc ::cocmix::sim::finish_deck {run mark} {
     return $output
 }
 
-# bounds: figures that were printed as lower bounds, which are never met
 proc ::cocmix::sim::compare {design simulated {bounds {}}} {
     variable compared
     set rows {}
@@ -263,8 +254,6 @@ proc ::cocmix::sim::compare {design simulated {bounds {}}} {
     return $rows
 }
 
-# The second simulations of the bandwidth; a row's figure names the
-# transient figure and ends in 'ac'.
 proc ::cocmix::sim::agree {simulated {bounds {}}} {
     variable agreed
     set rows {}
@@ -300,9 +289,7 @@ proc ::cocmix::sim::row {figure expected simulated bounds kind tolerance} {
     list $figure [format %.4g $expected] [format %.4g $value] [format %.3g $difference] "$tolerance $kind" $verdict
 }
 
-# The keys of the prediction, agreement and region rows of signoff/pending
-# that were measured on this spec. Such a row's reason starts with the spec's
-# path and the first 12 digits of its sha256.
+# pending rows of this spec
 proc ::cocmix::sim::listed {file name digest} {
     if {![file exists $file]} {
         error "$file is missing"

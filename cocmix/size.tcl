@@ -141,8 +141,7 @@ proc ::cocmix::size::switch_pair {table design loAmplitude} {
         switching [expr {$fundamental / (4 / $pi)}]
 }
 
-# The common source of a switch pair on one V-I device solves
-# W_sw (id(VG1 - VS) + id(VG2 - VS)) = W_vi id_vi(VGS_rf, VS).
+# the common source solves W_sw (id(VG1 - VS) + id(VG2 - VS)) = W_vi id_vi(VGS_rf, VS)
 proc ::cocmix::size::common_source {table design gate1 gate2 gateRf high steps} {
     set test [list ::cocmix::size::switches_carry_more $table $design $gate1 $gate2 $gateRf]
     set source [expr {[tcl::mathop::+ {*}[::cocmix::size::bisect 0.01 $high $steps $test]] / 2.0}]
@@ -165,7 +164,7 @@ proc ::cocmix::size::pair_currents {table design gate1 gate2 gateRf source} {
     list $i1 $i2 $iv
 }
 
-# The triode current is taken as linear in VDS below the lowest tabled VDS.
+# the triode current is taken as linear in VDS below the lowest tabled VDS
 proc ::cocmix::size::vi_density {table length vds vgs} {
     set lowest [lindex [dict get $table grid vds] 0]
     if {$vds < $lowest} {
@@ -180,7 +179,7 @@ proc ::cocmix::size::switch_current {table length vsb vds vgs width} {
     set lowest [lindex [dict get $table curves [list [expr {double($length)}] 0.0 [lindex $curve 0]]] 0 0]
     if {$vgs < $lowest} {
         set atLowest [::cocmix::tables::lookup $table id_w $length $vsb $vds $lowest]
-        # The switch is off below the table, so a slope of 90 mV a decade stands in.
+        # the switch is off below the table, so a slope of 90 mV a decade stands in
         return [expr {$width * $atLowest * pow(10, ($vgs - $lowest) / 0.09)}]
     }
     expr {$width * [::cocmix::tables::lookup $table id_w $length $vsb $vds $vgs]}
@@ -228,7 +227,6 @@ proc ::cocmix::size::stage {line corner} {
     variable stage [list $line $corner]
 }
 
-# steps of doc/sizing.rst
 proc ::cocmix::size::steps {kit spec} {
     set typical [dict create process tt temp [::cocmix::size::typical_temp $spec] \
         vdd [dict get $spec supply nominal]]
@@ -494,8 +492,7 @@ proc ::cocmix::size::linearity {kit tt design} {
     return $design
 }
 
-# RF input at which the IF output trough from an output DC level reaches the
-# sink VDSAT
+# RF level at sink clipping
 proc ::cocmix::size::clip_dbm {kit design output} {
     set clipping [expr {$output - [::cocmix::size::budget $kit sink_vdsat]}]
     ::cocmix::size::source_dbm [expr {2 * 2 * $clipping / ([dict get $design follower_gain] \
@@ -513,8 +510,8 @@ proc ::cocmix::size::typical_figures {kit tt design} {
     dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
     set bias [expr {[::cocmix::size::budget $kit reference_current] * [::cocmix::size::budget $kit reference_branches]}]
 
-    # The sink current is scaled by its VDS, because the sinks copy the mirror
-    # at a higher VDS and channel-length modulation adds current.
+    # the sink current is scaled by its VDS, because the sinks copy the mirror at
+    # a higher VDS and channel-length modulation adds current
     set followerCurrent [::cocmix::size::budget $kit follower_current]
     set sinkLength [dict get $design sink_length]
     set sinkVgs [dict get $design sink_vgs]
@@ -525,7 +522,7 @@ proc ::cocmix::size::typical_figures {kit tt design} {
     dict set design output_dc $output
     dict set design sink_current $sinkCurrent
 
-    # P1dB at the typical corner alone, which cocmix sim compares
+    # typical P1dB for cocmix sim
     dict set design p1db_typical_dbm [expr {min([dict get $design p1db_vi_dbm], \
         [::cocmix::size::clip_dbm $kit $design $output])}]
     dict set design supply_ma [expr {1e3 * (2 * [dict get $design core_current_lo] + 2 * $sinkCurrent + $bias)}]
@@ -571,8 +568,8 @@ proc ::cocmix::size::vdsat_below {table length vds target vgs} {
     expr {[::cocmix::tables::lookup $table vdsat $length 0 $vds $vgs] < $target}
 }
 
-# The gate steps span several VGS grid points, because the interpolated
-# table has no smooth third derivative.
+# the gate steps span several VGS grid points, because the interpolated table
+# has no smooth third derivative
 proc ::cocmix::size::vi_polynomial {table design} {
     set samples {}
     foreach step {0.05 0.1} {
@@ -593,10 +590,9 @@ proc ::cocmix::size::vi_current {table design step} {
     lindex [::cocmix::size::common_source $table $design $vbLo $vbLo $gate 0.6 50] 3
 }
 
-# The large-signal fundamental is searched, because the triode device does not
-# follow the pure cubic that puts P1dB 9.6 dB under IIP3. Its linear part is
-# fitted at 50 and 100 mV, as for IIP3, because a smaller amplitude reads the
-# slope of one VGS grid segment.
+# the large-signal fundamental is searched, because the triode device does not
+# follow the pure cubic that puts P1dB 9.6 dB under IIP3. the linear part is
+# fitted at 50 and 100 mV, since a smaller step reads one VGS grid segment
 proc ::cocmix::size::vi_compression {table design} {
     variable fitSteps
     set test [list ::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design]]
@@ -624,8 +620,8 @@ proc ::cocmix::size::uncompressed {table design linear amplitude} {
     expr {20 * log10($ratio) > -1}
 }
 
-# Half an LO period is enough, because the other half swaps the switches.
-# The LO and RF phases are taken as independent.
+# half an LO period is enough, because the other half swaps the switches; the
+# LO and RF phases are taken as independent
 proc ::cocmix::size::conversion_current {table design amplitude} {
     variable pi
     set count 8

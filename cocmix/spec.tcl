@@ -30,7 +30,7 @@ namespace eval ::cocmix::spec {
 
     variable limitKeys {min max unit stretch samples}
 
-    # rows whose lower bound sets a testbench level
+    # rows that set bench levels
     variable benchBounds {
         p1db "the top level of the compression testbench and the RF level of the headroom testbench"
         conversion_gain "the gain under which the IF bandwidth testbenches void their figure"
@@ -38,7 +38,7 @@ namespace eval ::cocmix::spec {
 
     variable ifTolerance 1.0
 
-    # file subcommands a spec may use, all on names only
+    # name-only file subcommands
     variable nameCommands {dirname join tail rootname extension split normalize}
 }
 
@@ -62,9 +62,8 @@ proc ::cocmix::spec::load {root path} {
     return $spec
 }
 
-# A spec runs in a safe interpreter, so that it sees no variable of the
-# caller and cannot exit. Its dict create refuses a key given twice, which
-# the real one would keep silently.
+# the safe interpreter's dict create refuses a key given twice, which the real
+# one would keep silently
 proc ::cocmix::spec::evaluate {path file} {
     set interp [interp create -safe]
     try {
@@ -120,8 +119,8 @@ proc ::cocmix::spec::strict_create {args} {
     dict create {*}$args
 }
 
-# The line of a failure. Tcl gives the first line of the failing command, so a
-# key named by the error is looked for in the lines that the command spans.
+# a failing command is reported at its first line, so the key named by the
+# error is looked for in the lines that the command spans
 proc ::cocmix::spec::where {file options} {
     if {![regexp {\(file "([^"]*)" line (\d+)\)} [dict get $options -errorinfo] -> source line]} {
         return ""
@@ -171,12 +170,11 @@ proc ::cocmix::spec::check {root spec} {
     ::cocmix::spec::check_supply $kit $spec
     ::cocmix::spec::check_limits [dict get $spec limits] [::cocmix::kit::rows $kit] [dict get $kit limits]
 
-    # every refusal of the testbench writer, before anything is written
+    # testbench refusals
     ::cocmix::benches::decks $kit $spec ""
     return $spec
 }
 
-# physical ranges, temperature order and IF
 proc ::cocmix::spec::check_ranges {spec} {
     variable ranges
     variable ifTolerance
@@ -210,8 +208,7 @@ proc ::cocmix::spec::check_ranges {spec} {
     }
 }
 
-# The high supply must lie within the core devices' rating, or within the
-# highest supply of the locked corners where that is higher.
+# high supply against rating
 proc ::cocmix::spec::check_supply {kit spec} {
     set nominal [dict get $spec supply nominal]
     set tolerance [dict get $spec supply tolerance]
@@ -232,7 +229,7 @@ proc ::cocmix::spec::check_supply {kit spec} {
     }
 }
 
-# a dict whose keys are each given once
+# dict with unique keys
 proc ::cocmix::spec::pairs {value where} {
     if {[catch {dict size $value} size] || $size == 0} {
         return 0
@@ -266,7 +263,6 @@ proc ::cocmix::spec::require_keys {value parent wanted} {
     }
 }
 
-# rows: the specification's rows from the kit's locked limits, by name
 proc ::cocmix::spec::check_limits {limits rows file} {
     variable limitKeys
     variable benchBounds
@@ -329,9 +325,7 @@ proc ::cocmix::spec::check_limits {limits rows file} {
     }
 }
 
-# A command's leading name (SPEC or KIT) and its options as a dict. options
-# holds {name.arg default description} lists. A usage error carries the
-# error code {COCMIX USAGE usage}, and -help the code {COCMIX HELP}.
+# leading name and options
 proc ::cocmix::spec::arguments {arguments options usage} {
     set help [::cocmix::spec::help $options $usage]
     set name [lindex $arguments 0]
@@ -377,14 +371,14 @@ proc ::cocmix::spec::usage {message usage} {
     return -code error -errorcode [list COCMIX USAGE $usage] $message
 }
 
-# the checked spec, its path inside the project and its kit
+# spec, path and kit
 proc ::cocmix::spec::load_with_kit {root path} {
     set spec [::cocmix::spec::load $root $path]
     list $spec [::cocmix::spec::relative $root $path] [::cocmix::kit::load $root [dict get $spec kit]]
 }
 
-# Paths inside the project are given relative to it, so that a title line does
-# not depend on the folder a command was started from.
+# paths are made relative to the project so that a title line does not depend
+# on the folder a command runs from
 proc ::cocmix::spec::relative {root path} {
     set file [file normalize $path]
     set prefix [file normalize $root]/
@@ -394,9 +388,8 @@ proc ::cocmix::spec::relative {root path} {
     return $file
 }
 
-# The shipped spec of a kit is specs/KIT.tcl. Its outputs go to build/KIT,
-# the committed design/ and benches/; every other spec's go to
-# build/KIT/NAME, so that a trial never overwrites what sign-off judges.
+# a trial spec writes under build/KIT/NAME so that it never overwrites what
+# sign-off judges
 proc ::cocmix::spec::shipped {kit name} {
     expr {$name eq "specs/[dict get $kit name].tcl"}
 }
@@ -409,8 +402,6 @@ proc ::cocmix::spec::home {kit name} {
     file join $folder [file rootname [file tail $name]]
 }
 
-# The keys in which a spec differs from its kit's shipped spec, as
-# "'key' = value (shipped value)", which is what a trial's refusal names.
 proc ::cocmix::spec::differences {kit spec} {
     set path [file join [dict get $kit root] specs [dict get $kit name].tcl]
     if {[catch {::cocmix::spec::load [dict get $kit root] $path} shipped]} {

@@ -188,18 +188,16 @@ proc ::cocmix::tables::write_run {kit folder deck} {
     puts $handle $deck
     close $handle
 
-    # Each run is held to one thread, because ngspice otherwise evaluates models
-    # on several, and two such runs on two cores took 40 s where one thread each
-    # took 0.3 s.
+    # each run is held to one thread, because ngspice otherwise spreads the model
+    # evaluation over several and runs side by side slow each other down badly
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"
     puts $handle [string map [list {$PDK_ROOT} [::cocmix::kit::pdk_root]] [dict get $kit spiceinit]]
     close $handle
 }
 
-# ngspice on a run folder's deck, in the background. setpriv has the kernel
-# kill it when the calling process ends, so that a killed command leaves no
-# run behind.
+# setpriv has the kernel kill ngspice when the calling process ends, so that a
+# killed command leaves no run behind
 proc ::cocmix::tables::spawn {folder} {
     set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
     open |[list setpriv --pdeathsig KILL sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder] r
@@ -307,8 +305,8 @@ proc ::cocmix::tables::finish {channel folder} {
     incr finished
 }
 
-# A run counts only when it reaches its last echo, because ngspice can exit 0
-# after a failed analysis.
+# a run counts only when it reaches its last echo, because ngspice can exit 0
+# after a failed analysis
 proc ::cocmix::tables::completed {folder} {
     set log [file join $folder run.log]
     if {![file exists $log]} {
@@ -424,8 +422,6 @@ proc ::cocmix::tables::resistor_rows {kit folder res temp} {
 }
 
 # checked table lines
-# rows of a table as lists of fields; numeric names the columns that must
-# hold numbers
 proc ::cocmix::tables::read_rows {file kind columns numeric} {
     if {![file exists $file]} {
         error "$kind table $file is missing"
@@ -488,8 +484,8 @@ proc ::cocmix::tables::read_device {file} {
         fields [lrange $columns 4 end]]
 }
 
-# The drain current density and gds/ID are interpolated as logs, because both
-# are convex.
+# the drain current density and gds/ID are interpolated as logs, because both
+# are convex
 proc ::cocmix::tables::lookup {table field length vsb vds vgs} {
     set index [lsearch -exact [dict get $table fields] $field]
     if {$index < 0} {
@@ -527,8 +523,8 @@ proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
         error "[string toupper $name] [format %.6g $value] $unit is past the table [file tail [dict get $table file]] ([lindex $points 0] to [lindex $points end] $unit)"
     }
 
-    # Lengths are taken only as tabled, because the drain current interpolated
-    # between two tabled lengths is off by several percent.
+    # lengths are taken only as tabled, because the drain current interpolated
+    # between two tabled lengths is off by several percent
     if {$axis == 0 || [llength $points] == 1} {
         foreach grid $points {
             if {abs($grid - $value) < 1e-9} {

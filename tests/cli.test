@@ -1,4 +1,3 @@
-# the exit status and the output of one command
 proc cocmixFrom {folder args} {
     set here [pwd]
     cd $folder
@@ -36,7 +35,7 @@ test cli-help-1 {cocmix help prints the usage and exits 0} -body {
     list $status [string match "usage: cocmix spec SPEC*cocmix COMMAND -help" $output]
 } -result {0 1}
 
-# every command, its leading argument and one of its refusals
+# command, argument, refusal
 set ::commandCases {
     spec    specs/sky130A.tcl tests/cases/spec_nokit.tcl
     size    specs/sky130A.tcl tests/cases/spec_nokit.tcl

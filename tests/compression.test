@@ -10,11 +10,9 @@ proc compressionFigures {name parameters} {
     ::cocmix::figures::parse_print [compressionOutput $name $parameters] {p1db_dbm gain_ref_db expansion_db}
 }
 
-# The stand-in's y = x + a3 x^3 + a5 x^5 passes a tone of amplitude A at
-# A (1 + 3/4 a3 A^2 + 5/8 a5 A^4), so its gain against the small-signal gain
-# at -30 dBm is this factor over its value there. The 1 dB point is the first
-# level, going up from -30 dBm in 0.01 dB steps, where that ratio falls to
-# 10^(-1/20), then bisected to 1e-6 dB.
+# the stand-in's y = x + a3 x^3 + a5 x^5 passes a tone of amplitude A at
+# A (1 + 3/4 a3 A^2 + 5/8 a5 A^4), so its gain against the gain at -30 dBm is
+# that factor over its value there
 proc handGainFactor {dbm a3 a5} {
     set square [expr {8 * 100 * 1e-3 * pow(10, $dbm / 10.0)}]
     expr {1 + 0.75 * $a3 * $square + 0.625 * $a5 * $square * $square}
@@ -68,9 +66,8 @@ test compression-expansion-1 {gain that first rises 1.5 dB is read at its 1 dB f
         [::cocmix::figures::within_db [dict get $figures p1db_dbm] [handP1dbDbm $a3 $a5] 0.2]
 } -result {1 -4.0 1}
 
-# The stand-in stops converging where |x| exceeds 0.38 V, which lies between
-# the -9 dBm step that brackets the crossing (0.317 V) and the -6 dBm step
-# (0.448 V) that a deck running a fixed list of levels would reach.
+# the stand-in stops converging where |x| exceeds 0.38 V, between the -9 dBm
+# step that brackets the crossing (0.317 V) and the -6 dBm step (0.448 V)
 test compression-late-failure-1 {a stand-in that fails above the bracketing step still gives its figure} -body {
     set output [compressionOutput late_failure [dict create standin_a3 $::cubic standin_limit 0.38]]
     set figures [::cocmix::figures::parse_print $output p1db_dbm]
@@ -78,8 +75,8 @@ test compression-late-failure-1 {a stand-in that fails above the bracketing step
         [::cocmix::figures::within_db [dict get $figures p1db_dbm] [handP1dbDbm $::cubic 0] 0.2]
 } -result {0 1}
 
-# With a knee 2.6 dB higher the -6 dBm step is the first below -1 dB, and
-# there the stand-in fails, so nothing is bracketed.
+# with a knee 2.6 dB higher the -6 dBm step is the first below -1 dB, and there
+# the stand-in fails, so nothing is bracketed
 test compression-early-failure-1 {a failed run before the crossing is bracketed prints a failed line and no figure} -body {
     set output [compressionOutput early_failure [dict create standin_a3 [expr {$::cubic * pow(10, -0.26)}] standin_limit 0.38] 1]
     list [regexp -line {^compression: FAILED, the run at -6 dBm stopped} $output] \

@@ -7,8 +7,8 @@ proc feedthroughFigures {name parameters} {
         feedthrough_standin.spice] {lo_if_dbm lo2_if_dbm floor_dbm}
 }
 
-# A differential amplitude A behind the two 1 nH bond wires reaches the
-# 100 ohm load as A * 100 / |100 + j w 2 nH|, and A^2/(2 * 100 ohm) of power.
+# a differential amplitude A behind the two 1 nH bond wires reaches the 100 ohm
+# load as A * 100 / |100 + j w 2 nH|, and A^2/(2 * 100 ohm) of power
 proc handLoadDbm {amplitude hertz} {
     set reactance [expr {2 * acos(-1) * $hertz * 2e-9}]
     set atLoad [expr {$amplitude * 100 / sqrt(1e4 + $reactance ** 2)}]
@@ -22,7 +22,7 @@ test feedthrough-hand-1 {a 1 mV LO tone reads its hand power at the load within 
         [::cocmix::figures::within_db [dict get $figures lo2_if_dbm] [handLoadDbm 2e-3 4.6e9] 0.05]
 } -result {1 1}
 
-# the LO bin and not its neighbours, larger or smaller
+# LO bin against neighbours
 test feedthrough-bin-1 {a larger tone in the bin above leaves the LO figure alone and sets the floor} -body {
     set figures [feedthroughFigures above_larger {standin_lo 1e-3 standin_above 3e-3}]
     list [::cocmix::figures::within_db [dict get $figures lo_if_dbm] [handLoadDbm 1e-3 2.3e9] 0.05] \

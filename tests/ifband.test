@@ -12,8 +12,8 @@ proc ifbandFigures {name parameters} {
         [::cocmix::figures::bandwidth $output ifband bw_mhz]
 }
 
-# The stand-in's response is its RC pole times the two 1 nH IF bond wires
-# into 100 ohm, as a power gain in dB, and relative to 100 MHz.
+# the stand-in's power gain is its RC pole times the two 1 nH IF bond wires
+# into 100 ohm
 proc standinGainDb {hertz pole} {
     set reactance [expr {2 * acos(-1) * $hertz * 2e-9}]
     expr {10 * log10(1.0 / (1 + ($hertz / $pole) ** 2) * 1e4 / (1e4 + $reactance ** 2))}
@@ -23,7 +23,7 @@ proc standinRelativeDb {hertz pole} {
     expr {[standinGainDb $hertz $pole] - [standinGainDb 100e6 $pole]}
 }
 
-# the frequency where the gain falls 3 dB, by bisection
+# hand -3 dB crossing
 proc handCrossingMhz {pole} {
     set low 100e6
     set high 100e9
@@ -38,7 +38,6 @@ proc handCrossingMhz {pole} {
     expr {$low / 1e6}
 }
 
-# the pole that puts the crossing at a wanted frequency
 proc poleFor {crossingMhz} {
     set low 100e6
     set high 100e9
@@ -82,7 +81,7 @@ test ifband-plan-3 {tones 20 dB under an RF level of -10 dBm are lowered to keep
     list [dict get $plan tone_dbm] [expr {[dict get $plan total_dbm] <= -32}]
 } -result {-46.0 1}
 
-# the crossing against the hand figure
+# crossing against hand figure
 test ifband-hand-1 {a 1 GHz pole reads its hand crossing within 0.5 %} -body {
     set figures [ifbandFigures pole_1ghz {standin_pole_hz 1e9}]
     set hand [handCrossingMhz 1e9]
@@ -96,7 +95,7 @@ test ifband-hand-2 {a 400 MHz pole reads its hand crossing within 0.5 %} -body {
     ::cocmix::figures::within_percent [dict get $figures value] [handCrossingMhz 4e8] 0.5
 } -result 1
 
-# just inside and just outside the top tone
+# around the top tone
 test ifband-top-1 {a crossing at 2200 MHz, under the 2225 MHz top tone, gives a figure} -body {
     set figures [ifbandFigures inside [list standin_pole_hz [poleFor 2200]]]
     list [dict get $figures bound] [::cocmix::figures::within_percent [dict get $figures value] 2200 0.5]
@@ -112,7 +111,7 @@ test ifband-top-3 {a flat response gives the top as a bound} -body {
     dict get [ifbandFigures flat {standin_pole_hz 1e13}] bound
 } -result 1
 
-# floor margin just past its 20 dB
+# floor margin near 20 dB
 proc floorAmplitude {marginDb} {
     set tone [expr {sqrt(8 * 100 * 1e-3 * pow(10, -50 / 10.0)) / 2}]
     set weakest [expr {$tone * pow(10, [standinGainDb 2225e6 1e13] / 20.0)}]
@@ -130,7 +129,7 @@ test ifband-floor-2 {a tone 20.2 dB over the floor gives the figure} -body {
     list [regexp -line {void} $output] [format %.1f [dict get [::cocmix::figures::parse_print $output floor_margin_db] floor_margin_db]]
 } -result {0 20.2}
 
-# gain at 100 MHz just past 20 dB under the -4 dB conversion gain limit
+# dead path near -24 dB
 proc standinGainFor {gainDb pole} {
     format %.10g [expr {pow(10, ($gainDb - [standinGainDb 100e6 $pole]) / 20.0)}]
 }
@@ -170,7 +169,7 @@ test ifband-dead-4 {a spec without a conversion gain minimum is refused by the d
     }
 } -result {1 1}
 
-# the own reader of the figure
+# bandwidth reader
 set ::crossed "ifband: 100 MHz IF, gain 3.4 dB\nbw_mhz = 1.327864e+03\n"
 set ::bounded "ifband: bw_mhz is a lower bound, the gain stays within 3 dB of its 100 MHz value up to 2225 MHz\nbw_mhz = 2.225000e+03\n"
 

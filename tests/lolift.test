@@ -4,11 +4,9 @@ test lolift-hand-1 {terminated LO swing on a quad gate is the hand value within 
     set ::loliftFigures [::cocmix::figures::parse_sim $output lolift tt \
         {lo_gate_amp lo_gate_amp_open lift_mean lift_mean_open}]
 
-    # The source gives 0.3594 V a side open-circuit (-1.9 dBm available from
-    # 100 ohm). The 100 ohm termination puts 50 ohm a side against the 50 ohm
-    # source, and the 1 nH bond wire adds 14.5 ohm of reactance at 2.3 GHz,
-    # so a gate sees 0.3594 * 50 / |100 + j14.5| = 0.1778 V. With the termination
-    # opened a gate sees about the open-circuit amplitude, twice as much.
+    # -1.9 dBm from 100 ohm is 0.3594 V a side open-circuit; the termination's
+    # 50 ohm a side, the 50 ohm source and 14.5 ohm of bond wire at 2.3 GHz leave
+    # a gate 0.3594 * 50 / |100 + j14.5| = 0.1778 V, and about twice that opened
     ::cocmix::figures::within_percent [dict get $::loliftFigures lo_gate_amp] 0.1778 5
 } -result 1
 

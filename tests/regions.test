@@ -4,7 +4,7 @@ proc regionSizes {{extra {}}} {
         dict for {group members} [dict get $body groups] {
             foreach {name kind pins role} $members {
                 if {$kind ne "cell"} {
-                    # Any size serves, because the judge reads only names, roles and counts.
+                    # any size serves, because the judge reads only names, roles and counts
                     dict set sizes $name {w 1 l 1}
                 }
             }
@@ -13,8 +13,8 @@ proc regionSizes {{extra {}}} {
     dict merge $sizes $extra
 }
 
-# The "name = value" lines are taken as they stand, so that a garbled value
-# reaches the judge.
+# the "name = value" lines are taken as they stand, so that a garbled value
+# reaches the judge
 proc caseFigures {name} {
     set handle [open [file join $::root tests cases $name]]
     set lines [split [read $handle] \n]
@@ -28,8 +28,8 @@ proc caseFigures {name} {
     return $figures
 }
 
-# The synthetic figures of tests/cases/regions_tt.txt meet every rule by 75 mV
-# or more, and each case moves one figure to 1 mV either side of a limit.
+# the figures of tests/cases/regions_tt.txt meet every rule by 75 mV or more,
+# and each case moves one figure to 1 mV either side of a limit
 proc judgeWith {changes {sizes {}}} {
     if {$sizes eq ""} {
         set sizes [regionSizes]

@@ -15,8 +15,8 @@ proc ownConversion {kitName {changes {}}} {
     ::cocmix::figures::parse_print $output {gain_db supply_ma}
 }
 
-# the own runs of cocmix sim and the region check load the kit as sign-off
-# does; on SKY130 they read 0.30 dB low before the kit's hsa mode was set
+# the own runs must load the kit's spiceinit as sign-off does, because without
+# its hsa mode the SKY130 gain reads low
 foreach {kitName config} {sky130A mixer_sky130.toml ihp-sg13g2 mixer_sg13g2.toml} {
     test sim-second-$kitName "the own conversion run agrees with signoff sim at tt on $kitName" -body {
         set theirs [signoffConversion $kitName $config]
@@ -97,7 +97,7 @@ test sim-compare-9 {a bandwidth printed as a lower bound is never met, even at t
     list [verdict bw_mhz 1000 {bw_mhz 1}] [verdict bw_mhz 1000 {bw_mhz 0}]
 } -result {bound met}
 
-# the transient bandwidths against the .ac run
+# transient against .ac
 set ::bandwidths {bw_mhz 1000.0 frozen_bw_mhz 1000.0 path_bw_mhz 1000.0}
 
 proc agreement {figure value {bounds {}}} {
@@ -125,7 +125,7 @@ test sim-agree-5 {the rows name the transient figure and the .ac run} -body {
     lmap row [::cocmix::sim::agree $::bandwidths] {lindex $row 0}
 } -result {{bw_mhz ac} {frozen_bw_mhz ac}}
 
-# the rows of signoff/pending that excuse a miss
+# signoff/pending rows
 
 proc pendingFile {name text} {
     file mkdir [file join $::root build tests]
@@ -221,7 +221,7 @@ test sim-judge-3 {a region rule that misses is returned unless listed; a listed 
 } -output "*worst margin -20.0 mV, XM5 triode*MISS XM5 triode, margin -20.0 mV*miss, listed XM7 saturation, margin -1.0 mV*" \
     -match glob -result {cocmix:regions:sky130A:XM5:triode {cocmix:regions:sky130A:XM9:saturation (listed, but met)}}
 
-# run folders, the lock and the table
+# run folders, lock and table
 
 test sim-folder-1 {two specs, or one spec with two digests, get two folders} -body {
     set a [::cocmix::sim::folder $::kitSky specs/sky130A.tcl $::digestA]
@@ -320,10 +320,8 @@ proc finishSim {pipe} {
     list $status $output
 }
 
-# The shipped spec and a trial spec whose temperature range starts at 30.5 C
-# run side by side. The trial's typical point moves off 27 C, its IIP3 row is
-# not listed for it, and it fails with the key named; the shipped run is not
-# touched by it.
+# the trial's range starts at 30.5 C, which moves its typical point off 27 C,
+# and signoff/pending lists no IIP3 row for it, so only the trial fails
 test sim-side-1 {the shipped spec and a trial spec run side by side, each in its own folder} -body {
     set case [file join $::root tests cases spec_warm_range.tcl]
     exec tclsh [file join $::root bin cocmix] size $case 2>@1
@@ -342,7 +340,6 @@ test sim-side-1 {the shipped spec and a trial spec run side by side, each in its
         [llength [simFolders sky130A spec_warm_range]]
 } -result {0 1 1 1 1 1 1}
 
-# ngspice processes whose working folder lies under a run folder
 proc ngspiceUnder {folder} {
     set found {}
     foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {

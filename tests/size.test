@@ -1,8 +1,7 @@
 source [file join $::root tests sizes.tcl]
 
-# A case spec sizes into build/sky130A/CASE/ and leaves the shipped sizes
-# alone; they are still put back afterwards, so that a sizer that wrote the
-# shipped path by mistake cannot spoil the tests after it.
+# the shipped sizes are put back even though a case sizes into its own folder,
+# so that a sizer that wrote the shipped path by mistake spoils no later test
 proc sizeCase {case} {
     set saved [sizesPath].saved
     file copy -force [sizesPath] $saved
@@ -221,8 +220,8 @@ test size-refuse-3 {a missing budget line is named} -body {
     ::cocmix::size::design $short $spec
 } -returnCodes error -match glob -result "*no budget line 'core_gain'*"
 
-# An overdrive of 0.25 V was refused while the common-source bisection probed
-# VDS under the table. Its quiescent VDS is 0.092 V, inside the table.
+# an overdrive of 0.25 V leaves a quiescent VDS of 0.092 V, inside the table,
+# so only a common-source bisection that probes under the table refuses it
 test size-refuse-4 {an overdrive of 0.25 V sizes, with its quiescent VDS inside the table} -body {
     set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.25]]
     set lowDesign [::cocmix::size::design $low $spec]

@@ -2,10 +2,8 @@ proc sizesPath {} {
     file join $::root build sky130A sizes.tcl
 }
 
-# A trial spec writes its sizes under build/sky130A/spec_trial_level/ and
-# leaves the shipped sizes alone. To make the shipped path hold sizes made
-# from another spec, as a hand copy or an older tool would, the trial sizes
-# are copied onto it; the shipped sizes are put back afterwards.
+# the trial sizes are copied onto the shipped path, as a hand copy would, so
+# that it holds sizes made from another spec until it is put back
 proc withTrialSizes {script} {
     set saved [sizesPath].saved
     file copy -force [sizesPath] $saved

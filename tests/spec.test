@@ -104,8 +104,8 @@ test spec-file-1 {a missing spec file is refused} -body {
 
 # ranges, past and inside
 
-# An inside value of a frequency or temperature moves the keys tied to it, so
-# that only the key under test sits near its end.
+# an inside value of a frequency or temperature moves the keys tied to it, so
+# that only the key under test sits near its end
 proc insideSpec {key value} {
     set spec $::shipped
     dict set spec {*}$key $value
@@ -166,7 +166,7 @@ test spec-range-closed-1 {a supply of exactly 0.5 V passes the range} -body {
     ::cocmix::spec::check_ranges [dict replace $shipped supply {nominal 0.5 tolerance 0.1}]
 } -result {}
 
-# high supply against the rating, or the locked corners' top where higher
+# high supply against rating
 proc supplyVerdict {kitName nominal} {
     set spec [::cocmix::spec::load $::root [specFile $kitName]]
     dict set spec supply nominal $nominal

@@ -1,5 +1,3 @@
-# the output of a bench run on a stand-in, with parameters set before the deck;
-# an ngspice exit status other than 0 fails unless mayFail is set
 proc standinOutput {bench name parameters standin {mayFail 0}} {
     set standin [file join $::root tests cases $standin]
     set folder [file join $::root build tests standin_$name]
@@ -34,9 +32,8 @@ proc standinRun {bench name parameters {standin conversion_standin.spice}} {
     ::cocmix::figures::parse_print [standinOutput $bench conversion_$name $parameters $standin] {gain_db supply_ma}
 }
 
-# The RF source is -30 dBm available from 100 ohm, so its open-circuit
-# amplitude is sqrt(8 * 100 ohm * 1 uW) = 28.284 mV, and a differential IF
-# amplitude A at the load gives a gain of 20 log10(2 A / 28.284 mV).
+# -30 dBm from 100 ohm is sqrt(8 * 100 ohm * 1 uW) = 28.284 mV open-circuit,
+# so a differential IF amplitude A gives a gain of 20 log10(2 A / 28.284 mV)
 proc handGainDb {amplitude} {
     set sourceAmplitude [expr {sqrt(8 * 100 * 1e-6)}]
     expr {20 * log10(2 * $amplitude / $sourceAmplitude)}

@@ -14,13 +14,13 @@ proc twotoneFigures {name parameters standin} {
 
 # y = x + a3 x^3 with two tones of amplitude A gives a fundamental of A and a
 # product of (3/4)|a3| A^3, which meet at A^2 = 4/(3|a3|); that open-circuit
-# amplitude from 100 ohm differential is A^2/(8 * 100 ohm) of available power.
+# amplitude from 100 ohm differential is A^2/(8 * 100 ohm) of available power
 proc handIip3Dbm {a3} {
     expr {10 * log10(4.0 / (3 * abs($a3)) / (8 * 100) / 1e-3)}
 }
 
-# The tone stand-in's IF tones: fundamental F and product P at -30 dBm a tone
-# give an intercept of -30 + 10 log10(F / P).
+# the tone stand-in's fundamental F and product P at -30 dBm a tone give an
+# intercept of -30 + 10 log10(F / P)
 proc handToneIip3Dbm {fundamental product} {
     expr {-30 + 10 * log10(double($fundamental) / $product)}
 }
@@ -50,7 +50,7 @@ test twotone-cubic-3 {the cubic's slopes read 1 and 3 dB/dB within 0.05} -body {
     }]
 } -result {1 1 1 1}
 
-# the worse of the two products
+# worse of two products
 test twotone-worse-1 {a larger lower product gives the lower intercept} -body {
     set figures [twotoneFigures lower_larger {standin_im3_lower 4e-5 standin_im3_upper 2e-5} tones_standin.spice]
     list [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_lower_dbm]}] \
@@ -63,7 +63,7 @@ test twotone-worse-2 {a larger upper product gives the upper intercept} -body {
         [::cocmix::figures::within_db [dict get $figures iip3_dbm] [handToneIip3Dbm 0.02 4e-5] 0.05]
 } -result {1 1}
 
-# slopes just outside and just inside each bound
+# slopes around each bound
 foreach {case parameters lines} {
     product_low {standin_im3_slope 2.45} {lower product 2.45 upper product 2.45}
     product_high {standin_im3_slope 3.55} {lower product 3.55 upper product 3.55}
@@ -82,8 +82,7 @@ foreach {case parameters lines} {
     } -result $lines
 }
 
-# floor margin: the product at -30 dBm lies 10.2 and 9.8 dB over a floor tone
-# that the stand-in gives with the RF off
+# floor margin near 10 dB
 foreach {case margin result} {above 10.2 {1 0} below 9.8 {0 1}} {
     test twotone-floor-$case "a product $margin dB over the floor gives [expr {$case eq "above" ? "a figure" : "a void"}]" -body {
         set floor [expr {2e-5 * pow(10, -$margin / 20.0)}]
@@ -98,7 +97,7 @@ test twotone-floor-read {the floor margin is read as set, 10.2 dB within 0.05 dB
     expr {abs([dict get $figures floor_margin_db] - 10.2) < 0.05}
 } -result 1
 
-# deck output missing a line or holding a garbled one
+# missing or garbled output
 test twotone-output-missing {an output without the iip3_dbm line fails} -body {
     set output [twotoneOutput parse {} tones_standin.spice]
     regsub -line {^iip3_dbm\s*=.*$} $output {} output
@@ -116,8 +115,8 @@ test twotone-output-void {a voided figure fails the parse} -body {
     ::cocmix::figures::parse_print $output $::twotoneFigures
 } -returnCodes error -match glob -result "*figure iip3_dbm is missing*"
 
-# The cubic stand-in stops converging above 0.08 V, between the peak of the
-# two tones at -30 dBm (0.057 V) and at -25 dBm (0.101 V).
+# the cubic stand-in stops converging above 0.08 V, between the peak of the two
+# tones at -30 dBm (0.057 V) and at -25 dBm (0.101 V)
 test twotone-failure-1 {a run that stops early voids both intercepts and says which run} -body {
     set output [twotoneOutput failure [dict create standin_a3 {-1/0.6} standin_limit 0.08] cubic_standin.spice 1]
     list [regexp -line {^twotone: FAILED, the run at -25 dBm stopped} $output] \

@@ -1,7 +1,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set outDir [file join $root build sky130A]
 
-# sizes from cocmix size, refused when they were made from another spec
+# sizes from cocmix size
 if {[catch {
     lappend auto_path $root
     package require cocmix
@@ -125,7 +125,7 @@ proc extent {cell layer area} {
     return $found
 }
 
-# bounds, diffusion, gate pad and strip centres of a generated unit
+# generated unit geometry
 proc describe {cell fingers contactWidth probe} {
     set bbox [bounds $cell]
     lassign $bbox x1 y1 x2 y2
@@ -383,7 +383,7 @@ set viTracks [tracks $viBottom $viFingerWidth {VSS TP TN} $trackSpace $trackLimi
 
 set stripVia [dict create landing $stripLanding width $via1Width enclosure $via1Enclosure]
 
-# quad, ABBA BAAB in the upper row and its complement below
+# quad rows, ABBA BAAB
 set row1Order {}
 for {set group 0} {$group < $quadFingers / 2} {incr group} {
     lappend row1Order {*}[expr {$group % 2 ? {B A A B} : {A B B A}}]
@@ -457,7 +457,7 @@ bus $lopLowBus $quadLeft $quadRight
 bus $lopHighBus $quadLeft $quadRight
 bus $lonBus $quadLeft [lindex $lonPad 1]
 
-# LO on the right, RF on the left
+# LO right, RF left
 foreach span [list $lopHighBus $lopLowBus] {
     lassign $span y1 y2
     via1 [expr {$quadRight - $busLanding}] $y1 $quadRight $y2 $via1Enclosure
@@ -473,7 +473,7 @@ foreach span [list $rfpBus $rfnBus] {
     rect metal2 0 $y1 [expr {$viLeft + $busLanding}] $y2
 }
 
-# loads, a dummy segment at each end
+# loads between dummy segments
 set loadOrder [concat dummy [lrepeat $loadSegments IFCP IFCN] dummy]
 # narrow segments get a landing wider than their own contact, to hold a via1
 set padHalf [expr {max(([lindex $loadPadLow 2] - [lindex $loadPadLow 0]) / 2, $loadLanding / 2)}]
@@ -505,7 +505,7 @@ foreach net $loadOrder {
     incr index
 }
 
-# straps on met3, inside both the quad and the V-I row
+# met3 straps
 set slots {IFCP TP IFCN TN TN IFCP TP IFCN}
 set slotSpan [expr {min($quadActive, $viActive)}]
 set slotPitch [snap_down [expr {$slotSpan / [llength $slots]}] $gridSteps]
@@ -542,7 +542,7 @@ foreach span [list $ifcpBus $ifcnBus] {
 }
 rect metal2 0 [lindex $vddBus 0] $cellWidth [lindex $vddBus 1]
 
-# IF outputs rise over the dummy segments, or beside narrow loads
+# IF outputs on met3
 foreach span [list $ifcpBus $ifcnBus] x [list $ifLeft $ifRight] {
     set x1 [expr {$x - $strapWidth / 2}]
     set x2 [expr {$x + $strapWidth / 2}]
@@ -571,7 +571,7 @@ pin RFN metal2 0 [lindex $rfnBus 0] $depth [lindex $rfnBus 1] 6
 pin VDD metal2 0 [lindex $vddBus 0] $depth [lindex $vddBus 1] 7 power
 pin VSS metal1 [expr {$cx - $vssPinWidth / 2}] $edgeMargin [expr {$cx + $vssPinWidth / 2}] $depth 8 ground
 
-# output, the GDS renamed into place only when complete
+# GDS written, then renamed
 file mkdir $outDir
 set here [pwd]
 cd $outDir
