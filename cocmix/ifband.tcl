@@ -162,8 +162,62 @@ proc ::cocmix::benches::ifband_levels {plan} {
 }
 
 proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
+    concat [::cocmix::benches::ifband_gains $plan $timing $bench] \
+        [::cocmix::benches::ifband_crossing $spec $plan $bench $figure] \
+        [::cocmix::benches::control_end]
+}
+
+# the run, the gain at every tone and the floor at the empty bins
+proc ::cocmix::benches::ifband_gains {plan timing bench} {
+    set tones [dict get $plan tones]
+    set lines [list \
+        "setplot const" \
+        "let complete = 1" \
+        [::cocmix::benches::window_comment $timing]]
+    lappend lines {*}[::cocmix::benches::transient $timing $bench "with [llength $tones] tones"]
+    lappend lines "" \
+        "let tone_sin = @vrfp1\[sin\]" \
+        "let vs_amp = 2*tone_sin\[1\]"
+
+    # tone gains and floor
+    set index 0
+    foreach tone $tones {
+        incr index
+        lappend lines {*}[::cocmix::benches::dft tone$index $tone] \
+            "let gain${index}_db = 20*log10(2*tone${index}_amp/vs_amp + 1e-30)" \
+            "let tone${index}_dbm = [::cocmix::benches::load_dbm tone${index}_amp]"
+    }
+    set index 0
+    lappend lines "let floor_dbm = -300"
+    foreach bin [dict get $plan floors] {
+        incr index
+        lappend lines {*}[::cocmix::benches::dft floor$index $bin] \
+            "if [::cocmix::benches::load_dbm floor${index}_amp] > floor_dbm" \
+            "let floor_dbm = [::cocmix::benches::load_dbm floor${index}_amp]" \
+            "end"
+    }
+    lappend lines "let floor_margin_db = tone1_dbm - floor_dbm"
+    for {set index 2} {$index <= [llength $tones]} {incr index} {
+        lappend lines \
+            "if tone${index}_dbm - floor_dbm < floor_margin_db" \
+            "let floor_margin_db = tone${index}_dbm - floor_dbm" \
+            "end"
+    }
+    set reference [expr {[lsearch -exact -real $tones [dict get $plan reference]] + 1}]
+    lappend lines "let gain_ref_db = gain${reference}_db" "let target_db = gain_ref_db - 3" ""
+    set index 0
+    foreach tone $tones {
+        incr index
+        lappend lines "echo \"$bench: [::cocmix::benches::megahertz $tone] MHz IF, gain \$&gain${index}_db dB\""
+    }
+    lappend lines "print gain_ref_db floor_dbm floor_margin_db" ""
+}
+
+# the -3 dB crossing and the verdict on the figure
+proc ::cocmix::benches::ifband_crossing {spec plan bench figure} {
     set tones [dict get $plan tones]
     set count [llength $tones]
+    set reference [expr {[lsearch -exact -real $tones [dict get $plan reference]] + 1}]
     set referenceMhz [::cocmix::benches::megahertz [dict get $plan reference]]
     set topMhz [::cocmix::benches::megahertz [dict get $plan top]]
     set margin 20
@@ -177,55 +231,10 @@ proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
     set gainLimit [::cocmix::benches::dbm [dict get $spec limits conversion_gain min]]
     set deadDb [::cocmix::benches::dbm [expr {$gainLimit - $shortfall}]]
 
-    set lines [list \
-        "setplot const" \
-        "let complete = 1" \
-        [::cocmix::benches::window_comment $timing]]
-    lappend lines {*}[::cocmix::benches::transient $timing $bench "with $count tones"]
-    lappend lines "" \
-        "let tone_sin = @vrfp1\[sin\]" \
-        "let vs_amp = 2*tone_sin\[1\]"
-
-    # tone gains and floor
-    set index 0
-    foreach tone $tones {
-        incr index
-        lappend lines {*}[::cocmix::benches::dft tone$index $tone] \
-            "let gain${index}_db = 20*log10(2*tone${index}_amp/vs_amp + 1e-30)" \
-            "let tone${index}_dbm = [::cocmix::benches::load_dbm tone${index}_amp]"
-        if {$tone == [dict get $plan reference]} {
-            set reference $index
-        }
-    }
-    set index 0
-    lappend lines "let floor_dbm = -300"
-    foreach bin [dict get $plan floors] {
-        incr index
-        lappend lines {*}[::cocmix::benches::dft floor$index $bin] \
-            "if [::cocmix::benches::load_dbm floor${index}_amp] > floor_dbm" \
-            "let floor_dbm = [::cocmix::benches::load_dbm floor${index}_amp]" \
-            "end"
-    }
-    lappend lines "let floor_margin_db = tone1_dbm - floor_dbm"
-    for {set index 2} {$index <= $count} {incr index} {
-        lappend lines \
-            "if tone${index}_dbm - floor_dbm < floor_margin_db" \
-            "let floor_margin_db = tone${index}_dbm - floor_dbm" \
-            "end"
-    }
-    lappend lines "let gain_ref_db = gain${reference}_db" "let target_db = gain_ref_db - 3" ""
-    set index 0
-    foreach tone $tones {
-        incr index
-        lappend lines "echo \"$bench: [::cocmix::benches::megahertz $tone] MHz IF, gain \$&gain${index}_db dB\""
-    }
-    lappend lines "print gain_ref_db floor_dbm floor_margin_db" ""
-
-    # -3 dB crossing
-    lappend lines "* first tone above $referenceMhz MHz whose gain lies 3 dB or more under the gain at $referenceMhz MHz," \
+    set lines [list "* first tone above $referenceMhz MHz whose gain lies 3 dB or more under the gain at $referenceMhz MHz," \
         "* the crossing interpolated in dB from the tone before it" \
         "let found = 0" \
-        "let $figure = 0"
+        "let $figure = 0"]
     for {set index [expr {$reference + 1}]} {$index <= $count} {incr index} {
         set before [expr {$index - 1}]
         set lowMhz [::cocmix::benches::megahertz [lindex $tones $before-1]]
@@ -257,7 +266,6 @@ proc ::cocmix::benches::ifband_reading {spec plan timing bench figure} {
         "end" \
         "end" \
         "end"
-    lappend lines {*}[::cocmix::benches::control_end]
 }
 
 proc ::cocmix::benches::ifpath {spec source} {

@@ -203,74 +203,7 @@ The bench entry's ``as_printed`` lists lo_if_dbm, since the row is a negative ma
 Sign-off figures
 ----------------
 
-The rows are judged on the schematic, because gilbert_mixer has no layout yet. The sign-off runs write their figures to build/signoff/NAME/spec/values.csv and the run logs, and the feedthrough runs to build/signoff/mixer_KIT.sim.feedthrough/spec/values.csv. The worst figure of each row is given below, and the tables that follow give the figures at each corner and sample.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - kit
-     - worst corner
-     - figure
-     - limit
-     - margin
-     - run
-   * - iip3
-     - sky130A
-     - ss_cold_low
-     - -0.13 dBm
-     - min -3 dBm
-     - 2.87 dB
-     - e2a3925, ``signoff run signoff/mixer_sky130.toml``
-   * - iip3
-     - ihp-sg13g2
-     - tt
-     - -1.54 dBm
-     - min -3 dBm
-     - 1.46 dB
-     - e2a3925, ``signoff run signoff/mixer_sg13g2.toml``
-   * - p1db
-     - sky130A
-     - ff_cold_high
-     - -8.58 dBm
-     - min -12 dBm
-     - 3.42 dB
-     - e2a3925, ``signoff run signoff/mixer_sky130.toml``
-   * - p1db
-     - ihp-sg13g2
-     - tt
-     - -10.34 dBm
-     - min -12 dBm
-     - 1.66 dB
-     - e2a3925, ``signoff run signoff/mixer_sg13g2.toml``
-   * - if_bandwidth
-     - sky130A
-     - ss_hot_low
-     - 1004.6 MHz
-     - min 150 MHz
-     - 854.6 MHz
-     - e9e693d, ``signoff run signoff/mixer_sky130.toml``
-   * - if_bandwidth
-     - ihp-sg13g2
-     - ss_hot_low
-     - 802.2 MHz
-     - min 150 MHz
-     - 652.2 MHz
-     - e9e693d, ``signoff run signoff/mixer_sg13g2.toml``
-   * - lo_feedthrough
-     - sky130A
-     - tt, sample 1
-     - -44.84 dBm
-     - max -30 dBm
-     - 14.84 dB
-     - e9e693d, ``signoff sim signoff/mixer_sky130.toml feedthrough --corner tt --schematic --samples 30``
-   * - lo_feedthrough
-     - ihp-sg13g2
-     - tt, sample 15
-     - -41.68 dBm
-     - max -30 dBm
-     - 11.68 dB
-     - e9e693d, ``signoff sim signoff/mixer_sg13g2.toml feedthrough --corner tt --schematic --samples 30``
+The rows are judged on the schematic, because gilbert_mixer has no layout yet. The sign-off runs write their figures to build/signoff/NAME/spec/values.csv and the run logs, and the feedthrough runs to build/signoff/mixer_KIT.sim.feedthrough/spec/values.csv. The worst figure of each row, with its corner and margin, is given in the README, section Results. The tables below give the figures at each corner and sample.
 
 Two-tone and compression figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

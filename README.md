@@ -18,6 +18,27 @@ The ports of `gilbert_mixer`, in the order of the subcircuit. The DC levels are 
 
 The testbenches hold no models, corner, temperature or supply. The runner adds them (`signoff sim`, or `cocmix sim` at tt), and each deck gives the command that runs it under its title line.
 
+## Results
+
+The worst figure of each row of the specification over the six locked corners (the feedthrough row over 30 mismatch samples at tt), on the schematic, because gilbert_mixer has no layout yet. Every figure comes from `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml` of `.ci/run` at 336d957. No row is signed off until the block is laid out, so each stands in signoff/pending.
+
+| row | kit | worst corner | figure | limit | margin |
+|---|---|---|---|---|---|
+| conversion_gain | SKY130 | fs_hot_low | -1.38 dB | min -4 dB | 2.62 dB |
+| conversion_gain | SG13G2 | ss_cold_low | -0.73 dB | min -4 dB | 3.27 dB |
+| supply_current | SKY130 | ff_cold_high | 12.32 mA | max 16 mA | 3.68 mA |
+| supply_current | SG13G2 | sf_hot_low | 13.33 mA | max 16 mA | 2.67 mA |
+| iip3 | SKY130 | ss_cold_low | -0.13 dBm | min -3 dBm | 2.87 dB |
+| iip3 | SG13G2 | tt | -1.54 dBm | min -3 dBm | 1.46 dB |
+| p1db | SKY130 | ff_cold_high | -8.58 dBm | min -12 dBm | 3.42 dB |
+| p1db | SG13G2 | tt | -10.34 dBm | min -12 dBm | 1.66 dB |
+| if_bandwidth | SKY130 | ss_hot_low | 1004.6 MHz | min 150 MHz | 854.6 MHz |
+| if_bandwidth | SG13G2 | ss_hot_low | 802.2 MHz | min 150 MHz | 652.2 MHz |
+| lo_feedthrough | SKY130 | tt, sample 1 | -44.84 dBm | max -30 dBm | 14.84 dB |
+| lo_feedthrough | SG13G2 | tt, sample 15 | -41.68 dBm | max -30 dBm | 11.68 dB |
+
+The stretch rows noise_figure and area are not measured yet. The figures at each corner are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
+
 ## Set-up
 
 The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make, patch, rsync and setpriv (util-linux), the kits under `$PDK_ROOT` (which must be set), and `signoff`, the sign-off command that the project runs but does not contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs a block off.
@@ -104,7 +125,9 @@ The sizer works from the kit's budget in kits/KIT/kit.tcl and the tables. It siz
 
 Each sizes file records the spec it was made from, by path and sha256. The sha256 is taken of the checked spec as `cocmix spec` prints it, without its last newline (`printf %s "$(bin/cocmix spec SPEC)" | sha256sum`), so a comment or a change of layout in the file keeps it. `cocmix netlist`, `cocmix sim` and the layout script refuse sizes made from another spec and name both. A budget line that cannot be met names the spec keys in which a trial spec differs from the shipped one, with both values. `make` remakes build/KIT/sizes.tcl from the shipped spec when it was made from another one.
 
-`cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/PATH-DIGEST/, so runs of different specs share no file. PATH is the spec's path inside the project without .tcl and with each / made a - (specs-sky130A for the shipped SKY130 spec), and DIGEST is the first 12 digits of the spec's sha256. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal). The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
+`cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/PATH-DIGEST/, so runs of different specs share no file. PATH is the spec's path inside the project without .tcl and with each / made a - (specs-sky130A for the shipped SKY130 spec), and DIGEST is the first 12 digits of the spec's sha256. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal).
+
+The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
 
 `cocmix sim` compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
 
