@@ -4,7 +4,7 @@ LIMITS = signoff/mixer_sky130.limits.toml signoff/mixer_sg13g2.limits.toml
 SOURCES = $(wildcard cocmix/*.tcl)
 
 .DELETE_ON_ERROR:
-.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim unit check-startup check-feedthrough signoff findings halving test clean FORCE
+.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim sweep unit check-startup check-feedthrough signoff findings halving test clean FORCE
 
 all: layout rebuilt
 
@@ -55,6 +55,14 @@ netlists: sizes
 
 benches: | pdk-root
 	for kit in $(KITS); do bin/cocmix benches specs/$$kit.tcl || exit 1; done
+
+# every process, resistor, supply and temperature point; not part of make test
+sweep: sizes
+	mkdir -p doc/sweep
+	status=0; for kit in $(KITS); do \
+	    bin/cocmix sweep specs/$$kit.tcl || status=1; \
+	    cp build/$$kit/sweep.rst doc/sweep/$$kit.rst || status=1; \
+	done; exit $$status
 
 sim: sizes
 	for kit in $(KITS); do bin/cocmix sim specs/$$kit.tcl || exit 1; done

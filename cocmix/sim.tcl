@@ -211,13 +211,13 @@ proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
     ::cocmix::sim::finish_deck [::cocmix::sim::start_deck $kit $folder $deck $netlist $temp $vdd] $mark
 }
 
-proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
+proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd {process tt} {res typ}} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} {
         error "netlist $netlist is missing"
     }
     set lines [split $deck \n]
-    set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit tt typ typ] \
+    set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit $process $res typ] \
         ".option temp=$temp" ".param vdd=$vdd" ".include $netlist"] [lrange $lines 1 end]] \n]
     file delete -force $folder
     ::cocmix::tables::write_run $kit $folder $text
@@ -301,7 +301,7 @@ proc ::cocmix::sim::listed {file name digest} {
     close $handle
     set keys {}
     foreach line $lines {
-        if {![regexp {^(cocmix:(?:prediction|agreement|regions):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
+        if {![regexp {^(cocmix:(?:prediction|agreement|regions|sweep):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
             continue
         }
         if {![regexp {^[0-9a-f]{12}$} $prefix]} {

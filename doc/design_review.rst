@@ -34,7 +34,7 @@ The plan of gilbert_mixer was reviewed against the specification before any desi
      - A beta-multiplier reference rose to 1.6 to 2.2 times its typical current at 125 C with low resistors, so the total reached 16.7 to 24.6 mA.
      - high
      - The reference is I = VGS(MR1)/RREF, a gate-source voltage over a high-sheet poly resistor. It has no 1/(mu R^2) term and falls slightly when hot. The six locked corners include hot corners with low resistors.
-     - The conversion testbench at the six locked corners in ``signoff run`` (supply current in section Runs on the first-cut netlist). The sweep over supplies, temperatures and resistor corners is not built yet (``cocmix:sweep``).
+     - The conversion testbench at the six locked corners in ``signoff run`` (supply current in section Runs on the first-cut netlist). The sweep over supplies, temperatures and resistor corners is given in :doc:`sweep`.
    * - 5
      - In this SKY130 library sf is a fast NMOS, so no signed-off corner had a slow NMOS at cold.
      - medium
@@ -54,7 +54,7 @@ The plan of gilbert_mixer was reviewed against the specification before any desi
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
      - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
-     - ``cocmix size`` sizes the SG13G2 stack (:doc:`sizing`, section SG13G2 output stack), and the headroom testbench measures both kits. The trough misses the sink rule at three SG13G2 corners (section Runs on the sized netlist, ``cocmix:regions:sink_trough``).
+     - ``cocmix size`` sizes the SG13G2 stack (:doc:`sizing`, section SG13G2 output stack), and the headroom testbench measures both kits. The trough misses the sink rule at three SG13G2 corners (section Runs on the sized netlist, and over the sweep in :doc:`sweep`).
    * - 9
      - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb was wrong.
      - medium
@@ -79,7 +79,7 @@ The second review of the plan gave two failing cases. Both are fixed, the first 
    * - 1
      - Every testbench starts from a DC operating point with VDD at its final value, so a reference that cannot leave its zero-current state still passes.
      - The start-up testbench, benches/sky130A/startup.sp, ramps VDD from 0 V on every node in 10 ns and in 10 us. IREF (the voltage on RREF) and the supply current must settle within 1 % of the powered operating point.
-     - tests/startup_corners.test at the six locked corners, worst ratio 1.000. Without the start-up device (fault ``startup_device_removed``) the test fails, with IREF under 1e-5 of its value at five corners. fs_hot_low starts through leakage. Sweep crossings: ``cocmix:startup:crossings``.
+     - tests/startup_corners.test at the six locked corners, worst ratio 1.000. Without the start-up device (fault ``startup_device_removed``) the test fails, with IREF under 1e-5 of its value at five corners. fs_hot_low starts through leakage. Sweep crossings: :doc:`sweep`, section Start-up at the crossings.
    * - 2
      - A specification off the 100 MHz grid (RF 2.45, LO 2.35 GHz) was accepted with a 10 ns window of 23.5 LO periods. Half a bin off, -28 dBm of feedthrough would print 3.9 dB low, about -32 dBm.
      - ``cocmix benches`` derives every tone from the specification and sets each window to a whole number of periods of the tones' greatest common divisor. Tones off whole hertz and windows over 1 us are refused (the README, section Testbenches).
@@ -194,9 +194,9 @@ The lolift testbench measures the lift of the quad's common source TP (the M5 dr
 
 Runs: ``make findings`` on the first-cut netlist, commit 4d3b1e4.
 
-M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
+M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept and the miss is listed (``cocmix:sweep:sky130A:XM5:triode_mean``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
 
-The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). The conversion testbench was also run at -12 dBm at every locked corner, on copies of the deck that are not kept in the repository. The gain stayed within 0.5 dB of its -30 dBm value, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. The compression testbench gives P1dB of the sized netlist at every corner (:doc:`benches`, section Sign-off figures).
+The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:sweep:ihp-sg13g2:XM10:saturation_trough``). The conversion testbench was also run at -12 dBm at every locked corner, on copies of the deck that are not kept in the repository. The gain stayed within 0.5 dB of its -30 dBm value, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. The compression testbench gives P1dB of the sized netlist at every corner (:doc:`benches`, section Sign-off figures).
 
 Runs on the sized netlist
 -------------------------
@@ -290,7 +290,7 @@ The netlists generated by ``cocmix size`` and ``cocmix netlist`` were run on the
      - ``signoff sim signoff/mixer_sg13g2.toml BENCH --corner CORNER --schematic`` with the conversion and headroom testbenches
      - a84b3d0
 
-On SKY130 the LO lift at tt is +32 mV mean and +62 mV peak with the termination (M5 quiescent VDS 0.105 V, VDSAT 0.209 V), and +101 mV mean and +189 mV peak with it opened. At ss_cold_low it is +27 mV and +53 mV, and +101 mV and +189 mV opened. The sized SKY130 netlist meets the triode rule at every corner but ff_cold_high, where the mean sits 29 mV under VDSAT (``cocmix:regions:vi_triode``). Its wider follower keeps the sinks 80 mV or more over VDSAT at the -12 dBm trough. On SG13G2 the trough margin stays under 50 mV at ss_hot_low, sf_hot_low and fs_hot_low (``cocmix:regions:sink_trough``).
+On SKY130 the LO lift at tt is +32 mV mean and +62 mV peak with the termination (M5 quiescent VDS 0.105 V, VDSAT 0.209 V), and +101 mV mean and +189 mV peak with it opened. At ss_cold_low it is +27 mV and +53 mV, and +101 mV and +189 mV opened. The sized SKY130 netlist meets the triode rule at every corner but ff_cold_high, where the mean sits 29 mV under VDSAT (``cocmix:sweep:sky130A:XM5:triode_mean``). Its wider follower keeps the sinks 80 mV or more over VDSAT at the -12 dBm trough. On SG13G2 the trough margin stays under 50 mV at ss_hot_low, sf_hot_low and fs_hot_low (``cocmix:sweep:ihp-sg13g2:XM10:saturation_trough``).
 
 The predicted against simulated figures at tt and the drain voltages of M5 at tt are given in :doc:`sizing`, section Predicted against simulated. The three SG13G2 budgets that led to the present follower are given in :doc:`sizing`, section SG13G2 output stack.
 

@@ -1,7 +1,7 @@
 Region check
 ============
 
-Every NMOS device of gilbert_mixer has an intended region of operation, and the region check holds each one to it with the model's own VT and VDSAT. ``::cocmix::regions::run KIT SIZES SPEC NETLIST FOLDER`` writes a testbench for the block, runs it with ngspice at tt, the nominal supply and the typical temperature of the specification (27 C, or the end of its range nearest to 27 C), and returns the verdict of ``::cocmix::regions::judge``. The check runs at tt only, and the other corners come with the sweep (``cocmix:regions:corners``, ``cocmix:sweep``). ``bin/cocmix sim`` calls it on the netlist that it writes from the sizes. Its run folder is regions/ inside the spec's run folder of ``cocmix sim``, build/sim/KIT/PATH-DIGEST/regions/. Its .spiceinit sets one model thread and adds the kit's spiceinit lines (:doc:`tables`). Adding them on SKY130 moved the worst margin only from +22.4 to +22.3 mV.
+Every NMOS device of gilbert_mixer has an intended region of operation, and the region check holds each one to it with the model's own VT and VDSAT. ``::cocmix::regions::run KIT SIZES SPEC NETLIST FOLDER`` writes a testbench for the block, runs it with ngspice at tt, the nominal supply and the typical temperature of the specification (27 C, or the end of its range nearest to 27 C), and returns the verdict of ``::cocmix::regions::judge``. ``cocmix sim`` runs the check at the typical point, and ``cocmix sweep`` at every process, resistor, supply and temperature point (:doc:`sweep`). ``bin/cocmix sim`` calls it on the netlist that it writes from the sizes. Its run folder is regions/ inside the spec's run folder of ``cocmix sim``, build/sim/KIT/PATH-DIGEST/regions/. Its .spiceinit sets one model thread and adds the kit's spiceinit lines (:doc:`tables`). Adding them on SKY130 moved the worst margin only from +22.4 to +22.3 mV.
 
 Testbench
 ---------

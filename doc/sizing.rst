@@ -193,4 +193,4 @@ The SG13G2 output stack is the tight one. With the first budget (follower gain 0
      - -0.70 dB
      - -1, +116, -39, +32 mV
 
-With attempt C the IF outputs sit at 0.29 to 0.65 V. A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). The conversion testbench at sf_hot_low with the first budget, run on a copy of the deck that is not kept in the repository, gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench figure at sf_hot_low is given in :doc:`benches`, section Two-tone and compression figures.
+With attempt C the IF outputs sit at 0.29 to 0.65 V. A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:sweep:ihp-sg13g2:XM10:saturation_trough``). The conversion testbench at sf_hot_low with the first budget, run on a copy of the deck that is not kept in the repository, gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench figure at sf_hot_low is given in :doc:`benches`, section Two-tone and compression figures.

@@ -169,9 +169,9 @@ test sim-listed-5 {the shipped list excuses the shipped SKY130 spec and not a tr
     set pending [file join $::root signoff pending]
     set shipped [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
     set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_warm_range.tcl]]
-    list [llength [::cocmix::sim::listed $pending specs/sky130A.tcl [::cocmix::spec::digest $shipped]]] \
+    list [expr {"cocmix:prediction:sky130A:iip3_dbm" in [::cocmix::sim::listed $pending specs/sky130A.tcl [::cocmix::spec::digest $shipped]]}] \
         [::cocmix::sim::listed $pending tests/cases/spec_warm_range.tcl [::cocmix::spec::digest $trial]]
-} -result {3 {}}
+} -result {1 {}}
 
 # how each row is judged
 
