@@ -52,7 +52,7 @@ The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make
 
     10 benches for ihp-sg13g2 in build/benches/ihp-sg13g2 from specs/ihp-sg13g2.tcl
 
-`make test` took about 9 minutes on eight cores and 16.5 minutes on two before the side-by-side and interrupted `cocmix sim` tests of tests/sim.test were added, which run three more `cocmix sim` runs of about 20 s each. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
+`make test` took 1092 s in the `.ci/run` of 72918d9 on eight cores that other simulations shared at the time. The two-core figure last measured, 16.5 minutes, predates the side-by-side and interrupted `cocmix sim` tests of tests/sim.test, which add three `cocmix sim` runs of about 20 s each. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (2): tables-direct-sky130A-gds_id, tables-direct-ihp-sg13g2-gds_id`, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The two listed misses are the cases of tests/misses: gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
 
 The committed netlists and testbenches are rewritten only on request:
 
@@ -61,7 +61,7 @@ The committed netlists and testbenches are rewritten only on request:
 
 `make check-startup` and `make check-feedthrough` run the own checks that planted faults must fail: the start-up of the reference at the six locked corners, and the worst of the 30 SG13G2 feedthrough samples against the design's own target, which kits/ihp-sg13g2/kit.tcl holds (Linearity, bandwidth and feedthrough testbenches, section SG13G2 feedthrough target). Both also run in `make test`.
 
-`make findings` reruns the schematic figures of the Design review into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (Linearity, bandwidth and feedthrough testbenches, section Halved time step).
+`make sweep` runs the corner sweep of both shipped specs (section Sweep). `make findings` reruns the schematic figures of the Design review into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (Linearity, bandwidth and feedthrough testbenches, section Halved time step).
 
 ## Sign-off
 
@@ -106,6 +106,7 @@ The highest supply that a spec may ask for is the `supply_rating` of kits/KIT/ki
     bin/cocmix netlist SPEC [-out FILE]
     bin/cocmix benches SPEC [-out DIR] [-step_ps PS]
     bin/cocmix sim SPEC
+    bin/cocmix sweep SPEC [-jobs N]
 
 `bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, a testbench that gives no figure, a miss) exits 1. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command but help, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
 
@@ -130,6 +131,10 @@ Each sizes file records the spec it was made from, by path and sha256. The sha25
 The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
 
 `cocmix sim` compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
+
+### Sweep
+
+`bin/cocmix sweep SPEC` runs the conversion testbench and the region check at every process, resistor corner, supply and temperature point of the spec (135 points a kit), and the start-up testbench at six crossings. It writes build/KIT/sweep.csv and a summary of the worst point of each figure and region rule, and it exits with status 1 when a run fails or a miss has no `cocmix:sweep` row of its own in signoff/pending. `make sweep` runs both shipped specs and copies the summaries into doc/sweep/. It takes more than ten core-minutes a kit and is not part of `make test`. Corner sweep, in doc/, gives the points and the worst figures.
 
 ### Testbenches
 
@@ -170,8 +175,8 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | cocmix/ | Tcl package: specification checks, tables, sizer, the netlist writer (netlist.tcl), the testbench writers (benches.tcl, ifband.tcl), region check |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/ |
 | tests/misses | the test cases of the own suite that fail and are counted apart; a design figure that misses goes to signoff/pending instead |
-| doc/ | design review and method notes |
+| doc/ | design review and method notes; doc/sweep/ holds the sweep summaries that `make sweep` writes |
 | .ci/run | the CI script |
-| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
+| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/KIT/sweep/ and build/KIT/sweep.csv the runs and table of `cocmix sweep`, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
 
 Layouts, waveforms and extraction output are written under build/ and never committed.
