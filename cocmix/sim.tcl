@@ -207,17 +207,18 @@ proc ::cocmix::sim::write_csv {path name digest rows} {
     file rename -force $path.new $path
 }
 
-proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark} {
-    ::cocmix::sim::finish_deck [::cocmix::sim::start_deck $kit $folder $deck $netlist $temp $vdd] $mark
+proc ::cocmix::sim::run_deck {kit folder deck netlist temp vdd mark {models {tt typ typ}}} {
+    ::cocmix::sim::finish_deck [::cocmix::sim::start_deck $kit $folder $deck $netlist $temp $vdd $models] $mark
 }
 
-proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd} {
+# models is the process, resistor and capacitor corner of the kit's header
+proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd {models {tt typ typ}}} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} {
         error "netlist $netlist is missing"
     }
     set lines [split $deck \n]
-    set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit tt typ typ] \
+    set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit {*}$models] \
         ".option temp=$temp" ".param vdd=$vdd" ".include $netlist"] [lrange $lines 1 end]] \n]
     file delete -force $folder
     ::cocmix::tables::write_run $kit $folder $text
