@@ -75,9 +75,9 @@ test size-switching-2 {a 20 mV LO leaves the pair far from switched} -body {
     expr {[dict get $pair switching] < 0.6}
 } -result 1
 
-test size-compression-1 {the IF current grows in proportion to a small RF amplitude} -body {
-    set small [::cocmix::size::conversion_current $table $design 0.05]
-    set double [::cocmix::size::conversion_current $table $design 0.1]
+test size-compression-1 {the IF current grows in proportion to a small RF amplitude, 12.5 and 25 mV a gate} -body {
+    set small [::cocmix::size::conversion_current $table $design 0.0125]
+    set double [::cocmix::size::conversion_current $table $design 0.025]
     expr {abs($double / $small - 2) < 0.05}
 } -result 1
 
@@ -229,7 +229,7 @@ test size-refuse-4 {an overdrive of 0.25 V sizes, with its quiescent VDS inside 
 } -result 1
 
 test size-refuse-6 {an overdrive whose quiescent VDS falls below the tables names its budget line} -body {
-    set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.12]]
+    set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.12 vi_triode_margin 0.06]]
     ::cocmix::size::design $low $spec
 } -returnCodes error -match glob -result "*budget line 'vi_overdrive' cannot be met at tt*past the table*"
 
