@@ -54,7 +54,7 @@ The plan of gilbert_mixer was reviewed against the specification before any desi
      - The SG13G2 output stack did not close at slow, cold, 1.08 V. The follower output sat at 0.16 V.
      - medium
      - The budget counts the LO-applied current, the LO is terminated, and the follower carries 3.5 mA a side. Sinks are judged at the P1dB trough.
-     - ``cocmix size`` sizes the SG13G2 stack (:doc:`sizing`, section SG13G2 output stack), and the headroom testbench measures both kits. The trough misses the sink rule at three SG13G2 corners (section Runs on the sized netlist, ``cocmix:regions:sink_trough``).
+     - ``cocmix size`` sizes the SG13G2 stack (:doc:`sizing`, section SG13G2 output stack), and the headroom testbench measures both kits. The trough missed the sink rule at three SG13G2 corners until the budgets of 8b8d8fc (:doc:`sizing`, section Region misses and gain spread).
    * - 9
      - The tables did not sweep VSB, so the follower VGS was 66 mV low and gmb was wrong.
      - medium
@@ -194,7 +194,7 @@ The lolift testbench measures the lift of the quad's common source TP (the M5 dr
 
 Runs: ``make findings`` on the first-cut netlist, commit 4d3b1e4.
 
-M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept and the miss is listed (``cocmix:regions:vi_triode``). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
+M6 gives the same figures as M5 on the schematic. With the termination the V-I pair keeps its triode margin at tt, and at ss_cold_low it misses the 50 mV rule by 4 mV. At ff_cold_high the mean sits 24 mV under VDSAT. A V-I pair of 96 um (against 72 um) with its replica widened in step gave -95 mV at tt, -79 mV at ss_cold_low and -62 mV at ff_cold_high, but cost 2 dB of gain at every corner (worst -2.7 dB at fs_hot_low). The 72 um pair was kept, and the triode margin of 85 mV of 8b8d8fc meets the rule at the six corners (:doc:`sizing`, section Region misses and gain spread). Without the termination M5 is saturated over most of the LO period at both corners, which is finding 1.
 
 The headroom testbench at ss_cold_low puts the IF outputs at 0.277 V at the quiescent point (core IF node 1.156 V). The sink VDSAT is 0.080 V, so the quiescent margin is 197 mV. With the LO applied the output mean falls to 0.233 V, and at an RF input of -12 dBm (the P1dB limit) the trough reaches 0.115 V, 35 mV over VDSAT. That is under the 50 mV required at the P1dB trough. ss_hot_low keeps 33 mV and fs_hot_low 52 mV (``cocmix:regions:sink_trough``). The conversion testbench was also run at -12 dBm at every locked corner, on copies of the deck that are not kept in the repository. The gain stayed within 0.5 dB of its -30 dBm value, so P1dB lies above the limit and the trough at the P1dB input itself is lower still. The compression testbench gives P1dB of the sized netlist at every corner (:doc:`benches`, section Sign-off figures).
 

@@ -61,26 +61,26 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - ihp-sg13g2 predicted, margin, corner
    * - conversion gain
      - min -4 dB
-     - 4.64 dB, +8.64 dB, tt
-     - 1.42 dB, +5.42 dB, tt
+     - 3.28 dB, +7.28 dB, tt
+     - 0.39 dB, +4.39 dB, tt
    * - IIP3
      - min -3 dBm
-     - 5.04 dBm, +8.04 dB, tt
-     - -2.62 dBm, +0.38 dB, tt
+     - -1.77 dBm, +1.23 dB, tt
+     - -2.70 dBm, +0.30 dB, tt
    * - P1dB
      - min -12 dBm
-     - -7.33 dBm, +4.67 dB, ss -40 C 1.62 V (sink)
+     - -6.97 dBm, +5.03 dB, ss -40 C 1.62 V (sink)
      - -10.01 dBm, +1.99 dB, tt (switch pair)
    * - supply current
      - max 16 mA
-     - 9.48 mA, +6.52 mA, tt
-     - 9.63 mA, +6.37 mA, tt
+     - 9.68 mA, +6.32 mA, tt
+     - 10.73 mA, +5.27 mA, tt
    * - IF bandwidth
      - min 150 MHz
-     - 1692 MHz, +1542 MHz, tt
-     - 1136 MHz, +986 MHz, tt
+     - 1797 MHz, +1647 MHz, tt
+     - 1167 MHz, +1017 MHz, tt
 
-On SKY130 the switch pair alone would compress at -6.20 dBm at tt, so the sink limits P1dB there. A 1.7 V spec on SKY130 predicts -25.52 dBm, a MISS of 13.52 dB, and exits 1 (tests/size.test).
+On SKY130 the switch pair alone would compress at -3.98 dBm at tt, so the sink limits P1dB there. A 1.7 V spec on SKY130 predicts -25.52 dBm, a MISS of 13.52 dB, and exits 1 (tests/size.test).
 
 Budgets
 -------
@@ -97,26 +97,26 @@ Budgets
    * - core current per V-I device, quiescent
      - 1.1 mA
      - 0.8 mA
-   * - triode margin (rule plus 10 mV)
-     - 60 mV
+   * - triode margin
+     - 85 mV
      - 60 mV
    * - quad L, VGS - VT
      - 0.15 um, +25 mV
      - 0.13 um, +25 mV
    * - core gain
-     - 1.35
-     - 0.9
+     - 1.15
+     - 0.8
    * - follower L, current, gain
      - 0.15 um, 3.5 mA, 0.62
      - 0.15 um, 3.5 mA, 0.65
    * - sink L, VDSAT
      - 0.3 um, 0.10 V
-     - 0.3 um, 0.16 V
+     - 0.3 um, 0.13 V
    * - reference current
      - 50 uA
      - 50 uA
 
-The SG13G2 sink VDSAT is 0.16 V because the PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V target asks for a sink of 3000 um.
+The SG13G2 sink VDSAT is 0.13 V because the PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V target asks for a sink of 3000 um. The triode margin of SKY130 and both core gains come from section Region misses and gain spread.
 
 Own runs
 --------
@@ -126,7 +126,7 @@ Own runs
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` at e2a3925 (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The SKY130 IF bandwidth miss is listed as ``cocmix:prediction:sky130A:bw_mhz``. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
+From ``bin/cocmix sim`` at 8b8d8fc (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The SKY130 IF bandwidth miss is listed as ``cocmix:prediction:sky130A:bw_mhz``. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
 
 .. list-table::
    :header-rows: 1
@@ -137,17 +137,17 @@ From ``bin/cocmix sim`` at e2a3925 (conversion, two-tone and compression testben
      - ihp-sg13g2 predicted
      - ihp-sg13g2 simulated
    * - conversion gain
-     - 4.64 dB
-     - 3.48 dB
-     - 1.42 dB
-     - 2.17 dB
+     - 3.28 dB
+     - 1.92 dB
+     - 0.39 dB
+     - 1.36 dB
    * - supply current
-     - 9.48 mA
-     - 9.70 mA
-     - 9.63 mA
-     - 10.49 mA
+     - 9.68 mA
+     - 9.88 mA
+     - 10.73 mA
+     - 11.42 mA
 
-The region check at tt passes on both kits. Its worst margin is +22.5 mV for the triode rule of XM5 on SKY130 and +32.3 mV for the same rule on SG13G2. M5 sits at these drain voltages in the same run:
+The region check at tt passes on both kits. Its worst margin is +49.4 mV for the triode rule of XM5 on SKY130 and +31.3 mV for the same rule on SG13G2. M5 sits at these drain voltages in the lolift testbench at tt:
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +158,15 @@ The region check at tt passes on both kits. Its worst margin is +22.5 mV for the
      - VDS mean over the LO period
      - VDS peak
    * - sky130A
-     - 0.104 V
-     - 0.209 V
-     - 0.136 V
-     - 0.166 V
+     - 0.084 V
+     - 0.208 V
+     - 0.111 V
+     - 0.138 V
    * - ihp-sg13g2
-     - 0.114 V
+     - 0.117 V
      - 0.242 V
-     - 0.159 V
-     - 0.198 V
+     - 0.163 V
+     - 0.203 V
 
 tests/size.test holds the sizer's LO lift within 20 mV of a 20 ns transient of gilbert_core alone with ideal bias. At tt the two agree to 4 mV.
 
@@ -193,4 +193,131 @@ The SG13G2 output stack is the tight one. With the first budget (follower gain 0
      - -0.70 dB
      - -1, +116, -39, +32 mV
 
-With attempt C the IF outputs sit at 0.29 to 0.65 V. A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still misses the sink rule at three corners (``cocmix:regions:sink_trough``). The conversion testbench at sf_hot_low with the first budget, run on a copy of the deck that is not kept in the repository, gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench figure at sf_hot_low is given in :doc:`benches`, section Two-tone and compression figures.
+With attempt C the IF outputs sit at 0.29 to 0.65 V. A wider follower lowers its VGS and raises the outputs, and it also raises the gain where the sinks had left saturation. Attempt C needs an 854 um follower and still missed the sink rule at three corners. The budget that closes it is attempt J of section Region misses and gain spread. The conversion testbench at sf_hot_low with the first budget, run on a copy of the deck that is not kept in the repository, gave -2.36 dB at -30 dBm, -2.60 dB at -12 dBm and -2.91 dB at -9 dBm, so even there the gain had not compressed by 1 dB at the P1dB limit. The compression testbench figure at sf_hot_low is given in :doc:`benches`, section Two-tone and compression figures.
+
+Region misses and gain spread
+-----------------------------
+
+Two region rules missed at the locked corners with the budgets of 11e6f16, and the SKY130 gain spread 8.60 dB over them (-1.38 dB at fs_hot_low to +7.22 dB at ff_cold_high). The triode rule of M5 and M6 (LO-period mean VDS at most VDSAT - 50 mV, lolift testbench, ``m5_margin_mean``) read VDSAT - 26.8 mV at ff_cold_high on SKY130. The sink rule at the trough of the IF swing with -12 dBm of RF (at least VDSAT + 50 mV, headroom testbench, ``sink_margin_trough``) read -1, -39 and +32 mV at ss_hot_low, sf_hot_low and fs_hot_low on SG13G2. Attempts D to J below were made on candidate netlists written under build/attempts/NAME/ by ``bin/cocmix netlist specs/KIT.tcl -out build/attempts/NAME/gilbert_mixer.spice`` after a change of the budget in kits/KIT/kit.tcl, or of the topology for D and E. Attempt D is kept as doc/attempts/constant_gm.patch, which applies to 11e6f16.
+
+Every bench was run at the six locked corners on a copy of signoff/mixer_KIT.toml whose ``schematic`` names the candidate and whose ``name`` is its own, as ``make halving`` does (``signoff sim build/attempts/NAME/mixer_KIT.toml BENCH --schematic``). The sweep and the hot, low-resistor, high-supply point were run with tools/corner_run.tcl, which runs a committed testbench on any netlist at a process, resistor corner (the capacitor corner follows it), temperature and supply of the kit's header:
+
+    tclsh tools/corner_run.tcl sky130A build/attempts/NAME/gilbert_mixer.spice conversion ss low 125 1.98 FOLDER
+
+The sweep holds 135 points of the conversion testbench: tt, ss, ff, sf and fs, resistors low, typ and high, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V. tests/corner_run.test holds the own run at ff, low resistors, -40 C and 1.98 V to ``signoff sim`` at ff_cold_high within 0.01 dB and 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - kit
+     - change
+     - outcome
+   * - D
+     - sky130A
+     - constant-gm reference for the two core replicas (XMP4, XMP5), K = 4, unit 4/1 um, R of res_high_po at 2.85 um like RD, with its own start-up. The followers keep the VGS/R reference
+     - not adopted
+   * - E
+     - sky130A
+     - D with core gain 1.0
+     - not adopted
+   * - F
+     - sky130A
+     - triode margin 85 mV
+     - refused by the sizer, the IF outputs sit at 0.082 V at ss, -40 C, 1.62 V, under the sink VDSAT of 0.1 V
+   * - G
+     - sky130A
+     - triode margin 85 mV, core gain 1.15
+     - adopted at 8b8d8fc
+   * - H
+     - ihp-sg13g2
+     - core gain 0.8
+     - not adopted
+   * - I
+     - ihp-sg13g2
+     - sink VDSAT 0.13 V
+     - not adopted
+   * - J
+     - ihp-sg13g2
+     - core gain 0.8, sink VDSAT 0.13 V
+     - adopted at 8b8d8fc
+
+The SKY130 figures are given below. The triode and sink margins are those to the rule at the worst of the six corners, and the current is the highest of the five processes at 125 C, low resistors and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - triode margin, ff_cold_high
+     - sink trough margin
+     - gain, six corners
+     - gain, sweep
+     - current, 125 C, low R, 1.98 V
+     - rows
+   * - 11e6f16
+     - -23.2 mV
+     - +31 mV, ss_cold_low
+     - -1.38 to +7.22 dB (8.60 dB)
+     - -1.52 to +10.43 dB (11.95 dB)
+     - 11.76 mA (fs)
+     - every row met
+   * - D
+     - -26.3 mV
+     - -144 mV, fs_hot_low
+     - -10.52 to +7.52 dB (18.04 dB)
+     - -10.52 to +11.11 dB (21.63 dB)
+     - 12.87 mA (ss)
+     - gain misses at sf_hot_low (-5.16 dB) and fs_hot_low (-10.52 dB), no P1dB there
+   * - E
+     - -33.3 mV
+     - -24 mV, fs_hot_low
+     - -6.32 to +6.16 dB (12.48 dB)
+     - not run
+     - 14.10 mA (fs)
+     - gain misses at sf_hot_low (-5.12 dB) and fs_hot_low (-6.32 dB)
+   * - G
+     - +3.1 mV
+     - +42 mV, ss_cold_low
+     - -2.83 to +5.73 dB (8.56 dB)
+     - -2.99 to +9.34 dB (12.32 dB)
+     - 11.93 mA (fs)
+     - every row met, least margin 1.17 dB of gain at fs_hot_low
+
+Attempt D leaves the gain at ff_cold_high where it was, because there the constant-gm current equals that of the VGS/R reference (M5 carries 1.62 against 1.69 mA in an operating point). At fs_hot_low it raises the core current by 71 % but gm RD of M5 by only 11 %. M5 (L = 0.3 um) then runs at 0.52 V of overdrive, where its gm no longer follows the square law that makes a constant-gm reference hold gm R. The extra drop across RD takes the core IF node to 0.75 V and the IF outputs to 0.09 V, the sinks leave saturation and the gain collapses. The compression testbench then expands by 2.0 and 5.1 dB and never compresses by 1 dB. At the hot, low-resistor, high-supply point the gain of D lies at -3.57 to -5.94 dB over the five processes, against -0.79 to +1.18 dB today. Attempt E cuts the drop with a lower core gain, but the IF outputs at fs_hot_low still sit low enough to break the sink rule and the gain row. Neither holds the gain nearer than the VGS/R reference does, so the core keeps the VGS/R reference.
+
+Attempt G lowers the quiescent VDS of M5 by 25 mV, and the lower core gain keeps the drop across RD, and so the IF outputs, where they were. It meets the triode rule at the six corners. The figures of its rows stand in the README, section Results. In the sweep its lowest gain is -2.99 dB (ss, low resistors, 125 C, 1.62 V), 1.01 dB inside the limit. The sizer's model of the V-I pair now expands by 8 % between 50 and 100 mV a gate, so tests/size.test checks its proportionality at 12.5 and 25 mV.
+
+The SG13G2 figures are given below, with the trough margin to the +50 mV rule at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - trough at ss_hot_low, sf_hot_low, fs_hot_low
+     - trough margin
+     - gain, six corners
+     - highest current
+   * - C
+     - -1, -39, +32 mV
+     - -89 mV, sf_hot_low
+     - -0.73 to +3.13 dB
+     - 13.33 mA, sf_hot_low
+   * - H
+     - +36, -0.1, +70 mV
+     - -50 mV, sf_hot_low
+     - -1.65 to +2.34 dB
+     - 13.63 mA, sf_hot_low
+   * - I
+     - +44, +17, +83 mV
+     - -33 mV, sf_hot_low
+     - -0.75 to +3.19 dB
+     - 14.05 mA, fs_hot_low
+   * - J
+     - +80, +55, +120 mV
+     - +5 mV, sf_hot_low
+     - -1.66 to +2.41 dB
+     - 14.38 mA, fs_hot_low
+
+The lower core gain raises the IF node and narrows the swing, and the wider sinks (VDSAT 0.13 V at tt) lower the rule itself. Neither alone is enough at sf_hot_low. Attempt J meets every row at the six corners, with 2.34 dB of gain and 1.62 mA of current margin. Its worst of the 30 feedthrough samples is -42.57 dBm, 3.97 dB under the own target of kits/ihp-sg13g2/kit.tcl.
+
+The SKY130 gain spread stays open (``cocmix:gain_spread``). Its best figure is that of attempt G, 8.56 dB over the six corners. It comes from the mobility of the triode V-I pair and, for 2.6 dB in 11e6f16, from the follower gain (0.54 at ss_hot_low to 0.73 at ff_cold_high).

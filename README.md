@@ -10,34 +10,34 @@ The ports of `gilbert_mixer`, in the order of the subcircuit. The DC levels are 
 
 | pin | direction | DC level, SKY130 / SG13G2 | driven or loaded by |
 |---|---|---|---|
-| VDD | supply | 1.8 V / 1.2 V nominal, plus or minus 10 % | the supply through a bond wire; 9.7 mA / 10.5 mA at tt |
+| VDD | supply | 1.8 V / 1.2 V nominal, plus or minus 10 % | the supply through a bond wire; 9.9 mA / 11.4 mA at tt |
 | VSS | ground | 0 V | ground through a bond wire |
 | RFP, RFN | input | 0.942 V / 0.683 V, set inside the block | a 100 ohm differential source, AC coupled |
-| LOP, LON | input | 0.881 V / 0.602 V, set inside the block; 100 ohm termination across the pair | a 100 ohm differential source, AC coupled, -1.9 dBm available |
-| IFP, IFN | output | 0.459 V / 0.493 V, source followers | a 100 ohm differential load, DC coupled |
+| LOP, LON | input | 0.855 V / 0.602 V, set inside the block; 100 ohm termination across the pair | a 100 ohm differential source, AC coupled, -1.9 dBm available |
+| IFP, IFN | output | 0.479 V / 0.516 V, source followers | a 100 ohm differential load, DC coupled |
 
 The testbenches hold no models, corner, temperature or supply. The runner adds them (`signoff sim`, or `cocmix sim` at tt), and each deck gives the command that runs it under its title line.
 
 ## Results
 
-The worst figure of each row of the specification over the six locked corners (the feedthrough row over 30 mismatch samples at tt), on the schematic, because gilbert_mixer has no layout yet. Every figure comes from `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml` of `.ci/run` at 336d957. No row is signed off until the block is laid out, so each stands in signoff/pending.
+The worst figure of each row of the specification over the six locked corners (the feedthrough row over 30 mismatch samples at tt), on the schematic, because gilbert_mixer has no layout yet. Every figure comes from `signoff sim CONFIG BENCH --schematic` at 8b8d8fc, on copies of the configurations that read the same netlists (doc/sizing.rst, section Region misses and gain spread). No row is signed off until the block is laid out, so each stands in signoff/pending.
 
 | row | kit | worst corner | figure | limit | margin |
 |---|---|---|---|---|---|
-| conversion_gain | SKY130 | fs_hot_low | -1.38 dB | min -4 dB | 2.62 dB |
-| conversion_gain | SG13G2 | ss_cold_low | -0.73 dB | min -4 dB | 3.27 dB |
-| supply_current | SKY130 | ff_cold_high | 12.32 mA | max 16 mA | 3.68 mA |
-| supply_current | SG13G2 | sf_hot_low | 13.33 mA | max 16 mA | 2.67 mA |
-| iip3 | SKY130 | ss_cold_low | -0.13 dBm | min -3 dBm | 2.87 dB |
-| iip3 | SG13G2 | tt | -1.54 dBm | min -3 dBm | 1.46 dB |
-| p1db | SKY130 | ff_cold_high | -8.58 dBm | min -12 dBm | 3.42 dB |
-| p1db | SG13G2 | tt | -10.34 dBm | min -12 dBm | 1.66 dB |
-| if_bandwidth | SKY130 | ss_hot_low | 1004.6 MHz | min 150 MHz | 854.6 MHz |
-| if_bandwidth | SG13G2 | ss_hot_low | 802.2 MHz | min 150 MHz | 652.2 MHz |
-| lo_feedthrough | SKY130 | tt, sample 1 | -44.84 dBm | max -30 dBm | 14.84 dB |
-| lo_feedthrough | SG13G2 | tt, sample 15 | -41.68 dBm | max -30 dBm | 11.68 dB |
+| conversion_gain | SKY130 | fs_hot_low | -2.83 dB | min -4 dB | 1.17 dB |
+| conversion_gain | SG13G2 | ss_cold_low | -1.66 dB | min -4 dB | 2.34 dB |
+| supply_current | SKY130 | ff_cold_high | 12.62 mA | max 16 mA | 3.38 mA |
+| supply_current | SG13G2 | fs_hot_low | 14.38 mA | max 16 mA | 1.62 mA |
+| iip3 | SKY130 | ss_cold_low | -1.75 dBm | min -3 dBm | 1.25 dB |
+| iip3 | SG13G2 | tt | -1.45 dBm | min -3 dBm | 1.55 dB |
+| p1db | SKY130 | ff_cold_high | -5.96 dBm | min -12 dBm | 6.04 dB |
+| p1db | SG13G2 | tt | -10.23 dBm | min -12 dBm | 1.77 dB |
+| if_bandwidth | SKY130 | ss_hot_low | 1101.8 MHz | min 150 MHz | 951.8 MHz |
+| if_bandwidth | SG13G2 | ss_hot_low | 804.0 MHz | min 150 MHz | 654.0 MHz |
+| lo_feedthrough | SKY130 | tt, sample 1 | -43.00 dBm | max -30 dBm | 13.00 dB |
+| lo_feedthrough | SG13G2 | tt, sample 15 | -42.57 dBm | max -30 dBm | 12.57 dB |
 
-The stretch rows noise_figure and area are not measured yet. The figures at each corner are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
+The stretch rows noise_figure and area are not measured yet. The figures at each corner before the budgets of 8b8d8fc are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
 
 ## Set-up
 
