@@ -137,7 +137,7 @@ proc ::cocmix::sweep::pool {kit runs netlist jobs} {
             set run [lindex $runs $index]
             set point [dict get $run point]
             if {[catch {::cocmix::sim::start_deck $kit [dict get $run folder] [dict get $run deck] $netlist \
-                    [dict get $point temp] [dict get $point vdd] [dict get $point process] [dict get $point res]} started]} {
+                    [dict get $point temp] [dict get $point vdd] [list [dict get $point process] [dict get $point res] typ]} started]} {
                 dict set outputs $index [list failed $started]
             } else {
                 set pipe [lindex $started 1]

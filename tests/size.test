@@ -81,6 +81,12 @@ test size-compression-1 {the IF current grows in proportion to a small RF amplit
     expr {abs($double / $small - 2) < 0.05}
 } -result 1
 
+test size-compression-3 {the IF current grows in proportion to a small RF amplitude, 12.5 and 25 mV a gate} -body {
+    set small [::cocmix::size::conversion_current $table $design 0.0125]
+    set double [::cocmix::size::conversion_current $table $design 0.025]
+    expr {abs($double / $small - 2) < 0.05}
+} -result 1
+
 test size-compression-2 {the P1dB search lands where the fundamental is 1 dB under the fitted line} -body {
     set amplitude [::cocmix::size::vi_compression $table $design]
     set below [::cocmix::size::uncompressed $table $design [::cocmix::size::linear_part $table $design] [expr {0.97 * $amplitude}]]
@@ -230,6 +236,11 @@ test size-refuse-4 {an overdrive of 0.25 V sizes, with its quiescent VDS inside 
 
 test size-refuse-6 {an overdrive whose quiescent VDS falls below the tables names its budget line} -body {
     set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.12]]
+    ::cocmix::size::design $low $spec
+} -returnCodes error -match glob -result "*budget line 'vi_overdrive' cannot be met at tt*past the table*"
+
+test size-refuse-7 {the same overdrive with a 60 mV triode margin names the overdrive line} -body {
+    set low [dict replace $kit budget [dict replace [dict get $kit budget] vi_overdrive 0.12 vi_triode_margin 0.06]]
     ::cocmix::size::design $low $spec
 } -returnCodes error -match glob -result "*budget line 'vi_overdrive' cannot be met at tt*past the table*"
 
