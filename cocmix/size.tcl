@@ -35,6 +35,10 @@ proc ::cocmix::size::main {root arguments} {
     set design [::cocmix::size::design $kit $spec]
     set path [::cocmix::size::write $kit $spec $name $design]
     puts "sizes of [dict get $kit name] from $name in [::cocmix::spec::relative $root $path]"
+    if {[dict exists $design core_gain_budget]} {
+        puts [format "core gain %.3f, under the budget's %s, so that the IF outputs clear the sink at the P1dB limit" \
+            [dict get $design core_gain] [dict get $design core_gain_budget]]
+    }
     set misses [::cocmix::size::report $spec $design]
     if {[llength $misses]} {
         error "the predicted [join $misses {, }] of $name [expr {[llength $misses] > 1 ? "miss their limits" : "misses its limit"}].\
@@ -241,6 +245,7 @@ proc ::cocmix::size::steps {kit spec} {
     set design [::cocmix::size::switch_quad $kit $spec $tt $design]
     set design [::cocmix::size::transconductance $kit $spec $tt $design]
     set design [::cocmix::size::load_resistor $kit $tt $design]
+    set design [::cocmix::size::if_drop_ceiling $kit $spec $design]
     set design [::cocmix::size::poles $kit $tt $design]
     set design [::cocmix::size::bias $kit $tt $design]
     set design [::cocmix::size::headroom $kit $spec $design]
@@ -391,6 +396,48 @@ proc ::cocmix::size::load_resistor {kit tt design} {
     dict set design core_gain $coreGain
     dict set design if_dc [expr {[dict get $design vdd] - $rd * [dict get $design core_current_lo]}]
     return $design
+}
+
+# step 5, IF drop ceiling
+# the IF drop follows the spec's low supply and P1dB limit: where the outputs at
+# a headroom corner would clip under the limit, RD is cut until they do not, and
+# the core gain falls with it
+proc ::cocmix::size::if_drop_ceiling {kit spec design} {
+    set corners {}
+    foreach corner [::cocmix::size::extremes $spec] {
+        lappend corners $corner [::cocmix::size::table $kit [dict get $corner process] [dict get $corner temp]]
+    }
+    set test [list ::cocmix::size::clears_limit $kit $design $corners [dict get $spec limits p1db min]]
+    if {[{*}$test 1.0]} {
+        return $design
+    }
+    set scale [lindex [::cocmix::size::bisect 0.0 1.0 12 $test] 0]
+    if {$scale == 0} {
+        ::cocmix::size::infeasible if_drop [::cocmix::size::corner_name [lindex $corners 0]] \
+            "no load resistor keeps the IF outputs clear of the sink VDSAT at the P1dB limit"
+    }
+    dict set design core_gain_budget [dict get $design core_gain]
+    dict set design rd [expr {$scale * [dict get $design rd]}]
+    dict set design core_gain [expr {$scale * [dict get $design core_gain]}]
+    dict set design if_dc [expr {[dict get $design vdd] - [dict get $design rd] * [dict get $design core_current_lo]}]
+    return $design
+}
+
+# every corner must clear the limit with RD and the core gain scaled
+proc ::cocmix::size::clears_limit {kit design corners limit scale} {
+    set rd [expr {$scale * [dict get $design rd]}]
+    dict set design core_gain [expr {$scale * [dict get $design core_gain]}]
+    set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
+    foreach {corner table} $corners {
+        set vdd [dict get $corner vdd]
+        set output [::cocmix::size::follower_output $table [::cocmix::size::budget $kit follower_current] \
+            [dict get $design follower_width] [dict get $design follower_length] \
+            [expr {$vdd - $rd * [dict get $design core_current_lo]}] $vdd]
+        if {$output <= $sinkVdsat || [::cocmix::size::clip_dbm $kit $design $output] < $limit} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # step 9, poles

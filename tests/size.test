@@ -189,10 +189,10 @@ test size-report-9 {a design without a predicted figure fails} -body {
 
 # whole runs of the sizer
 
-test size-miss-1 {a 1.7 V spec predicts a P1dB under its limit, prints a MISS line and exits non-zero} -body {
-    lassign [sizeCase spec_low_supply.tcl] status output
-    list $status [missLines $output] [string match "*predicted p1db of tests/cases/spec_low_supply.tcl misses its limit*" $output]
-} -result {1 p1db 1}
+test size-miss-1 {a gain limit of 6 dB is missed, printed as a MISS line, and the run exits non-zero} -body {
+    lassign [sizeCase spec_high_gain.tcl] status output
+    list $status [missLines $output] [string match "*predicted conversion_gain of tests/cases/spec_high_gain.tcl misses its limit*" $output]
+} -result {1 conversion_gain 1}
 
 test size-shipped-1 {the shipped specs size without a miss} -body {
     lmap name {sky130A ihp-sg13g2} {
@@ -237,6 +237,52 @@ test size-refuse-5 {an LO of 15 dBm that the V-I pair cannot carry is refused wi
     lassign [sizeCase spec_strong_lo.tcl] status output
     list $status [string match "*budget line*'lo_dbm' = 15*" $output]
 } -result {1 1}
+
+# IF drop ceiling
+
+test size-ceiling-1 {the shipped specs clear the P1dB limit at the budget's core gain, so the ceiling leaves them alone} -body {
+    lmap name {sky130A ihp-sg13g2} {
+        set kitData [::cocmix::kit::load $::root $name]
+        set shipped [::cocmix::spec::load $::root [file join $::root specs $name.tcl]]
+        set sized [dict get [::cocmix::size::read $kitData $shipped specs/$name.tcl] design]
+        list [dict exists $sized core_gain_budget] [dict get $sized core_gain]
+    }
+} -result {{0 1.35} {0 0.9}}
+
+set lowLo tests/cases/study_sky130_supply_1v7_lo_m6dbm.tcl
+
+test size-ceiling-2 {1.7 V with a -6 dBm LO sizes with a lower core gain and its P1dB within 0.05 dB over the limit} -body {
+    lassign [sizeCase [file tail $lowLo]] status output
+    set lowSpec [::cocmix::spec::load $::root [file join $::root $lowLo]]
+    set lowDesign [dict get [::cocmix::size::read $kit $lowSpec $lowLo] design]
+    list $status [string match "*core gain * under the budget's 1.35*" $output] \
+        [expr {[dict get $lowDesign core_gain] < 1.35}] [dict get $lowDesign p1db_corner] \
+        [expr {[dict get $lowDesign p1db_dbm] >= -12 && [dict get $lowDesign p1db_dbm] < -11.95}]
+} -result {0 1 1 {ss, -40 C, 1.53 V} 1}
+
+test size-ceiling-3 {RD 0.5 % over the cut one clips under the limit} -body {
+    set corners {}
+    foreach corner [::cocmix::size::extremes $lowSpec] {
+        lappend corners $corner [::cocmix::size::table $kit [dict get $corner process] [dict get $corner temp]]
+    }
+    lmap scale {1.0 1.005} {
+        ::cocmix::size::clears_limit $kit $lowDesign $corners -12 $scale
+    }
+} -result {1 0}
+
+test size-ceiling-4 {one corner that clips fails the ceiling in either order} -body {
+    set cold [::cocmix::size::table $kit ss -40]
+    set nominal [list [dict create process ss temp -40 vdd 1.62] $cold]
+    set low [list [dict create process ss temp -40 vdd 1.45] $cold]
+    list [::cocmix::size::clears_limit $kit $design $nominal -12 1.0] \
+        [::cocmix::size::clears_limit $kit $design [concat $nominal $low] -12 1.0] \
+        [::cocmix::size::clears_limit $kit $design [concat $low $nominal] -12 1.0]
+} -result {1 0 0}
+
+test size-ceiling-5 {outputs that no RD lifts over the sink VDSAT are refused on the if_drop line} -body {
+    set high [dict replace $kit budget [dict replace [dict get $kit budget] sink_vdsat 1.5]]
+    ::cocmix::size::if_drop_ceiling $high $spec $design
+} -returnCodes error -match glob -result "budget line 'if_drop' cannot be met at ss, -40 C, 1.62 V: no load resistor*"
 
 # sizes made from another spec
 

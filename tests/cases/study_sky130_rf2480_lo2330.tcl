@@ -1,0 +1,4 @@
+set spec [source [file join [file dirname [info script]] .. .. specs sky130A.tcl]]
+dict set spec rf_hz 2.48e9
+dict set spec lo_hz 2.33e9
+dict set spec if_hz 150e6
