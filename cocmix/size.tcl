@@ -398,7 +398,7 @@ proc ::cocmix::size::load_resistor {kit tt design} {
     return $design
 }
 
-# step 5, IF drop ceiling
+# step 6, IF drop ceiling
 # the IF drop follows the spec's low supply and P1dB limit: where the outputs at
 # a headroom corner would clip under the limit, RD is cut until they do not, and
 # the core gain falls with it

@@ -35,11 +35,12 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times. Under the lowest tabled VDS the triode current of the V-I device is taken as linear in VDS, so the bisection of the common source can probe a quiescent VDS under the table.
 4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor.
 5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
-6. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
-7. ``bias``: the sinks are sized for the budget's VDSAT, the sink mirror for twice the reference current, and the replicas from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
-8. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
-9. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
-10. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (with the sinks' channel-length modulation at the follower output) and the bias branches.
+6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD and the core gain are cut by one factor, found by bisection, until the outputs clip at the limit. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
+7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
+8. ``bias``: the sinks are sized for the budget's VDSAT, the sink mirror for twice the reference current, and the replicas from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
+9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
+10. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
+11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (with the sinks' channel-length modulation at the follower output) and the bias branches.
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
@@ -80,7 +81,7 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - 1692 MHz, +1542 MHz, tt
      - 1136 MHz, +986 MHz, tt
 
-On SKY130 the switch pair alone would compress at -6.20 dBm at tt, so the sink limits P1dB there. A 1.7 V spec on SKY130 predicts -25.52 dBm, a MISS of 13.52 dB, and exits 1 (tests/size.test).
+On SKY130 the switch pair alone would compress at -6.20 dBm at tt, so the sink limits P1dB there. At 1.7 V on SKY130 the budget's core gain would put P1dB at -25.52 dBm at ss, -40 C and 1.53 V, so the IF drop ceiling cuts the core gain to 1.26 and the predicted gain to 4.02 dB, with P1dB on its limit (section Prediction study).
 
 Budgets
 -------
@@ -115,6 +116,8 @@ Budgets
    * - reference current
      - 50 uA
      - 50 uA
+
+The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower.
 
 The SG13G2 sink VDSAT is 0.16 V because the PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V target asks for a sink of 3000 um.
 
@@ -171,6 +174,297 @@ The region check at tt passes on both kits. Its worst margin is +22.5 mV for the
 tests/size.test holds the sizer's LO lift within 20 mV of a 20 ns transient of gilbert_core alone with ideal bias. At tt the two agree to 4 mV.
 
 The schematic figures at the six locked corners are given in :doc:`design_review`, section Runs on the sized netlist.
+
+Prediction study
+----------------
+
+The predictions were checked away from the shipped specs on a grid of trial specs. Each trial spec in tests/cases/ sources a shipped spec and changes the keys of one grid point, and every other key stays that of the shipped spec. The figures below come from these runs at 7ae684b::
+
+    taskset -c 4,5 tclsh tools/prediction_study.tcl -out build/study/sky130A.rst specs/sky130A.tcl tests/cases/study_sky130_*.tcl
+    taskset -c 4,5 tclsh tools/prediction_study.tcl -out build/study/ihp-sg13g2.rst specs/ihp-sg13g2.tcl tests/cases/study_sg13g2_*.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - sky130A
+     - ihp-sg13g2
+   * - LO power
+     - -6, -4, -2, 0 and +2 dBm
+     - -6, -4, -2, 0 and +2 dBm
+   * - RF / LO (IF)
+     - 2.400 / 2.350 GHz (50 MHz), 2.450 / 2.350 GHz (100 MHz), 2.480 / 2.330 GHz (150 MHz), 2.480 / 2.430 GHz (50 MHz), 2.410 / 2.260 GHz (150 MHz), 2.4835 / 2.4335 GHz (50 MHz)
+     - the same
+   * - supply nominal
+     - 1.7 and 1.9 V (1.8 V is the shipped spec)
+     - 1.1 and 1.3 V (1.2 V is the shipped spec)
+   * - two axes at once
+     - 1.7 V with an LO of -4 and of -6 dBm
+     - 1.1 V with an LO of -6 dBm
+
+The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and reads the predicted and simulated figures from the run's sim.csv. It judges each figure again against the tolerance written in that file (1.5 dB or 15 %, the ``compared`` table of cocmix/sim.tcl), and it stops on a missing sim.csv, a garbled line, a missing figure or a verdict that disagrees with the figures (tests/study.test). A bandwidth given as a lower bound reads BOUND and counts as a miss. A spec that the spec check or the sizer refuses is reported with its message. ``cocmix sim`` exits 1 on every trial spec with a miss, because the pending rows excuse the shipped specs only. The runner prints each MISS line of ``cocmix sim``, and it exits 1 only when a run gives no sim.csv. Every run is at tt, 27 C and the spec's nominal supply, as in ``cocmix sim``. Each cell gives the predicted and the simulated figure and the verdict.
+
+.. generated by tools/prediction_study.tcl at 7ae684b from specs/sky130A.tcl tests/cases/study_sky130_lo_0dbm.tcl tests/cases/study_sky130_lo_m2dbm.tcl tests/cases/study_sky130_lo_m4dbm.tcl tests/cases/study_sky130_lo_m6dbm.tcl tests/cases/study_sky130_lo_p2dbm.tcl tests/cases/study_sky130_rf2400_lo2350.tcl tests/cases/study_sky130_rf2410_lo2260.tcl tests/cases/study_sky130_rf2450_lo2350.tcl tests/cases/study_sky130_rf2480_lo2330.tcl tests/cases/study_sky130_rf2480_lo2430.tcl tests/cases/study_sky130_rf2483_lo2433.tcl tests/cases/study_sky130_supply_1v7.tcl tests/cases/study_sky130_supply_1v7_lo_m4dbm.tcl tests/cases/study_sky130_supply_1v7_lo_m6dbm.tcl tests/cases/study_sky130_supply_1v9.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec
+     - gain, dB
+     - current, mA
+     - IIP3, dBm
+     - P1dB, dBm
+     - IF bandwidth, MHz
+   * - sky130A
+     - 4.64 / 3.48 met
+     - 9.48 / 9.70 met
+     - 5.04 / 1.06 MISS
+     - -6.20 / -5.79 met
+     - 1692 / 1328 MISS
+   * - study_sky130_lo_0dbm
+     - 4.66 / 4.04 met
+     - 9.84 / 10.06 met
+     - -3.88 / 2.10 MISS
+     - -6.49 / -6.36 met
+     - 1936 / 1493 MISS
+   * - study_sky130_lo_m2dbm
+     - 4.63 / 3.45 met
+     - 9.47 / 9.69 met
+     - 6.24 / 1.01 MISS
+     - -6.20 / -5.77 met
+     - 1681 / 1321 MISS
+   * - study_sky130_lo_m4dbm
+     - 4.62 / 2.32 MISS
+     - 9.25 / 9.43 met
+     - 2.18 / -0.01 MISS
+     - -5.10 / -4.76 met
+     - 1503 / 1226 MISS
+   * - study_sky130_lo_m6dbm
+     - 3.98 / 0.65 MISS
+     - 9.12 / 9.28 met
+     - 5.24 / -0.17 MISS
+     - -4.46 / -3.68 met
+     - 1419 / 1207 met
+   * - study_sky130_lo_p2dbm
+     - 4.69 / 4.37 met
+     - 10.34 / 10.63 met
+     - 1.30 / 1.84 met
+     - -6.79 / -6.61 met
+     - 2262 / 1741 MISS
+   * - study_sky130_rf2400_lo2350
+     - 4.64 / 3.50 met
+     - 9.48 / 9.71 met
+     - 5.08 / 1.30 MISS
+     - -6.20 / -5.83 met
+     - 1692 / 1326 MISS
+   * - study_sky130_rf2410_lo2260
+     - 4.64 / 3.45 met
+     - 9.48 / 9.71 met
+     - 5.01 / 0.89 MISS
+     - -6.20 / -5.77 met
+     - 1692 / 1336 MISS
+   * - study_sky130_rf2450_lo2350
+     - 4.64 / 3.49 met
+     - 9.48 / 9.71 met
+     - 5.07 / 0.99 MISS
+     - -6.21 / -5.79 met
+     - 1691 / 1331 MISS
+   * - study_sky130_rf2480_lo2330
+     - 4.65 / 3.46 met
+     - 9.48 / 9.71 met
+     - 5.05 / 0.90 MISS
+     - -6.21 / -5.77 met
+     - 1691 / 1337 MISS
+   * - study_sky130_rf2480_lo2430
+     - 4.65 / 3.51 met
+     - 9.48 / 9.71 met
+     - 5.13 / 1.30 MISS
+     - -6.21 / -5.83 met
+     - 1691 / 1329 MISS
+   * - study_sky130_rf2483_lo2433
+     - refused
+     - refused
+     - refused
+     - refused
+     - refused
+   * - study_sky130_supply_1v7
+     - 4.02 / 3.12 met
+     - 9.32 / 9.17 met
+     - 9.05 / 2.01 MISS
+     - -6.29 / -6.37 met
+     - 1721 / 1287 MISS
+   * - study_sky130_supply_1v7_lo_m4dbm
+     - 3.56 / 1.74 MISS
+     - 9.16 / 8.98 met
+     - 4.68 / 0.23 MISS
+     - -5.37 / -5.27 met
+     - 1614 / 1244 MISS
+   * - study_sky130_supply_1v7_lo_m6dbm
+     - 2.85 / 0.08 MISS
+     - 9.05 / 8.86 met
+     - 4.29 / -0.03 MISS
+     - -4.73 / -4.24 met
+     - 1538 / 1228 MISS
+   * - study_sky130_supply_1v9
+     - refused
+     - refused
+     - refused
+     - refused
+     - refused
+
+.. generated by tools/prediction_study.tcl at 7ae684b-dirty from specs/ihp-sg13g2.tcl tests/cases/study_sg13g2_lo_0dbm.tcl tests/cases/study_sg13g2_lo_m2dbm.tcl tests/cases/study_sg13g2_lo_m4dbm.tcl tests/cases/study_sg13g2_lo_m6dbm.tcl tests/cases/study_sg13g2_lo_p2dbm.tcl tests/cases/study_sg13g2_rf2400_lo2350.tcl tests/cases/study_sg13g2_rf2410_lo2260.tcl tests/cases/study_sg13g2_rf2450_lo2350.tcl tests/cases/study_sg13g2_rf2480_lo2330.tcl tests/cases/study_sg13g2_rf2480_lo2430.tcl tests/cases/study_sg13g2_rf2483_lo2433.tcl tests/cases/study_sg13g2_supply_1v1.tcl tests/cases/study_sg13g2_supply_1v1_lo_m6dbm.tcl tests/cases/study_sg13g2_supply_1v3.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec
+     - gain, dB
+     - current, mA
+     - IIP3, dBm
+     - P1dB, dBm
+     - IF bandwidth, MHz
+   * - ihp-sg13g2
+     - 1.42 / 2.17 met
+     - 9.63 / 10.49 met
+     - -2.62 / -1.54 met
+     - -10.01 / -10.34 met
+     - 1136 / 1119 met
+   * - study_sg13g2_lo_0dbm
+     - 1.42 / 2.62 met
+     - 9.76 / 10.70 met
+     - 0.37 / -1.49 MISS
+     - -9.77 / -10.30 met
+     - 1237 / 1209 met
+   * - study_sg13g2_lo_m2dbm
+     - 1.42 / 2.16 met
+     - 9.62 / 10.48 met
+     - -2.69 / -1.55 met
+     - -10.01 / -10.34 met
+     - 1131 / 1115 met
+   * - study_sg13g2_lo_m4dbm
+     - 1.41 / 1.61 met
+     - 9.51 / 10.32 met
+     - 1.90 / -1.59 MISS
+     - -10.24 / -10.38 met
+     - 1040 / 1040 met
+   * - study_sg13g2_lo_m6dbm
+     - 1.41 / 0.84 met
+     - 9.40 / 10.17 met
+     - 0.76 / -1.36 MISS
+     - -10.16 / -10.27 met
+     - 948 / 974 met
+   * - study_sg13g2_lo_p2dbm
+     - 1.44 / 2.45 met
+     - 10.12 / 11.00 met
+     - 12.22 / -1.53 MISS
+     - -9.63 / -10.37 met
+     - 1489 / 1445 met
+   * - study_sg13g2_rf2400_lo2350
+     - 1.42 / 2.19 met
+     - 9.63 / 10.49 met
+     - -2.62 / -1.53 met
+     - -10.01 / -10.34 met
+     - 1136 / 1114 met
+   * - study_sg13g2_rf2410_lo2260
+     - 1.42 / 2.13 met
+     - 9.63 / 10.49 met
+     - -2.61 / -1.48 met
+     - -10.01 / -10.34 met
+     - 1136 / 1129 met
+   * - study_sg13g2_rf2450_lo2350
+     - 1.42 / 2.17 met
+     - 9.63 / 10.49 met
+     - -2.62 / -1.53 met
+     - -10.01 / -10.34 met
+     - 1136 / 1118 met
+   * - study_sg13g2_rf2480_lo2330
+     - 1.42 / 2.13 met
+     - 9.63 / 10.49 met
+     - -2.62 / -1.55 met
+     - -10.01 / -10.34 met
+     - 1135 / 1129 met
+   * - study_sg13g2_rf2480_lo2430
+     - 1.42 / 2.19 met
+     - 9.63 / 10.49 met
+     - -2.63 / -1.57 met
+     - -10.01 / -10.35 met
+     - 1135 / 1114 met
+   * - study_sg13g2_rf2483_lo2433
+     - refused
+     - refused
+     - refused
+     - refused
+     - refused
+   * - study_sg13g2_supply_1v1
+     - 1.42 / 2.04 met
+     - 9.22 / 9.92 met
+     - -2.44 / -1.69 met
+     - -9.93 / -10.47 met
+     - 1041 / 1022 met
+   * - study_sg13g2_supply_1v1_lo_m6dbm
+     - 1.41 / 0.76 met
+     - 8.99 / 9.61 met
+     - 0.96 / -1.52 MISS
+     - -10.24 / -10.43 met
+     - 869 / 895 met
+   * - study_sg13g2_supply_1v3
+     - 1.42 / 2.23 met
+     - 10.02 / 11.01 met
+     - -2.65 / -1.43 met
+     - -10.09 / -10.24 met
+     - 1227 / 1209 met
+
+Misses of the trial specs, by figure (the shipped specs' own misses are listed in signoff/pending as prediction rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sky130A, of 13 simulated specs
+     - ihp-sg13g2, of 13 simulated specs
+   * - conversion gain
+     - 4
+     - 0
+   * - supply current
+     - 0
+     - 0
+   * - IIP3
+     - 12
+     - 5
+   * - P1dB
+     - 0
+     - 0
+   * - IF bandwidth
+     - 12
+     - 0
+
+Refused specs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec
+     - refused by
+     - message
+   * - study_sky130_supply_1v9
+     - spec check
+     - key 'supply nominal' is 1.9 V, so the high supply (tolerance 0.1) is 2.09 V, above 1.98 V: the core devices are rated for 1.95 V (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET, operating voltages where the SPICE models are valid) and the locked corners reach 1.98 V
+   * - study_sky130_rf2483_lo2433
+     - spec check
+     - keys 'rf_hz', 'lo_hz', 'if_hz' (2483500000, 2433500000, 50000000 Hz) have a common divisor of 500000 Hz, which needs a window of 2 us, longer than 1 us
+   * - study_sg13g2_rf2483_lo2433
+     - spec check
+     - the same message
+
+The 1.9 V spec is refused by design, because its high supply lies over the rating. The sizer refuses no spec of the grid. With the budget's core gain it refused the SKY130 specs of 1.7 V with an LO of -4 or -6 dBm (``budget line 'if_drop' cannot be met at ss, -40 C, 1.53 V: the IF outputs sit at 0.080 V, under the sink VDSAT of 0.1 V``, 0.029 V at -6 dBm), and it predicted a P1dB of -36.50 dBm for the 1.8 V spec with an LO of -6 dBm. The IF drop ceiling (Method, step 6) now sizes all four specs that it cuts with P1dB on the limit at the low supply and the cold end, with core gains of 1.26 (1.7 V), 1.20 (1.7 V, -4 dBm), 1.10 (1.7 V, -6 dBm) and 1.25 (-6 dBm). ``cocmix sim`` does not reach that corner. The compression testbench of the 1.7 V spec and of the 1.7 V, -6 dBm spec, run at ss, -40 C and 1.53 V on a copy of the deck that is not kept in the repository, compressed at -9.60 and -6.94 dBm, so the sink model of the ceiling is 2.4 and 5.1 dB on the safe side there.
+
+Three figures miss beyond the tolerance. They are listed in signoff/pending as ``cocmix:study:sky130A`` and ``cocmix:study:ihp-sg13g2`` and are left to the models that they come from:
+
+* IIP3. On SKY130 every trial spec but the +2 dBm LO misses, with predictions of -3.88 to 9.05 dBm against simulated -0.17 to 2.10 dBm. On SG13G2 the LO levels of -6, -4, 0 and +2 dBm and the 1.1 V, -6 dBm spec miss, with predictions of 0.37 to 12.22 dBm against -1.59 to -1.36 dBm. The simulated intercept hardly moves with the LO, while the third-order term fitted at 50 and 100 mV a gate moves the prediction over 13 dB on SKY130 and 15 dB on SG13G2.
+* IF bandwidth on SKY130. The simulated bandwidth lies 18 to 25 % under the prediction on every trial spec but the -6 dBm LO (14.9 %), as on the shipped spec, because the IF-node capacitance is a budget per micrometre of quad width. SG13G2 agrees within 3 %. The transient bandwidth of every SKY130 trial spec also lies 15.5 to 17.5 % over the .ac run of the IF path, the agreement miss of the shipped spec (``cocmix:agreement:sky130A:bw_mhz``).
+* Conversion gain on SKY130 with a weak LO. At -4 and -6 dBm the prediction lies 1.8 to 3.3 dB over the simulation, at 1.8 and at 1.7 V, because the switching factor of the switch-pair model falls more slowly with the LO than the simulated pair. SG13G2 stays within 0.65 dB at -6 dBm.
+
+Supply current and P1dB at tt hold on every spec of both kits, and the region check reports no miss.
 
 SG13G2 output stack
 -------------------

@@ -166,7 +166,7 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | signoff/pending | the open items of the design: every row, cell, fault and view that is not met or not built yet, printed by CI |
 | specs/ | specification dicts, one a kit |
 | kits/ | kit data: model names, corner libraries, sweeps, resistors, budgets |
-| tools/ | a script that reads the tables for the documents |
+| tools/ | scripts for the documents: a reader of the tables and the prediction study (doc/sizing.rst, section Prediction study) |
 | cocmix/ | Tcl package: specification checks, tables, sizer, the netlist writer (netlist.tcl), the testbench writers (benches.tcl, ifband.tcl), region check |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/ |
 | tests/misses | the test cases of the own suite that fail and are counted apart; a design figure that misses goes to signoff/pending instead |
