@@ -39,7 +39,7 @@ The start-up testbench (fast and slow supply ramps) runs at six crossings a kit:
 Worst points
 ------------
 
-From ``make sweep`` at 9e1070a, on the schematic, with eight runs at once on eight cores that two other simulations shared: 168 s for SKY130 and 391 s for SG13G2 (276 ngspice runs each), 625 s for the whole target with the sizes remade. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
+From ``make sweep`` at 3678da7, on the schematic, with eight runs at once on eight cores that two other simulations shared: 209 s for SKY130 and 390 s for SG13G2 (276 ngspice runs each), 600 s for the whole target. The target exits with status 1 at this commit, because the SG13G2 sweep found a miss (M9) and two met rules that its list still held; signoff/pending was brought to these figures after the run. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
 
 SKY130
 ~~~~~~
@@ -54,7 +54,7 @@ SG13G2
 Findings
 --------
 
-The sweep reaches corners that the six locked corners leave out, and finds four kinds of miss. Each is listed in signoff/pending under its ``cocmix:sweep`` key with its figure.
+The sweep reaches corners that the six locked corners leave out. Each miss is listed in signoff/pending under its ``cocmix:sweep`` key with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -65,19 +65,23 @@ The sweep reaches corners that the six locked corners leave out, and finds four 
      - what it shows
    * - SG13G2
      - supply current
-     - ss, res bcs, 1.32 V, 125 C
-     - The bias reference's spread with the low-resistance corner at the high supply and 125 C puts the total over the 16 mA row of the specification. The six locked corners give 13.33 mA at most.
+     - sf, res bcs, 1.32 V, 125 C
+     - The total lies over the 16 mA row of the specification. The six locked corners give 14.38 mA at most.
    * - both
      - M5, M6 triode_mean
-     - ff, res high (SKY130) or wcs (SG13G2), 1.98 V or 1.32 V, -40 C or 27 C
+     - ff, res high (SKY130) or wcs (SG13G2), the high supply
      - The LO-period mean VDS of the V-I pair comes closer to VDSAT than the 50 mV that the triode rule asks.
-   * - both
+   * - SKY130
      - M10, M11 saturation_trough
-     - low supply with the slow-fast or fast-slow process
+     - fs, res high, 1.62 V, -40 C
      - The follower sinks lose saturation at the IF trough of the P1dB-limit input.
    * - SKY130
      - M1 to M4 threshold_high
      - ss, res low, 1.98 V, 125 C
-     - The quad's VGS-VT rises over the +100 mV end of its window at the slow process, hot, with the low-resistance corner at the high supply.
+     - The quad's VGS-VT rises over the +100 mV end of its window.
+   * - SG13G2
+     - M9 saturation
+     - ff, res wcs, 1.08 V, 125 C
+     - The bias reference device leaves saturation at the low supply.
 
-The gain spread over the sweep is larger than over the six locked corners, because the resistor corners move RD and the reference together. The gain at its lowest and highest point is given in the tables above. Work on the V-I bias, the sink headroom and the reference spread is recorded in :doc:`sizing`.
+The SG13G2 sink trough, which missed by 90.7 mV at sf, res bcs, 1.08 V, 125 C in the run at 9e1070a, is met since the budgets of 8b8d8fc (margin +1.7 mV there), and M9 misses since them. The gain at its lowest and highest point is given in the tables above, and the work on the V-I bias, the sink headroom and the gain spread is recorded in :doc:`sizing`, section Region misses and gain spread.
