@@ -173,6 +173,14 @@ test sim-listed-5 {the shipped list excuses the shipped SKY130 spec and not a tr
         [::cocmix::sim::listed $pending tests/cases/spec_warm_range.tcl [::cocmix::spec::digest $trial]]
 } -result {1 {}}
 
+test sim-listed-6 {the shipped list excuses the shipped SKY130 bandwidth miss and not a trial spec's} -body {
+    set pending [file join $::root signoff pending]
+    set shipped [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]]
+    set trial [::cocmix::spec::load $::root [file join $::root tests cases spec_warm_range.tcl]]
+    list [expr {"cocmix:prediction:sky130A:bw_mhz" in [::cocmix::sim::listed $pending specs/sky130A.tcl [::cocmix::spec::digest $shipped]]}] \
+        [::cocmix::sim::listed $pending tests/cases/spec_warm_range.tcl [::cocmix::spec::digest $trial]]
+} -result {1 {}}
+
 # how each row is judged
 
 set ::kitSky [::cocmix::kit::load $::root sky130A]
@@ -346,6 +354,18 @@ test sim-side-1 {the shipped spec and a trial spec run side by side, each in its
         [string match "*from tests/cases/spec_warm_range.tcl, sha256 *" $first] \
         [llength [simFolders sky130A spec_warm_range]]
 } -result {0 1 1 1 1 1 1}
+
+test sim-side-2 {side by side, the shipped bandwidth miss is listed and the trial spec's same miss is not} -body {
+    set case [file join $::root tests cases spec_warm_range.tcl]
+    exec tclsh [file join $::root bin cocmix] size $case 2>@1
+    set shipped [startSim [file join $::root specs sky130A.tcl]]
+    set trial [startSim $case]
+    lassign [finishSim $shipped] shippedStatus shippedOutput
+    lassign [finishSim $trial] trialStatus trialOutput
+    list $shippedStatus [regexp -line {^bw_mhz +predicted .*miss, listed$} $shippedOutput] \
+        $trialStatus [regexp -line {^bw_mhz +predicted .*MISS$} $trialOutput] \
+        [string match "*misses without a row of its own in signoff/pending: *cocmix:prediction:sky130A:bw_mhz*" $trialOutput]
+} -result {0 1 1 1 1}
 
 proc ngspiceUnder {folder} {
     set found {}

@@ -262,6 +262,16 @@ test size-ceiling-1 {the shipped specs clear the P1dB limit at the budget's core
 
 set lowLo tests/cases/study_sky130_supply_1v7_lo_m6dbm.tcl
 
+test size-ceiling-5 {the shipped specs size at their kit's budget core gain, so the ceiling leaves them alone} -body {
+    lmap name {sky130A ihp-sg13g2} {
+        set kitData [::cocmix::kit::load $::root $name]
+        set shipped [::cocmix::spec::load $::root [file join $::root specs $name.tcl]]
+        set sized [dict get [::cocmix::size::read $kitData $shipped specs/$name.tcl] design]
+        list [dict exists $sized core_gain_budget] \
+            [expr {[dict get $sized core_gain] == [dict get $kitData budget core_gain]}]
+    }
+} -result {{0 1} {0 1}}
+
 test size-ceiling-2 {1.7 V with a -6 dBm LO sizes with a lower core gain and its P1dB within 0.05 dB over the limit} -body {
     lassign [sizeCase [file tail $lowLo]] status output
     set lowSpec [::cocmix::spec::load $::root [file join $::root $lowLo]]
