@@ -470,13 +470,17 @@ proc ::cocmix::size::bias {kit tt design} {
     set senseVgs [::cocmix::tables::vgs_for $tt id_w [expr {$reference / $senseWidth}] $senseLength 0 0.5]
     dict set design reference_resistance [expr {$senseVgs / $reference}]
 
+    # sinks at the follower output, the mirror diode at its VGS
+    set followerCurrent [::cocmix::size::budget $kit follower_current]
+    set output [::cocmix::size::follower_output $tt $followerCurrent [dict get $design follower_width] \
+        [dict get $design follower_length] [dict get $design if_dc] [dict get $design vdd]]
     set sinkLength [dict get $design sink_length]
-    set sinkDensity [::cocmix::tables::lookup $tt id_w $sinkLength 0 \
-        [::cocmix::size::budget $kit output_dc] [dict get $design sink_vgs]]
+    set sinkVgs [dict get $design sink_vgs]
     set mirrorCurrent [expr {2 * $reference}]
-    set mirrorWidth [::cocmix::size::round_width [expr {$mirrorCurrent / $sinkDensity}]]
+    set mirrorWidth [::cocmix::size::round_width \
+        [expr {$mirrorCurrent / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $sinkVgs $sinkVgs]}]]
     dict set design sink_width [::cocmix::size::round_width \
-        [expr {$mirrorWidth * [::cocmix::size::budget $kit follower_current] / $mirrorCurrent}]]
+        [expr {$followerCurrent / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $output $sinkVgs]}]]
     dict set design mirror_width $mirrorWidth
 
     set vgsRf [dict get $design vb_rf]
@@ -557,14 +561,15 @@ proc ::cocmix::size::typical_figures {kit tt design} {
     dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
     set bias [expr {[::cocmix::size::budget $kit reference_current] * [::cocmix::size::budget $kit reference_branches]}]
 
-    # the sink current is scaled by its VDS, because the sinks copy the mirror at
-    # a higher VDS and channel-length modulation adds current
+    # the sinks copy the mirror at their own VDS, which channel-length modulation sees
+    set reference [::cocmix::size::budget $kit reference_current]
     set followerCurrent [::cocmix::size::budget $kit follower_current]
     set sinkLength [dict get $design sink_length]
     set sinkVgs [dict get $design sink_vgs]
     set output [::cocmix::size::follower_output $tt $followerCurrent [dict get $design follower_width] \
         [dict get $design follower_length] [dict get $design if_dc] [dict get $design vdd]]
-    set sinkCurrent [expr {$followerCurrent * [::cocmix::tables::lookup $tt id_w $sinkLength 0 $output $sinkVgs] \
+    set sinkCurrent [expr {2 * $reference * [dict get $design sink_width] / [dict get $design mirror_width] \
+        * [::cocmix::tables::lookup $tt id_w $sinkLength 0 $output $sinkVgs] \
         / [::cocmix::tables::lookup $tt id_w $sinkLength 0 $sinkVgs $sinkVgs]}]
     dict set design output_dc $output
     dict set design sink_current $sinkCurrent

@@ -37,10 +37,10 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
 6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD and the core gain are cut by one factor, found by bisection, until the outputs clip at the limit. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
 7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
-8. ``bias``: the sinks are sized for the budget's VDSAT, the sink mirror for twice the reference current, and the replicas from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
+8. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
 9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
 10. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
-11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (with the sinks' channel-length modulation at the follower output) and the bias branches.
+11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (the mirror's current scaled by the width ratio and by the current density at the follower output against that at the mirror's VDS) and the bias branches.
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
@@ -100,7 +100,7 @@ Budgets
      - 0.8 mA
    * - triode margin
      - 85 mV
-     - 60 mV
+     - 70 mV
    * - quad L, VGS - VT
      - 0.15 um, +25 mV
      - 0.13 um, +25 mV
@@ -109,17 +109,17 @@ Budgets
      - 0.8
    * - follower L, current, gain
      - 0.15 um, 3.5 mA, 0.62
-     - 0.15 um, 3.5 mA, 0.65
+     - 0.15 um, 3.2 mA, 0.65
    * - sink L, VDSAT
      - 0.3 um, 0.10 V
-     - 0.3 um, 0.13 V
+     - 0.3 um, 0.137 V
    * - reference current
      - 50 uA
      - 50 uA
 
 The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower.
 
-The SG13G2 sink VDSAT is 0.13 V because the PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V target asks for a sink of 3000 um. The triode margin of SKY130 and both core gains come from section Region misses and gain spread.
+The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V sink target on SG13G2 asks for a sink of 3000 um. The triode margin of SKY130 and both core gains come from section Region misses and gain spread, and the SG13G2 follower current, triode margin and sink VDSAT from section Sweep misses on SG13G2.
 
 Own runs
 --------
@@ -624,3 +624,58 @@ The SG13G2 figures are given below, with the trough margin to the +50 mV rule at
 The lower core gain raises the IF node and narrows the swing, and the wider sinks (VDSAT 0.13 V at tt) lower the rule itself. Neither alone is enough at sf_hot_low. Attempt J meets every row at the six corners, with 2.34 dB of gain and 1.62 mA of current margin. Its worst of the 30 feedthrough samples is -42.57 dBm, 3.97 dB under the own target of kits/ihp-sg13g2/kit.tcl.
 
 The SKY130 gain spread stays open (``cocmix:gain_spread``). Its best figure is that of attempt G, 8.56 dB over the six corners. It comes from the mobility of the triode V-I pair and, for 2.6 dB in 11e6f16, from the follower gain (0.54 at ss_hot_low to 0.73 at ff_cold_high).
+
+Sweep misses on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep of 3678da7 (:doc:`sweep`) found the supply current at 18.73 mA, over the 16 mA row, at sf, bcs, 1.32 V and 125 C, and two region misses: the triode rule of M5 and M6 by -3.4 mV at ff, wcs, 1.32 V and 27 C, and the saturation rule of the diode M9 by -18.3 mV at ff, wcs, 1.08 V and 125 C. An operating point at the current's worst point split it into 14.87 mA of followers, 3.46 mA of core and 0.52 mA of bias. The sinks carried 4.51 mA each at tt against the 3.5 mA budget, because they were sized against the mirror's current density at the budget's output DC (0.28 V) while the diode M9 sits at its VGS (0.33 V) and the sinks at the real output (0.52 V). The drain current of the L = 0.3 um device at that density rises by 25 % from a VDS of 0.4 to 0.65 V (an own operating point at tt, 27 C), so the error reached 29 % and grew with the supply.
+
+Each attempt was sized from the shipped spec, and ``bin/cocmix sweep specs/ihp-sg13g2.tcl`` was run on it in a copy of the working tree of 62a301a with the change of the row. Margins are to the rules of :doc:`regions`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - highest current
+     - M5 triode_mean
+     - M10 trough
+     - M9 saturation
+     - gain over the sweep
+   * - 3678da7
+     - none
+     - 18.73 mA, sf, bcs, 1.32 V, 125 C
+     - -3.4 mV
+     - +1.8 mV
+     - -18.3 mV
+     - -1.69 to +3.34 dB
+   * - K
+     - sinks sized for the follower current at the tt output, the mirror at VDS = VGS (cocmix/size.tcl, step 8 of Method)
+     - 16.25 mA, same point
+     - -4.3 mV
+     - +12.9 mV
+     - -14.6 mV
+     - -1.86 to +3.15 dB
+   * - L
+     - K, follower current 3.2 mA, triode margin 70 mV
+     - 15.27 mA, same point
+     - +5.0 mV
+     - +24.5 mV
+     - -14.6 mV
+     - -1.94 to +3.14 dB
+   * - M
+     - L, sink VDSAT 0.145 V
+     - 16.14 mA, ss, bcs, 1.32 V, 125 C
+     - +3.7 mV
+     - -18.4 mV
+     - +28.9 mV
+     - -1.83 to +3.23 dB
+   * - N
+     - L, sink VDSAT 0.137 V
+     - 15.41 mA, sf, bcs, 1.32 V, 125 C
+     - +3.7 mV
+     - +4.5 mV
+     - +7.9 mV
+     - -1.92 to +3.15 dB
+
+M9 is a diode in weak inversion at the fast, hot, high-resistor point (VGS 0.19 V against a vdss of 0.16 V). Its margin grows only with its current density, and the sinks share that density, so the sink VDSAT trades the M9 rule against the trough rule. Attempt N meets both, and every other figure of the sweep, and is adopted. Two other ways were tried at single operating points on hand-edited copies of the netlist that are not kept. A longer mirror and sink (L = 0.5 and 1 um at equal W/L) lowers VGS by 40 and 69 mV at ff and 125 C while vdss stays at 0.16 V, so the M9 margin falls. A follower that drives the mirror gates from the M9 drain (drain on VDD, a 34 kohm pull-down on NB) lifts the M9 drain by 0.17 to 0.47 V and meets the M9 rule at the five points run, but the sinks then copy the mirror at up to 0.5 V less VDS, and the follower current falls by 15 to 35 % against the same sizes without it (35 % at ss, bcs, 1.08 V and -40 C). It would also change the plan's topology, so it was not taken further.
