@@ -679,3 +679,225 @@ Each attempt was sized from the shipped spec, and ``bin/cocmix sweep specs/ihp-s
      - -1.92 to +3.15 dB
 
 M9 is a diode in weak inversion at the fast, hot, high-resistor point (VGS 0.19 V against a vdss of 0.16 V). Its margin grows only with its current density, and the sinks share that density, so the sink VDSAT trades the M9 rule against the trough rule. Attempt N meets both, and every other figure of the sweep, and is adopted. Two other ways were tried at single operating points on hand-edited copies of the netlist that are not kept. A longer mirror and sink (L = 0.5 and 1 um at equal W/L) lowers VGS by 40 and 69 mV at ff and 125 C while vdss stays at 0.16 V, so the M9 margin falls. A follower that drives the mirror gates from the M9 drain (drain on VDD, a 34 kohm pull-down on NB) lifts the M9 drain by 0.17 to 0.47 V and meets the M9 rule at the five points run, but the sinks then copy the mirror at up to 0.5 V less VDS, and the follower current falls by 15 to 35 % against the same sizes without it (35 % at ss, bcs, 1.08 V and -40 C). It would also change the plan's topology, so it was not taken further.
+
+Sweep misses on SKY130
+~~~~~~~~~~~~~~~~~~~~~~
+
+The corner sweep at 3678da7 (``make sweep``, :doc:`sweep`) found three region misses on SKY130 that the six locked corners do not reach. The sizes of 62a301a are those of 3678da7, and each miss is listed in signoff/pending under its ``cocmix:sweep:sky130A`` key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices and rule
+     - worst point
+     - margin
+   * - M1 to M4, threshold_high
+     - ss, res low, 1.98 V, 125 C
+     - -26.3 mV (threshold_low keeps +16.2 mV at ff, res high, 1.98 V, -40 C)
+   * - M5, M6, triode_mean
+     - ff, res high, 1.98 V, -40 C
+     - -15.4 mV
+   * - M10, M11, saturation_trough
+     - fs, res high, 1.62 V, -40 C
+     - -26.2 mV
+
+Operating points at the worst points were taken on the netlist of 62a301a with the region check's testbench (``::cocmix::regions::deck``), to which a scratch copy that is not kept in the repository added prints of the device currents and bias nodes. It ran through ``::cocmix::sim::start_deck`` with the kit's header at each point and the capacitors typical, as in the sweep. Its margins equal those of the sweep to 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - quad VGS-VT
+     - switch current
+     - M5 VDS, quiescent and LO mean
+     - M5 VDSAT
+     - IFP, quiescent and trough
+     - sink VDSAT
+   * - tt, res typ, 1.8 V, 27 C
+     - +41.9 mV
+     - 0.642 mA
+     - 81.9, 109.1 mV
+     - 208.4 mV
+     - 0.479, 0.293 V
+     - 96.7 mV
+   * - ss, res low, 1.98 V, 125 C
+     - +126.3 mV
+     - 0.718 mA
+     - 102.7, 127.2 mV
+     - 300.8 mV
+     - 0.621, 0.469 V
+     - 137.4 mV
+   * - ff, res high, 1.98 V, -40 C
+     - -33.8 mV
+     - 0.676 mA
+     - 79.9, 117.5 mV
+     - 152.1 mV
+     - 0.576, 0.330 V
+     - 72.5 mV
+   * - fs, res high, 1.62 V, -40 C
+     - +12.4 mV
+     - 0.546 mA
+     - 61.0, 92.4 mV
+     - 155.4 mV
+     - 0.290, 0.093 V
+     - 69.5 mV
+
+The quad carries nearly the same current at both ends of its window, so its 160 mV span comes from the device. The sizes give eight fingers of 5.55 um, and at L = 0.15 um that width lies in a model bin of its own. A lone device held at one current density (that of VGS-VT = +25 mV at tt, 27 C, with VDS 1.25 V and VSB 0.1 V) of four fingers was run at ss, 125 C and ff, -40 C on a scratch deck that is not kept in the repository:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finger width
+     - VGS-VT, ss, 125 C
+     - VGS-VT, ff, -40 C
+     - span
+   * - 2 um
+     - +75.7 mV
+     - -7.7 mV
+     - 83.4 mV
+   * - 3 um
+     - +73.4 mV
+     - -7.6 mV
+     - 81.0 mV
+   * - 5.55 um
+     - +101.4 mV
+     - -44.9 mV
+     - 146.3 mV
+   * - 8 um
+     - +86.4 mV
+     - -21.4 mV
+     - 107.8 mV
+   * - 10 um
+     - +86.5 mV
+     - -21.2 mV
+     - 107.7 mV
+
+The device tables hold a 10 um device, so the sizer does not see the bin, and at tt the quad sits at +41.9 mV against the budget's +25 mV. The triode miss comes from the V-I overdrive. The fast, cold device needs less overdrive for the replica's current (M12 carries 44.4 uA at ff, res high, 1.98 V, -40 C against 47.4 uA at tt), so VDSAT of M5 falls to 152 mV against 208 mV at tt. The replica holds the quiescent VDS near 80 mV, and the LO lift of the mean grows from 27 to 38 mV because the quad sits 34 mV under threshold. The sink miss comes from the output level. At fs, res high, 1.62 V, -40 C the high RD and the slow, cold follower put IFP at 0.290 V before the LO is applied, and the -12 dBm input takes it down to 0.093 V.
+
+Three attempts were made, each a change of the budget in kits/sky130A/kit.tcl of 62a301a and nothing else, so each is given in full. Each was sized by ``make`` and ``bin/cocmix netlist specs/sky130A.tcl``, swept by ``bin/cocmix sweep specs/sky130A.tcl -jobs 3`` and run at the six locked corners by ``signoff sim signoff/mixer_sky130.toml BENCH --schematic`` for the conversion, headroom, lolift, twotone and compression testbenches. None was committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - budget against 62a301a
+     - sizes that moved
+   * - K
+     - quad finger width 10 um (was 6), quad VGS-VT +16 mV (was +25), triode margin 90 mV (was 85), core gain 1.12 (was 1.15), sink VDSAT 0.08 V (was 0.10)
+     - quad 49.44 um in 6 fingers, sinks 1469.64 um
+   * - L
+     - K with follower gain 0.65 (was 0.62) and triode margin 100 mV
+     - as K, followers 1020.16 um
+   * - M
+     - K with follower gain 0.635 and triode margin 95 mV
+     - as K, followers 615.42 um, M5 87.48 um
+
+The finger width puts the quad in the bin of the tables, and the lower VGS-VT centres its window. The sink VDSAT lowers the trough rule, and the follower gain lifts the outputs through a lower follower VGS, which lets the triode margin rise without a trough miss. The sweep figures are margins to the rule at the worst point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - quad threshold_high
+     - quad threshold_low
+     - M5 triode_mean
+     - sink saturation_trough
+     - gain, sweep
+     - highest current
+   * - 3678da7
+     - -26.3 mV, ss, res low, 1.98 V, 125 C
+     - +16.2 mV, ff, res high, 1.98 V, -40 C
+     - -15.4 mV, ff, res high, 1.98 V, -40 C
+     - -26.2 mV, fs, res high, 1.62 V, -40 C
+     - -2.99 to +9.34 dB
+     - 13.28 mA
+   * - K
+     - +6.1 mV, ss, res low, 1.98 V, 125 C
+     - +5.2 mV, ff, res high, 1.62 V, -40 C
+     - +2.9 mV, sf, res high, 1.62 V, -40 C
+     - +11.6 mV, fs, res high, 1.62 V, -40 C
+     - -3.09 to +8.28 dB
+     - 13.12 mA
+   * - L
+     - +4.5 mV, ss, res low, 1.98 V, 125 C
+     - +5.4 mV, ff, res high, 1.62 V, -40 C
+     - +11.8 mV, sf, res high, 1.62 V, -40 C
+     - +21.5 mV, fs, res high, 1.62 V, -40 C
+     - -2.86 to +8.13 dB
+     - 13.20 mA
+   * - M
+     - +5.3 mV, ss, res low, 1.98 V, 125 C
+     - +5.2 mV, ff, res high, 1.62 V, -40 C
+     - +7.7 mV, sf, res high, 1.62 V, -40 C
+     - +17.3 mV, fs, res high, 1.62 V, -40 C
+     - -2.96 to +8.24 dB
+     - 13.17 mA
+
+The lowest gain lies at ss, res low, 1.62 V, 125 C, the highest at ff, res high, 1.98 V, -40 C, and the highest current at ss, res low, 1.98 V, -40 C in every run. No other rule of the sweep misses in any attempt. The worst figure of each row at the six locked corners is given below, with the first row run on 62a301a itself. The sink figure is the headroom testbench's ``sink_margin_trough`` (trough minus VDSAT, at least 50 mV), and the M5 figure is the lolift testbench's ``m5_margin_mean`` (LO-period mean VDS minus VDSAT, at most -50 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - conversion gain
+     - supply current
+     - IIP3
+     - P1dB
+     - sink trough
+     - M5 mean
+   * - 62a301a
+     - -2.83 dB, fs_hot_low
+     - 12.62 mA, ff_cold_high
+     - -1.75 dBm, ss_cold_low
+     - -5.96 dBm, ff_cold_high
+     - 92.4 mV, ss_cold_low
+     - -53.1 mV, ff_cold_high
+   * - K
+     - -3.04 dB, fs_hot_low
+     - 12.34 mA, ff_cold_high
+     - -1.67 dBm, ss_cold_low
+     - -5.06 dBm, ff_cold_high
+     - 118.7 mV, ss_cold_low
+     - -73.4 mV, ff_cold_high
+   * - L
+     - -2.79 dB, fs_hot_low
+     - 12.41 mA, ff_cold_high
+     - -2.00 dBm, ss_cold_low
+     - not measured at fs_hot_low, -4.05 dBm at ff_cold_high
+     - 145.3 mV, ss_cold_low
+     - -82.7 mV, ff_cold_high
+   * - M
+     - -2.91 dB, fs_hot_low
+     - 12.38 mA, ff_cold_high
+     - -1.85 dBm, ss_cold_low
+     - -4.52 dBm, ff_cold_high
+     - 132.7 mV, ss_cold_low
+     - -78.2 mV, ff_cold_high
+
+At fs_hot_low the compression testbench of L was still only 0.86 dB under its small-signal gain at 0 dBm, the top of its search, so it printed no p1db_dbm and the row counts as not measured. The same corner compresses at -0.53 dBm on 62a301a and at -0.08 dBm with M, so more output headroom at that corner runs the bench out of range. M also gives 776.95 MHz of IF bandwidth at ss_hot_low and -44.99 dBm for the worst of the 30 feedthrough samples (``signoff sim signoff/mixer_sky130.toml ifband --schematic`` and ``feedthrough --schematic --samples 30``).
+
+K and M keep the gain, current, IIP3 and P1dB rows at the six locked corners and close the three misses with no new one in the sweep, but neither is adopted, because each breaks the sizer's IIP3 prediction. With a triode margin of 90 mV or more the predicted IIP3 at tt is +4.17 dBm (K), +4.29 dBm (L) and +4.25 dBm (M), while the two-tone testbench gives -0.97, -0.93 and -0.72 dBm there. ``cocmix sim`` holds the two within 1.5 dB. The if_load_halved fault of signoff/mixer_sky130.toml is caught only by that prediction. With M's budget and tests/faults/if_load_halved.patch applied to a copy of the tree, ``bin/cocmix size specs/sky130A.tcl`` predicts +4.16 dBm and exits 0, where 62a301a predicts -3.61 dBm and stops on the IIP3 line. Sizing with the budget of K and each triode margin and quad VGS-VT changed in turn (``::cocmix::size::design`` in a scratch script) gives these predictions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - triode margin
+     - quad VGS-VT +16 mV
+     - +20 mV
+     - +25 mV
+   * - 85 mV
+     - +0.09 dBm
+     - -1.01 dBm
+     - -1.97 dBm
+   * - 90 mV
+     - +4.17 dBm
+     - +2.31 dBm
+     - +0.46 dBm
+   * - 95 mV
+     - +4.25 dBm
+     - +2.56 dBm
+     - +1.24 dBm
+
+The sizer's quiescent VDS of M5 falls from 79 mV to 71 mV over these margins, while the simulated IIP3 at ss_cold_low of K, L and M lies within 0.25 dB of that of 62a301a. The odd cubic of ``vi_polynomial`` is fitted to table values at 50 and 100 mV a gate, and with M its third-order term falls to a quarter of that of 62a301a (0.0069 against 0.0269 A/V^3) while the first-order term moves by 3 %, so the predicted intercept rises by 6 dB. The three misses therefore stay listed at the sizes of 62a301a. Budget M closes them once the IIP3 prediction holds at a quiescent VDS near 71 mV and the if_load_halved fault is caught again.
+
+Two weaknesses remain in every attempt. The quad window keeps about 5 mV at each end, because the current of each switch still runs from 0.45 mA (ff, res high, 1.62 V, -40 C) to 0.78 mA (ss, res low, 1.98 V, 125 C) with M, and the finger width does not touch that spread. The VGS/R reference loses its loop gain at 1.62 V and -40 C, where RA rises to 1.58 V (ff, res high) and 1.61 V (fs, res high) against the 1.62 V supply and MP2 leaves saturation. On 62a301a MR1 then carries 2.2 uA at fs, res high (37.3 uA at 1.98 V), and at ff, res high, -40 C the current of M5 falls from 1.35 mA at 1.98 V to 1.11 mA at 1.62 V. A cure is a change of topology and is left to its own review.
