@@ -49,15 +49,15 @@ dict create \
             lengths {2 8}]] \
     budget {
         vi_length 0.3 quad_length 0.15 follower_length 0.15 sink_length 0.3
-        follower_current 3.5e-3 follower_gain 0.62 output_dc 0.4 if_drop 0.55
-        vi_overdrive 0.27 core_current 1.1e-3 vi_triode_margin 0.085 quad_overdrive 0.025
-        core_gain 1.15 drain_cap_per_um 0.6e-15 wiring_cap 50e-15 sink_vdsat 0.1
+        follower_current 3.5e-3 follower_gain 0.635 output_dc 0.4 if_drop 0.55
+        vi_overdrive 0.27 core_current 1.1e-3 vi_triode_margin 0.095 quad_overdrive 0.016
+        core_gain 1.12 drain_cap_per_um 0.6e-15 wiring_cap 50e-15 sink_vdsat 0.08
         reference_current 50e-6 reference_sense_length 1 reference_sense_width 20 reference_branches 6
         bias_resistance 10e3 bias_width 0.35 load_width 2.85 load_segments 2
         poly_width {termination 1 damping 5} damping_resistance 10 resistor_min_length 0.5
         resistors {load sky130_fd_pr__res_high_po bias sky130_fd_pr__res_high_po
             termination sky130_fd_pr__res_generic_po damping sky130_fd_pr__res_generic_po}
-        finger_width {quad 6 vi 9 follower 8 sink 10 replica 5}
+        finger_width {quad 10 vi 9 follower 8 sink 10 replica 5}
         fixed {
             XMP1 {w 16 l 1 nf 2} XMP2 {w 16 l 1 nf 2} XMR2 {w 4 l 0.5 nf 1}
             XCC {w 22 l 22}
