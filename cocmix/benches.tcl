@@ -798,10 +798,11 @@ proc ::cocmix::benches::compression {spec source timing} {
     set loDbm [::cocmix::benches::dbm [dict get $spec lo_dbm]]
     set coarse 3
     set resolution 0.1
-    set top [expr {[dict get $limits p1db min] + 12}]
+    set span 18
+    set top [expr {[dict get $limits p1db min] + $span}]
     if {[dict get $spec rf_dbm] + $coarse > $top} {
         error "key 'rf_dbm' is $rfDbm dBm, which leaves no coarse step of $coarse dB\
-            under [::cocmix::benches::dbm $top] dBm (the P1dB limit + 12 dB)"
+            under [::cocmix::benches::dbm $top] dBm (the P1dB limit + $span dB)"
     }
     set topDbm [::cocmix::benches::dbm $top]
     set purpose "input 1 dB compression point of gilbert_mixer, [::cocmix::benches::tones $spec]"
@@ -834,7 +835,7 @@ proc ::cocmix::benches::compression {spec source timing} {
         "let gain_ref_db = gain_now_db" \
         "let lo_level = pin_now_dbm" \
         "" \
-        "* steps of $coarse dB up to $topDbm dBm (the P1dB limit + 12 dB), ended at the first level" \
+        "* steps of $coarse dB up to $topDbm dBm (the P1dB limit + $span dB), ended at the first level" \
         "* whose gain lies 1 dB or more under the small-signal gain; no level above it is run," \
         "* and a gain above the small-signal gain (expansion) counts as uncompressed" \
         "while (bracketed < 0.5) & (complete > 0.5) & (level < [::cocmix::benches::dbm [expr {$top - $coarse + 0.001}]])" \

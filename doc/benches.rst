@@ -60,7 +60,7 @@ Compression testbench
 
 The deck drives the single RF tone of the conversion testbench and reads the IF fundamental at the load. All levels run in one ngspice session, and the level is moved with ``alterparam rf_dbm`` and ``reset``. The first run, at the spec's RF level (-30 dBm), gives the small-signal gain gain_ref_db. The level then rises in 3 dB steps and stops at the first level whose gain lies 1 dB or more under gain_ref_db. That bracket is bisected until it is 0.1 dB wide, and p1db_dbm is interpolated in dB between its ends.
 
-A gain above gain_ref_db counts as uncompressed, so expansion is never taken for the 1 dB point. No level above the bracketing step is run, so a run that would stop converging higher up cannot void a bracketed figure. The steps go up to the P1dB limit plus 12 dB (0 dBm). A crossing that is not bracketed there prints ``compression: FAILED, the gain never fell 1 dB under the small-signal gain up to 0 dBm, so there is no p1db_dbm`` and no figure. Each run is 20 ns with a 10 ns window, and a measurement takes 13 to 16 runs.
+A gain above gain_ref_db counts as uncompressed, so expansion is never taken for the 1 dB point. No level above the bracketing step is run, so a run that would stop converging higher up cannot void a bracketed figure. The steps go up to the P1dB limit plus 18 dB (+6 dBm). A crossing that is not bracketed there prints ``compression: FAILED, the gain never fell 1 dB under the small-signal gain up to 6 dBm, so there is no p1db_dbm`` and no figure. The top was the limit plus 12 dB until the budget of b8b6b94, whose SKY130 netlist compresses above 0 dBm at fs_hot_low. Each run is 20 ns with a 10 ns window, and a measurement takes 13 to 16 runs.
 
 .. list-table::
    :header-rows: 1

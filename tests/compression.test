@@ -85,7 +85,7 @@ test compression-early-failure-1 {a failed run before the crossing is bracketed 
 
 test compression-unbracketed-1 {a stand-in that never compresses prints a failed line and no figure} -body {
     set output [compressionOutput linear {standin_a3 0}]
-    list [regexp -line {^compression: FAILED, the gain never fell 1 dB .* up to 0 dBm} $output] \
+    list [regexp -line {^compression: FAILED, the gain never fell 1 dB .* up to 6 dBm} $output] \
         [regexp -line {^p1db_dbm\s*=} $output]
 } -result {1 0}
 

@@ -50,7 +50,7 @@ foreach {case pattern} {
     spec_not_a_dict          "*does not return a dict*"
     spec_source_error        "*fails when sourced*gain*"
     spec_lo_under_if         "*key 'if_hz' is 100 MHz, not under the LO of 50 MHz*"
-    spec_strong_rf           "*key 'rf_dbm' is -2 dBm, which leaves no coarse step*"
+    spec_strong_rf           "*key 'rf_dbm' is 4 dBm, which leaves no coarse step*"
     spec_long_window         "*keys 'rf_hz', 'lo_hz', 'if_hz'*window of 1000 us, longer than 1 us*"
     spec_tone_grid           "*keys 'rf_hz', 'lo_hz', 'if_hz'*common divisor of 3 Hz*"
     spec_half_hertz          "*key 'rf_hz' is 2400000000.5 Hz, which is not on a 1 Hz grid*"

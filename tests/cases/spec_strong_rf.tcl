@@ -1,2 +1,2 @@
 set spec [source [file join [file dirname [info script]] .. .. specs sky130A.tcl]]
-dict set spec rf_dbm -2
+dict set spec rf_dbm 4

@@ -155,7 +155,7 @@ The run writes the netlist and the conversion, two-tone, compression, IF bandwid
 
 The window rule, the tones of each deck and the bond wires are described in Linearity, bandwidth and feedthrough testbenches, in doc/.
 
-A spec is refused, by the spec check, when a tone is not a whole number of hertz, when its tones need a window longer than 1 us, when the IF does not lie under the LO, when a product of an IF bandwidth tone with an LO harmonic falls on a bin that the deck reads, when it has no p1db min, or when its rf_dbm lies less than 3 dB under the p1db min + 12 dB. The message names the keys, and no deck is written. The decks are written under temporary names and renamed only when all of them are written, so a failed run leaves the previous decks in place.
+A spec is refused, by the spec check, when a tone is not a whole number of hertz, when its tones need a window longer than 1 us, when the IF does not lie under the LO, when a product of an IF bandwidth tone with an LO harmonic falls on a bin that the deck reads, when it has no p1db min, or when its rf_dbm lies less than 3 dB under the p1db min + 18 dB. The message names the keys, and no deck is written. The decks are written under temporary names and renamed only when all of them are written, so a failed run leaves the previous decks in place.
 
 The device probes and the alter that opens the LO termination depend on the kit and come from the `probes` entry of kits/KIT/kit.tcl. On SG13G2 the termination is an rsil, whose r3_cmc element has no resistance parameter, so the element's multiplier is cut by 1e4 instead.
 
