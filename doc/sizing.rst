@@ -683,7 +683,7 @@ M9 is a diode in weak inversion at the fast, hot, high-resistor point (VGS 0.19 
 Sweep misses on SKY130
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The corner sweep at 3678da7 (``make sweep``, :doc:`sweep`) found three region misses on SKY130 that the six locked corners do not reach. The sizes of 62a301a are those of 3678da7, and each miss is listed in signoff/pending under its ``cocmix:sweep:sky130A`` key.
+The corner sweep at 3678da7 (``make sweep``, :doc:`sweep`) found three region misses on SKY130 that the six locked corners do not reach. The sizes of 62a301a are those of 3678da7.
 
 .. list-table::
    :header-rows: 1
@@ -774,7 +774,7 @@ The quad carries nearly the same current at both ends of its window, so its 160 
 
 The device tables hold a 10 um device, so the sizer does not see the bin, and at tt the quad sits at +41.9 mV against the budget's +25 mV. The triode miss comes from the V-I overdrive. The fast, cold device needs less overdrive for the replica's current (M12 carries 44.4 uA at ff, res high, 1.98 V, -40 C against 47.4 uA at tt), so VDSAT of M5 falls to 152 mV against 208 mV at tt. The replica holds the quiescent VDS near 80 mV, and the LO lift of the mean grows from 27 to 38 mV because the quad sits 34 mV under threshold. The sink miss comes from the output level. At fs, res high, 1.62 V, -40 C the high RD and the slow, cold follower put IFP at 0.290 V before the LO is applied, and the -12 dBm input takes it down to 0.093 V.
 
-Three attempts were made, each a change of the budget in kits/sky130A/kit.tcl of 62a301a and nothing else, so each is given in full. Each was sized by ``make`` and ``bin/cocmix netlist specs/sky130A.tcl``, swept by ``bin/cocmix sweep specs/sky130A.tcl -jobs 3`` and run at the six locked corners by ``signoff sim signoff/mixer_sky130.toml BENCH --schematic`` for the conversion, headroom, lolift, twotone and compression testbenches. None was committed.
+Three attempts were made, each a change of the budget in kits/sky130A/kit.tcl of 62a301a and nothing else, so each is given in full. Each was sized by ``make`` and ``bin/cocmix netlist specs/sky130A.tcl``, swept by ``bin/cocmix sweep specs/sky130A.tcl -jobs 3`` and run at the six locked corners by ``signoff sim signoff/mixer_sky130.toml BENCH --schematic`` for the conversion, headroom, lolift, twotone and compression testbenches. Attempt R is the budget of b8b6b94.
 
 .. list-table::
    :header-rows: 1
@@ -782,15 +782,15 @@ Three attempts were made, each a change of the budget in kits/sky130A/kit.tcl of
    * - attempt
      - budget against 62a301a
      - sizes that moved
-   * - K
+   * - P
      - quad finger width 10 um (was 6), quad VGS-VT +16 mV (was +25), triode margin 90 mV (was 85), core gain 1.12 (was 1.15), sink VDSAT 0.08 V (was 0.10)
      - quad 49.44 um in 6 fingers, sinks 1469.64 um
-   * - L
-     - K with follower gain 0.65 (was 0.62) and triode margin 100 mV
-     - as K, followers 1020.16 um
-   * - M
-     - K with follower gain 0.635 and triode margin 95 mV
-     - as K, followers 615.42 um, M5 87.48 um
+   * - Q
+     - P with follower gain 0.65 (was 0.62) and triode margin 100 mV
+     - as P, followers 1020.16 um
+   * - R
+     - P with follower gain 0.635 and triode margin 95 mV
+     - as P, followers 615.42 um, M5 87.48 um
 
 The finger width puts the quad in the bin of the tables, and the lower VGS-VT centres its window. The sink VDSAT lowers the trough rule, and the follower gain lifts the outputs through a lower follower VGS, which lets the triode margin rise without a trough miss. The sweep figures are margins to the rule at the worst point.
 
@@ -811,21 +811,21 @@ The finger width puts the quad in the bin of the tables, and the lower VGS-VT ce
      - -26.2 mV, fs, res high, 1.62 V, -40 C
      - -2.99 to +9.34 dB
      - 13.28 mA
-   * - K
+   * - P
      - +6.1 mV, ss, res low, 1.98 V, 125 C
      - +5.2 mV, ff, res high, 1.62 V, -40 C
      - +2.9 mV, sf, res high, 1.62 V, -40 C
      - +11.6 mV, fs, res high, 1.62 V, -40 C
      - -3.09 to +8.28 dB
      - 13.12 mA
-   * - L
+   * - Q
      - +4.5 mV, ss, res low, 1.98 V, 125 C
      - +5.4 mV, ff, res high, 1.62 V, -40 C
      - +11.8 mV, sf, res high, 1.62 V, -40 C
      - +21.5 mV, fs, res high, 1.62 V, -40 C
      - -2.86 to +8.13 dB
      - 13.20 mA
-   * - M
+   * - R
      - +5.3 mV, ss, res low, 1.98 V, 125 C
      - +5.2 mV, ff, res high, 1.62 V, -40 C
      - +7.7 mV, sf, res high, 1.62 V, -40 C
@@ -852,21 +852,21 @@ The lowest gain lies at ss, res low, 1.62 V, 125 C, the highest at ff, res high,
      - -5.96 dBm, ff_cold_high
      - 92.4 mV, ss_cold_low
      - -53.1 mV, ff_cold_high
-   * - K
+   * - P
      - -3.04 dB, fs_hot_low
      - 12.34 mA, ff_cold_high
      - -1.67 dBm, ss_cold_low
      - -5.06 dBm, ff_cold_high
      - 118.7 mV, ss_cold_low
      - -73.4 mV, ff_cold_high
-   * - L
+   * - Q
      - -2.79 dB, fs_hot_low
      - 12.41 mA, ff_cold_high
      - -2.00 dBm, ss_cold_low
      - not measured at fs_hot_low, -4.05 dBm at ff_cold_high
      - 145.3 mV, ss_cold_low
      - -82.7 mV, ff_cold_high
-   * - M
+   * - R
      - -2.91 dB, fs_hot_low
      - 12.38 mA, ff_cold_high
      - -1.85 dBm, ss_cold_low
@@ -874,9 +874,9 @@ The lowest gain lies at ss, res low, 1.62 V, 125 C, the highest at ff, res high,
      - 132.7 mV, ss_cold_low
      - -78.2 mV, ff_cold_high
 
-At fs_hot_low the compression testbench of L was still only 0.86 dB under its small-signal gain at 0 dBm, the top of its search, so it printed no p1db_dbm and the row counts as not measured. The same corner compresses at -0.53 dBm on 62a301a and at -0.08 dBm with M, so more output headroom at that corner runs the bench out of range. M also gives 776.95 MHz of IF bandwidth at ss_hot_low and -44.99 dBm for the worst of the 30 feedthrough samples (``signoff sim signoff/mixer_sky130.toml ifband --schematic`` and ``feedthrough --schematic --samples 30``).
+At fs_hot_low the compression testbench of Q was still only 0.86 dB under its small-signal gain at 0 dBm, the top of its search, so it printed no p1db_dbm and the row counts as not measured. The same corner compresses at -0.53 dBm on 62a301a and at -0.08 dBm with R, so more output headroom at that corner runs the bench out of range. R also gives 776.95 MHz of IF bandwidth at ss_hot_low and -44.99 dBm for the worst of the 30 feedthrough samples (``signoff sim signoff/mixer_sky130.toml ifband --schematic`` and ``feedthrough --schematic --samples 30``).
 
-K and M keep the gain, current, IIP3 and P1dB rows at the six locked corners and close the three misses with no new one in the sweep, but neither is adopted, because each breaks the sizer's IIP3 prediction. With a triode margin of 90 mV or more the predicted IIP3 at tt is +4.17 dBm (K), +4.29 dBm (L) and +4.25 dBm (M), while the two-tone testbench gives -0.97, -0.93 and -0.72 dBm there. ``cocmix sim`` holds the two within 1.5 dB. The if_load_halved fault of signoff/mixer_sky130.toml is caught only by that prediction. With M's budget and tests/faults/if_load_halved.patch applied to a copy of the tree, ``bin/cocmix size specs/sky130A.tcl`` predicts +4.16 dBm and exits 0, where 62a301a predicts -3.61 dBm and stops on the IIP3 line. Sizing with the budget of K and each triode margin and quad VGS-VT changed in turn (``::cocmix::size::design`` in a scratch script) gives these predictions:
+P and R keep the gain, current, IIP3 and P1dB rows at the six locked corners and close the three misses with no new one in the sweep. Both move the sizer's IIP3 prediction away from the simulation. With a triode margin of 90 mV or more the predicted IIP3 at tt is +4.17 dBm (P), +4.29 dBm (Q) and +4.25 dBm (R), while the two-tone testbench gives -0.97, -0.93 and -0.72 dBm there, outside the 1.5 dB that ``cocmix sim`` allows. Until 62a301a the if_load_halved fault of signoff/mixer_sky130.toml was caught by that prediction. With R's budget and tests/faults/if_load_halved.patch applied to a copy of the tree, ``bin/cocmix size specs/sky130A.tcl`` predicts +4.16 dBm and exits 0, where 62a301a predicts -3.61 dBm and stops on the IIP3 line. Sizing with the budget of P and each triode margin and quad VGS-VT changed in turn (``::cocmix::size::design`` in a scratch script) gives these predictions:
 
 .. list-table::
    :header-rows: 1
@@ -898,6 +898,41 @@ K and M keep the gain, current, IIP3 and P1dB rows at the six locked corners and
      - +2.56 dBm
      - +1.24 dBm
 
-The sizer's quiescent VDS of M5 falls from 79 mV to 71 mV over these margins, while the simulated IIP3 at ss_cold_low of K, L and M lies within 0.25 dB of that of 62a301a. The odd cubic of ``vi_polynomial`` is fitted to table values at 50 and 100 mV a gate, and with M its third-order term falls to a quarter of that of 62a301a (0.0069 against 0.0269 A/V^3) while the first-order term moves by 3 %, so the predicted intercept rises by 6 dB. The three misses therefore stay listed at the sizes of 62a301a. Budget M closes them once the IIP3 prediction holds at a quiescent VDS near 71 mV and the if_load_halved fault is caught again.
+The sizer's quiescent VDS of M5 falls from 79 mV to 71 mV over these margins, while the simulated IIP3 at ss_cold_low of P, Q and R lies within 0.25 dB of that of 62a301a. The odd cubic of ``vi_polynomial`` is fitted to table values at 50 and 100 mV a gate, and with R its third-order term falls to a quarter of that of 62a301a (0.0069 against 0.0269 A/V^3) while the first-order term moves by 3 %, so the predicted intercept rises by 6 dB. R was adopted at b8b6b94, on top of the sink sizing of section Sweep misses on SG13G2, which narrows the SKY130 mirror against its sinks. The IIP3 and gain predictions at tt are listed as ``cocmix:prediction:sky130A:iip3_dbm`` and ``cocmix:prediction:sky130A:gain_db``, and the if_load_halved fault is caught again by the gain row, as before 8b8d8fc. The committed netlist gives these figures (``bin/cocmix sweep specs/sky130A.tcl -jobs 3`` at b8b6b94, ``signoff run signoff/mixer_sky130.toml`` at e7f304d, whose compression testbench steps up to +6 dBm because fs_hot_low now compresses at +0.04 dBm):
 
-Two weaknesses remain in every attempt. The quad window keeps about 5 mV at each end, because the current of each switch still runs from 0.45 mA (ff, res high, 1.62 V, -40 C) to 0.78 mA (ss, res low, 1.98 V, 125 C) with M, and the finger width does not touch that spread. The VGS/R reference loses its loop gain at 1.62 V and -40 C, where RA rises to 1.58 V (ff, res high) and 1.61 V (fs, res high) against the 1.62 V supply and MP2 leaves saturation. On 62a301a MR1 then carries 2.2 uA at fs, res high (37.3 uA at 1.98 V), and at ff, res high, -40 C the current of M5 falls from 1.35 mA at 1.98 V to 1.11 mA at 1.62 V. A cure is a change of topology and is left to its own review.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - point
+   * - quad threshold_high, threshold_low
+     - +5.3 mV, +5.2 mV
+     - ss, res low, 1.98 V, 125 C and ff, res high, 1.62 V, -40 C
+   * - M5 triode_mean
+     - +7.7 mV
+     - sf, res high, 1.62 V, -40 C
+   * - sink saturation_trough
+     - +9.5 mV
+     - fs, res high, 1.62 V, -40 C
+   * - gain over the sweep
+     - -2.84 to +8.36 dB
+     - ss, res low, 1.62 V, 125 C and ff, res high, 1.98 V, -40 C
+   * - current over the sweep
+     - 13.72 mA
+     - ss, res low, 1.98 V, -40 C
+   * - gain, six corners
+     - -2.79 dB
+     - fs_hot_low
+   * - IIP3, P1dB, six corners
+     - -1.90 dBm, -4.30 dBm
+     - ss_cold_low, ff_cold_high
+   * - current, six corners
+     - 12.94 mA
+     - ff_cold_high
+   * - IF bandwidth, feedthrough
+     - 781.8 MHz, -44.85 dBm
+     - ss_hot_low, tt sample 1
+
+
+Two weaknesses remain in every attempt. The quad window keeps about 5 mV at each end, because the current of each switch still runs from 0.45 mA (ff, res high, 1.62 V, -40 C) to 0.78 mA (ss, res low, 1.98 V, 125 C) with R, and the finger width does not touch that spread. The VGS/R reference loses its loop gain at 1.62 V and -40 C, where RA rises to 1.58 V (ff, res high) and 1.61 V (fs, res high) against the 1.62 V supply and MP2 leaves saturation. On 62a301a MR1 then carries 2.2 uA at fs, res high (37.3 uA at 1.98 V), and at ff, res high, -40 C the current of M5 falls from 1.35 mA at 1.98 V to 1.11 mA at 1.62 V. A cure is a change of topology and is left to its own review.
