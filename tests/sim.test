@@ -34,6 +34,14 @@ test sim-second-hsa {without the kit's hsa mode the own SKY130 run fails the sam
     ::cocmix::figures::within_db [dict get $ours gain_db] [dict get $theirs gain_db] 0.01
 } -result 0
 
+test sim-second-hsa-2 {without the kit's hsa mode the own SKY130 run reads another gain or finds no model} -body {
+    set theirs [signoffConversion sky130A mixer_sky130.toml]
+    if {[catch {ownConversion sky130A {spiceinit {}}} ours]} {
+        return [string match "*could not find a valid modelname*" $ours]
+    }
+    expr {![::cocmix::figures::within_db [dict get $ours gain_db] [dict get $theirs gain_db] 0.01]}
+} -result 1
+
 test sim-run-1 {a run that never prints its mark fails} -body {
     set kit [::cocmix::kit::load $::root sky130A]
     ::cocmix::sim::run_deck $kit [file join $::root build tests own_no_mark] \
