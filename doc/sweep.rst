@@ -39,7 +39,7 @@ The start-up testbench (fast and slow supply ramps) runs at six crossings a kit:
 Worst points
 ------------
 
-From ``make sweep`` at 3678da7, on the schematic, with eight runs at once on eight cores that two other simulations shared: 209 s for SKY130 and 390 s for SG13G2 (276 ngspice runs each), 600 s for the whole target. The target exits with status 1 at this commit, because the SG13G2 sweep found a miss (M9) and two met rules that its list still held; signoff/pending was brought to these figures after the run. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
+From ``make sweep`` at cfb134b, on the schematic, run as ``taskset -c 2,3,6,7 make sweep`` on four cores while two prediction studies and a layout run held the other four: 260 s for SKY130 and 620 s for SG13G2 with four runs at once (276 ngspice runs each), 947 s for the whole target, which exited with status 0. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
 
 SKY130
 ~~~~~~
@@ -54,7 +54,7 @@ SG13G2
 Findings
 --------
 
-The sweep reaches corners that the six locked corners leave out. Each miss is listed in signoff/pending under its ``cocmix:sweep`` key with its figure.
+Every figure and region rule holds at every point on both kits at cfb134b, and signoff/pending holds no ``cocmix:sweep`` row. The thinnest margins are these:
 
 .. list-table::
    :header-rows: 1
@@ -62,26 +62,30 @@ The sweep reaches corners that the six locked corners leave out. Each miss is li
    * - kit
      - figure
      - worst point
-     - what it shows
-   * - SG13G2
-     - supply current
-     - sf, res bcs, 1.32 V, 125 C
-     - The total lies over the 16 mA row of the specification. The six locked corners give 14.38 mA at most.
-   * - both
-     - M5, M6 triode_mean
-     - ff, res high (SKY130) or wcs (SG13G2), the high supply
-     - The LO-period mean VDS of the V-I pair comes closer to VDSAT than the 50 mV that the triode rule asks.
+     - margin
+   * - SKY130
+     - conversion gain
+     - ss, res low, 1.62 V, 125 C
+     - 1.16 dB over the -4 dB row
+   * - SKY130
+     - quad threshold_low, threshold_high
+     - ff, res high, 1.62 V, -40 C and ss, res low, 1.98 V, 125 C
+     - 5.2 and 5.3 mV
    * - SKY130
      - M10, M11 saturation_trough
      - fs, res high, 1.62 V, -40 C
-     - The follower sinks lose saturation at the IF trough of the P1dB-limit input.
-   * - SKY130
-     - M1 to M4 threshold_high
-     - ss, res low, 1.98 V, 125 C
-     - The quad's VGS-VT rises over the +100 mV end of its window.
+     - 9.5 mV
    * - SG13G2
-     - M9 saturation
-     - ff, res wcs, 1.08 V, 125 C
-     - The bias reference device leaves saturation at the low supply.
+     - supply current
+     - sf, res bcs, 1.32 V, 125 C
+     - 0.59 mA under the 16 mA row
+   * - SG13G2
+     - M5, M6 triode_mean
+     - ff, res wcs, 1.32 V, 27 C
+     - 3.7 mV
+   * - SG13G2
+     - M10, M11 saturation_trough and M9 saturation
+     - sf, res bcs, 1.08 V, 125 C and ff, res wcs, 1.08 V, 125 C
+     - 4.5 and 7.9 mV
 
-The SG13G2 sink trough, which missed by 90.7 mV at sf, res bcs, 1.08 V, 125 C in the run at 9e1070a, is met since the budgets of 8b8d8fc (margin +1.7 mV there), and M9 misses since them. The gain at its lowest and highest point is given in the tables above, and the work on the V-I bias, the sink headroom and the gain spread is recorded in :doc:`sizing`, section Region misses and gain spread.
+The sweep at 3678da7 found the SG13G2 supply current at 18.73 mA, over the row, and five region rules missing on the two kits (three on SKY130, two on SG13G2). The mends, each recorded with its figures, are in :doc:`sizing`, sections Sweep misses on SG13G2 and Sweep misses on SKY130. The SKY130 bias reference leaves its intended operation at 1.62 V and -40 C, which no region rule judges (``cocmix:reference:sky130A:headroom``).
