@@ -4,7 +4,7 @@ LIMITS = signoff/mixer_sky130.limits.toml signoff/mixer_sg13g2.limits.toml
 SOURCES = $(wildcard cocmix/*.tcl)
 
 .DELETE_ON_ERROR:
-.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim sweep unit check-startup check-feedthrough signoff findings halving test clean FORCE
+.PHONY: all pdk-root layout tables sizes netlists benches rebuilt sim sweep unit check-startup check-feedthrough rc-core signoff findings halving test clean FORCE
 
 all: layout rebuilt
 
@@ -75,6 +75,12 @@ check-startup:
 
 check-feedthrough:
 	TESTS=feedthrough_target.test tclsh tests/all.tcl
+
+# the rc-extracted core in the schematic mixer, for example make rc-core RC_BENCHES="conversion ifband"
+RC_BENCHES = conversion
+RC_CORNER = tt
+rc-core: layout
+	tclsh tools/rc_core.tcl -corner $(RC_CORNER) $(RC_BENCHES)
 
 signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml

@@ -72,10 +72,15 @@ set vssPinWidth 0.8
 set gridSteps 100          ;# pitches on a 10 nm grid
 set probe 0.01             ;# gate pad search starts this far past the diffusion
 
-# below 0.26 um the generator alternates the gate contacts of a multi-finger device
-set viUnit [expr {$viLength < $allContactLength ? 1 : 2}]
+# below 0.26 um the generator alternates the gate contacts of a multi-finger device, which the
+# quad pairs need and the V-I units, contacted at both ends, must not have
+set viUnit 2
 if {$quadFingers % 2 || $viFingers % (2 * $viUnit)} {
     puts stderr "gilbert_core: quad_fingers must be even and vi_fingers a multiple of [expr {2 * $viUnit}]"
+    exit 1
+}
+if {$viLength < $allContactLength || $quadLength >= $allContactLength} {
+    puts stderr "gilbert_core: the V-I length must be at least $allContactLength um and the quad length below it"
     exit 1
 }
 
@@ -201,23 +206,24 @@ proc tracks {bottom height nets minSpace limit} {
     return $found
 }
 
+# a pair is one generated two-finger cell whose fingers belong to two devices and share the
+# source strip, and a pair in A B order is flipped so that A keeps its gate contact on top.
+# Magic's rc extraction ties an outer strip to its device at one end of a diffusion ladder
+# (about 90 ohm a finger at 8 um), and a shared strip straight to its contacts.
 proc quad_row {shape order roles bottom rowTracks center pitch stripVia} {
-    set count [llength $order]
-    set index 0
-    foreach letter $order {
-        lassign [dict get $roles $letter] device drain cell
-        lassign [dict get $shape $cell diff] dx1 dy1
-        lassign [dict get $shape $cell strips] left right
-        set x [unit_x $center $index $count $pitch]
-        place $shape $cell ${device}_[dict incr numbers $device] $x [expr {$bottom - $dy1}]
-        if {$index < $count / 2} {
-            strip_via [expr {$x + $right}] [dict get $rowTracks $drain] $stripVia
-            strip_via [expr {$x + $left}] [dict get $rowTracks [dict get $roles source]] $stripVia
-        } else {
-            strip_via [expr {$x + $left}] [dict get $rowTracks $drain] $stripVia
-            strip_via [expr {$x + $right}] [dict get $rowTracks [dict get $roles source]] $stripVia
+    set pairs [expr {[llength $order] / 2}]
+    lassign [dict get $shape gilbert_core_quad_pair diff] dx1 dy1
+    lassign [dict get $shape gilbert_core_quad_pair strips] left middle right
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        lassign [lrange $order [expr {2 * $pair}] [expr {2 * $pair + 1}]] first second
+        set x [unit_x $center $pair $pairs $pitch]
+        place $shape gilbert_core_quad_pair pair_[dict get $roles source]_$pair $x [expr {$bottom - $dy1}]
+        if {$first eq "A"} {
+            sideways
         }
-        incr index
+        strip_via [expr {$x + $left}] [dict get $rowTracks [lindex [dict get $roles $first] 1]] $stripVia
+        strip_via [expr {$x + $middle}] [dict get $rowTracks [dict get $roles source]] $stripVia
+        strip_via [expr {$x + $right}] [dict get $rowTracks [lindex [dict get $roles $second] 1]] $stripVia
     }
 }
 
@@ -288,10 +294,10 @@ generate gilbert_core_quad_top sky130_fd_pr__nfet_01v8 \
     [dict merge $common [list w $quadFingerWidth l $quadLength nf 1 topc 1 botc 0]]
 generate gilbert_core_quad_bottom sky130_fd_pr__nfet_01v8 \
     [dict merge $common [list w $quadFingerWidth l $quadLength nf 1 topc 0 botc 1]]
-generate gilbert_core_vi_top sky130_fd_pr__nfet_01v8 \
-    [dict merge $common [list w $viFingerWidth l $viLength nf $viUnit topc 1 botc 0]]
-generate gilbert_core_vi_bottom sky130_fd_pr__nfet_01v8 \
-    [dict merge $common [list w $viFingerWidth l $viLength nf $viUnit topc 0 botc 1]]
+generate gilbert_core_quad_pair sky130_fd_pr__nfet_01v8 \
+    [dict merge $common [list w $quadFingerWidth l $quadLength nf 2 topc 1 botc 1]]
+generate gilbert_core_vi sky130_fd_pr__nfet_01v8 \
+    [dict merge $common [list w $viFingerWidth l $viLength nf $viUnit topc 1 botc 1]]
 generate gilbert_core_vi_dummy sky130_fd_pr__nfet_01v8 \
     [dict merge $common [list w $viFingerWidth l $viLength nf 1 topc 1 botc 0]]
 set loadModel sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $loadWidth]]
@@ -299,8 +305,8 @@ generate gilbert_core_load $loadModel \
     [dict merge $common [list w $loadWidth l $loadLength nx 1]]
 
 set shape [dict create]
-foreach {cell fingers} [list gilbert_core_quad_top 1 gilbert_core_quad_bottom 1 \
-        gilbert_core_vi_top $viUnit gilbert_core_vi_bottom $viUnit gilbert_core_vi_dummy 1] {
+foreach {cell fingers} [list gilbert_core_quad_top 1 gilbert_core_quad_bottom 1 gilbert_core_quad_pair 2 \
+        gilbert_core_vi $viUnit gilbert_core_vi_dummy 1] {
     dict set shape $cell [describe $cell $fingers $contactWidth $probe]
 }
 set loadBbox [bounds gilbert_core_load]
@@ -315,12 +321,13 @@ cellname delete gilbert_core_parts
 
 # widths
 set quadWidth [width_of $shape gilbert_core_quad_top]
-set quadUnits [expr {2 * $quadFingers}]
+set pairWidth [width_of $shape gilbert_core_quad_pair]
 set quadPitch [snap_up [expr {$quadWidth + $unitSpace}] $gridSteps]
-set quadActive [expr {($quadUnits - 1) * $quadPitch + $quadWidth}]
-set quadDummyOffset [expr {($quadUnits + 1) / 2.0 * $quadPitch}]
+set pairPitch [snap_up [expr {$pairWidth + $unitSpace}] $gridSteps]
+set quadActive [expr {($quadFingers - 1) * $pairPitch + $pairWidth}]
+set quadDummyOffset [expr {$quadActive / 2 + $unitSpace + $quadWidth / 2}]
 
-set viWidth [width_of $shape gilbert_core_vi_top]
+set viWidth [width_of $shape gilbert_core_vi]
 set viDummyWidth [width_of $shape gilbert_core_vi_dummy]
 set viPitch [snap_up [expr {$viWidth + $unitSpace}] $gridSteps]
 set viUnits [expr {2 * $viFingers / $viUnit}]
@@ -353,9 +360,13 @@ set outerBus [expr {max($gateBus, $py2 - $py1 + $busOverhang)}]
 
 set y [expr {$innerLeft + $ringClearance}]
 set rfpBus [list $y [expr {$y + $outerBus}]]
-set viBottom [expr {[lindex $rfpBus 1] + $stripGap}]
+set y [expr {[lindex $rfpBus 1] + $busSpace}]
+set rfLowPads [list $y [expr {$y + $outerBus}]]
+set viBottom [expr {[lindex $rfLowPads 1] + $stripGap}]
 set viTop [expr {$viBottom + $viFingerWidth}]
 set y [expr {$viTop + $stripGap}]
+set rfHighPads [list $y [expr {$y + $outerBus}]]
+set y [expr {[lindex $rfHighPads 1] + $busSpace}]
 set rfnBus [list $y [expr {$y + $outerBus}]]
 set lowerStrip [expr {[lindex $rfnBus 1] + $busSpace}]
 set y [expr {$lowerStrip + $tapStrip + $busSpace}]
@@ -389,30 +400,30 @@ for {set group 0} {$group < $quadFingers / 2} {incr group} {
     lappend row1Order {*}[expr {$group % 2 ? {B A A B} : {A B B A}}]
 }
 set row2Order [string map {A B B A} $row1Order]
-quad_row $shape $row1Order {A {M1 IFCP gilbert_core_quad_top} B {M2 IFCN gilbert_core_quad_bottom} source TP} \
-    $row1Bottom $row1Tracks $cx $quadPitch $stripVia
-quad_row $shape $row2Order {A {M3 IFCP gilbert_core_quad_top} B {M4 IFCN gilbert_core_quad_bottom} source TN} \
-    $row2Bottom $row2Tracks $cx $quadPitch $stripVia
+quad_row $shape $row1Order {A {M1 IFCP} B {M2 IFCN} source TP} \
+    $row1Bottom $row1Tracks $cx $pairPitch $stripVia
+quad_row $shape $row2Order {A {M3 IFCP} B {M4 IFCN} source TN} \
+    $row2Bottom $row2Tracks $cx $pairPitch $stripVia
 
-# V-I pair, ABBA
+# V-I pair, ABBA, gates contacted at both ends
+# each end holds both devices' pads, so one device reaches its outer met1 bus through a stub
+# and the other lands by via1 on a met2 bus over the pads
 set index 0
 set numbers {}
+set cell gilbert_core_vi
+lassign [dict get $shape $cell diff] dx1 dy1
+lassign [dict get $shape $cell pad] px1 - px2
 foreach letter [lrepeat [expr {$viUnits / 4}] A B B A] {
     if {$letter eq "A"} {
-        lassign {M5 TP gilbert_core_vi_bottom} device drain cell
+        lassign [list M5 TP $rfHighPads [list [lindex $rfpBus 0] [lindex $rfLowPads 1]]] device drain landing stub
     } else {
-        lassign {M6 TN gilbert_core_vi_top} device drain cell
+        lassign [list M6 TN $rfLowPads [list [lindex $rfHighPads 0] [lindex $rfnBus 1]]] device drain landing stub
     }
-    lassign [dict get $shape $cell diff] dx1 dy1
     set x [unit_x $cx $index $viUnits $viPitch]
     place $shape $cell ${device}_[dict incr numbers $device] $x [expr {$viBottom - $dy1}]
-    if {$viUnit == 2} {
-        set nets [list VSS $drain VSS]
-    } elseif {$index < $viUnits / 2} {
-        set nets [list VSS $drain]
-    } else {
-        set nets [list $drain VSS]
-    }
+    via1 [expr {$x + $px1}] [lindex $landing 0] [expr {$x + $px2}] [lindex $landing 1] $via1Enclosure
+    rect metal1 [expr {$x + $px1}] [lindex $stub 0] [expr {$x + $px2}] [lindex $stub 1]
+    set nets [list VSS $drain VSS]
     foreach strip [dict get $shape $cell strips] net $nets {
         strip_via [expr {$x + $strip}] [dict get $viTracks $net] $stripVia
     }
@@ -472,6 +483,19 @@ foreach span [list $rfpBus $rfnBus] {
     via1 $viLeft $y1 [expr {$viLeft + $busLanding}] $y2 $via1Enclosure
     rect metal2 0 $y1 [expr {$viLeft + $busLanding}] $y2
 }
+
+# RF pad buses joined to the outer buses on met3 in the left column
+set rfnColumn [list [expr {$innerLeft + $metal3Space}] [expr {$innerLeft + $metal3Space + $strapMin}]]
+set rfpColumn [list [expr {[lindex $rfnColumn 1] + $metal3Space}] [expr {[lindex $rfnColumn 1] + $metal3Space + $strapMin}]]
+foreach {column low high} [list $rfpColumn $rfpBus $rfHighPads $rfnColumn $rfLowPads $rfnBus] {
+    lassign $column x1 x2
+    rect metal3 $x1 [lindex $low 0] $x2 [lindex $high 1]
+    foreach span [list $low $high] {
+        via2 $x1 [lindex $span 0] $x2 [lindex $span 1] $via2Enclosure
+    }
+}
+rect metal2 [lindex $rfpColumn 0] [lindex $rfHighPads 0] $viRight [lindex $rfHighPads 1]
+rect metal2 [lindex $rfnColumn 0] [lindex $rfLowPads 0] $viRight [lindex $rfLowPads 1]
 
 # loads between dummy segments
 set loadOrder [concat dummy [lrepeat $loadSegments IFCP IFCN] dummy]

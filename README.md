@@ -63,6 +63,8 @@ The committed netlists and testbenches are rewritten only on request:
 
 `make sweep` runs the corner sweep of both shipped specs (section Sweep). `make findings` reruns the schematic figures of the Design review into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (Linearity, bandwidth and feedthrough testbenches, section Halved time step).
 
+`make rc-core` extracts gilbert_core with wire resistance, splices it into a copy of the SKY130 mixer netlist under build/rc/ and runs the conversion testbench at tt on it. `RC_BENCHES` and `RC_CORNER` name other testbenches and corners, for example `make rc-core RC_BENCHES="twotone ifband" RC_CORNER=tt,fs_hot_low`. `tclsh tools/rc_core.tcl -short tn,tp` sets the extracted resistors of the named nets to 1 mOhm and `-nocap` every extracted capacitance to zero, which is how the loss of the core is split (Core layout, in doc/).
+
 ## Sign-off
 
 `signoff run signoff/mixer_sky130.toml` and `signoff run signoff/mixer_sg13g2.toml` judge what the build has made: DRC, LVS, extraction, the rows of the specification at the locked corners (the feedthrough row over 30 fixed-seed mismatch samples at tt), the committed copies against the rebuilt ones, and the planted faults. A block is signed off only when the last line of its run is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of open items that CI prints. Both runs end `SIGNOFF OPEN` today.
