@@ -1,0 +1,209 @@
+Core layout
+===========
+
+gilbert_core holds the quad (M1 to M4), the V-I pair (M5, M6) and the IF loads (RD1, RD2) of the SKY130 mixer. It is drawn by the Magic Tcl script layout/sky130A/gilbert_core.tcl, which ``make layout`` runs into build/sky130A/gilbert_core.gds. Every device is made by Magic's sky130 device generators, and every size is read from build/sky130A/sizes.tcl, so the layout follows the sizer without edits. At the sizes of b8b6b94 (quad 6 fingers of 8.23 um at L = 0.15 um, V-I pair 12 fingers of 7.29 um at L = 0.3 um) the cell measures 28.97 x 44.81 um.
+
+Floorplan
+---------
+
+The cell is mirror-symmetric about its vertical axis and enclosed by its own p+ guard ring (tap, licon, li and met1, tied to VSS). From the bottom up it contains:
+
+1. the RFP gate bus, the lower pad band of the V-I gates, the V-I row and the upper pad band, with the RFN gate bus above it,
+2. a tap strip, then the low LOP bus, quad row 2 (M3 and M4, sources on TN), the LON bus, quad row 1 (M1 and M2, sources on TP) and the high LOP bus,
+3. a second tap strip, the IFCP and IFCN buses, the interleaved load segments with a dummy segment at each side, and the VDD bus on met2.
+
+The RF pins are on the left edge and LOP and LON on the right, on met2, and IFCP and IFCN leave at the top on met3. Each row carries one dummy finger at each end, tied to VSS. The tap strips keep every n-diffusion within the latch-up distance of a tap.
+
+Devices and gate contacts
+-------------------------
+
+The quad is common-centroid over two rows (ABBA BAAB, with A and B swapped between the rows). Its fingers are drawn in pairs, one generated two-finger cell each, in which the two fingers belong to the two devices that share a source net (M1 and M2 in row 1, M3 and M4 in row 2). The source strip between them is shared, and the drains are the outer strips. Below L = 0.26 um the generator alternates the gate contacts of a two-finger cell, so one finger of each pair is contacted on top and the other at the bottom. A pair whose left finger must reach the top bus is flipped. The layout script refuses a quad length of 0.26 um or more.
+
+The V-I pair is common-centroid (ABBA) in units of two fingers around a shared drain strip, with VSS on the outer strips. Every V-I gate is contacted at both ends. Each pad band holds the pads of both devices. At the bottom, M5 reaches the outer RFP bus through a met1 stub and M6 lands by via1 on an RFN met2 bus drawn over the pads. At the top the roles are swapped. Two met3 columns in the left side column join each met2 pad bus to the outer met1 bus of the same net, and the script refuses a V-I length under 0.26 um, where the generator would alternate the contacts.
+
+Straps
+------
+
+Each device row is crossed by three horizontal met2 tracks: TP, IFCP and IFCN in row 1, TN, IFCP and IFCN in row 2, and VSS, TP and TN in the V-I row. Each strip lands on the track of its own net through a via1 over the full track height. Eight vertical met3 straps, in the order IFCP TP IFCN TN TN IFCP TP IFCN over the width of the quad, join the tracks through a via2 at every crossing of their own net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rule
+   * - met1 and met2 track height
+     - under 2.9 um, to keep the wide-metal spacing (m1.3ab, m2.3ab) away
+   * - strip landing
+     - 0.29 um of met1 under each via1, because the generated strips (0.23 um) cannot enclose it
+   * - met3 strap
+     - the slot pitch less 0.4 um, at most 0.8 um and at least 0.4 um (0.7 um at the present sizes)
+   * - gate pad bands
+     - 0.4 um high, 0.3 um from the outer bus
+   * - met3 space
+     - 0.3 um (m3.2)
+
+Measurement
+-----------
+
+``make rc-core`` measures the core as drawn. It writes build/rc/extract.toml, a copy of signoff/mixer_sky130.toml with ``parasitics = "rc"`` on the gilbert_core [[cell]], runs ``signoff extract`` on it, splices the extracted subcircuit into a copy of design/sky130A/gilbert_mixer.spice in place of the schematic's gilbert_core (build/rc/gilbert_mixer.spice), and runs ``signoff sim ... --schematic`` on build/rc/mixer_sky130_rc.toml, whose ``schematic`` names the spliced netlist. The followers and the bias outside the core stay schematic. ``RC_BENCHES`` and ``RC_CORNER`` choose the testbenches and corners (default conversion at tt). The splice refuses an extracted file that is missing, holds no gilbert_core, has no ``.ends``, or lists the ports in another order than the schematic.
+
+The loss is split by rerunning the conversion testbench with the extracted resistors of one group of nets set to 1 mOhm (``tclsh tools/rc_core.tcl -short NETS``, a resistor counts when both of its nodes lie on the named nets) or with every extracted capacitance set to zero (``-nocap``). Every figure of the split is the conversion gain at tt, run pinned to two cores (``taskset -c 0,1``). The schematic gives 1.68 dB (``signoff sim signoff/mixer_sky130.toml conversion --corner tt --schematic`` at 2703639).
+
+Split of the loss
+-----------------
+
+The layout of 2703639 was measured with tools/rc_core.tcl of 8e72e7c, and the mended layout at 8e72e7c, with ``tclsh tools/rc_core.tcl -extracted FILE -short NETS`` on one extraction each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set to 1 mOhm
+     - layout of 2703639
+     - recovered
+     - layout of 8e72e7c
+     - recovered
+   * - nothing
+     - -2.72 dB
+     -
+     - 0.00 dB
+     -
+   * - tn, tp (V-I drains to quad sources)
+     - 0.12 dB
+     - 2.84 dB
+     - 0.71 dB
+     - 0.71 dB
+   * - RFP, RFN (V-I gates)
+     - -1.79 dB
+     - 0.93 dB
+     - 0.45 dB
+     - 0.45 dB
+   * - every capacitance zero (``-nocap``)
+     - -2.43 dB
+     - 0.29 dB
+     - 0.21 dB
+     - 0.21 dB
+   * - LOP, LON (quad gates)
+     - -2.43 dB
+     - 0.29 dB
+     - 0.24 dB
+     - 0.24 dB
+   * - IFCP, IFCN
+     - -2.61 dB
+     - 0.11 dB
+     - 0.12 dB
+     - 0.12 dB
+   * - VSS
+     - -2.77 dB
+     - -0.05 dB
+     - -0.01 dB
+     - -0.01 dB
+   * - all of the above, and every capacitance zero
+     - 1.58 dB
+     - 4.30 dB
+     - 1.62 dB
+     - 1.62 dB
+
+The extracted core of 2703639 held 4833 resistors (4515 on VSS) and that of 8e72e7c holds 5376 (4982 on VSS), with 151 and 147 capacitors.
+
+Most of the old loss sat in the quad's sources. Magic's rc extraction ties an outer source or drain strip to its device at one end of a diffusion ladder, about 90 ohm for a finger of 8.23 um, while a strip shared by two fingers is tied straight to its contacts (about 4 ohm a finger). The quad of 2703639 was drawn as single-finger units, so every quad source was an outer strip, and the shared source strips of the pairs remove that ladder. What remains on tn and tp is mostly the licon resistance of the strips (185 ohm a contact in the kit's extraction rules) and the via2 of the straps. The extraction also ties each gate to the middle of its finger, so contacting the V-I gates at both ends halves the poly resistance that the extracted gate sees, and the rest only falls with shorter fingers.
+
+The rc core against the schematic
+---------------------------------
+
+At tt, on the layout of 8e72e7c, with ``make rc-core RC_BENCHES="conversion compression"`` and ``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice twotone ifband``, against ``signoff sim signoff/mixer_sky130.toml BENCH --corner tt --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - rc core, 2703639
+     - rc core, 8e72e7c
+     - core-seconds of the rc run
+   * - conversion gain
+     - 1.68 dB
+     - -2.72 dB
+     - 0.00 dB
+     - 92
+   * - supply current
+     - 10.22 mA
+     - 9.94 mA
+     - 10.04 mA
+     -
+   * - IIP3
+     - -0.76 dBm
+     - not run
+     - -1.27 dBm
+     - 840
+   * - P1dB
+     - -2.86 dBm
+     - not run
+     - -1.78 dBm
+     - 1120
+   * - IF bandwidth
+     - 1037 MHz
+     - not run
+     - 736 MHz
+     - 340
+
+The rc core compresses at a higher input than the schematic because its gain is lower, and it expands by 1.04 dB before it compresses (0.74 dB on the schematic). The schematic runs took 3 to 19 core-seconds each. The core-seconds of the rc runs are the user time of ``/usr/bin/time``, with the two-tone and IF bandwidth runs parted by the CPU time of the IF bandwidth run as ``ps`` read it, because three runs shared the two cores. The conversion figure includes the extraction.
+
+The conversion testbench was also run at the six locked corners on the same extraction (``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice -jobs 1 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low conversion``, 507 core-seconds, against 10 core-seconds for the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - rc core, 8e72e7c
+   * - tt
+     - 1.68 dB
+     - 0.00 dB
+   * - ss_hot_low
+     - 0.30 dB
+     - -1.29 dB
+   * - ss_cold_low
+     - 0.60 dB
+     - -1.25 dB
+   * - ff_cold_high
+     - 4.90 dB
+     - 3.02 dB
+   * - sf_hot_low
+     - -1.54 dB
+     - -2.99 dB
+   * - fs_hot_low
+     - -2.79 dB
+     - -4.31 dB
+
+At fs_hot_low the rc core misses the gain row (at least -4 dB) by 0.31 dB. The two-tone, compression and IF bandwidth testbenches and the 30 feedthrough samples were not run at the other corners on the rc core.
+
+Attempts and open items
+-----------------------
+
+The rc core of 8e72e7c loses 1.68 dB of gain at tt against the schematic, so the bar of 1 dB is missed by 0.68 dB. Four cores were measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - schematic
+     - rc core
+     - loss
+   * - 2703639, single-finger quad units, V-I gates contacted at one end
+     - 1.68 dB
+     - -2.72 dB
+     - 4.40 dB
+   * - quad pairs only, V-I gates still at one end (a working tree between 2703639 and 8e72e7c)
+     - 1.68 dB
+     - -0.50 dB
+     - 2.18 dB
+   * - 8e72e7c, quad pairs, V-I gates at both ends
+     - 1.68 dB
+     - 0.00 dB
+     - 1.68 dB
+   * - 8e72e7c with the kit's finger_width budget at quad 5 and vi 4.5 um (quad 10 fingers of 4.94 um, V-I 20 fingers of 4.37 um), not committed
+     - 2.11 dB
+     - 0.91 dB
+     - 1.20 dB
+
+The last row is a re-size. It shortens the fingers, which cuts both the gate resistance and the share of licon resistance on tn and tp, and it changes the schematic, so it was not adopted with this layout. The rows of signoff/pending and the figures of the sizing notes still hold the sizes of b8b6b94.
