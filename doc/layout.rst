@@ -124,7 +124,7 @@ At tt, on the layout of 8e72e7c, with ``make rc-core RC_BENCHES="conversion comp
      - 1.68 dB
      - -2.72 dB
      - 0.00 dB
-     - 92
+     - 83
    * - supply current
      - 10.22 mA
      - 9.94 mA
@@ -146,36 +146,50 @@ At tt, on the layout of 8e72e7c, with ``make rc-core RC_BENCHES="conversion comp
      - 736 MHz
      - 340
 
-The rc core compresses at a higher input than the schematic because its gain is lower, and it expands by 1.04 dB before it compresses (0.74 dB on the schematic). The schematic runs took 3 to 19 core-seconds each. The core-seconds of the rc runs are the user time of ``/usr/bin/time``, with the two-tone and IF bandwidth runs parted by the CPU time of the IF bandwidth run as ``ps`` read it, because three runs shared the two cores. The conversion figure includes the extraction.
+The rc core compresses at a higher input than the schematic because its gain is lower, and it expands by 1.04 dB before it compresses (0.74 dB on the schematic). The schematic runs took 3 to 19 core-seconds each. The core-seconds of the rc runs are the user time of ``/usr/bin/time``, with the two-tone and IF bandwidth runs parted by the CPU time of the IF bandwidth run as ``ps`` read it, because three runs shared the two cores. The conversion figure comes from a run of the same layout alone and includes the extraction, and the compression figure is the rest of the user time of the ``make rc-core`` run.
 
-The conversion testbench was also run at the six locked corners on the same extraction (``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice -jobs 1 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low conversion``, 507 core-seconds, against 10 core-seconds for the schematic):
+The conversion and IF bandwidth testbenches were also run at the six locked corners on the same extraction, and the two-tone testbench at ss_cold_low, where the schematic's IIP3 is lowest. The commands were ``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice -jobs 1 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low conversion`` (507 core-seconds), the same with ``-jobs 2 -corner ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low ifband`` (1661 core-seconds) and with ``-jobs 1 -corner ss_cold_low twotone`` (804 core-seconds). The schematic took 10, 38 and 17 core-seconds for the same runs.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - schematic
-     - rc core, 8e72e7c
+     - gain, schematic
+     - gain, rc core
+     - IF bandwidth, schematic
+     - IF bandwidth, rc core
    * - tt
      - 1.68 dB
      - 0.00 dB
+     - 1037 MHz
+     - 736 MHz
    * - ss_hot_low
      - 0.30 dB
      - -1.29 dB
+     - 782 MHz
+     - 581 MHz
    * - ss_cold_low
      - 0.60 dB
      - -1.25 dB
+     - 1192 MHz
+     - 827 MHz
    * - ff_cold_high
      - 4.90 dB
      - 3.02 dB
+     - 1337 MHz
+     - 896 MHz
    * - sf_hot_low
      - -1.54 dB
      - -2.99 dB
+     - 1129 MHz
+     - 808 MHz
    * - fs_hot_low
      - -2.79 dB
      - -4.31 dB
+     - 1131 MHz
+     - 789 MHz
 
-At fs_hot_low the rc core misses the gain row (at least -4 dB) by 0.31 dB. The two-tone, compression and IF bandwidth testbenches and the 30 feedthrough samples were not run at the other corners on the rc core.
+At fs_hot_low the rc core misses the gain row (at least -4 dB) by 0.31 dB. Its IF bandwidth keeps 431 MHz over the 150 MHz row at ss_hot_low. At ss_cold_low its IIP3 is -2.36 dBm against -1.90 dBm on the schematic, 0.64 dB inside the -3 dBm row. The two-tone testbench at the other four corners, the compression testbench away from tt and the 30 feedthrough samples were not run on the rc core.
 
 Attempts and open items
 -----------------------
