@@ -77,10 +77,13 @@ check-feedthrough:
 	TESTS=feedthrough_target.test tclsh tests/all.tcl
 
 # the rc-extracted core in the schematic mixer, for example make rc-core RC_BENCHES="conversion ifband"
+# RC_MERGE=VSS joins the VSS pieces into one node, RC_AGAINST=DIR compares with an earlier run's figures
 RC_BENCHES = conversion
 RC_CORNER = tt
+RC_MERGE =
+RC_AGAINST =
 rc-core: layout
-	tclsh tools/rc_core.tcl -corner $(RC_CORNER) $(RC_BENCHES)
+	tclsh tools/rc_core.tcl -corner $(RC_CORNER) $(if $(RC_MERGE),-merge $(RC_MERGE)) $(if $(RC_AGAINST),-against $(RC_AGAINST)) $(RC_BENCHES)
 
 signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml

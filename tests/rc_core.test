@@ -69,3 +69,98 @@ test rc-core-cli-1 "a missing extracted file stops the command with a message be
     list $status [string match "rc_core: extracted netlist */absent.spice does not exist*" $output] \
         [file exists [file join $::root build tests rc_core_missing gilbert_mixer.spice]]
 } -result {1 1 0}
+
+test rc-core-merge-1 "every piece of VSS becomes VSS and the resistors between them go" -body {
+    set text [::rc_core::merge [rcCase rc_core_extracted.spice] VSS extracted]
+    list [regexp -all -line {^R} $text] [regexp -all {VSS__} $text] \
+        [regexp -line {^X1 tp__a_10_20t1 RFP__label4xt0 VSS VSS } $text] [regexp -line {^Cw1 RFP VSS 2e-15$} $text]
+} -result {3 0 1 1}
+
+test rc-core-merge-2 "two merged nets leave the others' resistors and every capacitor" -body {
+    set text [::rc_core::merge [rcCase rc_core_extracted.spice] {VSS tp} extracted]
+    list [lmap card [regexp -all -line -inline {^Rw\d+} $text] {set card}] [regexp -all -line {^C} $text]
+} -result {{Rw1 Rw2} 2}
+
+test rc-core-merge-3 "a capacitor between two pieces of a merged net goes with them" -body {
+    set text [::rc_core::merge ".subckt c A VSS\nCw0 VSS__a VSS__b 1f\nCw1 A VSS__a 2f\n.ends c\n" VSS extracted]
+    regexp -all -line {^C} $text
+} -result 1
+
+test rc-core-merge-4 "a net with no piece in the netlist is refused" -body {
+    ::rc_core::merge [rcCase rc_core_extracted.spice] {VSS GND} extracted
+} -returnCodes error -result "extracted holds no piece of net GND"
+
+test rc-core-merge-5 "a resistor without a value is refused" -body {
+    ::rc_core::merge ".subckt c A VSS\nRw0 VSS__a VSS__b\n.ends c\n" VSS extracted
+} -returnCodes error -result "extracted: garbled card 'Rw0 VSS__a VSS__b'"
+
+test rc-core-merge-6 "a resistor whose value is not a number is refused" -body {
+    ::rc_core::merge ".subckt c A VSS\nRw0 VSS__a A 0.3x\n.ends c\n" VSS extracted
+} -returnCodes error -result "extracted: garbled card 'Rw0 VSS__a A 0.3x'"
+
+test rc-core-merge-7 "a capacitor with a parameter in place of a node is refused" -body {
+    ::rc_core::merge ".subckt c A VSS\nCw0 A c=1f 1f\n.ends c\n" VSS extracted
+} -returnCodes error -result "extracted: garbled card 'Cw0 A c=1f 1f'"
+
+set rcHeader "row,where,value,unit,netlist\n"
+
+proc rcFigures {lines} {
+    ::rc_core::figures "$::rcHeader[join $lines \n]\n" values.csv
+}
+
+proc rcCompare {reference candidate} {
+    ::rc_core::compare [rcFigures $reference] [rcFigures $candidate] 0.1
+}
+
+test rc-core-compare-1 "figures 0.099 dB apart pass, in dB, dBm and a ratio of MHz" -body {
+    llength [rcCompare {conversion_gain,tt,1.0,dB,schematic iip3,tt,-1.0,dBm,schematic if_bandwidth,tt,1000,MHz,schematic} \
+        {conversion_gain,tt,1.099,dB,schematic iip3,tt,-1.099,dBm,schematic if_bandwidth,tt,1011.46,MHz,schematic}]
+} -result 3
+
+test rc-core-compare-2 "a gain 0.101 dB away fails" -body {
+    rcCompare {conversion_gain,tt,1.0,dB,schematic} {conversion_gain,tt,0.899,dB,schematic}
+} -returnCodes error -match glob -result "*figures differ by up to 0.101 dB, more than 0.1 dB"
+
+test rc-core-compare-3 "a feedthrough sample 0.101 dB away fails" -body {
+    rcCompare {{lo_feedthrough,tt sample 1,-50.0,dBm,schematic} {lo_feedthrough,tt sample 2,-48.0,dBm,schematic}} \
+        {{lo_feedthrough,tt sample 1,-50.0,dBm,schematic} {lo_feedthrough,tt sample 2,-47.899,dBm,schematic}}
+} -returnCodes error -match glob -result "*figures differ by up to 0.101 dB, more than 0.1 dB"
+
+test rc-core-compare-4 "a bandwidth 0.101 dB wider as a ratio fails" -body {
+    rcCompare {if_bandwidth,tt,1000,MHz,schematic} {if_bandwidth,tt,1011.7,MHz,schematic}
+} -returnCodes error -match glob -result "*figures differ by up to 0.101 dB, more than 0.1 dB"
+
+test rc-core-compare-5 "a figure missing from the compared run fails" -body {
+    rcCompare {conversion_gain,tt,1.0,dB,schematic conversion_gain,fs_hot_low,-1.0,dB,schematic} \
+        {conversion_gain,tt,1.0,dB,schematic}
+} -returnCodes error -result "conversion_gain at fs_hot_low is missing from the compared run"
+
+test rc-core-compare-6 "a value that is not a number fails" -body {
+    rcFigures {conversion_gain,tt,nan?,dB,schematic}
+} -returnCodes error -result "values.csv: garbled line 'conversion_gain,tt,nan?,dB,schematic'"
+
+test rc-core-compare-7 "a file that is not a values.csv fails" -body {
+    ::rc_core::figures "conversion tt: gain_db=1.0\n" run.log
+} -returnCodes error -result "run.log is not a values.csv"
+
+test rc-core-compare-8 "a current of zero has no ratio and fails" -body {
+    rcCompare {supply_current,tt,10.0,mA,schematic} {supply_current,tt,0,mA,schematic}
+} -returnCodes error -result "supply_current at tt: 10.0 and 0 mA have no ratio"
+
+test rc-core-cli-2 "a merged net that the extracted file lacks stops the command before any run" -body {
+    set status [catch {exec tclsh [file join $::root tools rc_core.tcl] -out build/tests/rc_core_merge \
+        -extracted tests/cases/rc_core_extracted.spice -merge GND conversion 2>@1} output]
+    list $status [string match "rc_core: tests/cases/rc_core_extracted.spice holds no piece of net GND*" $output] \
+        [file exists [file join $::root build tests rc_core_merge gilbert_mixer.spice]]
+} -result {1 1 0}
+
+test rc-core-cli-3 "a missing run to compare against fails" -body {
+    ::rc_core::read_text [file join $::root build tests rc_core_absent values.csv] figures
+} -returnCodes error -match glob -result "figures */values.csv does not exist"
+
+test rc-core-merge-8 "with terminals the pieces under sources and drains stay, each with its own resistors" -body {
+    set text [::rc_core::merge [rcCase rc_core_extracted.spice] VSS extracted 1]
+    list [regexp -line {^X1 tp__a_10_20t1 RFP__label4xt0 VSS__label7xt2 VSS } $text] \
+        [regexp -line {^Rw4 VSS VSS__label7xt2 0.2$} $text] [regexp -line {^Rw5 VSS__label7xt2 VSS 0.1$} $text] \
+        [regexp -line {^Rw3 } $text]
+} -result {1 1 1 0}
