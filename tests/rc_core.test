@@ -139,6 +139,14 @@ test rc-core-compare-6 "a value that is not a number fails" -body {
     rcFigures {conversion_gain,tt,nan?,dB,schematic}
 } -returnCodes error -result "values.csv: garbled line 'conversion_gain,tt,nan?,dB,schematic'"
 
+test rc-core-compare-9 "a value of nan fails" -body {
+    rcFigures {conversion_gain,tt,nan,dB,schematic}
+} -returnCodes error -result "values.csv: garbled line 'conversion_gain,tt,nan,dB,schematic'"
+
+test rc-core-compare-10 "a figure given twice fails" -body {
+    rcFigures {conversion_gain,tt,1.0,dB,schematic conversion_gain,tt,2.0,dB,schematic}
+} -returnCodes error -result "values.csv: conversion_gain at tt is given twice"
+
 test rc-core-compare-7 "a file that is not a values.csv fails" -body {
     ::rc_core::figures "conversion tt: gain_db=1.0\n" run.log
 } -returnCodes error -result "run.log is not a values.csv"

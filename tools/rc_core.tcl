@@ -159,8 +159,12 @@ proc ::rc_core::figures {text source} {
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
         lassign $fields row where value unit
-        if {[llength $fields] != 5 || ![string is double -strict $value]} {
+        if {[llength $fields] != 5
+                || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "$source: garbled line '$line'"
+        }
+        if {[dict exists $figures "$row at $where"]} {
+            error "$source: $row at $where is given twice"
         }
         dict set figures "$row at $where" [list $value $unit]
     }
