@@ -370,7 +370,10 @@ proc ::cocmix::size::transconductance {kit spec tt design} {
     set cgg [expr {$gm / (2 * $pi * [::cocmix::tables::lookup $tt ft_hz $length 0 $vdsMean $vgsRf])}]
     dict set design vi_gm $gm
     dict set design vi_cgg $cgg
+    set wiring [::cocmix::size::budget $kit wiring_resistance]
     dict set design divider [::cocmix::size::divider $omega $bond $cgg [::cocmix::size::budget $kit bias_resistance]]
+    dict set design wired_divider [::cocmix::size::divider $omega $bond $cgg \
+        [::cocmix::size::budget $kit bias_resistance] [dict get $wiring gate]]
 
     # RF current share
     set quadLength [dict get $design quad_length]
@@ -383,7 +386,8 @@ proc ::cocmix::size::transconductance {kit spec tt design} {
     set gdsVi [expr {$current * [::cocmix::tables::lookup $tt gds_id $length 0 $vdsMean $vgsRf]}]
     set sourceCap [expr {([dict get $design vi_width] + 2 * $quadWidth) * [::cocmix::size::budget $kit drain_cap_per_um]}]
     set input [expr {$switchGm + $switchGmb}]
-    dict set design current_share [expr {$input / hypot($input + $gdsVi, $omega * $sourceCap)}]
+    dict set design current_share [::cocmix::size::share $input $gdsVi [expr {$omega * $sourceCap}]]
+    dict set design wired_share [::cocmix::size::share $input $gdsVi [expr {$omega * $sourceCap}] [dict get $wiring source]]
     return $design
 }
 
@@ -559,6 +563,8 @@ proc ::cocmix::size::source_dbm {amplitude} {
 proc ::cocmix::size::typical_figures {kit tt design} {
     set gain [dict get $design follower_gain]
     dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
+    dict set design wired_gain_db [expr {[dict get $design gain_db] + 20 * log10([dict get $design wired_share] \
+        / [dict get $design current_share] * [dict get $design wired_divider] / [dict get $design divider])}]
     set bias [expr {[::cocmix::size::budget $kit reference_current] * [::cocmix::size::budget $kit reference_branches]}]
 
     # the sinks copy the mirror at their own VDS, which channel-length modulation sees
@@ -592,16 +598,28 @@ proc ::cocmix::size::core_gain {gm rd switching share} {
     expr {(2 / $pi) * $switching * $share * $gm * $rd}
 }
 
+# share of the V-I drain current that enters the quad; the drawn core puts wire
+# and contact resistance in series with the quad's sources
+proc ::cocmix::size::share {input gds susceptance {source 0}} {
+    set input [expr {$input / (1 + $input * $source)}]
+    expr {$input / hypot($input + $gds, $susceptance)}
+}
+
 # gate divider with bond wire
-proc ::cocmix::size::divider {omega bond cgg bias} {
-    set gateReal [expr {1.0 / $bias}]
-    set gateImag [expr {$omega * $cgg}]
+# a gate resistance sits in series with the channel's capacitance, and only the
+# capacitance's share of the gate voltage reaches the channel
+proc ::cocmix::size::divider {omega bond cgg bias {gate 0}} {
+    set capImag [expr {-1.0 / ($omega * $cgg)}]
+    set branch [expr {$gate ** 2 + $capImag ** 2}]
+    set gateReal [expr {1.0 / $bias + $gate / $branch}]
+    set gateImag [expr {-$capImag / $branch}]
     set denominator [expr {$gateReal ** 2 + $gateImag ** 2}]
     set zReal [expr {$gateReal / $denominator}]
     set zImag [expr {-$gateImag / $denominator}]
     set totalReal [expr {50 + $zReal}]
     set totalImag [expr {$omega * $bond + $zImag}]
-    expr {hypot($zReal, $zImag) / hypot($totalReal, $totalImag)}
+    set channel [expr {abs($capImag) / hypot($gate, $capImag)}]
+    expr {$channel * hypot($zReal, $zImag) / hypot($totalReal, $totalImag)}
 }
 
 proc ::cocmix::size::vgs_for_vdsat {table length vds target} {
@@ -736,6 +754,10 @@ proc ::cocmix::size::report {spec design} {
         if {$margin < 0 && !$stretch} {
             lappend misses [string trimright $row *]
         }
+    }
+    if {[dict exists $design wired_gain_db] && [dict get $design wired_gain_db] != [dict get $design gain_db]} {
+        puts [format "the drawn core's wiring takes the predicted gain to %.2f dB (budget line wiring_resistance)" \
+            [dict get $design wired_gain_db]]
     }
     set rfDbm [dict get $spec rf_dbm]
     set p1db [dict get $design p1db_dbm]

@@ -43,6 +43,39 @@ test size-core-2 {half the switching factor halves the gain} -body {
     ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.01 500.0 0.5 1.0] 1.5915 0.1
 } -result 1
 
+test size-share-1 {50 mS into the quad beside 50 mS of V-I output conductance is half the current} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::share 0.05 0.05 0.0] 0.5 0.1
+} -result 1
+
+test size-share-2 {20 ohm of source wiring halves the quad's 50 mS, so a third of the current is left} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::share 0.05 0.05 0.0 20.0] 0.3333 0.1
+} -result 1
+
+test size-share-3 {the wired share with 10 ohm lies between the bare and the 20 ohm share} -body {
+    set bare [::cocmix::size::share 0.05 0.05 0.0]
+    set ten [::cocmix::size::share 0.05 0.05 0.0 10.0]
+    set twenty [::cocmix::size::share 0.05 0.05 0.0 20.0]
+    expr {$bare > $ten && $ten > $twenty}
+} -result 1
+
+# 100 ohm of capacitive reactance at 2.4 GHz, no bond wire, no bias load
+set reactanceCap [expr {1.0 / (2 * acos(-1) * 2.4e9 * 100.0)}]
+
+test size-divider-1 {a bare gate of 100 ohm reactance behind 50 ohm takes 100 / |50 - j100| = 0.894} -body {
+    ::cocmix::figures::within_percent \
+        [::cocmix::size::divider [expr {2 * acos(-1) * 2.4e9}] 0.0 $reactanceCap 1e15] 0.8944 0.1
+} -result 1
+
+test size-divider-2 {100 ohm of gate resistance leaves 100 / |150 - j100| = 0.555 on the channel} -body {
+    ::cocmix::figures::within_percent \
+        [::cocmix::size::divider [expr {2 * acos(-1) * 2.4e9}] 0.0 $reactanceCap 1e15 100.0] 0.5547 0.1
+} -result 1
+
+test size-divider-3 {the channel voltage is not the gate node's: with 100 ohm the node holds 0.784} -body {
+    ::cocmix::figures::within_percent \
+        [::cocmix::size::divider [expr {2 * acos(-1) * 2.4e9}] 0.0 $reactanceCap 1e15 100.0] 0.7845 0.1
+} -result 0
+
 test size-bisect-1 {the bisection finds the square root of 2 between 1 and 2} -body {
     lassign [::cocmix::size::bisect 1.0 2.0 40 {apply {{x} {expr {$x * $x < 2}}}}] low high
     expr {abs($low - sqrt(2)) < 1e-9 && $high - $low < 1e-9}
