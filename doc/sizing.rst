@@ -33,14 +33,14 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 1. ``follower``: the follower width is the narrowest that gives the budget's follower gain into 50 ohm, gm RL / (1 + (gm + gmb) RL), with RL the 50 ohm in parallel with the follower's and the sink's output conductance. gmb is the difference quotient of the drain current across VSB in the table.
 2. ``vi_bias``: the V-I pair is biased at the budget's overdrive.
 3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times. Under the lowest tabled VDS the triode current of the V-I device is taken as linear in VDS, so the bisection of the common source can probe a quiescent VDS under the table.
-4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor.
+4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor. Both are also taken with the kit's wiring_resistance line, a resistance in series with the switch's source and one in series with the V-I gate capacitance, for the gain of the drawn core (section Wiring of the drawn core).
 5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
 6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD and the core gain are cut by one factor, found by bisection, until the outputs clip at the limit. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
 7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
 8. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
 9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
 10. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
-11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the supply current adds both LO-applied core currents, both sink currents (the mirror's current scaled by the width ratio and by the current density at the follower output against that at the mirror's VDS) and the bias branches.
+11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the gain of the drawn core is lower by the ratios of the wired share and divider to the bare ones, and the supply current adds both LO-applied core currents, both sink currents (the mirror's current scaled by the width ratio and by the current density at the follower output against that at the mirror's VDS) and the bias branches.
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
@@ -120,6 +120,28 @@ Budgets
 The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower.
 
 The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V sink target on SG13G2 asks for a sink of 3000 um. The triode margin of SKY130 and both core gains come from section Region misses and gain spread, and the SG13G2 follower current, triode margin and sink VDSAT from section Sweep misses on SG13G2.
+
+Wiring of the drawn core
+------------------------
+
+The budget line wiring_resistance gives the resistance that the layout of gilbert_core puts between each V-I drain and the sources of its switch pair (source) and in series with each V-I gate (gate). The sizer sizes RD for the schematic as before and prints the gain that the drawn core will have, so ``cocmix size`` shows the loss of the layout before it is extracted. The SKY130 values are fitted to the loss split of the drawn core (Core layout, section Split of the loss): the source resistance is the one whose share loss equals the gain recovered with tn and tp shorted, and the gate resistance the one whose divider loss equals the gain recovered with RFP and RFN shorted. SG13G2 has no layout yet and carries zero.
+
+RD is not raised to make up for the wiring, because the schematic has no room for the extra gain. Two re-sizes were run on a working tree of 53b65a7 with wiring_resistance at source 13 ohm and gate 80 ohm, the fit to the layout of 8e72e7c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - re-size
+     - RD, IF DC at tt
+     - result
+   * - RD sized for the wired share and divider, held by the IF drop ceiling
+     - 469.3 ohm (419.6 shipped), 1.087 V (1.163 V)
+     - ``bin/cocmix sweep specs/sky130A.tcl -jobs 2``: lowest gain -2.25 dB (-2.84 dB shipped), but the M10 and M11 saturation_trough falls to -34.9 mV at fs, res high, 1.62 V, -40 C (+9.5 mV shipped)
+   * - as above, and the V-I overdrive at 0.24 V instead of 0.27 V
+     - 458.8 ohm, 1.088 V
+     - ``signoff sim signoff/mixer_sky130.toml conversion --schematic``: fs_hot_low -1.55 dB (-2.79 dB shipped), tt 2.90 dB; the two-tone testbench misses the IIP3 row at ss_cold_low with -3.47 dBm (-1.90 dBm shipped) and reads -2.52 dBm at tt; the sweep was not run
+
+The IF drop ceiling judges the process corners at the typical resistor corner only, so it let RD rise past what the sink trough allows with high-resistance loads. A lower V-I overdrive buys gain at the same IF drop but costs the IIP3 margin at the cold slow corner. The gain that the wiring takes must therefore come back from the layout.
 
 Own runs
 --------
