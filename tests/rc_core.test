@@ -172,3 +172,124 @@ test rc-core-merge-8 "with terminals the pieces under sources and drains stay, e
         [regexp -line {^Rw4 VSS VSS__label7xt2 0.2$} $text] [regexp -line {^Rw5 VSS__label7xt2 VSS 0.1$} $text] \
         [regexp -line {^Rw3 } $text]
 } -result {1 1 1 0}
+
+proc rcReduce {text} {
+    ::rc_core::reduce $text VSS extracted
+}
+
+proc rcHub {body} {
+    rcReduce ".subckt gilbert_core IFCP IFCN LOP LON RFP RFN VDD VSS\n$body\n.ends gilbert_core\n"
+}
+
+proc rcHubCards {text} {
+    lmap card [regexp -all -line -inline {^Rhub\d+ .*$} $text] {set card}
+}
+
+test rc-core-reduce-1 "the pieces under sources keep their resistance to the port, the mean mutual resistance is shared" -body {
+    lassign [rcReduce [rcCase rc_core_hub.spice]] text pieces mutual spread
+    list $pieces [format %.6g $mutual] [format %.3g $spread] [rcHubCards $text]
+} -result {2 1.66667 0 {{Rhub0 VSS VSS__hub 1.66667} {Rhub1 VSS__s1 VSS__hub 1} {Rhub2 VSS__s2 VSS__hub 2}}}
+
+test rc-core-reduce-2 "pieces under gates, bulks and dummies join the port, other nets and capacitors stay" -body {
+    set text [lindex [rcReduce [rcCase rc_core_hub.spice]] 0]
+    list [regexp -line {^X0 tp RFP VSS__s1 VSS } $text] [regexp -line {^X2 VSS VSS VSS VSS } $text] \
+        [regexp -line {^X3 VDD IFCP VSS } $text] [regexp -all -line {^Rw\d+ } $text] [regexp -line {^Rw9 tp tp__a 0.5$} $text] \
+        [regexp -line {^Cw0 VSS IFCP 1e-15$} $text] [regexp -line {^Cw1 RFP VSS 2e-15$} $text] [regexp {VSS__[mbd]} $text]
+} -result {1 1 1 1 1 1 1 0}
+
+test rc-core-reduce-3 "a lone piece under device current gets its resistance straight to the port" -body {
+    rcHubCards [lindex [rcHub "X0 tp RFP VSS__s1 VSS__b sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__m 1\nRw1 VSS__m VSS__s1 2\nRw2 VSS__m VSS__b 3"] 0]
+} -result {{Rhub1 VSS__s1 VSS 3}}
+
+test rc-core-reduce-4 "a piece 1 mOhm off the shared path keeps 1 mOhm of its own" -body {
+    rcHubCards [lindex [rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__j 1\nRw1 VSS__j VSS__a 0.001\nRw2 VSS__j VSS__b 1"] 0]
+} -result {{Rhub0 VSS VSS__hub 1} {Rhub1 VSS__a VSS__hub 0.001} {Rhub2 VSS__b VSS__hub 1}}
+
+test rc-core-reduce-5 "a piece on the shared path itself has nothing of its own, and the hub is refused" -body {
+    rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__a 1\nRw2 VSS__a VSS__b 1"
+} -returnCodes error -result "extracted: VSS__a lies 1 ohm from VSS, under the mean mutual resistance of 1 ohm, so the hub does not fit"
+
+set rcMisfit {
+    "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+    "X1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+    "X2 tn RFN VSS__c VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+    "Rw0 VSS VSS__a 0.1"
+    "Rw1 VSS VSS__m 10"
+    "Rw2 VSS__m VSS__b 0.1"
+    "Rw3 VSS__m VSS__c 0.1"
+}
+
+test rc-core-reduce-6 "a piece nearer the port than the mean mutual resistance is refused, first or last" -body {
+    set first [catch {rcHub [join $rcMisfit \n]} one]
+    set last [catch {rcHub [join [concat [lrange $rcMisfit 1 2] [lrange $rcMisfit 0 0] [lrange $rcMisfit 3 end]] \n]} other]
+    list $first $last [string equal $one $other] [string match "extracted: VSS__a lies 0.1 ohm from VSS, under *" $one]
+} -result {1 1 1 1}
+
+test rc-core-reduce-7 "the spread is the largest departure from the mean, whichever device comes first" -body {
+    set body {
+        "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+        "X1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+        "X2 tn RFN VSS__c VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3"
+        "Rw0 VSS VSS__m 1"
+        "Rw1 VSS__m VSS__n 2"
+        "Rw2 VSS__m VSS__a 4"
+        "Rw3 VSS__n VSS__b 4"
+        "Rw4 VSS__n VSS__c 4"
+    }
+    set forward [lrange [rcHub [join $body \n]] 2 3]
+    set backward [lrange [rcHub [join [concat [lreverse [lrange $body 0 2]] [lrange $body 3 end]] \n]] 2 3]
+    list [lmap value $forward {format %.6g $value}] [lmap value $backward {format %.6g $value}]
+} -result {{1.66667 1.33333} {1.66667 1.33333}}
+
+test rc-core-reduce-8 "a resistor on the net whose value is not a positive number is refused" -body {
+    list [catch {rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__a 1x"} one] $one \
+        [catch {rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__a"} two] $two \
+        [catch {rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__a -2"} three] $three
+} -result {1 {extracted: garbled card 'Rw0 VSS VSS__a 1x'} 1 {extracted: garbled card 'Rw0 VSS VSS__a'} 1 {extracted: garbled card 'Rw0 VSS VSS__a -2'}}
+
+test rc-core-reduce-9 "a piece cut off from the port is refused" -body {
+    rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__m 1\nRw1 VSS__a VSS__n 1"
+} -returnCodes error -result "extracted: VSS__a has no resistor path to the port VSS"
+
+test rc-core-reduce-10 "a source piece with no resistor at all is refused" -body {
+    rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__a 1"
+} -returnCodes error -result "extracted: VSS__b carries device current but has no resistor to the rest of VSS"
+
+test rc-core-reduce-11 "a port with no resistor, or a net that no device current enters, is refused" -body {
+    list [catch {rcHub "X0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8\nRw0 VSS__b VSS__a 1"} one] $one \
+        [catch {rcHub "X0 tp RFP VSS VSS__b sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__b 1"} two] $two
+} -result {1 {extracted holds no resistor on the port node VSS} 1 {extracted: no device current enters VSS}}
+
+test rc-core-reduce-12 "a netlist that already has a hub node is refused" -body {
+    rcHub "X0 tp RFP VSS__hub VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__hub 1"
+} -returnCodes error -result "extracted already holds a node VSS__hub"
+
+test rc-core-quick-1 "the short compression form starts its steps at -6 dBm and repeats them from -27 dBm if that is already compressed" -body {
+    set long [::rc_core::read_text [file join $::root benches sky130A compression.sp] testbench]
+    set text [::rc_core::quick_deck compression $long]
+    list [regexp -line {^let level = -9$} $text] [regexp -all -line {^ *while \(bracketed < 0\.5\)} $text] \
+        [regexp -line {^if \(bracketed > 0\.5\) & \(lo_level < -29\.5\)$} $text] \
+        [regexp -all -line {^ *while \(hi_level - lo_level > 0\.1\)} $text] \
+        [string match "*generated by cocmix benches*, short form of tools/rc_core.tcl -quick" [lindex [split $text \n] 0]]
+} -result {1 2 1 1 1}
+
+test rc-core-quick-2 "the short two-tone form runs the RF off and -30 dBm only, and still prints iip3_dbm" -body {
+    set long [::rc_core::read_text [file join $::root benches sky130A twotone.sp] testbench]
+    set text [::rc_core::quick_deck twotone $long]
+    list [regexp -all -line {^tran } $long] [regexp -all -line {^tran } $text] [regexp {tone_dbm = -25} $text] \
+        [regexp -line {^        print iip3_dbm$} $text] [regexp {iip3_plus5_dbm void|slope of} $text] [regexp -line {^\.endc$} $text]
+} -result {3 2 0 1 0 1}
+
+test rc-core-quick-3 "a testbench without the expected steps is refused" -body {
+    ::rc_core::quick_deck compression "title\n.control\n.endc\n"
+} -returnCodes error -result "the compression testbench has no 'while (bracketed < 0.5)' ahead of '* bisection of the bracket'"
+
+test rc-core-cli-4 "a net both merged and reduced, or reduced but absent, stops the command before any run" -body {
+    set first [catch {exec tclsh [file join $::root tools rc_core.tcl] -out build/tests/rc_core_reduce \
+        -extracted tests/cases/rc_core_hub.spice -merge VSS -reduce VSS conversion 2>@1} one]
+    set second [catch {exec tclsh [file join $::root tools rc_core.tcl] -out build/tests/rc_core_reduce \
+        -extracted tests/cases/rc_core_hub.spice -reduce GND conversion 2>@1} two]
+    list $first [string match "*rc_core: VSS cannot be both merged and reduced*" $one] \
+        $second [string match "*rc_core: tests/cases/rc_core_hub.spice holds no resistor on the port node GND*" $two] \
+        [file exists [file join $::root build tests rc_core_reduce gilbert_mixer.spice]]
+} -result {1 1 1 1 0}
