@@ -293,3 +293,32 @@ test rc-core-cli-4 "a net both merged and reduced, or reduced but absent, stops 
         $second [string match "*rc_core: tests/cases/rc_core_hub.spice holds no resistor on the port node GND*" $two] \
         [file exists [file join $::root build tests rc_core_reduce gilbert_mixer.spice]]
 } -result {1 1 1 1 0}
+
+source [file join $::root tests standin.tcl]
+
+proc rcQuickDeck {bench} {
+    set deck [file join $::root build tests rc_core_quick $bench.sp]
+    ::rc_core::write_text $deck [::rc_core::quick_deck $bench \
+        [::rc_core::read_text [file join $::root benches sky130A $bench.sp] testbench]]
+    return $deck
+}
+
+proc rcStandinCompression {deck name a3} {
+    ::cocmix::figures::parse_print [standinOutput $deck rc_core_$name [dict create standin_a3 $a3] cubic_standin.spice] {p1db_dbm runs}
+}
+
+test rc-core-quick-4 "on the cubic stand-in the short compression form reads the long form's 1 dB point in fewer runs" -body {
+    set a3 [expr {-1 / 0.6 / pow(10, 0.6)}]
+    set long [rcStandinCompression [file join $::root benches sky130A compression.sp] long $a3]
+    set short [rcStandinCompression [rcQuickDeck compression] short $a3]
+    list [format %.4f [dict get $long p1db_dbm]] [expr {[dict get $short p1db_dbm] == [dict get $long p1db_dbm]}] \
+        [format %.0f [dict get $long runs]] [format %.0f [dict get $short runs]]
+} -result {-3.6190 1 15 8}
+
+test rc-core-quick-5 "a 1 dB point under -6 dBm sends the short form back to the long form's steps" -body {
+    set a3 [expr {-1 / 0.6}]
+    set long [rcStandinCompression [file join $::root benches sky130A compression.sp] long_low $a3]
+    set short [rcStandinCompression [rcQuickDeck compression] short_low $a3]
+    list [format %.4f [dict get $long p1db_dbm]] [expr {[dict get $short p1db_dbm] == [dict get $long p1db_dbm]}] \
+        [format %.0f [dict get $long runs]] [format %.0f [dict get $short runs]]
+} -result {-9.5928 1 13 14}
