@@ -190,12 +190,12 @@ test rc-core-reduce-1 "the pieces under sources keep their resistance to the por
     list $pieces [format %.6g $mutual] [format %.3g $spread] [rcHubCards $text]
 } -result {2 1.66667 0 {{Rhub0 VSS VSS__hub 1.66667} {Rhub1 VSS__s1 VSS__hub 1} {Rhub2 VSS__s2 VSS__hub 2}}}
 
-test rc-core-reduce-2 "pieces under gates, bulks and dummies join the port, the shorted dummy goes, other nets and capacitors stay" -body {
-    lassign [rcReduce [rcCase rc_core_hub.spice]] text - - - dropped
-    list $dropped [regexp -line {^X0 tp RFP VSS__s1 VSS } $text] [regexp -line {^X2 } $text] \
+test rc-core-reduce-2 "pieces under gates, bulks and dummies join the port, other nets and capacitors stay" -body {
+    set text [lindex [rcReduce [rcCase rc_core_hub.spice]] 0]
+    list [regexp -line {^X0 tp RFP VSS__s1 VSS } $text] [regexp -line {^X2 VSS VSS VSS VSS } $text] \
         [regexp -line {^X3 VDD IFCP VSS } $text] [regexp -all -line {^Rw\d+ } $text] [regexp -line {^Rw9 tp tp__a 0.5$} $text] \
         [regexp -line {^Cw0 VSS IFCP 1e-15$} $text] [regexp -line {^Cw1 RFP VSS 2e-15$} $text] [regexp {VSS__[mbd]} $text]
-} -result {1 1 0 1 1 1 1 1 0}
+} -result {1 1 1 1 1 1 1 0}
 
 test rc-core-reduce-3 "a lone piece under device current gets its resistance straight to the port" -body {
     rcHubCards [lindex [rcHub "X0 tp RFP VSS__s1 VSS__b sky130_fd_pr__nfet_01v8 w=2 l=0.3\nRw0 VSS VSS__m 1\nRw1 VSS__m VSS__s1 2\nRw2 VSS__m VSS__b 3"] 0]

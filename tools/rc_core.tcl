@@ -360,9 +360,7 @@ proc ::rc_core::reduce {text net source} {
         }
     }
 
-    # a dummy whose every terminal is now the port carries nothing, so it goes as in LVS
     set kept {}
-    set dropped 0
     foreach card $all {
         set words [regexp -all -inline {\S+} $card]
         set kind [string toupper [string index [lindex $words 0] 0]]
@@ -377,15 +375,11 @@ proc ::rc_core::reduce {text net source} {
             if {$kind eq "C" && [lindex $words 1] eq $net && [lindex $words 2] eq $net} {
                 continue
             }
-            if {$kind in {X M} && [lsort -unique [lindex [terminals $words] 0]] eq $net} {
-                incr dropped
-                continue
-            }
             set card [join $words]
         }
         lappend kept $card
     }
-    return [list "[join $kept \n]\n" $size $mutual $spread $dropped]
+    return [list "[join $kept \n]\n" $size $mutual $spread]
 }
 
 # short forms of the compression and two-tone testbenches for the extracted runs
@@ -536,10 +530,10 @@ proc ::rc_core::run {root options benches} {
             error "$net cannot be both merged and reduced"
         }
         set before [regexp -all -line {^R} $core]
-        lassign [reduce $core $net $extracted] core pieces mutual spread dropped
+        lassign [reduce $core $net $extracted] core pieces mutual spread
         write_text [file join $root $out gilbert_core.reduced.spice] $core
-        puts [format "rc_core: %s reduced to a hub, %d resistors down to %d, %d pieces under device current, %.4g ohm shared, mutual resistances within %.3g ohm of it, %d shorted dummies dropped" \
-            $net $before [regexp -all -line {^R} $core] $pieces $mutual $spread $dropped]
+        puts [format "rc_core: %s reduced to a hub, %d resistors down to %d, %d pieces under device current, %.4g ohm shared, mutual resistances within %.3g ohm of it" \
+            $net $before [regexp -all -line {^R} $core] $pieces $mutual $spread]
     }
     set text [splice [read_text $schematic schematic] $core gilbert_core [dict get $options short] [dict get $options nocap]]
     write_text [file join $root $out gilbert_mixer.spice] $text
