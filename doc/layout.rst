@@ -225,15 +225,29 @@ The last row is a re-size. It shortens the fingers, which cuts both the gate res
 Extracted runs
 --------------
 
-The rc-extracted gilbert_core is judged inside a copy of the schematic mixer. ``tclsh tools/rc_core.tcl`` (``make rc-core``) extracts the core with ``parasitics = "rc"``, splices it into build/rc/gilbert_mixer.spice in place of the schematic core, and runs the testbenches on it through ``signoff sim ... --schematic``, one ngspice thread per run. The followers, bias and loads stay schematic. The extracted core of the layout of commit 8e72e7c holds 60 devices, 147 capacitors and 5376 resistors, 4982 of them between pieces of VSS.
+The rc-extracted gilbert_core is judged inside a copy of the schematic mixer. ``tclsh tools/rc_core.tcl`` (``make rc-core``) extracts the core with ``parasitics = "rc"``, splices it into build/rc/gilbert_mixer.spice in place of the schematic core, and runs the testbenches on it through ``signoff sim ... --schematic``, one ngspice thread per run. The followers, bias and loads stay schematic. The extracted core of the layout of commit 8e72e7c holds 60 devices, 147 capacitors and 5376 resistors, 4982 of them between the 204 pieces of VSS.
 
 The extracted rows must fit in 30 core-minutes: conversion, twotone, compression and ifband at the six locked corners, and the 30 feedthrough samples at tt. A reduced or faster form is accepted only when every row figure at tt stays within 0.1 dB of the full rc netlist. dB and dBm figures are compared by their difference, and the supply current and IF bandwidth by 20 log10 of their ratio. ``-against DIR`` makes that comparison and fails when it is not met.
+
+The rows are run on the netlist whose VSS network is reduced to a hub, with the short compression and two-tone forms:
+
+.. code-block:: sh
+
+   tclsh tools/rc_core.tcl -out build/rc/hub6 -jobs 2 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low \
+       -reduce VSS -quick -against build/rc/full conversion twotone compression ifband
+   tclsh tools/rc_core.tcl -out build/rc/hub6 -jobs 2 -reduce VSS -quick -against build/rc/full feedthrough
+
+Without ``-extracted FILE`` the tool extracts the layout as built. The figures below were made on the extraction of 8e72e7c in build/rc/gilbert_core_full.spice, given with ``-extracted``, under ``taskset -c 2,3 /usr/bin/time sh -c '...'`` around both commands. build/rc/full holds the figures of the full rc netlist at tt as BENCH/spec/values.csv. A new layout needs new reference runs there (``tclsh tools/rc_core.tcl -out DIR BENCH`` without ``-reduce`` and ``-quick``).
 
 .. list-table::
    :header-rows: 1
 
    * - option of tools/rc_core.tcl
      - effect
+   * - ``-reduce VSS``
+     - the resistor network of VSS becomes a hub fitted to its exact resistances, below (5376 resistors down to 419, every device kept)
+   * - ``-quick``
+     - the compression and two-tone testbenches run in their short forms (below)
    * - ``-merge VSS``
      - every extracted piece of VSS becomes the port node VSS, and the resistors and capacitors that then join VSS to itself are dropped (394 resistors are left, every capacitor is kept)
    * - ``-merge VSS -terminals``
@@ -243,10 +257,118 @@ The extracted rows must fit in 30 core-minutes: conversion, twotone, compression
    * - ``-short NETS``, ``-nocap``
      - the loss split of the core (idealised nets, no capacitance)
 
+Reduced VSS network
+~~~~~~~~~~~~~~~~~~~
+
+With ``-reduce VSS`` the pieces of VSS are sorted by the terminals they lie under. A piece under a MOS source or drain or under a resistor end carries device current. A piece under a gate or a bulk, and every terminal of a device whose terminals all lie on VSS (a dummy), carries none and is joined to the port. The resistor network is solved exactly with every other piece eliminated, which gives the resistance matrix Z of the current-carrying pieces to the port. The network is then replaced by a hub. One resistor of the mean off-diagonal Z joins the port to the node VSS__hub, and one resistor of Z\ :sub:`ii` less that mean joins the hub to each piece. Every piece thus keeps its exact resistance to the port, and the pieces share the mean of their mutual resistances. Every capacitor and every device is kept. The dummies, whose terminals then all lie on VSS, carry nothing, but they must stay because a mismatch sample takes its random draws from one seeded sequence, instance by instance. Dropping them moved the feedthrough samples by up to 1.18 dB.
+
+On 8e72e7c the current-carrying pieces are the 24 V-I sources. They lie 14.99 to 15.06 ohm from the port, and their mutual resistances lie between 1.36 and 1.85 ohm, so the hub resistor is 1.662 ohm and each source keeps about 13.4 ohm of its own. The tool prints the largest departure of a mutual resistance from the hub resistor (0.307 ohm here), which should be checked on a new layout. The reduction fails when a piece lies nearer the port than the mean mutual resistance, when a piece under device current has no resistor path to the port, and when a resistor of the net has no positive value.
+
+The hub also keeps the circuit matrix sparse, while the exact network of the 24 sources couples every pair of them. Runs of a scratch deck (the compression testbench cut to -30, -6 and -1.5 dBm, run with ngspice and ``rusage all``) gave these figures for the last transient: 3399 fill-in entries and 3.5 s of factoring on the merged netlist, 4749 entries and 5.4 s with the exact source network, and 3547 entries and 3.2 s with the hub.
+
+Short testbench forms
+~~~~~~~~~~~~~~~~~~~~~
+
+``-quick`` writes two decks into OUT/benches/ from the committed ones and names them in the run's configuration. The committed testbenches are not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - short form
+     - transients at tt on 8e72e7c
+   * - compression
+     - The steps start at -6 dBm on the long form's grid of 3 dB from -27 dBm, so the bracket, the bisection and p1db_dbm are the long form's own whenever no level under -6 dBm is compressed by 1 dB. If the first step is already 1 dB down, the steps are run again from -27 dBm. The skipped levels only feed expansion_db, which no row reads.
+     - 9 instead of 16
+   * - twotone
+     - The run at -25 dBm a tone is left out. It only gives the slopes and iip3_plus5_dbm, which no row reads. The run with the RF off and its floor check are kept.
+     - 2 instead of 3
+
+On the schematic at tt the short forms gave p1db_dbm = -2.862184 dBm and iip3_dbm = -0.7638047 dBm, equal to the long forms (``signoff sim CONFIG BENCH --corner tt --schematic`` with a copy of signoff/mixer_sky130.toml that names the short decks, in build/rc/schematic_quick/). On the reduced netlist at tt they gave -1.817 and -1.2847 dBm, equal to the long forms there. tests/rc_core.test runs both compression forms on the cubic stand-in with a 1 dB point above and below -6 dBm.
+
 Cost and accuracy
 ~~~~~~~~~~~~~~~~~
 
-Every run below was made with tools/rc_core.tcl of commit e354bcf on the layout of commit 8e72e7c, pinned with ``taskset -c 2,3``. The runs often shared those two cores with one another, so the cost is given as the CPU time (user and system) that /usr/bin/time reported for the whole command, not as wall time. The full rc netlist at tt is the reference. Its own runs were made with ``taskset -c 2,3 tclsh tools/rc_core.tcl -out build/rc/full_BENCH -extracted build/rc/gilbert_core_full.spice BENCH``.
+The cost is given as the CPU time (user and system) that /usr/bin/time reported for the whole command pinned with ``taskset -c 2,3``, not as wall time, because other runs shared the machine. The full rc netlist at tt is the reference. Its runs were ``tclsh tools/rc_core.tcl -out DIR -extracted build/rc/gilbert_core_full.spice BENCH`` on the extraction of 8e72e7c, with the feedthrough samples run at commit 53b65a7 (2463 core-seconds for the 30 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist and testbenches
+     - core-seconds
+     - difference against the full rc netlist at tt
+     - outcome
+   * - hub, long forms, tt only (commit 3e1edde, ``-reduce VSS``)
+     - 734 for the five testbenches, pinned to cores 6 and 7
+     - gain +0.025 dB, current -0.004 dB, IIP3 -0.017 dB, P1dB -0.036 dB, IF bandwidth -0.000 dB, feedthrough samples from -0.083 dB (sample 15) to +0.068 dB (sample 5)
+     - within 0.1 dB
+   * - hub, short forms, the whole set (commit 3e1edde, ``-reduce VSS -quick``)
+     - 1697 (28.3 core-minutes)
+     - the same figures as the long forms
+     - meets the cost and the tolerance
+   * - hub with the shorted dummies dropped, short forms, the whole set (commit 8df4da3, reverted at adba6ee)
+     - 1398 (23.3 core-minutes)
+     - gain +0.025 dB, current -0.004 dB, IIP3 -0.035 dB, feedthrough samples up to +1.18 dB (sample 1), P1dB not read because compression stopped at ss_hot_low ("Timestep too small", node vdd_wire)
+     - refused, the samples no longer match the full netlist's mismatch draws
+   * - hub, short forms with 20 ns of settling in place of 40 ns for twotone and ifband, tt (scratch decks in build/rc/settle/)
+     - twotone 53.5, ifband 29.6, pinned to cores 6 and 7
+     - IIP3 +0.025 dB (+0.042 dB against the 40 ns form), IF bandwidth -0.000 dB
+     - not adopted, because the short form would no longer reproduce the long form
+
+The whole set takes 1697 of the 1800 core-seconds allowed, so a layout with more extracted devices must be measured again before its rows are run this way. The rows with ``-reduce VSS`` keep the P1dB within 0.04 dB and every feedthrough sample within 0.09 dB of the full netlist, where merging VSS into one node shifted them by 0.2 and 0.31 dB. The bulk pieces carry no current and are held at the port. Holding them on dividers between the hub and the port (scratch netlists, below) moved the gain at -1.5 dBm the other way by as much, so the dividers were left out.
+
+Netlists tried before the hub ran the scratch deck of three compression levels above on cores 2 and 3, two runs at a time. The table gives their user time, their gain at -30 dBm and the change of gain from there to -1.5 dBm. The full rc netlist gives -1.202 dB at -1.5 dBm and +0.005 dB at -30 dBm in its compression run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSS network
+     - VSS resistors
+     - user seconds
+     - at -1.5 dBm
+     - at -30 dBm
+   * - merged into the port (``-merge VSS``)
+     - 0
+     - 19.4
+     - -1.062 dB
+     - -0.003 dB
+   * - exact elimination onto the 93 pieces under terminals
+     - 4278
+     - conversion alone 86.7, as slow as the full netlist
+     - equal to the full netlist (conversion gain +0.00004 dB)
+     -
+   * - the above with every conductance under 1 % of its node's total dropped, the largest spanning tree kept
+     - 945
+     - 75.0
+     - -1.204 dB
+     - +0.007 dB
+   * - the above with the dummies dropped
+     - 389
+     - 60.9
+     - -1.229 dB
+     - +0.022 dB
+   * - exact network of the 24 sources, the other pieces joined to the port
+     - 300
+     - 27.8
+     - -1.229 dB
+     - +0.030 dB
+   * - largest spanning tree of that network alone
+     - 24
+     - 19.9
+     - -1.042 dB
+     - -0.258 dB
+   * - hub, the other pieces joined to the port (``-reduce VSS``)
+     - 25
+     - 22.9
+     - -1.228 dB
+     - +0.029 dB
+   * - hub, the gate and bulk pieces on dividers between hub and port
+     - 161
+     - 27.2
+     - -1.148 dB
+     - -0.022 dB
+
+Earlier runs were made with tools/rc_core.tcl of commit e354bcf.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +394,7 @@ Every run below was made with tools/rc_core.tcl of commit e354bcf on the layout 
      - gain -0.007 dB, current +0.064 dB, IIP3 +0.075 dB, IF bandwidth +0.035 dB
      - compression still stops at its first step (node vdd_wire)
 
-The merged netlist runs conversion at tt in about a sixth of the full netlist's time, but the whole set remains over the budget by about four core-minutes, and the full network's P1dB and feedthrough are not reproduced within 0.1 dB. The merged run was made with ``taskset -c 2,3 tclsh tools/rc_core.tcl -out build/rc/merged6 -jobs 2 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low -extracted build/rc/gilbert_core_full.spice -merge VSS conversion twotone compression ifband`` and the same command with ``feedthrough`` at tt. Keeping the VSS pieces under the device terminals shows that the P1dB shift does not come from the path between the V-I sources and the VSS port. Conversion with 1886 resistors ran as fast as with 394, so the 60 extracted devices, not the remaining resistors, now set the simulation time.
+The merged netlist runs conversion at tt in about a sixth of the full netlist's time, but the whole set remains over the budget by about four core-minutes, and the full network's P1dB and feedthrough are not reproduced within 0.1 dB. The merged run was made with ``taskset -c 2,3 tclsh tools/rc_core.tcl -out build/rc/merged6 -jobs 2 -corner tt,ss_hot_low,ss_cold_low,ff_cold_high,sf_hot_low,fs_hot_low -extracted build/rc/gilbert_core_full.spice -merge VSS conversion twotone compression ifband`` and the same command with ``feedthrough`` at tt. Keeping the VSS pieces under the device terminals did not restore the P1dB, because the network between those pieces was still merged. The hub runs above show that the shift comes from the resistance between the V-I sources and the port. Conversion with 1886 resistors ran as fast as with 394. On the merged netlist the last transient of the scratch deck spent 3.0 s loading devices and 3.5 s factoring the matrix.
 
 The KLU runs used a copy of the rc configuration with ``[spice] options = "klu"`` and decks whose supply source fed its bond wire through a series resistor. The stall is a first step after ``alterparam`` and ``reset`` (the twotone deck stops at its third transient, at +5 dB). On the schematic, the series resistor cured the stall in twotone, but on the extracted core compression still stopped. The resistor also moved the schematic IIP3 at tt by more than the 0.01 dB allowed for a testbench change, and KLU itself moved the schematic IIP3 by 0.02 to 0.10 dB against the default solver. The testbenches were therefore left as they were.
 
@@ -297,12 +419,12 @@ The KLU runs used a copy of the rc configuration with ``[spice] options = "klu"`
 
 With 1 mOhm every other schematic figure at tt (gain, current, P1dB, IF bandwidth and the 30 feedthrough samples) stayed within 0.003 dB. These runs were ``signoff sim CONFIG twotone --corner tt --schematic`` with the copies in build/klu/.
 
-Not run: a core layout whose VSS extracts to fewer pieces, because layout/sky130A/gilbert_core.tcl is being changed for the gain loss, and a short form of the testbenches. Compression needs 16 transients at tt on this core, because its gain rises by 1 dB near -9 dBm before it falls, so a search that starts higher could miss the crossing.
+Not run: a core layout whose VSS extracts to fewer pieces, because layout/sky130A/gilbert_core.tcl is being changed for the gain loss. The gain of this core rises by 1 dB near -9 dBm before it falls. The short compression form skips those levels, which is safe because a rise is never read as compression.
 
-Rows on the merged netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Rows on the reduced netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The six-corner rows of the VSS-merged run above follow. They lie within 0.2 dB of the full rc netlist at tt (0.31 dB for single feedthrough samples), and the conversion gain misses its row at fs_hot_low.
+The six-corner rows of the hub-reduced run with the short forms (commit 3e1edde, the command at the head of this section) follow. The conversion gain misses its row at fs_hot_low, as it did on the merged netlist. Away from tt the reduced netlist has no full-netlist reference. At sf_hot_low its IIP3 lies 0.55 dB above that of the merged netlist (0.17 dBm), and elsewhere within 0.1 dB of it.
 
 .. list-table::
    :header-rows: 1
@@ -314,40 +436,40 @@ The six-corner rows of the VSS-merged run above follow. They lie within 0.2 dB o
      - P1dB (dBm)
      - IF bandwidth (MHz)
    * - tt
-     - -0.01
-     - 10.11
-     - -1.23
-     - -1.59
-     - 739
+     - 0.03
+     - 10.03
+     - -1.28
+     - -1.82
+     - 736
    * - ss_hot_low
-     - -1.25
-     - 7.69
-     - 1.37
-     - -2.69
-     - 582
+     - -1.28
+     - 7.64
+     - 1.39
+     - -2.80
+     - 581
    * - ss_cold_low
-     - -1.21
-     - 9.68
-     - -2.36
-     - -1.52
+     - -1.23
+     - 9.59
+     - -2.34
+     - -1.75
      - 827
    * - ff_cold_high
-     - 3.04
-     - 12.78
-     - -1.81
-     - -2.57
-     - 902
+     - 3.05
+     - 12.66
+     - -1.75
+     - -2.88
+     - 895
    * - sf_hot_low
-     - -2.99
-     - 9.72
-     - 0.17
-     - -0.62
-     - 810
+     - -2.98
+     - 9.65
+     - 0.72
+     - -0.84
+     - 808
    * - fs_hot_low
-     - -4.31
-     - 9.89
-     - 0.68
-     - 0.78
-     - 791
+     - -4.29
+     - 9.82
+     - 0.61
+     - 0.58
+     - 789
 
-The 30 feedthrough samples at tt lie from -51.68 to -46.22 dBm (worst at sample 11).
+The 30 feedthrough samples at tt lie from -51.90 to -46.34 dBm (worst at sample 11).
