@@ -78,15 +78,17 @@ check-feedthrough:
 
 # the rc-extracted core in the schematic mixer, for example make rc-core RC_BENCHES="conversion ifband"
 # RC_MERGE=VSS joins the VSS pieces into one node, RC_REDUCE=VSS turns the VSS network into a hub,
-# RC_QUICK=1 runs the short compression and two-tone forms, RC_AGAINST=DIR compares with an earlier run's figures
+# RC_QUICK=1 runs the short compression and two-tone forms, RC_KLU=1 the sparse solver,
+# RC_AGAINST=DIR compares with an earlier run's figures
 RC_BENCHES = conversion
 RC_CORNER = tt
 RC_MERGE =
 RC_REDUCE =
 RC_QUICK =
+RC_KLU =
 RC_AGAINST =
 rc-core: layout
-	tclsh tools/rc_core.tcl -corner $(RC_CORNER) $(if $(RC_MERGE),-merge $(RC_MERGE)) $(if $(RC_REDUCE),-reduce $(RC_REDUCE)) $(if $(RC_QUICK),-quick) $(if $(RC_AGAINST),-against $(RC_AGAINST)) $(RC_BENCHES)
+	tclsh tools/rc_core.tcl -corner $(RC_CORNER) $(if $(RC_MERGE),-merge $(RC_MERGE)) $(if $(RC_REDUCE),-reduce $(RC_REDUCE)) $(if $(RC_QUICK),-quick) $(if $(RC_KLU),-klu) $(if $(RC_AGAINST),-against $(RC_AGAINST)) $(RC_BENCHES)
 
 signoff: layout rebuilt
 	signoff run signoff/mixer_sky130.toml

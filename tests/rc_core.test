@@ -63,6 +63,18 @@ test rc-core-config-2 "a configuration without a gilbert_core cell is refused" -
     ::rc_core::configs "\[library\]\nschematic = \"x.spice\"\n" mixer_sky130_rc build/rc/gilbert_mixer.spice
 } -returnCodes error -result {the configuration has no [[cell]] named gilbert_core}
 
+test rc-core-klu-1 "the sparse solver is added to the run's configuration as its only spice table" -body {
+    set text [::rc_core::read_text [file join $::root signoff mixer_sky130.toml] configuration]
+    lassign [::rc_core::configs $text mixer_sky130_rc build/rc/gilbert_mixer.spice] - simulate
+    set solved [::rc_core::klu $simulate]
+    list [regexp -all -line {^\[spice\]$} $solved] [regexp {\[spice\]\noptions = "klu"\n$} $solved] \
+        [string equal [string range $solved 0 [string length [string trimright $simulate \n]]-1] [string trimright $simulate \n]]
+} -result {1 1 1}
+
+test rc-core-klu-2 "a configuration that has a spice table already is refused" -body {
+    ::rc_core::klu "name = \"x\"\n\[spice\]\noptions = \"reltol=1e-4\"\n"
+} -returnCodes error -result {the configuration has a [spice] table already}
+
 test rc-core-cli-1 "a missing extracted file stops the command with a message before any run" -body {
     set status [catch {exec tclsh [file join $::root tools rc_core.tcl] -out build/tests/rc_core_missing \
         -extracted build/tests/rc_core_missing/absent.spice conversion 2>@1} output]

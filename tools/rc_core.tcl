@@ -2,7 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval ::rc_core {
-    variable usage "usage: tclsh tools/rc_core.tcl ?-corner CORNERS? ?-jobs N? ?-out DIR? ?-extracted FILE? ?-merge NETS? ?-terminals? ?-reduce NETS? ?-quick? ?-short NETS? ?-nocap? ?-against DIR? ?BENCH ...?"
+    variable usage "usage: tclsh tools/rc_core.tcl ?-corner CORNERS? ?-jobs N? ?-out DIR? ?-extracted FILE? ?-merge NETS? ?-terminals? ?-reduce NETS? ?-quick? ?-klu? ?-short NETS? ?-nocap? ?-against DIR? ?BENCH ...?"
 }
 
 proc ::rc_core::read_text {path what} {
@@ -490,6 +490,14 @@ proc ::rc_core::configs {configText name netlist} {
     list "name = \"${name}_extract\"\n$extract" "name = \"$name\"\n$simulate"
 }
 
+# the sparse solver goes into the run's own configuration, never into the committed one
+proc ::rc_core::klu {configText} {
+    if {[regexp -line {^\[spice\]} $configText]} {
+        error "the configuration has a \[spice\] table already"
+    }
+    return "[string trimright $configText \n]\n\n\[spice\]\noptions = \"klu\"\n"
+}
+
 proc ::rc_core::run {root options benches} {
     set out [dict get $options out]
     set config [file join $root signoff mixer_sky130.toml]
@@ -507,6 +515,9 @@ proc ::rc_core::run {root options benches} {
             }
             set simConfig $named
         }
+    }
+    if {[dict get $options klu]} {
+        set simConfig [klu $simConfig]
     }
     write_text [file join $root $out mixer_sky130_rc.toml] $simConfig
 
@@ -567,7 +578,7 @@ proc ::rc_core::run {root options benches} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create corner tt jobs 2 out build/rc extracted "" merge {} terminals 0 reduce {} quick 0 short {} nocap 0 \
+    set options [dict create corner tt jobs 2 out build/rc extracted "" merge {} terminals 0 reduce {} quick 0 klu 0 short {} nocap 0 \
         against "" tolerance 0.1]
     set benches {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
@@ -582,7 +593,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 dict set options [string range $word 1 end] \
                     [expr {$word in {-short -merge -reduce} ? [split $value ,] : $value}]
             }
-            -nocap - -terminals - -quick {
+            -nocap - -terminals - -quick - -klu {
                 dict set options [string range $word 1 end] 1
             }
             default {
