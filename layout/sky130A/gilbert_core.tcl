@@ -25,12 +25,15 @@ set loadSegments [dict get $sizes XRD1 count]
 
 # design rules
 set contactWidth 0.17      ;# licon.1, ct.1 (magic draws licon and mcon at cut size)
+set contactSpace 0.21      ;# mcon.2 (0.19) with a margin, as magic flags two strip mcon columns at exactly 0.19
 set mconEnclosure 0.03     ;# m1.4, met1 past mcon
 set via1Width 0.26         ;# via.1a plus via.4a on both sides, magic's via1
 set via1Enclosure 0.06     ;# via.5a, m2.5 (met1 and met2 past magic's via1)
 set via2Width 0.28         ;# via2.1a plus via2.4 on both sides, magic's via2
 set via2Enclosure 0.06     ;# via2.5, m3.4 (met2 and met3 past magic's via2)
+set via3Width 0.32         ;# via3.1 plus via3.4 on both sides, magic's via3
 set metal3Space 0.3        ;# m3.2
+set metal3Area 0.24        ;# m3.6
 set unitSpace 0.27         ;# difftap.3, diffusion to diffusion
 set trackLimit 2.9         ;# m1.3ab, m2.3ab (huge metal from 3 um)
 set ringContactInset 0.23  ;# licon.7, m1.5 (contacts within the ring tap and met1)
@@ -41,6 +44,7 @@ set stripLanding 0.29      ;# met1 under a strip via1
 set allContactLength 0.26  ;# min_allc of the nfet_01v8 generator
 set stripWidth [expr {$contactWidth + 2 * $mconEnclosure}]
 set strapMin [expr {$via2Width + 2 * $via2Enclosure}]
+set padLanding [expr {$via1Width + 2 * $via1Enclosure}]
 
 # the ring implant overhangs its tap by edgeMargin (psd.5b), and the pins run out to that outline
 set edgeMargin 0.125
@@ -48,15 +52,20 @@ set edgeMargin 0.125
 # floorplan
 set ringWidth 0.8
 set ringClearance 0.5
-set gateBus 0.4
-set busOverhang 0.1
 set busSpace 0.3
-set busLanding 0.5
-set middleGap 1.2
-set trackSpace 0.3
+set centerGap 0.4
+set trackSpace 0.2
+set trackWeights {IFCN 4 TN 3 VSS 5 TP 3 IFCP 4}
+set rfnBus 0.8
+set rfpBus 0.8
+set rfpClearance 0.2
+set loBus 0.4
+set loClearance 0.15
+set rowSpace 0.3
 set ifBus 1.2
 set strapWidth 0.8
-set strapSpace 0.4
+set columnWidth 0.5
+set columnSpace 0.3
 set sideColumn 2.1
 set loadSpace 0.48
 set loadClearance 0.8
@@ -64,21 +73,17 @@ set loadLanding 0.4
 set tapStrip 0.5
 set tapInset 0.4
 set linkWidth 0.5
-set loStrapOffset 0.4
-set loStrapWidth 0.6
-set loPadSpace 0.3
-set loPad 0.6
 set vssPinWidth 0.8
 set gridSteps 100          ;# pitches on a 10 nm grid
-set probe 0.01             ;# gate pad search starts this far past the diffusion
+set probe 0.01             ;# pad search starts this far past the diffusion
 
-# below 0.26 um the generator alternates the gate contacts of a multi-finger device, which the
-# quad pairs need and the V-I units, contacted at both ends, must not have
-set viUnit 2
-if {$quadFingers % 2 || $viFingers % (2 * $viUnit)} {
-    puts stderr "gilbert_core: quad_fingers must be even and vi_fingers a multiple of [expr {2 * $viUnit}]"
+# every V-I finger shares its drain diffusion with one quad finger, so the counts must pair up
+if {$quadFingers % 2 || $viFingers != 2 * $quadFingers} {
+    puts stderr "gilbert_core: quad_fingers must be even and vi_fingers twice quad_fingers"
     exit 1
 }
+# below 0.26 um the generator alternates the gate contacts of a multi-finger device, which the
+# quad pairs need and the V-I pairs, contacted at both ends, must not have
 if {$viLength < $allContactLength || $quadLength >= $allContactLength} {
     puts stderr "gilbert_core: the V-I length must be at least $allContactLength um and the quad length below it"
     exit 1
@@ -94,15 +99,16 @@ proc microns {value} {
 }
 
 proc snap_up {value steps} {
-    return [expr {ceil($value * $steps) / double($steps)}]
+    return [expr {ceil($value * $steps - 1e-6) / double($steps)}]
 }
 
 proc snap_down {value steps} {
-    return [expr {floor($value * $steps) / double($steps)}]
+    return [expr {floor($value * $steps + 1e-6) / double($steps)}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -130,41 +136,48 @@ proc extent {cell layer area} {
     return $found
 }
 
-# generated unit geometry
-proc describe {cell fingers contactWidth probe} {
+# generated geometry: diffusion, strip centres, and the met1 gate pads above and below the
+# diffusion, split at x = 0 for a cell with a pad on each finger
+proc describe {cell fingers contactWidth probe {split 0}} {
     set bbox [bounds $cell]
     lassign $bbox x1 y1 x2 y2
     lassign [extent $cell ndiff $bbox] dx1 dy1 dx2 dy2
-    if {$y2 - $dy2 > $dy1 - $y1} {
-        set pad [extent $cell metal1 [list $x1 [expr {$dy2 + $probe}] $x2 $y2]]
-    } else {
-        set pad [extent $cell metal1 [list $x1 $y1 $x2 [expr {$dy1 - $probe}]]]
+    set found [dict create bbox $bbox diff [list $dx1 $dy1 $dx2 $dy2]]
+    foreach side {top bottom} area [list [list $x1 [expr {$dy2 + $probe}] $x2 $y2] \
+            [list $x1 $y1 $x2 [expr {$dy1 - $probe}]]] {
+        lassign $area ax1 ay1 ax2 ay2
+        if {$split} {
+            dict set found $side [list [extent $cell metal1 [list $ax1 $ay1 -$probe $ay2]] \
+                [extent $cell metal1 [list $probe $ay1 $ax2 $ay2]]]
+        } elseif {![catch {extent $cell metal1 $area} pad] && [llength $pad] == 4 && [lindex $pad 2] > [lindex $pad 0]} {
+            dict set found $side $pad
+        }
     }
+    dict set found pad [expr {[dict exists $found top] ? [dict get $found top] : [dict get $found bottom]}]
     lassign [extent $cell ndiffc $bbox] cx1 cy1 cx2 cy2
     set pitch [expr {($cx2 - $cx1 - $contactWidth) / $fingers}]
     set strips {}
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend strips [expr {$cx1 + $contactWidth / 2 + $k * $pitch}]
     }
-    return [dict create bbox $bbox diff [list $dx1 $dy1 $dx2 $dy2] pad $pad strips $strips]
+    dict set found strips $strips
+    return $found
 }
 
-proc width_of {shape cell} {
-    lassign [dict get $shape $cell diff] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
+proc unit_x {center index count pitch} {
+    return [expr {$center + ($index - ($count - 1) / 2.0) * $pitch}]
 }
 
-proc place {shape cell name x y} {
+proc place {shape cell name x y {flip 0}} {
     lassign [dict get $shape $cell bbox] x1 y1
     set x [internal [expr {$x + $x1}]]
     set y [internal [expr {$y + $y1}]]
     box values $x $y $x $y
     getcell $cell
     identify $name
-}
-
-proc unit_x {center index count pitch} {
-    return [expr {$center + ($index - ($count - 1) / 2.0) * $pitch}]
+    if {$flip} {
+        sideways
+    }
 }
 
 proc via1 {x1 y1 x2 y2 enclosure} {
@@ -179,6 +192,19 @@ proc via2 {x1 y1 x2 y2 enclosure} {
     rect via2 [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
 }
 
+# one cut of each named via, centred at x y, on square landings of the given size
+proc stack {x y size cuts widths} {
+    set half [expr {$size / 2}]
+    foreach cut $cuts {
+        set below [dict get {via1 metal1 via2 metal2 via3 metal3} $cut]
+        set above [dict get {via1 metal2 via2 metal3 via3 metal4} $cut]
+        set inner [expr {[dict get $widths $cut] / 2}]
+        rect $below [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect $above [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect $cut [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+    }
+}
+
 # the generated strips are 0.23 um wide, too narrow to enclose a via1
 proc strip_via {x span via} {
     lassign $span y1 y2
@@ -189,42 +215,20 @@ proc strip_via {x span via} {
     rect via1 [expr {$x - $cut}] [expr {$y1 + $enclosure}] [expr {$x + $cut}] [expr {$y2 - $enclosure}]
 }
 
-proc bus {span x1 x2} {
-    rect metal1 $x1 [lindex $span 0] $x2 [lindex $span 1]
-}
-
-# tracks stay under 3 um so that the wide-metal spacing never applies to them
-proc tracks {bottom height nets minSpace limit} {
-    set count [llength $nets]
-    set size [expr {min($limit, ($height - ($count - 1) * $minSpace) / $count)}]
-    set space [expr {($height - $count * $size) / ($count - 1)}]
+# tracks share the height by weight, and stay under 3 um so that the wide-metal spacing never applies
+proc tracks {bottom height weights space limit steps} {
+    set total 0
+    dict for {net weight} $weights {
+        set total [expr {$total + $weight}]
+    }
+    set free [expr {$height - ([dict size $weights] - 1) * $space}]
     set found [dict create]
-    foreach net $nets {
+    dict for {net weight} $weights {
+        set size [snap_down [expr {min($limit, $free * $weight / $total)}] $steps]
         dict set found $net [list $bottom [expr {$bottom + $size}]]
         set bottom [expr {$bottom + $size + $space}]
     }
     return $found
-}
-
-# a pair is one generated two-finger cell whose fingers belong to two devices and share the
-# source strip, and a pair in A B order is flipped so that A keeps its gate contact on top.
-# Magic's rc extraction ties an outer strip to its device at one end of a diffusion ladder
-# (about 90 ohm a finger at 8 um), and a shared strip straight to its contacts.
-proc quad_row {shape order roles bottom rowTracks center pitch stripVia} {
-    set pairs [expr {[llength $order] / 2}]
-    lassign [dict get $shape gilbert_core_quad_pair diff] dx1 dy1
-    lassign [dict get $shape gilbert_core_quad_pair strips] left middle right
-    for {set pair 0} {$pair < $pairs} {incr pair} {
-        lassign [lrange $order [expr {2 * $pair}] [expr {2 * $pair + 1}]] first second
-        set x [unit_x $center $pair $pairs $pitch]
-        place $shape gilbert_core_quad_pair pair_[dict get $roles source]_$pair $x [expr {$bottom - $dy1}]
-        if {$first eq "A"} {
-            sideways
-        }
-        strip_via [expr {$x + $left}] [dict get $rowTracks [lindex [dict get $roles $first] 1]] $stripVia
-        strip_via [expr {$x + $middle}] [dict get $rowTracks [dict get $roles source]] $stripVia
-        strip_via [expr {$x + $right}] [dict get $rowTracks [lindex [dict get $roles $second] 1]] $stripVia
-    }
 }
 
 # a plate ties the dummy's strips and gate pad, and a narrow link to the ring keeps the
@@ -286,29 +290,26 @@ proc pin {name layer x1 y1 x2 y2 index {use signal}} {
     port use $use
 }
 
+
 # devices
 cellname create gilbert_core_parts
 load gilbert_core_parts
 set common {guard 0 m 1}
-generate gilbert_core_quad_top sky130_fd_pr__nfet_01v8 \
+generate gilbert_core_quad_dummy sky130_fd_pr__nfet_01v8 \
     [dict merge $common [list w $quadFingerWidth l $quadLength nf 1 topc 1 botc 0]]
-generate gilbert_core_quad_bottom sky130_fd_pr__nfet_01v8 \
-    [dict merge $common [list w $quadFingerWidth l $quadLength nf 1 topc 0 botc 1]]
 generate gilbert_core_quad_pair sky130_fd_pr__nfet_01v8 \
     [dict merge $common [list w $quadFingerWidth l $quadLength nf 2 topc 1 botc 1]]
-generate gilbert_core_vi sky130_fd_pr__nfet_01v8 \
-    [dict merge $common [list w $viFingerWidth l $viLength nf $viUnit topc 1 botc 1]]
-generate gilbert_core_vi_dummy sky130_fd_pr__nfet_01v8 \
-    [dict merge $common [list w $viFingerWidth l $viLength nf 1 topc 1 botc 0]]
+generate gilbert_core_vi_pair sky130_fd_pr__nfet_01v8 \
+    [dict merge $common [list w $viFingerWidth l $viLength nf 2 topc 1 botc 1]]
 set loadModel sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $loadWidth]]
 generate gilbert_core_load $loadModel \
     [dict merge $common [list w $loadWidth l $loadLength nx 1]]
 
 set shape [dict create]
-foreach {cell fingers} [list gilbert_core_quad_top 1 gilbert_core_quad_bottom 1 gilbert_core_quad_pair 2 \
-        gilbert_core_vi $viUnit gilbert_core_vi_dummy 1] {
-    dict set shape $cell [describe $cell $fingers $contactWidth $probe]
-}
+dict set shape gilbert_core_quad_dummy [describe gilbert_core_quad_dummy 1 $contactWidth $probe]
+dict set shape gilbert_core_quad_pair [describe gilbert_core_quad_pair 2 $contactWidth $probe]
+dict set shape gilbert_core_vi_pair [describe gilbert_core_vi_pair 2 $contactWidth $probe 1]
+set viContacts [extent gilbert_core_vi_pair ndiffc [dict get $shape gilbert_core_vi_pair bbox]]
 set loadBbox [bounds gilbert_core_load]
 lassign $loadBbox lx1 ly1 lx2 ly2
 set loadPadLow [extent gilbert_core_load metal1 [list $lx1 $ly1 $lx2 0]]
@@ -319,66 +320,78 @@ cellname create gilbert_core
 load gilbert_core
 cellname delete gilbert_core_parts
 
-# widths
-set quadWidth [width_of $shape gilbert_core_quad_top]
-set pairWidth [width_of $shape gilbert_core_quad_pair]
-set quadPitch [snap_up [expr {$quadWidth + $unitSpace}] $gridSteps]
-set pairPitch [snap_up [expr {$pairWidth + $unitSpace}] $gridSteps]
-set quadActive [expr {($quadFingers - 1) * $pairPitch + $pairWidth}]
-set quadDummyOffset [expr {$quadActive / 2 + $unitSpace + $quadWidth / 2}]
+# row pitch, quad and V-I pairs alternating
+# A quad pair and its V-I neighbour share the drain diffusion of the V-I finger: the two strips keep
+# their licon spacing and the diffusion, li and met1 between them are filled. Magic's rc extraction
+# then joins the V-I drain to the quad source through diffusion instead of two licon rows.
+lassign [dict get $shape gilbert_core_quad_pair diff] qx1 qy1 qx2 qy2
+lassign [dict get $shape gilbert_core_vi_pair diff] vx1 vy1 vx2 vy2
+lassign [dict get $shape gilbert_core_quad_dummy diff] ux1 uy1 ux2 uy2
+set quadStrips [dict get $shape gilbert_core_quad_pair strips]
+set viStrips [dict get $shape gilbert_core_vi_pair strips]
+set quadEnclosure [expr {$qx2 - [lindex $quadStrips end] - $contactWidth / 2}]
+set viEnclosure [expr {[lindex $viStrips 0] - $contactWidth / 2 - $vx1}]
+set bridgeGap [snap_up [expr {max(0.0, $contactSpace - $quadEnclosure - $viEnclosure)}] $gridSteps]
+set quadToVi [expr {$qx2 + $bridgeGap - $vx1}]
+set period [expr {$quadToVi + $vx2 + $bridgeGap - $qx1}]
+set pairs [expr {$quadFingers / 2}]
+if {$pairs < 5} {
+    puts stderr "gilbert_core: at least 10 quad fingers are needed for the strap slots"
+    exit 1
+}
+set viOffsets {}
+set quadOffsets {}
+for {set j 0} {$j < $pairs} {incr j} {
+    set offset [expr {-($centerGap / 2 + $vx2 + ($pairs - 1 - $j) * $period)}]
+    lappend viOffsets $offset
+    lappend quadOffsets [expr {$offset - $quadToVi}]
+}
+set rowHalf [expr {-([lindex $quadOffsets 0] + $qx1)}]
+set dummyOffset [expr {$rowHalf + $unitSpace - $ux1}]
+set dummyOuter [expr {$rowHalf + $unitSpace + $ux2 - $ux1}]
 
-set viWidth [width_of $shape gilbert_core_vi]
-set viDummyWidth [width_of $shape gilbert_core_vi_dummy]
-set viPitch [snap_up [expr {$viWidth + $unitSpace}] $gridSteps]
-set viUnits [expr {2 * $viFingers / $viUnit}]
-set viActive [expr {($viUnits - 1) * $viPitch + $viWidth}]
-set viDummyOffset [expr {$viActive / 2 + $unitSpace + $viDummyWidth / 2}]
+# band offsets from the row centre, gate pads outwards: V-I landings with the RFN met4 bus over
+# them, the RFP met2 bus, then the LO met1 bus
+set vNear [dict create]
+set qNear [dict create]
+foreach side {top bottom} sign {1 -1} {
+    lassign [lindex [dict get $shape gilbert_core_vi_pair $side] 0] - py1 - py2
+    dict set vNear $side [expr {$sign > 0 ? $py1 : -$py2}]
+    lassign [dict get $shape gilbert_core_quad_pair $side] - py1 - py2
+    dict set qNear $side [expr {$sign > 0 ? $py1 : -$py2}]
+}
+set near [expr {max([dict get $vNear top], [dict get $vNear bottom])}]
+set metal3Landing [snap_up [expr {max($padLanding, $metal3Area / $padLanding)}] $gridSteps]
+set rfnSpan [list $near [expr {$near + $rfnBus}]]
+set rfpLow [expr {$near + $padLanding + $rfpClearance}]
+set rfpSpan [list $rfpLow [expr {$rfpLow + $rfpBus}]]
+set loLow [expr {$rfpLow + $rfpBus + $loClearance}]
+set loSpan [list $loLow [expr {$loLow + $loBus}]]
+set bandTop [lindex $loSpan 1]
 
 set loadCount [expr {2 * $loadSegments + 2}]
 set loadPitch [snap_up [expr {$lx2 - $lx1 + $loadSpace}] $gridSteps]
 
-set half [expr {max($quadActive / 2 + $quadPitch + $sideColumn, \
-    $viDummyOffset + $viDummyWidth / 2 + $sideColumn, \
-    (($loadCount - 1) * $loadPitch + $lx2 - $lx1) / 2 + $loadClearance)}]
+set half [expr {max($dummyOuter + $sideColumn, (($loadCount - 1) * $loadPitch + $lx2 - $lx1) / 2 + $loadClearance)}]
 set half [snap_up $half $gridSteps]
 set innerLeft [expr {$edgeMargin + $ringWidth}]
 set cx [expr {$innerLeft + $half}]
 set innerRight [expr {$cx + $half}]
 set cellWidth [expr {2 * $cx}]
 set core [dict create left $innerLeft center $cx right $innerRight]
+set rowLeft [expr {$cx - $rowHalf}]
+set rowRight [expr {$cx + $rowHalf}]
 
-set quadLeft [expr {$cx - $quadActive / 2}]
-set quadRight [expr {$cx + $quadActive / 2}]
-set viLeft [expr {$cx - $viActive / 2}]
-set viRight [expr {$cx + $viActive / 2}]
+# side columns, RF on the left and LO on the right
+set rfnColumn [list [expr {$innerLeft + $columnSpace}] [expr {$innerLeft + $columnSpace + $columnWidth}]]
+set rfpColumn [list [expr {[lindex $rfnColumn 1] + $columnSpace}] [expr {[lindex $rfnColumn 1] + $columnSpace + $columnWidth}]]
+set lopColumn [list [expr {$innerRight - $columnSpace - $columnWidth}] [expr {$innerRight - $columnSpace}]]
+set lonColumn [list [expr {[lindex $lopColumn 0] - $columnSpace - $columnWidth}] [expr {[lindex $lopColumn 0] - $columnSpace}]]
 
 # heights, bottom up
-lassign [dict get $shape gilbert_core_quad_top diff] dx1 dy1 dx2 dy2
-lassign [dict get $shape gilbert_core_quad_top pad] px1 py1 px2 py2
-set stripGap [expr {$py1 - $dy2}]
-set outerBus [expr {max($gateBus, $py2 - $py1 + $busOverhang)}]
-
-set y [expr {$innerLeft + $ringClearance}]
-set rfpBus [list $y [expr {$y + $outerBus}]]
-set y [expr {[lindex $rfpBus 1] + $busSpace}]
-set rfLowPads [list $y [expr {$y + $outerBus}]]
-set viBottom [expr {[lindex $rfLowPads 1] + $stripGap}]
-set viTop [expr {$viBottom + $viFingerWidth}]
-set y [expr {$viTop + $stripGap}]
-set rfHighPads [list $y [expr {$y + $outerBus}]]
-set y [expr {[lindex $rfHighPads 1] + $busSpace}]
-set rfnBus [list $y [expr {$y + $outerBus}]]
-set lowerStrip [expr {[lindex $rfnBus 1] + $busSpace}]
-set y [expr {$lowerStrip + $tapStrip + $busSpace}]
-set lopLowBus [list $y [expr {$y + $outerBus}]]
-set row2Bottom [expr {[lindex $lopLowBus 1] + $stripGap}]
-set row2Top [expr {$row2Bottom + $quadFingerWidth}]
-set lonBus [list [expr {$row2Top + $stripGap}] [expr {$row2Top + $middleGap - $stripGap}]]
-set row1Bottom [expr {$row2Top + $middleGap}]
-set row1Top [expr {$row1Bottom + $quadFingerWidth}]
-set y [expr {$row1Top + $stripGap}]
-set lopHighBus [list $y [expr {$y + $outerBus}]]
-set upperStrip [expr {[lindex $lopHighBus 1] + $busSpace}]
+set row2Center [expr {$innerLeft + $ringClearance + $bandTop}]
+set row1Center [expr {$row2Center + 2 * $bandTop + $rowSpace}]
+set upperStrip [expr {$row1Center + $bandTop + $busSpace}]
 set y [expr {$upperStrip + $tapStrip + $busSpace}]
 set ifcpBus [list $y [expr {$y + $ifBus}]]
 set y [expr {[lindex $ifcpBus 1] + $busSpace}]
@@ -388,114 +401,219 @@ set vddBus [list [expr {$loadY + [lindex $loadPadHigh 1]}] [expr {$loadY + [lind
 set innerTop [expr {$loadY + $ly2 + $loadClearance}]
 set cellHeight [expr {$innerTop + $ringWidth + $edgeMargin}]
 
-set row1Tracks [tracks $row1Bottom $quadFingerWidth {TP IFCP IFCN} $trackSpace $trackLimit]
-set row2Tracks [tracks $row2Bottom $quadFingerWidth {TN IFCP IFCN} $trackSpace $trackLimit]
-set viTracks [tracks $viBottom $viFingerWidth {VSS TP TN} $trackSpace $trackLimit]
-
 set stripVia [dict create landing $stripLanding width $via1Width enclosure $via1Enclosure]
+set cuts [dict create via1 $via1Width via2 $via2Width via3 $via3Width]
+set swap {TP TN TN TP IFCP IFCN IFCN IFCP RFP RFN RFN RFP LOP LOP LON LON VSS VSS}
 
-# quad rows, ABBA BAAB
-set row1Order {}
-for {set group 0} {$group < $quadFingers / 2} {incr group} {
-    lappend row1Order {*}[expr {$group % 2 ? {B A A B} : {A B B A}}]
+# one half row from the outside in, {kind offset strip-nets gate-nets}; the other half is its
+# mirror image with P and N exchanged
+proc half_row {quadOffsets viOffsets} {
+    set items {}
+    foreach quad $quadOffsets vi $viOffsets {
+        set even [expr {[llength $items] % 4 == 0}]
+        set drain [expr {$even ? "IFCP" : "IFCN"}]
+        set gates [expr {$even ? {LOP LON} : {LON LOP}}]
+        lappend items [list quad $quad [list TP $drain TN] $gates] [list vi $vi {TN VSS TP} {RFN RFP}]
+    }
+    return $items
 }
-set row2Order [string map {A B B A} $row1Order]
-quad_row $shape $row1Order {A {M1 IFCP} B {M2 IFCN} source TP} \
-    $row1Bottom $row1Tracks $cx $pairPitch $stripVia
-quad_row $shape $row2Order {A {M3 IFCP} B {M4 IFCN} source TN} \
-    $row2Bottom $row2Tracks $cx $pairPitch $stripVia
 
-# V-I pair, ABBA, gates contacted at both ends
-# each end holds both devices' pads, so one device reaches its outer met1 bus through a stub
-# and the other lands by via1 on a met2 bus over the pads
+proc mirrored {items swap} {
+    lreverse [lmap item $items {
+        lassign $item kind offset strips gates
+        list $kind [expr {-$offset}] [string map $swap [lreverse $strips]] [string map $swap [lreverse $gates]]
+    }]
+}
+
+set leftHalf [half_row $quadOffsets $viOffsets]
+set rowItems [concat $leftHalf [mirrored $leftHalf $swap]]
+
+proc side_y {center sign offset} {
+    return [expr {$center + $sign * $offset}]
+}
+
+proc bridge {xLeft xRight diffLeft diffRight span contacts stripWidth contactWidth} {
+    lassign $span y1 y2
+    lassign $contacts c1 c2
+    rect ndiff $diffLeft $y1 $diffRight $y2
+    rect locali [expr {$xLeft + $contactWidth / 2}] $c1 [expr {$xRight - $contactWidth / 2}] $c2
+    rect metal1 [expr {$xLeft + $stripWidth / 2}] $y1 [expr {$xRight - $stripWidth / 2}] $y2
+}
+
+set rowTracks [dict create]
+set busSpans [dict create]
 set index 0
-set numbers {}
-set cell gilbert_core_vi
-lassign [dict get $shape $cell diff] dx1 dy1
-lassign [dict get $shape $cell pad] px1 - px2
-foreach letter [lrepeat [expr {$viUnits / 4}] A B B A] {
-    if {$letter eq "A"} {
-        lassign [list M5 TP $rfHighPads [list [lindex $rfpBus 0] [lindex $rfLowPads 1]]] device drain landing stub
-    } else {
-        lassign [list M6 TN $rfLowPads [list [lindex $rfHighPads 0] [lindex $rfnBus 1]]] device drain landing stub
+foreach center [list $row1Center $row2Center] rowSwap {0 1} {
+    set items [expr {$rowSwap ? [lmap item $rowItems {string map $swap $item}] : $rowItems}]
+    set trackSet [tracks [expr {$center + $vy1}] [expr {$vy2 - $vy1}] $trackWeights $trackSpace $trackLimit $gridSteps]
+    dict set rowTracks $center $trackSet
+    set viSpan [list [expr {$center + $vy1}] [expr {$center + $vy2}]]
+    set contactSpan [list [expr {$center + [lindex $viContacts 1]}] [expr {$center + [lindex $viContacts 3]}]]
+
+    # devices and strips
+    set previous {}
+    foreach item $items {
+        lassign $item kind offset strips gates
+        set x [expr {$cx + $offset}]
+        if {$kind eq "quad"} {
+            set flip [expr {[lindex $gates 0] eq "LOP"}]
+            place $shape gilbert_core_quad_pair quad_[incr index] $x $center $flip
+            set cellStrips $quadStrips
+            set diff [list [expr {$x + $qx1}] [expr {$x + $qx2}]]
+        } else {
+            set flip 0
+            place $shape gilbert_core_vi_pair vi_[incr index] $x $center
+            set cellStrips $viStrips
+            set diff [list [expr {$x + $vx1}] [expr {$x + $vx2}]]
+        }
+        set xs [lmap strip $cellStrips {expr {$x + $strip}}]
+        strip_via [lindex $xs 1] [dict get $trackSet [lindex $strips 1]] $stripVia
+        if {[llength $previous]} {
+            lassign $previous prevX prevDiff prevNet
+            if {$prevNet eq [lindex $strips 0] && [lindex $diff 0] - $prevDiff < $unitSpace} {
+                bridge $prevX [lindex $xs 0] $prevDiff [lindex $diff 0] $viSpan $contactSpan $stripWidth $contactWidth
+                strip_via [expr {($prevX + [lindex $xs 0]) / 2}] [dict get $trackSet $prevNet] $stripVia
+            } else {
+                strip_via $prevX [dict get $trackSet $prevNet] $stripVia
+                strip_via [lindex $xs 0] [dict get $trackSet [lindex $strips 0]] $stripVia
+            }
+        } else {
+            strip_via [lindex $xs 0] [dict get $trackSet [lindex $strips 0]] $stripVia
+        }
+        set previous [list [lindex $xs 2] [lindex $diff 1] [lindex $strips 2]]
+
+        # gate pads: quad LOP above and LON below, V-I both ends
+        foreach side {top bottom} sign {1 -1} {
+            if {$kind eq "quad"} {
+                lassign [dict get $shape gilbert_core_quad_pair $side] px1 - px2
+                if {$flip} {
+                    lassign [list [expr {-$px2}] [expr {-$px1}]] px1 px2
+                }
+                set loStart [side_y $center $sign [dict get $qNear $side]]
+                rect metal1 [expr {$x + $px1}] $loStart [expr {$x + $px2}] [side_y $center $sign [lindex $loSpan 0]]
+                continue
+            }
+            foreach pad [dict get $shape gilbert_core_vi_pair $side] net $gates {
+                lassign $pad px1 - px2
+                set padX [expr {$x + ($px1 + $px2) / 2}]
+                set padY [side_y $center $sign [expr {[dict get $vNear $side] + $padLanding / 2}]]
+                set low [side_y $center $sign [dict get $vNear $side]]
+                set halfLanding [expr {$padLanding / 2}]
+                if {$net eq "RFP"} {
+                    stack $padX $padY $padLanding via1 $cuts
+                    rect metal2 [expr {$padX - $halfLanding}] $low [expr {$padX + $halfLanding}] \
+                        [side_y $center $sign [lindex $rfpSpan 0]]
+                } else {
+                    stack $padX $padY $padLanding {via1 via2 via3} $cuts
+                    rect metal3 [expr {$padX - $halfLanding}] $low [expr {$padX + $halfLanding}] \
+                        [side_y $center $sign [expr {[dict get $vNear $side] + $metal3Landing}]]
+                }
+            }
+        }
     }
-    set x [unit_x $cx $index $viUnits $viPitch]
-    place $shape $cell ${device}_[dict incr numbers $device] $x [expr {$viBottom - $dy1}]
-    via1 [expr {$x + $px1}] [lindex $landing 0] [expr {$x + $px2}] [lindex $landing 1] $via1Enclosure
-    rect metal1 [expr {$x + $px1}] [lindex $stub 0] [expr {$x + $px2}] [lindex $stub 1]
-    set nets [list VSS $drain VSS]
-    foreach strip [dict get $shape $cell strips] net $nets {
-        strip_via [expr {$x + $strip}] [dict get $viTracks $net] $stripVia
+    strip_via [lindex $previous 0] [dict get $trackSet [lindex $previous 2]] $stripVia
+
+    # gate buses
+    foreach side {top bottom} sign {1 -1} lo {LOP LON} {
+        set rfn [lmap offset $rfnSpan {side_y $center $sign $offset}]
+        set rfp [lmap offset $rfpSpan {side_y $center $sign $offset}]
+        set loY [lmap offset $loSpan {side_y $center $sign $offset}]
+        rect metal4 [lindex $rfnColumn 0] [lindex $rfn 0] $rowRight [lindex $rfn 1]
+        rect metal2 [lindex $rfpColumn 0] [lindex $rfp 0] $rowRight [lindex $rfp 1]
+        set column [expr {$lo eq "LOP" ? $lopColumn : $lonColumn}]
+        rect metal1 $rowLeft [lindex $loY 0] [lindex $column 1] [lindex $loY 1]
+        dict lappend busSpans RFN $rfn
+        dict lappend busSpans RFP $rfp
+        dict lappend busSpans $lo $loY
     }
-    incr index
+
+    # dummies
+    foreach sign {-1 1} tag {left right} {
+        dummy $shape gilbert_core_quad_dummy dummy_${tag}_$index [expr {$cx + $sign * $dummyOffset}] \
+            [expr {$center + $qy1}] $core $stripWidth $linkWidth
+    }
+
+    # tracks, VSS out to the ring on both sides
+    dict for {net span} $trackSet {
+        lassign $span y1 y2
+        if {$net eq "VSS"} {
+            rect metal2 $edgeMargin $y1 [expr {$cellWidth - $edgeMargin}] $y2
+            via1 $edgeMargin $y1 $innerLeft $y2 $via1Enclosure
+            via1 $innerRight $y1 [expr {$cellWidth - $edgeMargin}] $y2 $via1Enclosure
+        } else {
+            rect metal2 $rowLeft $y1 $rowRight $y2
+        }
+    }
 }
 
-# dummies
-foreach side {-1 1} tag {left right} {
-    set x [expr {$cx + $side * $quadDummyOffset}]
-    dummy $shape gilbert_core_quad_top quad_dummy_${tag}_high $x $row1Bottom $core $stripWidth $linkWidth
-    dummy $shape gilbert_core_quad_bottom quad_dummy_${tag}_low $x $row2Bottom $core $stripWidth $linkWidth
-    dummy $shape gilbert_core_vi_dummy vi_dummy_$tag [expr {$cx + $side * $viDummyOffset}] $viBottom \
-        $core $stripWidth $linkWidth
+# side columns
+proc span_of {spans} {
+    set low [lindex $spans 0 0]
+    set high $low
+    foreach span $spans {
+        foreach y $span {
+            set low [expr {min($low, $y)}]
+            set high [expr {max($high, $y)}]
+        }
+    }
+    list $low $high
 }
 
-# tracks
-foreach rowTracks [list $row1Tracks $row2Tracks] {
-    dict for {net span} $rowTracks {
-        rect metal2 $quadLeft [lindex $span 0] $quadRight [lindex $span 1]
-    }
-}
-dict for {net span} $viTracks {
+lassign $rfnColumn x1 x2
+rect metal4 $x1 [lindex [span_of [dict get $busSpans RFN]] 0] $x2 [lindex [span_of [dict get $busSpans RFN]] 1]
+lassign $rfpColumn x1 x2
+rect metal3 $x1 [lindex [span_of [dict get $busSpans RFP]] 0] $x2 [lindex [span_of [dict get $busSpans RFP]] 1]
+foreach span [dict get $busSpans RFP] {
     lassign $span y1 y2
-    if {$net eq "VSS"} {
-        rect metal2 $edgeMargin $y1 [expr {$cellWidth - $edgeMargin}] $y2
-        via1 $edgeMargin $y1 $innerLeft $y2 $via1Enclosure
-        via1 $innerRight $y1 [expr {$cellWidth - $edgeMargin}] $y2 $via1Enclosure
-    } else {
-        rect metal2 $viLeft $y1 $viRight $y2
-    }
+    via2 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}] $via2Enclosure
 }
-
-# gate buses
-set lopStrap [list [expr {$quadRight + $quadPitch + $loStrapOffset}] \
-    [expr {$quadRight + $quadPitch + ($loStrapOffset + $loStrapWidth)}]]
-set lonPad [list [expr {[lindex $lopStrap 1] + $loPadSpace}] [expr {[lindex $lopStrap 1] + $loPadSpace + $loPad}]]
-set lonPin [expr {([lindex $lonBus 0] + [lindex $lonBus 1]) / 2 - $loPad / 2}]
-lappend lonPin [expr {$lonPin + $loPad}]
-bus $rfpBus $viLeft $viRight
-bus $rfnBus $viLeft $viRight
-bus $lopLowBus $quadLeft $quadRight
-bus $lopHighBus $quadLeft $quadRight
-bus $lonBus $quadLeft [lindex $lonPad 1]
-
-# LO right, RF left
-foreach span [list $lopHighBus $lopLowBus] {
-    lassign $span y1 y2
-    via1 [expr {$quadRight - $busLanding}] $y1 $quadRight $y2 $via1Enclosure
-    rect metal2 [expr {$quadRight - $busLanding}] $y1 [lindex $lopStrap 1] $y2
-}
-rect metal2 [lindex $lopStrap 0] [lindex $lopLowBus 0] [lindex $lopStrap 1] [lindex $lopHighBus 1]
-rect metal2 [lindex $lopStrap 0] [lindex $lopHighBus 0] $cellWidth [lindex $lopHighBus 1]
-via1 [lindex $lonPad 0] [lindex $lonPin 0] [lindex $lonPad 1] [lindex $lonPin 1] $via1Enclosure
-rect metal2 [lindex $lonPad 0] [lindex $lonPin 0] $cellWidth [lindex $lonPin 1]
-foreach span [list $rfpBus $rfnBus] {
-    lassign $span y1 y2
-    via1 $viLeft $y1 [expr {$viLeft + $busLanding}] $y2 $via1Enclosure
-    rect metal2 0 $y1 [expr {$viLeft + $busLanding}] $y2
-}
-
-# RF pad buses joined to the outer buses on met3 in the left column
-set rfnColumn [list [expr {$innerLeft + $metal3Space}] [expr {$innerLeft + $metal3Space + $strapMin}]]
-set rfpColumn [list [expr {[lindex $rfnColumn 1] + $metal3Space}] [expr {[lindex $rfnColumn 1] + $metal3Space + $strapMin}]]
-foreach {column low high} [list $rfpColumn $rfpBus $rfHighPads $rfnColumn $rfLowPads $rfnBus] {
+foreach net {LOP LON} column [list $lopColumn $lonColumn] {
     lassign $column x1 x2
-    rect metal3 $x1 [lindex $low 0] $x2 [lindex $high 1]
-    foreach span [list $low $high] {
+    lassign [span_of [dict get $busSpans $net]] y1 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    foreach span [dict get $busSpans $net] {
+        lassign $span y1 y2
+        set low [expr {min($y1, $y2)}]
+        set high [expr {max($y1, $y2)}]
+        via1 $x1 $low $x2 $high $via1Enclosure
+        via2 $x1 $low $x2 $high $via2Enclosure
+    }
+}
+
+# met3 straps over the quad pairs, P and N mirrored about the centre
+# the innermost five slots carry one net each, and any further ones repeat the signal nets
+set slotNets {}
+for {set j 0} {$j < $pairs} {incr j} {
+    set inner [expr {$j - ($pairs - 5)}]
+    lappend slotNets [lindex {IFCP TP IFCN TN VSS} [expr {$inner >= 0 ? $inner : $j % 4}]]
+}
+set slotX [lmap offset $quadOffsets {expr {$cx + $offset}}]
+set slots [concat [lmap x $slotX net $slotNets {list $x $net}] \
+    [lreverse [lmap x $slotX net $slotNets {list [expr {2 * $cx - $x}] [string map $swap $net]}]]]
+set ringSpan [list $edgeMargin $innerLeft]
+set vssReach {}
+foreach slot $slots {
+    lassign $slot x net
+    set x1 [expr {$x - $strapWidth / 2}]
+    set x2 [expr {$x + $strapWidth / 2}]
+    set stops [list [dict get $rowTracks $row1Center $net] [dict get $rowTracks $row2Center $net]]
+    switch $net {
+        IFCP {lappend stops $ifcpBus}
+        IFCN {lappend stops $ifcnBus}
+        VSS {
+            lappend stops $ringSpan
+            lappend vssReach $x1 $x2
+        }
+    }
+    lassign [span_of $stops] y1 y2
+    rect metal3 $x1 $y1 $x2 $y2
+    foreach span $stops {
         via2 $x1 [lindex $span 0] $x2 [lindex $span 1] $via2Enclosure
     }
 }
-rect metal2 [lindex $rfpColumn 0] [lindex $rfHighPads 0] $viRight [lindex $rfHighPads 1]
-rect metal2 [lindex $rfnColumn 0] [lindex $rfLowPads 0] $viRight [lindex $rfLowPads 1]
+# the VSS straps land on the bottom ring by the pin
+set vssReach [lsort -real $vssReach]
+via1 [lindex $vssReach 0] [lindex $ringSpan 0] [lindex $vssReach end] [lindex $ringSpan 1] $via1Enclosure
 
 # loads between dummy segments
 set loadOrder [concat dummy [lrepeat $loadSegments IFCP IFCN] dummy]
@@ -529,35 +647,10 @@ foreach net $loadOrder {
     incr index
 }
 
-# met3 straps
-set slots {IFCP TP IFCN TN TN IFCP TP IFCN}
-set slotSpan [expr {min($quadActive, $viActive)}]
-set slotPitch [snap_down [expr {$slotSpan / [llength $slots]}] $gridSteps]
-set strap [expr {min($strapWidth, $slotPitch - $strapSpace)}]
-if {$strap < $strapMin} {
-    puts stderr "gilbert_core: rows too narrow for the met3 straps"
-    exit 1
-}
-set index 0
-foreach net $slots {
-    set x [unit_x $cx $index [llength $slots] $slotPitch]
-    set x1 [expr {$x - $strap / 2}]
-    set x2 [expr {$x + $strap / 2}]
-    switch $net {
-        IFCP {set stops [list $ifcpBus [dict get $row1Tracks IFCP] [dict get $row2Tracks IFCP]]}
-        IFCN {set stops [list $ifcnBus [dict get $row1Tracks IFCN] [dict get $row2Tracks IFCN]]}
-        TP {set stops [list [dict get $row1Tracks TP] [dict get $viTracks TP]]}
-        TN {set stops [list [dict get $row2Tracks TN] [dict get $viTracks TN]]}
-    }
-    rect metal3 $x1 [lindex $stops end 0] $x2 [lindex $stops 0 1]
-    foreach span $stops {
-        via2 $x1 [lindex $span 0] $x2 [lindex $span 1] $via2Enclosure
-    }
-    incr index
-}
-
+# IF buses and the VDD bus
+set slotHalf [expr {-[lindex $quadOffsets 0] + $strapWidth / 2}]
 set ifOffset [expr {max([unit_x $cx [expr {$loadCount - 1}] $loadCount $loadPitch] - $cx, \
-    $slotSpan / 2 + $metal3Space + $strapWidth / 2)}]
+    $slotHalf + $metal3Space + $strapWidth / 2)}]
 set ifLeft [expr {$cx - $ifOffset}]
 set ifRight [expr {$cx + $ifOffset}]
 set ifReach [expr {$ifOffset + $strapWidth / 2}]
@@ -577,21 +670,32 @@ foreach span [list $ifcpBus $ifcnBus] x [list $ifLeft $ifRight] {
 # substrate ties
 ring $edgeMargin $edgeMargin [expr {$cellWidth - $edgeMargin}] [expr {$cellHeight - $edgeMargin}] $ringWidth \
     [list psubdiff 0 locali $ringLiInset psubdiffcont $ringContactInset viali $ringContactInset metal1 0]
-foreach bottom [list $lowerStrip $upperStrip] {
-    tap_strip $bottom [expr {$bottom + $tapStrip}] $core $tapInset $contactWidth $tapLiInset $tapContactInset
-}
+tap_strip $upperStrip [expr {$upperStrip + $tapStrip}] $core $tapInset $contactWidth $tapLiInset $tapContactInset
 
-# pins
+# pins, RF from the row 2 buses and LO from the row 1 buses
 set depth [expr {$edgeMargin + $ringWidth}]
 set topPin [expr {$cellHeight - $depth}]
 set rightPin [expr {$cellWidth - $depth}]
 set halfStrap [expr {$strapWidth / 2}]
+lassign [lsort -real [lindex [dict get $busSpans RFP] 2]] rfpLow rfpHigh
+rect metal2 0 $rfpLow [lindex $rfpColumn 1] $rfpHigh
+set rfnY [expr {$row2Center - [lindex $rfnSpan 0] - $rfnBus / 2}]
+set rfnX [expr {([lindex $rfnColumn 0] + [lindex $rfnColumn 1]) / 2}]
+stack $rfnX $rfnY $columnWidth {via2 via3} $cuts
+set rfnLow [expr {$rfnY - $columnWidth / 2}]
+set rfnHigh [expr {$rfnY + $columnWidth / 2}]
+rect metal2 0 $rfnLow $rfnX $rfnHigh
+lassign [lsort -real [lindex [dict get $busSpans LOP] 0]] lopLow lopHigh
+rect metal2 [lindex $lopColumn 0] $lopLow $cellWidth $lopHigh
+lassign [lsort -real [lindex [dict get $busSpans LON] 0]] lonLow lonHigh
+rect metal2 [lindex $lonColumn 0] $lonLow $cellWidth $lonHigh
+
 pin IFCP metal3 [expr {$ifLeft - $halfStrap}] $topPin [expr {$ifLeft + $halfStrap}] $cellHeight 1
 pin IFCN metal3 [expr {$ifRight - $halfStrap}] $topPin [expr {$ifRight + $halfStrap}] $cellHeight 2
-pin LOP metal2 $rightPin [lindex $lopHighBus 0] $cellWidth [lindex $lopHighBus 1] 3
-pin LON metal2 $rightPin [lindex $lonPin 0] $cellWidth [lindex $lonPin 1] 4
-pin RFP metal2 0 [lindex $rfpBus 0] $depth [lindex $rfpBus 1] 5
-pin RFN metal2 0 [lindex $rfnBus 0] $depth [lindex $rfnBus 1] 6
+pin LOP metal2 $rightPin $lopLow $cellWidth $lopHigh 3
+pin LON metal2 $rightPin $lonLow $cellWidth $lonHigh 4
+pin RFP metal2 0 $rfpLow $depth $rfpHigh 5
+pin RFN metal2 0 $rfnLow $depth $rfnHigh 6
 pin VDD metal2 0 [lindex $vddBus 0] $depth [lindex $vddBus 1] 7 power
 pin VSS metal1 [expr {$cx - $vssPinWidth / 2}] $edgeMargin [expr {$cx + $vssPinWidth / 2}] $depth 8 ground
 
