@@ -192,6 +192,12 @@ proc via2 {x1 y1 x2 y2 enclosure} {
     rect via2 [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
 }
 
+proc via3 {x1 y1 x2 y2 enclosure} {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
+}
+
 # one cut of each named via, centred at x y, on square landings of the given size
 proc stack {x y size cuts widths} {
     set half [expr {$size / 2}]
@@ -679,12 +685,11 @@ set rightPin [expr {$cellWidth - $depth}]
 set halfStrap [expr {$strapWidth / 2}]
 lassign [lsort -real [lindex [dict get $busSpans RFP] 2]] rfpLow rfpHigh
 rect metal2 0 $rfpLow [lindex $rfpColumn 1] $rfpHigh
-set rfnY [expr {$row2Center - [lindex $rfnSpan 0] - $rfnBus / 2}]
-set rfnX [expr {([lindex $rfnColumn 0] + [lindex $rfnColumn 1]) / 2}]
-stack $rfnX $rfnY $columnWidth {via2 via3} $cuts
-set rfnLow [expr {$rfnY - $columnWidth / 2}]
-set rfnHigh [expr {$rfnY + $columnWidth / 2}]
-rect metal2 0 $rfnLow $rfnX $rfnHigh
+lassign [lsort -real [lindex [dict get $busSpans RFN] 3]] rfnLow rfnHigh
+lassign $rfnColumn x1 x2
+via2 $x1 $rfnLow $x2 $rfnHigh $via2Enclosure
+via3 $x1 $rfnLow $x2 $rfnHigh $via2Enclosure
+rect metal2 0 $rfnLow $x2 $rfnHigh
 lassign [lsort -real [lindex [dict get $busSpans LOP] 0]] lopLow lopHigh
 rect metal2 [lindex $lopColumn 0] $lopLow $cellWidth $lopHigh
 lassign [lsort -real [lindex [dict get $busSpans LON] 0]] lonLow lonHigh
