@@ -57,7 +57,7 @@ dict create \
         poly_width {termination 1 damping 5} damping_resistance 10 resistor_min_length 0.5
         resistors {load sky130_fd_pr__res_high_po bias sky130_fd_pr__res_high_po
             termination sky130_fd_pr__res_generic_po damping sky130_fd_pr__res_generic_po}
-        finger_width {quad 5 vi 4.5 follower 8 sink 10 replica 5}
+        finger_width {quad 4.5 vi 4 follower 8 sink 10 replica 5}
         fixed {
             XMP1 {w 16 l 1 nf 2} XMP2 {w 16 l 1 nf 2} XMR2 {w 4 l 0.5 nf 1}
             XCC {w 22 l 22}
