@@ -64,9 +64,9 @@ set loClearance 0.15
 set rowSpace 0.3
 set ifBus 1.2
 set strapWidth 0.8
-set columnWidth 0.5
+set columnWidth 0.8
 set columnSpace 0.3
-set sideColumn 2.1
+set sideColumn 2.4
 set loadSpace 0.48
 set loadClearance 0.8
 set loadLanding 0.4
@@ -190,12 +190,6 @@ proc via2 {x1 y1 x2 y2 enclosure} {
     rect metal2 $x1 $y1 $x2 $y2
     rect metal3 $x1 $y1 $x2 $y2
     rect via2 [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
-}
-
-proc via3 {x1 y1 x2 y2 enclosure} {
-    rect metal3 $x1 $y1 $x2 $y2
-    rect metal4 $x1 $y1 $x2 $y2
-    rect via3 [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]
 }
 
 # one cut of each named via, centred at x y, on square landings of the given size
@@ -678,7 +672,8 @@ ring $edgeMargin $edgeMargin [expr {$cellWidth - $edgeMargin}] [expr {$cellHeigh
     [list psubdiff 0 locali $ringLiInset psubdiffcont $ringContactInset viali $ringContactInset metal1 0]
 tap_strip $upperStrip [expr {$upperStrip + $tapStrip}] $core $tapInset $contactWidth $tapLiInset $tapContactInset
 
-# pins, RF from the row 2 buses and LO from the row 1 buses
+# pins, RF from the row 2 buses and LO from the row 1 buses; RFN leaves on its own met4 bus, so that
+# neither RF pin passes a via
 set depth [expr {$edgeMargin + $ringWidth}]
 set topPin [expr {$cellHeight - $depth}]
 set rightPin [expr {$cellWidth - $depth}]
@@ -686,10 +681,7 @@ set halfStrap [expr {$strapWidth / 2}]
 lassign [lsort -real [lindex [dict get $busSpans RFP] 2]] rfpLow rfpHigh
 rect metal2 0 $rfpLow [lindex $rfpColumn 1] $rfpHigh
 lassign [lsort -real [lindex [dict get $busSpans RFN] 3]] rfnLow rfnHigh
-lassign $rfnColumn x1 x2
-via2 $x1 $rfnLow $x2 $rfnHigh $via2Enclosure
-via3 $x1 $rfnLow $x2 $rfnHigh $via2Enclosure
-rect metal2 0 $rfnLow $x2 $rfnHigh
+rect metal4 0 $rfnLow [lindex $rfnColumn 1] $rfnHigh
 lassign [lsort -real [lindex [dict get $busSpans LOP] 0]] lopLow lopHigh
 rect metal2 [lindex $lopColumn 0] $lopLow $cellWidth $lopHigh
 lassign [lsort -real [lindex [dict get $busSpans LON] 0]] lonLow lonHigh
@@ -700,7 +692,7 @@ pin IFCN metal3 [expr {$ifRight - $halfStrap}] $topPin [expr {$ifRight + $halfSt
 pin LOP metal2 $rightPin $lopLow $cellWidth $lopHigh 3
 pin LON metal2 $rightPin $lonLow $cellWidth $lonHigh 4
 pin RFP metal2 0 $rfpLow $depth $rfpHigh 5
-pin RFN metal2 0 $rfnLow $depth $rfnHigh 6
+pin RFN metal4 0 $rfnLow $depth $rfnHigh 6
 pin VDD metal2 0 [lindex $vddBus 0] $depth [lindex $vddBus 1] 7 power
 pin VSS metal1 [expr {$cx - $vssPinWidth / 2}] $edgeMargin [expr {$cx + $vssPinWidth / 2}] $depth 8 ground
 
