@@ -55,6 +55,7 @@ set ringClearance 0.5
 set busSpace 0.3
 set centerGap 0.4
 set trackSpace 0.2
+# TP and TN tracks of 0.49 um (weight 2.5) lost the via2 cuts of their straps and failed LVS
 set trackWeights {IFCN 4 TN 3 VSS 5 TP 3 IFCP 4}
 set rfnBus 0.8
 set rfpBus 0.8
@@ -321,9 +322,9 @@ load gilbert_core
 cellname delete gilbert_core_parts
 
 # row pitch, quad and V-I pairs alternating
-# A quad pair and its V-I neighbour share the drain diffusion of the V-I finger: the two strips keep
-# their licon spacing and the diffusion, li and met1 between them are filled. Magic's rc extraction
-# then joins the V-I drain to the quad source through diffusion instead of two licon rows.
+# a quad pair and its V-I neighbour share the drain diffusion of the V-I finger. The two strips keep
+# their contact spacing, and the diffusion, li and met1 between them are filled, so Magic's rc
+# extraction joins the V-I drain to the quad source through diffusion instead of two licon rows.
 lassign [dict get $shape gilbert_core_quad_pair diff] qx1 qy1 qx2 qy2
 lassign [dict get $shape gilbert_core_vi_pair diff] vx1 vy1 vx2 vy2
 lassign [dict get $shape gilbert_core_quad_dummy diff] ux1 uy1 ux2 uy2
@@ -350,8 +351,7 @@ set rowHalf [expr {-([lindex $quadOffsets 0] + $qx1)}]
 set dummyOffset [expr {$rowHalf + $unitSpace - $ux1}]
 set dummyOuter [expr {$rowHalf + $unitSpace + $ux2 - $ux1}]
 
-# band offsets from the row centre, gate pads outwards: V-I landings with the RFN met4 bus over
-# them, the RFP met2 bus, then the LO met1 bus
+# band offsets from the row centre, outwards from the gate pads
 set vNear [dict create]
 set qNear [dict create]
 foreach side {top bottom} sign {1 -1} {
@@ -405,8 +405,7 @@ set stripVia [dict create landing $stripLanding width $via1Width enclosure $via1
 set cuts [dict create via1 $via1Width via2 $via2Width via3 $via3Width]
 set swap {TP TN TN TP IFCP IFCN IFCN IFCP RFP RFN RFN RFP LOP LOP LON LON VSS VSS}
 
-# one half row from the outside in, {kind offset strip-nets gate-nets}; the other half is its
-# mirror image with P and N exchanged
+# half row from the outside in, as {kind offset strip-nets gate-nets}
 proc half_row {quadOffsets viOffsets} {
     set items {}
     foreach quad $quadOffsets vi $viOffsets {
@@ -418,6 +417,7 @@ proc half_row {quadOffsets viOffsets} {
     return $items
 }
 
+# the other half is the mirror image with P and N exchanged
 proc mirrored {items swap} {
     lreverse [lmap item $items {
         lassign $item kind offset strips gates
@@ -672,8 +672,8 @@ ring $edgeMargin $edgeMargin [expr {$cellWidth - $edgeMargin}] [expr {$cellHeigh
     [list psubdiff 0 locali $ringLiInset psubdiffcont $ringContactInset viali $ringContactInset metal1 0]
 tap_strip $upperStrip [expr {$upperStrip + $tapStrip}] $core $tapInset $contactWidth $tapLiInset $tapContactInset
 
-# pins, RF from the row 2 buses and LO from the row 1 buses; RFN leaves on its own met4 bus, so that
-# neither RF pin passes a via
+# pins, RF from the row 2 buses and LO from the row 1 buses
+# RFN leaves on its own met4 bus so that neither RF pin passes a via
 set depth [expr {$edgeMargin + $ringWidth}]
 set topPin [expr {$cellHeight - $depth}]
 set rightPin [expr {$cellWidth - $depth}]
