@@ -1,116 +1,215 @@
 Core layout
 ===========
 
-gilbert_core holds the quad (M1 to M4), the V-I pair (M5, M6) and the IF loads (RD1, RD2) of the SKY130 mixer. It is drawn by the Magic Tcl script layout/sky130A/gilbert_core.tcl, which ``make layout`` runs into build/sky130A/gilbert_core.gds. Every device is made by Magic's sky130 device generators, and every size is read from build/sky130A/sizes.tcl, so the layout follows the sizer without edits. At the sizes of b8b6b94 (quad 6 fingers of 8.23 um at L = 0.15 um, V-I pair 12 fingers of 7.29 um at L = 0.3 um) the cell measures 28.97 x 44.81 um.
+gilbert_core holds the quad (M1 to M4), the V-I pair (M5, M6) and the IF loads (RD1, RD2) of the SKY130 mixer. It is drawn by the Magic Tcl script layout/sky130A/gilbert_core.tcl, which ``make layout`` runs into build/sky130A/gilbert_core.gds. Every device is made by Magic's sky130 device generators, and every size is read from build/sky130A/sizes.tcl, so the layout follows the sizer without edits. The kit's finger_width budget (quad 4.5 um, vi 4 um since ebd9c57) sets the finger counts: at the sizes of ebd9c57 the quad has 12 fingers of 4.12 um at L = 0.15 um and the V-I pair 24 fingers of 3.64 um at L = 0.3 um, and the cell of d29b633 measures 43.67 x 31.06 um.
 
 Floorplan
 ---------
 
-The cell is mirror-symmetric about its vertical axis and enclosed by its own p+ guard ring (tap, licon, li and met1, tied to VSS). From the bottom up it contains:
+The cell is mirror-symmetric about its vertical axis and enclosed by its own p+ guard ring (tap, licon, li and met1, tied to VSS). Two device rows hold all transistors, with the quad and the V-I pair side by side in each row. Above the rows lie a tap strip, the IFCP and IFCN buses, the interleaved load segments with a dummy segment at each side, and the VDD bus on met2.
 
-1. the RFP gate bus, the lower pad band of the V-I gates, the V-I row and the upper pad band, with the RFN gate bus above it,
-2. a tap strip, then the low LOP bus, quad row 2 (M3 and M4, sources on TN), the LON bus, quad row 1 (M1 and M2, sources on TP) and the high LOP bus,
-3. a second tap strip, the IFCP and IFCN buses, the interleaved load segments with a dummy segment at each side, and the VDD bus on met2.
+The RF pins are on the left edge (RFP on met2, RFN on met4), LOP and LON are on the right edge on met2, and IFCP and IFCN leave at the top on met3. Each row ends in a dummy quad finger at each side, tied to VSS. The ring and a tap strip above row 1 tie the substrate.
 
-The RF pins are on the left edge and LOP and LON on the right, on met2, and IFCP and IFCN leave at the top on met3. Each row carries one dummy finger at each end, tied to VSS. The tap strips keep every n-diffusion within the latch-up distance of a tap.
+Rows
+----
 
-Devices and gate contacts
--------------------------
+A row is a chain of two-finger cells in which quad pairs and V-I pairs alternate. A quad pair shares its drain strip (IFCP or IFCN) between two fingers of different LO gates, and a V-I pair shares its VSS strip between an M5 and an M6 finger. Each outer strip of a quad pair (a quad source) faces the outer strip of the neighbouring V-I pair (a V-I drain) of the same net, TP or TN. The two strips keep their own contacts, and the diffusion, li and met1 between them are filled, so the V-I drain and the quad source are one diffusion. Magic's rc extraction then joins the two fingers through about 0.7 um of diffusion instead of through the licon rows of both strips (185 ohm a contact in the kit's extraction rules) and the metal between them.
 
-The quad is common-centroid over two rows (ABBA BAAB, with A and B swapped between the rows). Its fingers are drawn in pairs, one generated two-finger cell each, in which the two fingers belong to the two devices that share a source net (M1 and M2 in row 1, M3 and M4 in row 2). The source strip between them is shared, and the drains are the outer strips. Below L = 0.26 um the generator alternates the gate contacts of a two-finger cell, so one finger of each pair is contacted on top and the other at the bottom. A pair whose left finger must reach the top bus is flipped. The layout script refuses a quad length of 0.26 um or more.
+From the left edge inwards, the left half of row 1 reads: quad pair M1 and M3 (drain IFCP), V-I pair M6 and M5, quad pair M2 and M4 (drain IFCN), V-I pair M6 and M5, and so on, six quad pairs and six V-I pairs at the sizes of ebd9c57. The right half is its mirror image with P and N exchanged (M1 with M4, M2 with M3, M5 with M6), and row 2 is row 1 with the same exchange, which puts the centroid of every device at the centre of the cell. The quad source at the outer end of each half row and the V-I drain at its centre have no partner and reach their net through metal only.
 
-The V-I pair is common-centroid (ABBA) in units of two fingers around a shared drain strip, with VSS on the outer strips. Every V-I gate is contacted at both ends. Each pad band holds the pads of both devices. At the bottom, M5 reaches the outer RFP bus through a met1 stub and M6 lands by via1 on an RFN met2 bus drawn over the pads. At the top the roles are swapped. Two met3 columns in the left side column join each met2 pad bus to the outer met1 bus of the same net, and the script refuses a V-I length under 0.26 um, where the generator would alternate the contacts.
+A V-I drain can share its diffusion with one quad finger only. While the LO holds one gate of a quad pair high, the current of the V-I fingers that face the other gate still flows through the contacts and the tracks, and this is most of the resistance that is left on tp and tn (Split of the loss).
 
-Straps
-------
+The quad pairs are generated at L = 0.15 um, where the generator alternates the gate contacts of a two-finger cell, so one finger is contacted on top and the other at the bottom. A pair is flipped where needed so that its LOP finger is contacted on top and its LON finger at the bottom. Every V-I gate is contacted at both ends. The script refuses a V-I length under 0.26 um, where the generator would alternate those contacts, a quad length of 0.26 um or more, a V-I finger count other than twice the quad's, and fewer than 10 quad fingers (five strap slots a half row).
 
-Each device row is crossed by three horizontal met2 tracks: TP, IFCP and IFCN in row 1, TN, IFCP and IFCN in row 2, and VSS, TP and TN in the V-I row. Each strip lands on the track of its own net through a via1 over the full track height. Eight vertical met3 straps, in the order IFCP TP IFCN TN TN IFCP TP IFCN over the width of the quad, join the tracks through a via2 at every crossing of their own net.
+Gate buses
+----------
+
+Above and below each row the gate pads are joined outwards in three buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bus
+     - layer and place
+     - reached from the pads by
+   * - RFN
+     - met4, 0.8 um high over the V-I pads
+     - a via1, via2 and via3 stack on each RFN pad
+   * - RFP
+     - met2, 0.8 um high, 0.2 um beyond the pad landings
+     - a via1 and a met2 stub from each RFP pad
+   * - LOP above the row, LON below
+     - met1, 0.4 um high, 0.15 um beyond the RFP bus
+     - a met1 stub from each quad pad
+
+On the left, a met4 column joins the four RFN buses and a met3 column the four RFP buses through via2. On the right, two met3 columns join the LOP and the LON buses through a via1 and via2 stack each. The RFP pin lies on the upper RFP bus of row 2 and the RFN pin on the lower RFN bus of row 2, so neither RF pin is reached through a via.
+
+Tracks and straps
+-----------------
+
+Each row is crossed by five horizontal met2 tracks within the height of the V-I diffusion, IFCN, TN, VSS, TP and IFCP from the bottom. Each strip, and each joined pair of strips, lands on the track of its net through a via1 over the full track height. The VSS tracks run out to the ring on both sides through via1. One met3 strap sits over each quad pair, in the order IFCP IFCP TP IFCN TN VSS VSS TP IFCP TN IFCN IFCN across the row at the sizes of ebd9c57 (the five inner slots of each half carry one net each, and further slots repeat the signal nets), and joins the tracks of its net in both rows through via2. The IF straps go on up to the IF buses. The two VSS straps go down to the bottom ring beside the VSS pin, where a met2 bar over the ring joins them to it through a row of via1.
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - rule
-   * - met1 and met2 track height
-     - under 2.9 um, to keep the wide-metal spacing (m1.3ab, m2.3ab) away
+   * - joined strips
+     - contacts 0.21 um apart, which is mcon.2 (0.19 um) with a margin, because Magic's full rules flag the two mcon columns at exactly 0.19 um. The 0.09 um between the two cells' diffusions is filled with ndiff, and li and met1 are filled between the strips
+   * - met2 tracks
+     - height shared by weight (IF 4, TP and TN 3, VSS 5) with 0.2 um spaces, under 2.9 um (m1.3ab, m2.3ab)
+   * - via areas on tracks
+     - at least 0.56 um high. With 0.49 um TP and TN tracks (weights of 2.5) the straps lost their via2 and LVS failed, most likely because Magic places the cuts of a via area on a grid
    * - strip landing
      - 0.29 um of met1 under each via1, because the generated strips (0.23 um) cannot enclose it
+   * - gate pad landing
+     - 0.38 um square, and 0.38 x 0.64 um on met3 under an RFN via3 (m3.6, 0.24 um²)
    * - met3 strap
-     - the slot pitch less 0.4 um, at most 0.8 um and at least 0.4 um (0.7 um at the present sizes)
-   * - gate pad bands
-     - 0.4 um high, 0.3 um from the outer bus
-   * - met3 space
-     - 0.3 um (m3.2)
+     - 0.8 um
+   * - side columns
+     - 0.8 um wide, 0.3 um apart
 
 Measurement
 -----------
 
 ``make rc-core`` measures the core as drawn. It writes build/rc/extract.toml, a copy of signoff/mixer_sky130.toml with ``parasitics = "rc"`` on the gilbert_core [[cell]], runs ``signoff extract`` on it, splices the extracted subcircuit into a copy of design/sky130A/gilbert_mixer.spice in place of the schematic's gilbert_core (build/rc/gilbert_mixer.spice), and runs ``signoff sim ... --schematic`` on build/rc/mixer_sky130_rc.toml, whose ``schematic`` names the spliced netlist. The followers and the bias outside the core stay schematic. ``RC_BENCHES`` and ``RC_CORNER`` choose the testbenches and corners (default conversion at tt). The splice refuses an extracted file that is missing, holds no gilbert_core, has no ``.ends``, or lists the ports in another order than the schematic.
 
-The loss is split by rerunning the conversion testbench with the extracted resistors of one group of nets set to 1 mOhm (``tclsh tools/rc_core.tcl -short NETS``, a resistor counts when both of its nodes lie on the named nets) or with every extracted capacitance set to zero (``-nocap``). Every figure of the split is the conversion gain at tt, run pinned to two cores (``taskset -c 0,1``). The schematic gives 1.68 dB (``signoff sim signoff/mixer_sky130.toml conversion --corner tt --schematic`` at 2703639).
+The loss is split by rerunning the conversion testbench with the extracted resistors of one group of nets set to 1 mOhm (``tclsh tools/rc_core.tcl -short NETS``, a resistor counts when both of its nodes lie on the named nets) or with every extracted capacitance set to zero (``-nocap``). The loss is the schematic's gain less the rc core's, both on the netlist of the same commit (``signoff sim signoff/mixer_sky130.toml conversion --corner tt,fs_hot_low --schematic``).
+
+The runs from 9429895 on were made with tools/rc_core.tcl of 53b65a7, pinned to cores 4 and 5 with one ngspice thread each. For each layout, ``taskset -c 4,5 tclsh tools/rc_core.tcl -out build/rc/NAME/base -jobs 1 conversion`` extracted the core and ran it at tt, and every other figure was run on that extraction with ``taskset -c 4,5 tclsh tools/rc_core.tcl -out build/rc/NAME/TAG -jobs 1 -extracted build/rc/NAME/gilbert_core.spice OPTIONS conversion``, where OPTIONS is one of ``-short tn,tp``, ``-short RFP,RFN``, ``-nocap``, ``-short LOP,LON``, ``-short IFCP,IFCN``, ``-short VSS``, ``-short tn,tp,RFP,RFN,LOP,LON,IFCP,IFCN,VSS -nocap`` and ``-corner fs_hot_low``.
 
 Split of the loss
 -----------------
 
-The layout of 2703639 was measured with tools/rc_core.tcl of 8e72e7c, and the mended layout at 8e72e7c, with ``tclsh tools/rc_core.tcl -extracted FILE -short NETS`` on one extraction each.
+Each column gives the gain that the conversion testbench recovers at tt when one group of nets is idealised, on one extraction of each layout. The layout of 8e72e7c (quad 6 fingers of 8.23 um, V-I 12 fingers of 7.29 um) was measured with ``taskset -c 0,1``, the others as given under Measurement. 9429895 is that layout at the shorter fingers of the finger_width budget of quad 5 and vi 4.5 um, and d29b633 the paired rows at quad 4.5 and vi 4 um.
 
 .. list-table::
    :header-rows: 1
 
    * - set to 1 mOhm
-     - layout of 2703639
-     - recovered
-     - layout of 8e72e7c
-     - recovered
-   * - nothing
-     - -2.72 dB
-     -
+     - 8e72e7c
+     - 9429895
+     - d29b633
+   * - nothing (rc gain)
      - 0.00 dB
-     -
+     - 0.91 dB
+     - 1.37 dB
    * - tn, tp (V-I drains to quad sources)
-     - 0.12 dB
-     - 2.84 dB
      - 0.71 dB
      - 0.71 dB
+     - 0.38 dB
    * - RFP, RFN (V-I gates)
-     - -1.79 dB
-     - 0.93 dB
      - 0.45 dB
-     - 0.45 dB
-   * - every capacitance zero (``-nocap``)
-     - -2.43 dB
-     - 0.29 dB
-     - 0.21 dB
-     - 0.21 dB
-   * - LOP, LON (quad gates)
-     - -2.43 dB
-     - 0.29 dB
-     - 0.24 dB
-     - 0.24 dB
-   * - IFCP, IFCN
-     - -2.61 dB
+     - 0.22 dB
      - 0.11 dB
+   * - every capacitance zero (``-nocap``)
+     - 0.21 dB
+     - 0.19 dB
+     - 0.20 dB
+   * - LOP, LON (quad gates)
+     - 0.24 dB
+     - 0.02 dB
+     - 0.01 dB
+   * - IFCP, IFCN
      - 0.12 dB
-     - 0.12 dB
+     - 0.04 dB
+     - -0.02 dB
    * - VSS
-     - -2.77 dB
-     - -0.05 dB
      - -0.01 dB
-     - -0.01 dB
+     - 0.02 dB
+     - -0.03 dB
    * - all of the above, and every capacitance zero
-     - 1.58 dB
-     - 4.30 dB
      - 1.62 dB
-     - 1.62 dB
+     - 1.16 dB
+     - 0.63 dB
+   * - schematic less rc core (the loss)
+     - 1.68 dB
+     - 1.20 dB
+     - 0.77 dB
 
-The extracted core of 2703639 held 4833 resistors (4515 on VSS) and that of 8e72e7c holds 5376 (4982 on VSS), with 151 and 147 capacitors.
+In the layouts of 8e72e7c and 9429895 the quad source and the V-I drain were separate strips, each tied to the metal through one licon row, so every finger's current crossed two licon rows. The paired rows of 94f12f5 join them in the diffusion, which cut the mean resistance from the V-I drains to the quad sources from 4.8 to 1.3 ohm (equal currents in every finger, computed from the extracted resistors) and the tn, tp share of the loss from 0.71 to 0.40 dB. What is left comes from the switching: with one LO gate high, the current of the V-I fingers that face the other gate crosses both licon rows, through 1.9 to 3.1 ohm at d29b633. The remaining gate loss falls with the finger length, and LO, IF and VSS resistance no longer matter.
 
-Most of the old loss sat in the quad's sources. Magic's rc extraction ties an outer source or drain strip to its device at one end of a diffusion ladder, about 90 ohm for a finger of 8.23 um, while a strip shared by two fingers is tied straight to its contacts (about 4 ohm a finger). The quad of 2703639 was drawn as single-finger units, so every quad source was an outer strip, and the shared source strips of the pairs remove that ladder. What remains on tn and tp is mostly the licon resistance of the strips (185 ohm a contact in the kit's extraction rules) and the via2 of the straps. The extraction also ties each gate to the middle of its finger, so contacting the V-I gates at both ends halves the poly resistance that the extracted gate sees, and the rest only falls with shorter fingers.
+Nearly all of the capacitance share sits on the quad's common source nodes. On the extraction of 94f12f5, setting only the capacitors on tp and tn to zero recovered 0.21 dB of the 0.22 dB of ``-nocap``, and setting those on RFP and RFN to zero 0.01 dB (copies of the extracted file with those capacitors set to 0, run with ``-extracted``). Each of tp and tn carries about 70 fF of wiring capacitance at d29b633, 26 fF of it to VSS and 30 fF to the IF nets, against 57 to 61 fF on 9429895.
+
+Attempts
+--------
+
+Every attempt was drawn by the script of the named commit at the sizes of the named kit budget. From 9429895 on, each passed DRC (KLayout and Magic) and LVS in ``signoff run signoff/mixer_sky130.toml --only drc,lvs``, and d29b633 also passed PEX in the full ``signoff run signoff/mixer_sky130.toml``. The device count is the number of X cards in the extracted core (transistors with their dummies, and load segments), and the resistor count gives the total and, in parentheses, those between pieces of VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit, change
+     - finger_width (quad, vi)
+     - schematic, tt
+     - rc core, tt
+     - loss, tt
+     - schematic, fs_hot_low
+     - rc core, fs_hot_low
+     - loss, fs_hot_low
+     - devices
+     - resistors (VSS)
+   * - 8e72e7c, quad pairs and V-I units in separate rows
+     - 10, 9
+     - 1.68 dB
+     - 0.00 dB
+     - 1.68 dB
+     - -2.79 dB
+     - -4.31 dB
+     - 1.52 dB
+     - 60
+     - 5376 (4982)
+   * - 9429895, the same layout at shorter fingers
+     - 5, 4.5
+     - 2.11 dB
+     - 0.91 dB
+     - 1.20 dB
+     - -2.82 dB
+     - -4.05 dB
+     - 1.22 dB
+     - 92
+     - 6085 (5401)
+   * - 94f12f5, paired rows, V-I drains joined to quad sources in the diffusion
+     - 5, 4.5
+     - 2.11 dB
+     - 1.22 dB
+     - 0.90 dB
+     - -2.82 dB
+     - -3.85 dB
+     - 1.03 dB
+     - 90
+     - 3059 (2413)
+   * - ebd9c57, paired rows at shorter fingers, RFN pin through via arrays (b551f78)
+     - 4.5, 4
+     - 2.14 dB
+     - 1.33 dB
+     - 0.81 dB
+     - -2.58 dB
+     - -3.54 dB
+     - 0.96 dB
+     - 106
+     - 4091 (3271)
+   * - d29b633, RFN pin on its met4 bus, 0.8 um side columns
+     - 4.5, 4
+     - 2.14 dB
+     - 1.37 dB
+     - 0.77 dB
+     - -2.58 dB
+     - -3.50 dB
+     - 0.92 dB
+     - 106
+     - 3825 (2976)
+
+The split of 94f12f5 was tn, tp 0.40 dB, RFP, RFN 0.22 dB, capacitance 0.22 dB, LOP, LON 0.03 dB, IFCP, IFCN -0.01 dB and VSS -0.02 dB (1.98 dB with all of them), and that of ebd9c57 0.38, 0.15, 0.21, 0.01, -0.02 and -0.03 dB (2.00 dB). At ebd9c57 the RFN gates saw 16.4 ohm from their pin against 12.6 ohm for RFP, because the RFN pin reached its column through two-cut via2 and via3 arrays, and d29b633 puts the pin on the met4 bus itself (11.0 and 12.0 ohm).
+
+The re-sizing changes the schematic, and the rows of signoff/pending and the figures of doc/sizing.rst still hold the sizes of b8b6b94. They were not rerun at the sizes of ebd9c57, nor were the other testbenches and corners on the rc core.
+
+The shorter fingers cost simulation time. Two conversion runs side by side on cores 4 and 5 took 138 s each on 9429895 (92 devices) and 141 s on 94f12f5 (90 devices, half the resistors), against 83 core-seconds for the 60 devices of 8e72e7c. A conversion run of d29b633 (106 devices) took 249 core-seconds beside one other run. The split runs of ebd9c57 and d29b633 shared the two cores with up to three other runs, so their times are not given.
 
 The rc core against the schematic
 ---------------------------------
 
-At tt, on the layout of 8e72e7c, with ``make rc-core RC_BENCHES="conversion compression"`` and ``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice twotone ifband``, against ``signoff sim signoff/mixer_sky130.toml BENCH --corner tt --schematic``:
+The figures of this section are those of the layout of 8e72e7c at the sizes of b8b6b94, and were not rerun on the paired rows. At tt, on the layout of 8e72e7c, with ``make rc-core RC_BENCHES="conversion compression"`` and ``tclsh tools/rc_core.tcl -extracted build/rc/gilbert_core.spice twotone ifband``, against ``signoff sim signoff/mixer_sky130.toml BENCH --corner tt --schematic``:
 
 .. list-table::
    :header-rows: 1
@@ -191,37 +290,6 @@ The conversion and IF bandwidth testbenches were also run at the six locked corn
 
 At fs_hot_low the rc core misses the gain row (at least -4 dB) by 0.31 dB. Its IF bandwidth keeps 431 MHz over the 150 MHz row at ss_hot_low. At ss_cold_low its IIP3 is -2.36 dBm against -1.90 dBm on the schematic, 0.64 dB inside the -3 dBm row. The two-tone testbench at the other four corners, the compression testbench away from tt and the 30 feedthrough samples were not run on the rc core.
 
-Attempts and open items
------------------------
-
-The rc core of 8e72e7c loses 1.68 dB of gain at tt against the schematic, so the bar of 1 dB is missed by 0.68 dB. Four cores were measured:
-
-.. list-table::
-   :header-rows: 1
-
-   * - layout
-     - schematic
-     - rc core
-     - loss
-   * - 2703639, single-finger quad units, V-I gates contacted at one end
-     - 1.68 dB
-     - -2.72 dB
-     - 4.40 dB
-   * - quad pairs only, V-I gates still at one end (a working tree between 2703639 and 8e72e7c)
-     - 1.68 dB
-     - -0.50 dB
-     - 2.18 dB
-   * - 8e72e7c, quad pairs, V-I gates at both ends
-     - 1.68 dB
-     - 0.00 dB
-     - 1.68 dB
-   * - 8e72e7c with the kit's finger_width budget at quad 5 and vi 4.5 um (quad 10 fingers of 4.94 um, V-I 20 fingers of 4.37 um), not committed
-     - 2.11 dB
-     - 0.91 dB
-     - 1.20 dB
-
-The last row is a re-size. It shortens the fingers, which cuts both the gate resistance and the share of licon resistance on tn and tp, and it changes the schematic, so it was not adopted with this layout. The rows of signoff/pending and the figures of the sizing notes still hold the sizes of b8b6b94.
-
 Extracted runs
 --------------
 
@@ -297,7 +365,7 @@ The KLU runs used a copy of the rc configuration with ``[spice] options = "klu"`
 
 With 1 mOhm every other schematic figure at tt (gain, current, P1dB, IF bandwidth and the 30 feedthrough samples) stayed within 0.003 dB. These runs were ``signoff sim CONFIG twotone --corner tt --schematic`` with the copies in build/klu/.
 
-Not run: a core layout whose VSS extracts to fewer pieces, because layout/sky130A/gilbert_core.tcl is being changed for the gain loss, and a short form of the testbenches. Compression needs 16 transients at tt on this core, because its gain rises by 1 dB near -9 dBm before it falls, so a search that starts higher could miss the crossing.
+Not run on 8e72e7c: a short form of the testbenches. The paired rows of d29b633 extract VSS to fewer pieces (VSS of the paired rows, below). Compression needs 16 transients at tt on this core, because its gain rises by 1 dB near -9 dBm before it falls, so a search that starts higher could miss the crossing.
 
 Rows on the merged netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -351,3 +419,39 @@ The six-corner rows of the VSS-merged run above follow. They lie within 0.2 dB o
      - 791
 
 The 30 feedthrough samples at tt lie from -51.68 to -46.22 dBm (worst at sample 11).
+
+VSS of the paired rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+In the paired rows every V-I source strip is shared by an M5 and an M6 finger, and the VSS tracks of both rows reach the ring on both sides and, through two met3 straps and a row of via1, the ring beside the VSS pin. On d29b633 the mean resistance from the V-I sources to the VSS port is 1.9 ohm against 3.1 ohm on 9429895 (equal currents in every source, from the extracted resistors), and 2976 of the 3825 extracted resistors lie on VSS against 5401 of 6085. ``-merge VSS`` leaves 849 resistors.
+
+The compression testbench was run at tt on the extraction of d29b633 with ``taskset -c 4,5 tclsh tools/rc_core.tcl -out build/rc/comp/full -jobs 1 -extracted build/rc/a4/gilbert_core.spice compression``, the same with ``-out build/rc/comp/merged -merge VSS``, and on the schematic with ``signoff sim signoff/mixer_sky130.toml compression --corner tt --schematic``. The two rc runs were started side by side with other runs on cores 4 and 5. The merged run took 432 core-seconds. The full run stopped at the 30-minute time-out of ``signoff sim`` after 924 core-seconds, with the reference and four levels (up to -18 dBm) of the fifteen transients that the merged run needed, so its P1dB was not measured. Up to -18 dBm its gain deviations from the small-signal gain lie within 0.001 dB of the merged run's (0.117 against 0.118 dB at -18 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematic
+     - full rc
+     - VSS merged
+   * - P1dB
+     - -3.52 dBm
+     - not measured
+     - -3.32 dBm
+   * - gain at -30 dBm
+     - 2.14 dB
+     - not printed
+     - 1.35 dB
+   * - deviation at -18 dBm
+     - +0.12 dB
+     - +0.12 dB
+     - +0.12 dB
+   * - gain at -6 dBm
+     - 2.27 dB
+     - not reached
+     - 1.56 dB
+   * - gain at -3 dBm
+     - 0.80 dB
+     - not reached
+     - 0.14 dB
+
