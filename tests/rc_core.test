@@ -276,6 +276,26 @@ test rc-core-reduce-12 "a netlist that already has a hub node is refused" -body 
     rcHub "X0 tp RFP VSS__hub VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__hub 1"
 } -returnCodes error -result "extracted already holds a node VSS__hub"
 
+proc rcNetCards {text} {
+    lmap card [regexp -all -line -inline {^Rnet\d+ .*$} $text] {set card}
+}
+
+test rc-core-exact-1 "the exact form keeps the eliminated network between the pieces: 3.5, 4.2 and 7 ohm by hand" -body {
+    set text [lindex [::rc_core::reduce [rcCase rc_core_hub.spice] VSS extracted exact] 0]
+    list [rcNetCards $text] [rcHubCards $text] [regexp -all -line {^Rw\d+ } $text] [regexp -line {^X2 VSS VSS VSS VSS } $text]
+} -result {{{Rnet0 VSS__s1 VSS 3.5} {Rnet1 VSS__s1 VSS__s2 4.2} {Rnet2 VSS__s2 VSS 7}} {} 1 1}
+
+test rc-core-exact-2 "the exact form with the pieces in the other order gives the same resistors" -body {
+    set case [string map {"X0 tp RFP VSS__s1" "X0 tp RFP VSS__s2" "X1 tn RFN VSS__s2" "X1 tn RFN VSS__s1"} [rcCase rc_core_hub.spice]]
+    set case [string map {"X0 tp RFP VSS__s2 VSS__b1 sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX1 tn RFN VSS__s1" \
+        "X1 tn RFN VSS__s1 VSS__b1 sky130_fd_pr__nfet_01v8 w=2 l=0.3\nX0 tp RFP VSS__s2"} $case]
+    lsort [lmap card [rcNetCards [lindex [::rc_core::reduce $case VSS extracted exact] 0]] {lrange $card 1 end}]
+} -result {{VSS__s1 VSS 3.5} {VSS__s1 VSS__s2 4.2} {VSS__s2 VSS 7}}
+
+test rc-core-exact-3 "two pieces on separate paths to the port get no resistor between them" -body {
+    rcNetCards [lindex [::rc_core::reduce ".subckt gilbert_core IFCP IFCN LOP LON RFP RFN VDD VSS\nX0 tp RFP VSS__a VSS sky130_fd_pr__nfet_01v8\nX1 tn RFN VSS__b VSS sky130_fd_pr__nfet_01v8\nRw0 VSS VSS__m 2\nRw1 VSS__m VSS__a 1\nRw2 VSS VSS__b 0.5\n.ends gilbert_core\n" VSS extracted exact] 0]
+} -result {{Rnet0 VSS__a VSS 3} {Rnet1 VSS__b VSS 0.5}}
+
 test rc-core-quick-1 "the short compression form starts its steps at -6 dBm and repeats them from -27 dBm if that is already compressed" -body {
     set long [::rc_core::read_text [file join $::root benches sky130A compression.sp] testbench]
     set text [::rc_core::quick_deck compression $long]

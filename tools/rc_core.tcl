@@ -2,7 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 namespace eval ::rc_core {
-    variable usage "usage: tclsh tools/rc_core.tcl ?-corner CORNERS? ?-jobs N? ?-out DIR? ?-extracted FILE? ?-merge NETS? ?-terminals? ?-reduce NETS? ?-quick? ?-klu? ?-short NETS? ?-nocap? ?-against DIR? ?BENCH ...?"
+    variable usage "usage: tclsh tools/rc_core.tcl ?-corner CORNERS? ?-jobs N? ?-out DIR? ?-extracted FILE? ?-merge NETS? ?-terminals? ?-reduce NETS? ?-exact? ?-quick? ?-klu? ?-short NETS? ?-nocap? ?-against DIR? ?BENCH ...?"
 }
 
 proc ::rc_core::read_text {path what} {
@@ -203,7 +203,7 @@ proc ::rc_core::inverse {matrix} {
 # piece that carries device current (a MOS source or drain, a resistor end). The pieces under gates, bulks
 # and dummies carry no current and join the port. The hub resistor is the mean mutual resistance of those
 # pieces to the port, and each piece keeps its exact resistance to the port.
-proc ::rc_core::reduce {text net source} {
+proc ::rc_core::reduce {text net source {form hub}} {
     set all [cards $text]
     set network [dict create]
     set driven [dict create]
@@ -349,13 +349,32 @@ proc ::rc_core::reduce {text net source} {
     for {set row 0} {$row < $size} {incr row} {
         set piece [lindex $pieces $row]
         set own [expr {[lindex $resistance $row $row] - $mutual}]
-        if {$own <= 0} {
+        if {$own <= 0 && $form eq "hub"} {
             error "$source: $piece lies [format %.4g [lindex $resistance $row $row]] ohm from $net, under the mean mutual resistance of [format %.4g $mutual] ohm, so the hub does not fit"
         }
         lappend added "Rhub[expr {$row + 1}] $piece [expr {$size > 1 ? "${net}__hub" : $net}] [format %.6g $own]"
         for {set column 0} {$column < $size} {incr column} {
             if {$column != $row} {
                 set spread [expr {max($spread, abs([lindex $resistance $row $column] - $mutual))}]
+            }
+        }
+    }
+
+    # the exact form keeps every conductance of the eliminated network between the pieces
+    if {$form eq "exact"} {
+        set added {}
+        set block [lmap row [lrange $matrix $first end] {lrange $row $first end}]
+        for {set row 0} {$row < $size} {incr row} {
+            set piece [lindex $pieces $row]
+            set toPort [tcl::mathop::+ {*}[lindex $block $row]]
+            if {$toPort > 1e-12 * [lindex $block $row $row]} {
+                lappend added "Rnet[llength $added] $piece $net [format %.6g [expr {1.0 / $toPort}]]"
+            }
+            for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+                set between [expr {-[lindex $block $row $column]}]
+                if {$between > 1e-12 * [lindex $block $row $row]} {
+                    lappend added "Rnet[llength $added] $piece [lindex $pieces $column] [format %.6g [expr {1.0 / $between}]]"
+                }
             }
         }
     }
@@ -541,10 +560,11 @@ proc ::rc_core::run {root options benches} {
             error "$net cannot be both merged and reduced"
         }
         set before [regexp -all -line {^R} $core]
-        lassign [reduce $core $net $extracted] core pieces mutual spread
+        lassign [reduce $core $net $extracted [expr {[dict get $options exact] ? "exact" : "hub"}]] core pieces mutual spread
         write_text [file join $root $out gilbert_core.reduced.spice] $core
-        puts [format "rc_core: %s reduced to a hub, %d resistors down to %d, %d pieces under device current, %.4g ohm shared, mutual resistances within %.3g ohm of it" \
-            $net $before [regexp -all -line {^R} $core] $pieces $mutual $spread]
+        puts [format "rc_core: %s reduced to %s, %d resistors down to %d, %d pieces under device current, %.4g ohm shared, mutual resistances within %.3g ohm of it" \
+            $net [expr {[dict get $options exact] ? "its exact network between the pieces" : "a hub"}] \
+            $before [regexp -all -line {^R} $core] $pieces $mutual $spread]
     }
     set text [splice [read_text $schematic schematic] $core gilbert_core [dict get $options short] [dict get $options nocap]]
     write_text [file join $root $out gilbert_mixer.spice] $text
@@ -578,7 +598,7 @@ proc ::rc_core::run {root options benches} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create corner tt jobs 2 out build/rc extracted "" merge {} terminals 0 reduce {} quick 0 klu 0 short {} nocap 0 \
+    set options [dict create corner tt jobs 2 out build/rc extracted "" merge {} terminals 0 reduce {} exact 0 quick 0 klu 0 short {} nocap 0 \
         against "" tolerance 0.1]
     set benches {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
@@ -593,7 +613,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 dict set options [string range $word 1 end] \
                     [expr {$word in {-short -merge -reduce} ? [split $value ,] : $value}]
             }
-            -nocap - -terminals - -quick - -klu {
+            -nocap - -terminals - -quick - -klu - -exact {
                 dict set options [string range $word 1 end] 1
             }
             default {
