@@ -124,7 +124,7 @@ The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so
 Wiring of the drawn core
 ------------------------
 
-The budget line wiring_resistance gives the resistance that the layout of gilbert_core puts between each V-I drain and the sources of its switch pair (source) and in series with each V-I gate (gate). The sizer sizes RD for the schematic as before and prints the gain that the drawn core will have, so ``cocmix size`` shows the loss of the layout before it is extracted. The SKY130 values are fitted to the loss split of the drawn core (Core layout, section Split of the loss): the source resistance is the one whose share loss equals the gain recovered with tn and tp shorted, and the gate resistance the one whose divider loss equals the gain recovered with RFP and RFN shorted. SG13G2 has no layout yet and carries zero.
+The budget line wiring_resistance gives the resistance that the layout of gilbert_core puts between each V-I drain and the sources of its switch pair (source) and in series with each V-I gate (gate). The sizer sizes RD for the schematic as before and prints the gain that the drawn core will have, so ``cocmix size`` shows the loss of the layout before it is extracted. The SKY130 values are fitted to the loss split of the drawn core (Core layout, section Split of the loss): the source resistance is the one whose share loss equals the gain recovered with tn and tp shorted, and the gate resistance the one whose divider loss equals the gain recovered with RFP and RFN shorted. On the paired-row layout of d29b633 tn and tp recover 0.38 dB and RFP and RFN 0.11 dB, which gives 7 ohm and 27 ohm. The sizer then predicts 2.80 dB for the drawn core against 3.28 dB for the schematic, a loss of 0.49 dB, while the rc core loses 0.77 dB at tt. Most of the rest is the capacitance on tn and tp, which the line does not hold. SG13G2 has no layout yet and carries zero.
 
 RD is not raised to make up for the wiring, because the schematic has no room for the extra gain. Two re-sizes were run on a working tree of 53b65a7 with wiring_resistance at source 13 ohm and gate 80 ohm, the fit to the layout of 8e72e7c:
 
