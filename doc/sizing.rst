@@ -51,7 +51,7 @@ Predictions and limits
 
 ``cocmix size`` prints one line a limit row of the spec, with the predicted figure, the limit, the margin (negative outside the limit) and the corner of the prediction. A row whose prediction falls outside its limit is marked MISS. A binding row that misses makes the command exit with status 1 after the sizes are written, so that they can still be netlisted and simulated. A stretch row (marked with an asterisk) that misses is printed only. Rows that the sizer does not predict (LO feedthrough, noise figure, area) are printed as none. When the spec's RF level lies less than 10 dB under the predicted P1dB, a warning says that the conversion figures are no longer small-signal.
 
-Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``):
+Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``), at the sizes of d29b633:
 
 .. list-table::
    :header-rows: 1
@@ -63,25 +63,25 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
    * - conversion gain
      - min -4 dB
      - 3.28 dB, +7.28 dB, tt
-     - 0.39 dB, +4.39 dB, tt
+     - 0.40 dB, +4.40 dB, tt
    * - IIP3
      - min -3 dBm
-     - -1.77 dBm, +1.23 dB, tt
-     - -2.70 dBm, +0.30 dB, tt
+     - 4.25 dBm, +7.25 dB, tt
+     - -1.69 dBm, +1.31 dB, tt
    * - P1dB
      - min -12 dBm
-     - -6.97 dBm, +5.03 dB, ss -40 C 1.62 V (sink)
-     - -10.01 dBm, +1.99 dB, tt (switch pair)
+     - -3.55 dBm, +8.45 dB, tt (switch pair)
+     - -10.25 dBm, +1.75 dB, tt (switch pair)
    * - supply current
      - max 16 mA
-     - 9.68 mA, +6.32 mA, tt
-     - 10.73 mA, +5.27 mA, tt
+     - 10.34 mA, +5.66 mA, tt
+     - 8.53 mA, +7.47 mA, tt
    * - IF bandwidth
      - min 150 MHz
-     - 1797 MHz, +1647 MHz, tt
-     - 1167 MHz, +1017 MHz, tt
+     - 1482 MHz, +1332 MHz, tt
+     - 1100 MHz, +950 MHz, tt
 
-On SKY130 the switch pair alone would compress at -3.98 dBm at tt, so the sink limits P1dB there. At 1.7 V on SKY130 the IF drop ceiling cuts the core gain under the budget's, so that P1dB at the low-supply corner stays on its limit (section Prediction study).
+The SKY130 sizer also prints the gain of the drawn core, 2.80 dB (section Wiring of the drawn core). At 1.7 V on SKY130 the IF drop ceiling cuts the core gain under the budget's, so that P1dB at the low-supply corner stays on its limit (section Prediction study).
 
 Budgets
 -------
@@ -99,19 +99,25 @@ Budgets
      - 1.1 mA
      - 0.8 mA
    * - triode margin
-     - 85 mV
+     - 95 mV
      - 70 mV
    * - quad L, VGS - VT
-     - 0.15 um, +25 mV
+     - 0.15 um, +16 mV
      - 0.13 um, +25 mV
    * - core gain
-     - 1.15
+     - 1.12
      - 0.8
+   * - wiring resistance, switch source and V-I gate
+     - 7 ohm, 27 ohm
+     - none
+   * - finger width, quad and V-I pair
+     - 4.5 um, 4 um
+     - 6 um, 9 um
    * - follower L, current, gain
-     - 0.15 um, 3.5 mA, 0.62
+     - 0.15 um, 3.5 mA, 0.635
      - 0.15 um, 3.2 mA, 0.65
    * - sink L, VDSAT
-     - 0.3 um, 0.10 V
+     - 0.3 um, 0.08 V
      - 0.3 um, 0.137 V
    * - reference current
      - 50 uA
@@ -119,7 +125,7 @@ Budgets
 
 The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower.
 
-The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V sink target on SG13G2 asks for a sink of 3000 um. The triode margin of SKY130 and both core gains come from section Region misses and gain spread, and the SG13G2 follower current, triode margin and sink VDSAT from section Sweep misses on SG13G2.
+The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V sink target on SG13G2 asks for a sink of 3000 um. The SKY130 triode margin, quad VGS - VT, core gain, follower gain and sink VDSAT come from section Sweep misses on SKY130, its finger widths from the core layout (Core layout, section Attempts), and the SG13G2 follower current, triode margin and sink VDSAT from section Sweep misses on SG13G2.
 
 Wiring of the drawn core
 ------------------------

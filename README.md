@@ -20,21 +20,21 @@ The testbenches hold no models, corner, temperature or supply. The runner adds t
 
 ## Results
 
-The worst figure of each row of the specification over the six locked corners (the feedthrough row over 30 mismatch samples at tt), on the schematic, because gilbert_mixer has no layout yet. The SKY130 figures come from `signoff run signoff/mixer_sky130.toml` at e7f304d, and the SG13G2 figures from `signoff run signoff/mixer_sg13g2.toml` on the netlist of 36c2a98, which later commits leave unchanged. No row is signed off until the block is laid out, so each stands in signoff/pending.
+The worst figure of each row of the specification over the six locked corners (the feedthrough row over 30 mismatch samples at tt), on the schematic, because gilbert_mixer has no layout yet. The SKY130 figures come from `signoff sim signoff/mixer_sky130.toml BENCH --schematic` on the netlist of d29b633, whose quad and V-I fingers are shorter than before for the core layout, and the SG13G2 figures from `signoff run signoff/mixer_sg13g2.toml` on the netlist of 36c2a98, which later commits leave unchanged. No row is signed off until the block is laid out, so each stands in signoff/pending.
 
 | row | kit | worst corner | figure | limit | margin |
 |---|---|---|---|---|---|
-| conversion_gain | SKY130 | fs_hot_low | -2.79 dB | min -4 dB | 1.21 dB |
+| conversion_gain | SKY130 | fs_hot_low | -2.58 dB | min -4 dB | 1.42 dB |
 | conversion_gain | SG13G2 | ss_cold_low | -1.87 dB | min -4 dB | 2.13 dB |
-| supply_current | SKY130 | ff_cold_high | 12.94 mA | max 16 mA | 3.06 mA |
+| supply_current | SKY130 | ff_cold_high | 12.88 mA | max 16 mA | 3.12 mA |
 | supply_current | SG13G2 | sf_hot_low | 11.95 mA | max 16 mA | 4.05 mA |
-| iip3 | SKY130 | ss_cold_low | -1.90 dBm | min -3 dBm | 1.10 dB |
+| iip3 | SKY130 | ss_cold_low | -1.44 dBm | min -3 dBm | 1.56 dB |
 | iip3 | SG13G2 | tt | -1.61 dBm | min -3 dBm | 1.39 dB |
-| p1db | SKY130 | ff_cold_high | -4.30 dBm | min -12 dBm | 7.70 dB |
+| p1db | SKY130 | ff_cold_high | -4.47 dBm | min -12 dBm | 7.53 dB |
 | p1db | SG13G2 | tt | -10.41 dBm | min -12 dBm | 1.59 dB |
-| if_bandwidth | SKY130 | ss_hot_low | 781.8 MHz | min 150 MHz | 631.8 MHz |
+| if_bandwidth | SKY130 | ss_hot_low | 770.8 MHz | min 150 MHz | 620.8 MHz |
 | if_bandwidth | SG13G2 | ss_hot_low | 737.0 MHz | min 150 MHz | 587.0 MHz |
-| lo_feedthrough | SKY130 | tt, sample 1 | -44.85 dBm | max -30 dBm | 14.85 dB |
+| lo_feedthrough | SKY130 | tt, sample 1 | -44.80 dBm | max -30 dBm | 14.80 dB |
 | lo_feedthrough | SG13G2 | tt, sample 28 | -43.32 dBm | max -30 dBm | 13.32 dB |
 
 The stretch rows noise_figure and area are not measured yet. Over the whole sweep of process, resistor corner, supply and temperature the rows that the sweep reads are given in doc/sweep.rst. The figures at each corner before the budgets of 8b8d8fc are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
