@@ -202,7 +202,9 @@ Every attempt was drawn by the script of the named commit at the sizes of the na
 
 The split of 94f12f5 was tn, tp 0.40 dB, RFP, RFN 0.22 dB, capacitance 0.22 dB, LOP, LON 0.03 dB, IFCP, IFCN -0.01 dB and VSS -0.02 dB (1.98 dB with all of them), and that of ebd9c57 0.38, 0.15, 0.21, 0.01, -0.02 and -0.03 dB (2.00 dB). At ebd9c57 the RFN gates saw 16.4 ohm from their pin against 12.6 ohm for RFP, because the RFN pin reached its column through two-cut via2 and via3 arrays, and d29b633 puts the pin on the met4 bus itself (11.0 and 12.0 ohm).
 
-The re-sizing changes the schematic, and the rows of signoff/pending and the figures of doc/sizing.rst still hold the sizes of b8b6b94. They were not rerun at the sizes of ebd9c57, nor were the other testbenches and corners on the rc core.
+The schematic figures of README.md and signoff/pending were rerun at the sizes of ebd9c57 (``signoff sim signoff/mixer_sky130.toml BENCH --schematic``), and the rc rows of d29b633 at the six corners are given in section Rows on the reduced netlist.
+
+The gain row's bar for the rc core, at least -3 dB at the worst corner, is missed by 0.50 dB at fs_hot_low. The schematic reads -2.58 dB there, so the loss at that corner would have to stay under 0.42 dB. A schematic with more gain was tried through the sizer and missed the sink trough in the sweep or the IIP3 row (Sizing, section Wiring of the drawn core). What is left of the loss on tn and tp (0.38 dB) and in their capacitance (0.20 dB) is set by the one quad finger that a V-I drain can share its diffusion with.
 
 The shorter fingers cost simulation time. Two conversion runs side by side on cores 4 and 5 took 138 s each on 9429895 (92 devices) and 141 s on 94f12f5 (90 devices, half the resistors), against 83 core-seconds for the 60 devices of 8e72e7c. A conversion run of d29b633 (106 devices) took 249 core-seconds beside one other run. The split runs of ebd9c57 and d29b633 shared the two cores with up to three other runs, so their times are not given.
 
@@ -314,8 +316,12 @@ Without ``-extracted FILE`` the tool extracts the layout as built. The figures b
      - effect
    * - ``-reduce VSS``
      - the resistor network of VSS becomes a hub fitted to its exact resistances, below (5376 resistors down to 419, every device kept)
+   * - ``-reduce VSS -exact``
+     - the resistor network of VSS is eliminated onto the pieces under device current and kept exactly, one resistor between every two pieces and one from each piece to the port
    * - ``-quick``
      - the compression and two-tone testbenches run in their short forms (below)
+   * - ``-klu``
+     - the run's own configuration gets ``[spice] options = "klu"``
    * - ``-merge VSS``
      - every extracted piece of VSS becomes the port node VSS, and the resistors and capacitors that then join VSS to itself are dropped (394 resistors are left, every capacitor is kept)
    * - ``-merge VSS -terminals``
@@ -489,6 +495,35 @@ With 1 mOhm every other schematic figure at tt (gain, current, P1dB, IF bandwidt
 
 The paired rows of d29b633 extract VSS to fewer pieces (section VSS of the paired rows). The gain of the core of 8e72e7c rises by 1 dB near -9 dBm before it falls. The short compression form skips those levels, which is safe because a rise is never read as compression.
 
+The cost on the paired rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout of d29b633 extracts to 106 devices, 155 capacitors and 3825 resistors, and ``-reduce VSS`` leaves 898 resistors over 48 pieces under device current. Its mutual resistances spread up to 23.1 ohm about the 1.374 ohm hub, against 0.31 ohm on 8e72e7c, so the hub fits less well. The full rc netlist at tt was run as the reference with tools/rc_core.tcl of fea94fb: conversion (with the extraction) pinned to cores 2 and 3, and the short two-tone and compression forms, ifband and the 30 feedthrough samples with ``signoff sim CONFIG BENCH --corner tt --schematic`` on a copy of the rc configuration with ``patience = 4``, each bench on a core of its own and the samples on three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist and testbenches on d29b633
+     - core-seconds
+     - difference against the full rc netlist at tt
+     - outcome
+   * - full rc, tt only
+     - conversion 235, twotone (short form) 1615, compression (short form) 1546, ifband 1114, feedthrough 7460 for 30 samples
+     - reference
+     - tt alone costs 200 core-minutes
+   * - hub, short forms, the whole set (``-reduce VSS -quick``)
+     - 5459 (91 core-minutes), pinned to cores 2 and 3
+     - gain -0.079 dB, current -0.003 dB, IIP3 -0.026 dB, P1dB +0.061 dB, IF bandwidth -0.001 dB, feedthrough samples from -0.322 dB (sample 4) to +1.091 dB (sample 10, at -87 dBm), the worst sample -0.101 dB
+     - misses the cost by three times, and the feedthrough tolerance
+   * - VSS eliminated exactly onto the 48 pieces (``-reduce VSS -exact``, b239ee2), conversion at tt
+     - 103, on a core shared with a feedthrough run
+     - gain +0.012 dB
+     - 2025 resistors, no faster than the hub
+
+The whole set on the full netlist would take over ten core-hours. The shorter fingers that bring the gain loss under 1 dB give 106 devices instead of 60, and the hub-reduced set costs 3.2 times what it cost on 8e72e7c.
+
+KLU was tried once more, on the hub-reduced netlist of 8e72e7c with the short forms (``-reduce VSS -quick -klu``, fe511d9, the whole set pinned to cores 0 and 1). The set took 889 core-seconds, against 1697 with the default solver, and every figure at tt stayed within 0.083 dB of the full netlist (gain and feedthrough compared by ``-against``, IIP3 -0.026 dB, P1dB -0.036 dB and IF bandwidth +0.001 dB by reading the values). But twotone and compression stopped at ss_cold_low at the first step of their second transient, after ``alterparam`` and ``reset`` ("Timestep too small", node vdd_wire), so those two rows were not measured there. ``options = "klu itl4=100"`` stopped at the same step.
+
 Rows on the reduced netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -541,6 +576,59 @@ The six-corner rows of the hub-reduced run with the short forms (commit 3e1edde,
      - 789
 
 The 30 feedthrough samples at tt lie from -51.90 to -46.34 dBm (worst at sample 11).
+Rows of the paired rows
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rc core of d29b633 at the six corners, beside the schematic at the same sizes. The rc figures come from the hub-reduced netlist with the short forms (``taskset -c 2,3 /usr/bin/time sh -c '...'`` around the two commands at the head of this section with ``-out build/rc/hubnew -extracted build/rc/fullnew/conversion/gilbert_core.spice`` and without ``-against``, with tools/rc_core.tcl of fea94fb), and the schematic figures from ``signoff sim signoff/mixer_sky130.toml BENCH --schematic``. At tt the reduced netlist reads within 0.08 dB of the full one on every row but the feedthrough, whose worst sample lies 0.10 dB under the full netlist's (section Cost and accuracy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain, schematic / rc (dB)
+     - IIP3, schematic / rc (dBm)
+     - P1dB, schematic / rc (dBm)
+     - IF bandwidth, schematic / rc (MHz)
+     - current, rc (mA)
+   * - tt
+     - 2.14 / 1.29
+     - -0.81 / -0.14
+     - -3.52 / -3.48
+     - 1009 / 787
+     - 9.96
+   * - ss_hot_low
+     - 0.24 / -0.92
+     - 1.68 / 3.46
+     - -4.16 / -4.10
+     - 771 / 611
+     - 7.51
+   * - ss_cold_low
+     - 0.91 / -0.01
+     - -1.44 / -1.33
+     - -3.29 / -3.36
+     - 1176 / 907
+     - 9.53
+   * - ff_cold_high
+     - 4.94 / 4.18
+     - -0.86 / -1.22
+     - -4.47 / -4.18
+     - 1326 / 1008
+     - 12.71
+   * - sf_hot_low
+     - -1.55 / -2.30
+     - 0.39 / 1.79
+     - -2.07 / -2.16
+     - 1104 / 863
+     - 9.50
+   * - fs_hot_low
+     - -2.58 / -3.56
+     - 1.19 / 2.23
+     - -0.58 / -0.98
+     - 1104 / 847
+     - 9.64
+
+Every row of the specification holds on the rc core. The gain is lowest at fs_hot_low (-3.56 dB, 0.44 dB over the -4 dB row), IIP3 at ss_cold_low (-1.33 dBm, 1.67 dB of margin), P1dB at ff_cold_high (-4.18 dBm) and the IF bandwidth at ss_hot_low (611 MHz). The IIP3 of the rc core is higher than the schematic's wherever its gain is lower. The 30 feedthrough samples at tt lie from -86.74 to -46.65 dBm (worst at sample 23), against -82.35 to -44.80 dBm on the schematic.
+
 VSS of the paired rows
 ~~~~~~~~~~~~~~~~~~~~~~
 

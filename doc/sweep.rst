@@ -39,7 +39,7 @@ The start-up testbench (fast and slow supply ramps) runs at six crossings a kit:
 Worst points
 ------------
 
-From ``make sweep`` at cfb134b, on the schematic, run as ``taskset -c 2,3,6,7 make sweep`` on four cores while two prediction studies and a layout run held the other four: 260 s for SKY130 and 620 s for SG13G2 with four runs at once (276 ngspice runs each), 947 s for the whole target, which exited with status 0. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
+The SKY130 table comes from ``bin/cocmix sweep specs/sky130A.tcl -jobs 2`` at the sizes of d29b633 (the finger widths of the core layout), pinned to two cores, which exited with status 1 on the quad window below. The SG13G2 table comes from ``make sweep`` at cfb134b, on the schematic, run as ``taskset -c 2,3,6,7 make sweep`` on four cores while two prediction studies and a layout run held the other four: 260 s for SKY130 and 620 s for SG13G2 with four runs at once (276 ngspice runs each), 947 s for the whole target, which exited with status 0. The region figures are margins in volts. The rows of the specification are judged by ``signoff run`` at the six locked corners and do not take these figures.
 
 SKY130
 ~~~~~~
@@ -54,7 +54,7 @@ SG13G2
 Findings
 --------
 
-Every figure and region rule holds at every point on both kits at cfb134b, and signoff/pending holds no ``cocmix:sweep`` row. The thinnest margins are these:
+Every figure holds at every point on both kits. Every region rule held at cfb134b. The shorter quad fingers of d29b633 (12 of 4.12 um instead of 6 of 8.23 um, for the rc-extracted core's gain) move the quad's VGS - VT out of its window at one end: threshold_high of M1 to M4 misses by 13.5 mV at ss, res low, 1.98 V, 125 C, while threshold_low keeps 12.5 mV at ff, res high, 1.62 V, -40 C. The spread of VGS - VT over the sweep (151 mV) is now wider than the 150 mV window, so no quad overdrive meets both ends. A sweep at quad fingers of 4.94 um (budget 5 um, V-I 4.5 um, a working tree of d29b633) missed by 27.4 mV at the same point. The four rules stand as ``cocmix:sweep`` rows in signoff/pending. The thinnest margins are these:
 
 .. list-table::
    :header-rows: 1
@@ -66,15 +66,15 @@ Every figure and region rule holds at every point on both kits at cfb134b, and s
    * - SKY130
      - conversion gain
      - ss, res low, 1.62 V, 125 C
-     - 1.16 dB over the -4 dB row
+     - 1.20 dB over the -4 dB row
    * - SKY130
      - quad threshold_low, threshold_high
      - ff, res high, 1.62 V, -40 C and ss, res low, 1.98 V, 125 C
-     - 5.2 and 5.3 mV
+     - 12.5 and -13.5 mV
    * - SKY130
-     - M10, M11 saturation_trough
-     - fs, res high, 1.62 V, -40 C
-     - 9.5 mV
+     - M5, M6 triode_mean
+     - sf, res high, 1.62 V, -40 C
+     - 9.0 mV
    * - SG13G2
      - supply current
      - sf, res bcs, 1.32 V, 125 C

@@ -63,7 +63,7 @@ The committed netlists and testbenches are rewritten only on request:
 
 `make sweep` runs the corner sweep of both shipped specs (section Sweep). `make findings` reruns the schematic figures of the Design review into build/findings/. `make halving` runs the conversion, two-tone and compression testbenches at tt with the 5 ps step and with 2.5 ps into build/halving/figures.txt (Linearity, bandwidth and feedthrough testbenches, section Halved time step).
 
-`make rc-core` extracts gilbert_core with wire resistance, splices it into a copy of the SKY130 mixer netlist under build/rc/ and runs the conversion testbench at tt on it. `RC_BENCHES` and `RC_CORNER` name other testbenches and corners, for example `make rc-core RC_BENCHES="twotone ifband" RC_CORNER=tt,fs_hot_low`. `tclsh tools/rc_core.tcl -short tn,tp` sets the extracted resistors of the named nets to 1 mOhm and `-nocap` every extracted capacitance to zero, which is how the loss of the core is split (Core layout, in doc/). `RC_REDUCE=VSS` (`-reduce VSS`) replaces the VSS resistor network by a hub that keeps each source piece's exact resistance to the port and the mean of their mutual resistances. `RC_QUICK=1` (`-quick`) runs the short compression form, whose steps start at -6 dBm on the long form's grid, and the two-tone form without its -25 dBm run. `RC_MERGE=VSS` (`-merge VSS`) joins every extracted piece of VSS into one node, `-terminals` keeps the pieces under device terminals with their own resistors, and `RC_AGAINST=DIR` (`-against DIR`) fails when a row figure at a corner or sample differs from the run in DIR by more than 0.1 dB (dB rows by difference, mA and MHz rows by 20 log10 of the ratio). With `-reduce VSS -quick` the whole set of extracted rows (four testbenches at the six locked corners and the 30 feedthrough samples at tt) took 1697 core-seconds at commit 3e1edde, and every row figure at tt stayed within 0.083 dB of the full rc netlist. The commands and the cost of each form are in doc/layout.rst (Extracted runs).
+`make rc-core` extracts gilbert_core with wire resistance, splices it into a copy of the SKY130 mixer netlist under build/rc/ and runs the conversion testbench at tt on it. `RC_BENCHES` and `RC_CORNER` name other testbenches and corners, for example `make rc-core RC_BENCHES="twotone ifband" RC_CORNER=tt,fs_hot_low`. `tclsh tools/rc_core.tcl -short tn,tp` sets the extracted resistors of the named nets to 1 mOhm and `-nocap` every extracted capacitance to zero, which is how the loss of the core is split (Core layout, in doc/). `RC_REDUCE=VSS` (`-reduce VSS`) replaces the VSS resistor network by a hub that keeps each source piece's exact resistance to the port and the mean of their mutual resistances. `-exact` keeps that network exactly between the source pieces instead. `RC_KLU=1` (`-klu`) puts KLU into the run's own configuration. `RC_QUICK=1` (`-quick`) runs the short compression form, whose steps start at -6 dBm on the long form's grid, and the two-tone form without its -25 dBm run. `RC_MERGE=VSS` (`-merge VSS`) joins every extracted piece of VSS into one node, `-terminals` keeps the pieces under device terminals with their own resistors, and `RC_AGAINST=DIR` (`-against DIR`) fails when a row figure at a corner or sample differs from the run in DIR by more than 0.1 dB (dB rows by difference, mA and MHz rows by 20 log10 of the ratio). With `-reduce VSS -quick` the whole set of extracted rows (four testbenches at the six locked corners and the 30 feedthrough samples at tt) took 1697 core-seconds on the 60-device core of 8e72e7c, within 0.083 dB of the full rc netlist at tt, but 5459 core-seconds on the 106-device core of d29b633, so the extracted rows are not part of `make test`. The commands and the cost of each form are in doc/layout.rst (Extracted runs).
 
 ## Sign-off
 
