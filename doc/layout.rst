@@ -199,10 +199,22 @@ Every attempt was drawn by the script of the named commit at the sizes of the na
      - 0.92 dB
      - 106
      - 3825 (2976)
+   * - d29b633 drawn at the shorter budget of 9429895 (a working tree, not committed)
+     - 5, 4.5
+     - 2.11 dB
+     - 1.29 dB
+     - 0.83 dB
+     - -2.82 dB
+     - -3.79 dB
+     - 0.97 dB
+     - 90
+     - 3414 (2770)
 
 The split of 94f12f5 was tn, tp 0.40 dB, RFP, RFN 0.22 dB, capacitance 0.22 dB, LOP, LON 0.03 dB, IFCP, IFCN -0.01 dB and VSS -0.02 dB (1.98 dB with all of them), and that of ebd9c57 0.38, 0.15, 0.21, 0.01, -0.02 and -0.03 dB (2.00 dB). At ebd9c57 the RFN gates saw 16.4 ohm from their pin against 12.6 ohm for RFP, because the RFN pin reached its column through two-cut via2 and via3 arrays, and d29b633 puts the pin on the met4 bus itself (11.0 and 12.0 ohm).
 
 The schematic figures of README.md and signoff/pending were rerun at the sizes of ebd9c57 (``signoff sim signoff/mixer_sky130.toml BENCH --schematic``), and the rc rows of d29b633 at the six corners are given in section Rows on the reduced netlist.
+
+The last row was drawn to see whether the longer fingers keep the quad's VGS - VT window over the corner sweep (Corner sweep, section Findings). They do not (27.4 mV over the window against 13.5 mV at d29b633), so d29b633 stands. Its DRC and LVS were not run.
 
 The gain row's bar for the rc core, at least -3 dB at the worst corner, is missed by 0.50 dB at fs_hot_low. The schematic reads -2.58 dB there, so the loss at that corner would have to stay under 0.42 dB. A schematic with more gain was tried through the sizer and missed the sink trough in the sweep or the IIP3 row (Sizing, section Wiring of the drawn core). What is left of the loss on tn and tp (0.38 dB) and in their capacitance (0.20 dB) is set by the one quad finger that a V-I drain can share its diffusion with.
 
