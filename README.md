@@ -6,15 +6,15 @@ Both kits are sized, netlisted and simulated. Only the core cell `gilbert_core` 
 
 ## Pins
 
-The ports of `gilbert_mixer`, in the order of the subcircuit. The DC levels are those of an operating point of the conversion testbench at tt, 27 C and the nominal supply, with its sources at rest.
+The ports of `gilbert_mixer`, in the order of the subcircuit. The DC levels are those of an operating point of the conversion testbench at tt, 27 C and the nominal supply, with its sources at rest (the testbench with `op` in place of its transient, run by `signoff sim ... --corner tt --schematic` on the netlists of d29b633; that copy of the deck is not committed). The supply current is the conversion testbench's at tt, with the LO applied.
 
 | pin | direction | DC level, SKY130 / SG13G2 | driven or loaded by |
 |---|---|---|---|
-| VDD | supply | 1.8 V / 1.2 V nominal, plus or minus 10 % | the supply through a bond wire; 9.9 mA / 11.4 mA at tt |
+| VDD | supply | 1.8 V / 1.2 V nominal, plus or minus 10 % | the supply through a bond wire; 10.1 mA / 9.4 mA at tt |
 | VSS | ground | 0 V | ground through a bond wire |
-| RFP, RFN | input | 0.942 V / 0.683 V, set inside the block | a 100 ohm differential source, AC coupled |
-| LOP, LON | input | 0.855 V / 0.602 V, set inside the block; 100 ohm termination across the pair | a 100 ohm differential source, AC coupled, -1.9 dBm available |
-| IFP, IFN | output | 0.479 V / 0.516 V, source followers | a 100 ohm differential load, DC coupled |
+| RFP, RFN | input | 0.942 V / 0.682 V, set inside the block | a 100 ohm differential source, AC coupled |
+| LOP, LON | input | 0.837 V / 0.593 V, set inside the block; 100 ohm termination across the pair | a 100 ohm differential source, AC coupled, -1.9 dBm available |
+| IFP, IFN | output | 0.548 V / 0.533 V, source followers | a 100 ohm differential load, DC coupled |
 
 The testbenches hold no models, corner, temperature or supply. The runner adds them (`signoff sim`, or `cocmix sim` at tt), and each deck gives the command that runs it under its title line.
 
