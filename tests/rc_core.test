@@ -326,6 +326,13 @@ test rc-core-cli-4 "a net both merged and reduced, or reduced but absent, stops 
         [file exists [file join $::root build tests rc_core_reduce gilbert_mixer.spice]]
 } -result {1 1 1 1 0}
 
+test rc-core-cli-5 "-exact without -reduce stops the command before anything is written" -body {
+    set status [catch {exec tclsh [file join $::root tools rc_core.tcl] -out build/tests/rc_core_exact \
+        -extracted tests/cases/rc_core_hub.spice -exact conversion 2>@1} output]
+    list $status [string match "*rc_core: -exact needs -reduce NETS*" $output] \
+        [file exists [file join $::root build tests rc_core_exact extract.toml]]
+} -result {1 1 0}
+
 source [file join $::root tests standin.tcl]
 
 proc rcQuickDeck {bench} {

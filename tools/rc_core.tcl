@@ -341,18 +341,8 @@ proc ::rc_core::reduce {text net source {form hub}} {
         }
         set mutual [expr {$mutual / ($size * ($size - 1))}]
     }
-    set added {}
-    if {$size > 1} {
-        lappend added "Rhub0 $net ${net}__hub [format %.6g $mutual]"
-    }
     set spread 0.0
     for {set row 0} {$row < $size} {incr row} {
-        set piece [lindex $pieces $row]
-        set own [expr {[lindex $resistance $row $row] - $mutual}]
-        if {$own <= 0 && $form eq "hub"} {
-            error "$source: $piece lies [format %.4g [lindex $resistance $row $row]] ohm from $net, under the mean mutual resistance of [format %.4g $mutual] ohm, so the hub does not fit"
-        }
-        lappend added "Rhub[expr {$row + 1}] $piece [expr {$size > 1 ? "${net}__hub" : $net}] [format %.6g $own]"
         for {set column 0} {$column < $size} {incr column} {
             if {$column != $row} {
                 set spread [expr {max($spread, abs([lindex $resistance $row $column] - $mutual))}]
@@ -361,9 +351,8 @@ proc ::rc_core::reduce {text net source {form hub}} {
     }
 
     # the exact form keeps every conductance of the eliminated network between the pieces
+    set added {}
     if {$form eq "exact"} {
-        set added {}
-        set block [lmap row [lrange $matrix $first end] {lrange $row $first end}]
         for {set row 0} {$row < $size} {incr row} {
             set piece [lindex $pieces $row]
             set toPort [tcl::mathop::+ {*}[lindex $block $row]]
@@ -376,6 +365,18 @@ proc ::rc_core::reduce {text net source {form hub}} {
                     lappend added "Rnet[llength $added] $piece [lindex $pieces $column] [format %.6g [expr {1.0 / $between}]]"
                 }
             }
+        }
+    } else {
+        if {$size > 1} {
+            lappend added "Rhub0 $net ${net}__hub [format %.6g $mutual]"
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            set piece [lindex $pieces $row]
+            set own [expr {[lindex $resistance $row $row] - $mutual}]
+            if {$own <= 0} {
+                error "$source: $piece lies [format %.4g [lindex $resistance $row $row]] ohm from $net, under the mean mutual resistance of [format %.4g $mutual] ohm, so the hub does not fit"
+            }
+            lappend added "Rhub[expr {$row + 1}] $piece [expr {$size > 1 ? "${net}__hub" : $net}] [format %.6g $own]"
         }
     }
 
@@ -518,6 +519,9 @@ proc ::rc_core::klu {configText} {
 }
 
 proc ::rc_core::run {root options benches} {
+    if {[dict get $options exact] && ![llength [dict get $options reduce]]} {
+        error "-exact needs -reduce NETS"
+    }
     set out [dict get $options out]
     set config [file join $root signoff mixer_sky130.toml]
     set schematic [file join $root design sky130A gilbert_mixer.spice]
