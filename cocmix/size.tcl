@@ -145,6 +145,107 @@ proc ::cocmix::size::switch_pair {table design loAmplitude} {
         switching [expr {$fundamental / (4 / $pi)}]
 }
 
+# small-signal conversion over the LO period
+# at each LO phase the quad and the V-I device sit at the large-signal point of
+# common_source, and the RF current and the IF drain voltage are small signals
+# on it, so the IF current is the LO fundamental of a time-varying gain
+proc ::cocmix::size::conversion {table design loAmplitude rfHz} {
+    variable pi
+    variable phases
+    set points {}
+    for {set index 0} {$index < $phases} {incr index} {
+        set angle [expr {2 * $pi * $index / $phases}]
+        set gate1 [expr {[dict get $design vb_lo] + $loAmplitude * sin($angle)}]
+        set gate2 [expr {[dict get $design vb_lo] - $loAmplitude * sin($angle)}]
+        lassign [::cocmix::size::common_source $table $design $gate1 $gate2 [dict get $design vb_rf] \
+            [expr {min([dict get $design vb_rf], 0.78)}] 40] source i1 i2
+        set point [::cocmix::size::vi_small_signal $table $design $source]
+        dict set point angle $angle
+        foreach side {1 2} gate [list $gate1 $gate2] current [list $i1 $i2] {
+            dict for {key value} [::cocmix::size::switch_small_signal $table $design $gate $source $current] {
+                dict set point $key$side $value
+            }
+        }
+        lappend points $point
+    }
+    set sourceCap [expr {([dict get $design vi_width] + 2 * [dict get $design quad_width]) \
+        * [dict get $design drain_cap_per_um]}]
+    ::cocmix::size::phase_sum $points [expr {2 * $pi * $rfHz * $sourceCap}]
+}
+
+# IF current per differential gate volt and the IF conductance of each quad
+# output, from per-phase small-signal figures of one pair (the other pair is the
+# same half a period later)
+proc ::cocmix::size::phase_sum {points susceptance} {
+    set count [llength $points]
+    if {$count < 4} {
+        error "the conversion needs at least 4 LO phases, got $count"
+    }
+    set fundamental 0.0
+    set conductance 0.0
+    set steered 0
+    set transconductance 0.0
+    foreach point $points {
+        foreach key {angle gm gds gm1 gds1 gm2 gds2} {
+            if {![dict exists $point $key] || [catch {expr {abs([dict get $point $key]) < 1e300}} finite] || !$finite} {
+                error "a phase of the conversion has no number '$key'"
+            }
+            set $key [dict get $point $key]
+        }
+        set y1 [expr {$gm1 + $gds1}]
+        set y2 [expr {$gm2 + $gds2}]
+        set total [expr {hypot($y1 + $y2 + $gds, $susceptance)}]
+        set split [expr {($y1 - $y2) / ($y1 + $y2)}]
+        set fundamental [expr {$fundamental + 2.0 * $gm * ($y1 - $y2) / $total * sin($angle) / $count}]
+        set transconductance [expr {$transconductance + $gm * ($y1 + $y2) / $total / $count}]
+
+        # drains at +1/2 and -1/2: both switches on the positive output, one from each pair
+        set real [expr {$y1 + $y2 + $gds}]
+        set tail [expr {0.5 * ($gds1 - $gds2) / $real}]
+        set first [expr {0.5 * $gds1 - $y1 * $tail}]
+        set second [expr {0.5 * $gds2 + $y2 * $tail}]
+        set conductance [expr {$conductance + ($first + $second) / 0.5 / $count}]
+        if {abs($split) >= 0.9} {
+            incr steered
+        }
+    }
+    dict create conversion [expr {abs($fundamental) / 2}] output_conductance $conductance \
+        steered_fraction [expr {double($steered) / $count}] transconductance $transconductance
+}
+
+# gm stands for gm + gmb; below the table the switch is taken as exponential
+# with the figures of the lowest tabled VGS
+proc ::cocmix::size::switch_small_signal {table design gate source current} {
+    set length [dict get $design quad_length]
+    set width [dict get $design quad_width]
+    set vsb [expr {min(0.8, $source)}]
+    set vds [expr {min([dict get $design if_dc] - $source, [lindex [dict get $table grid vds] end])}]
+    set vgs [expr {max($gate - $source, [lindex [::cocmix::tables::vgs_range $table] 0])}]
+    set density [::cocmix::tables::lookup $table id_w $length $vsb $vds $vgs]
+    set gm [::cocmix::tables::lookup $table gm_id $length $vsb $vds $vgs]
+    set gmb [expr {$width * [::cocmix::size::gmb $table $length $vsb $vds $vgs] / ($width * $density)}]
+    set gds [::cocmix::tables::lookup $table gds_id $length $vsb $vds $vgs]
+    dict create gm [expr {$current * ($gm + $gmb)}] gds [expr {$current * $gds}]
+}
+
+# under the lowest tabled VDS the triode device is linear in VDS, as in vi_density
+proc ::cocmix::size::vi_small_signal {table design source} {
+    set length [dict get $design vi_length]
+    set width [dict get $design vi_width]
+    set vgs [dict get $design vb_rf]
+    set lowest [lindex [dict get $table grid vds] 0]
+    set vds [expr {max($source, $lowest)}]
+    set scale [expr {max($source, 0.0) / $vds}]
+    set current [expr {$width * [::cocmix::tables::lookup $table id_w $length 0 $vds $vgs]}]
+    set gm [expr {$scale * $current * [::cocmix::tables::lookup $table gm_id $length 0 $vds $vgs]}]
+    if {$source < $lowest} {
+        set gds [expr {$current / $lowest}]
+    } else {
+        set gds [expr {$current * [::cocmix::tables::lookup $table gds_id $length 0 $vds $vgs]}]
+    }
+    dict create gm $gm gds $gds
+}
+
 # the common source solves W_sw (id(VG1 - VS) + id(VG2 - VS)) = W_vi id_vi(VGS_rf, VS)
 proc ::cocmix::size::common_source {table design gate1 gate2 gateRf high steps} {
     set test [list ::cocmix::size::switches_carry_more $table $design $gate1 $gate2 $gateRf]
@@ -388,17 +489,43 @@ proc ::cocmix::size::transconductance {kit spec tt design} {
     set input [expr {$switchGm + $switchGmb}]
     dict set design current_share [::cocmix::size::share $input $gdsVi [expr {$omega * $sourceCap}]]
     dict set design wired_share [::cocmix::size::share $input $gdsVi [expr {$omega * $sourceCap}] [dict get $wiring source]]
+
+    dict set design drain_cap_per_um [::cocmix::size::budget $kit drain_cap_per_um]
+    dict set design rf_hz [dict get $spec rf_hz]
+    ::cocmix::size::converted $tt $design
+}
+
+# conversion at the present IF DC, which sets the quad's VDS
+proc ::cocmix::size::converted {tt design} {
+    variable pi
+    set figures [::cocmix::size::conversion $tt $design [dict get $design lo_gate_amplitude] [dict get $design rf_hz]]
+    dict set design conversion [dict get $figures conversion]
+    dict set design quad_output_conductance [dict get $figures output_conductance]
+    dict set design steered_fraction [dict get $figures steered_fraction]
+    dict set design switching [expr {[dict get $figures conversion] / (2 / $pi * [dict get $figures transconductance])}]
     return $design
 }
 
 # step 5, load resistor
+# the IF DC that RD sets moves the quad's output conductance, so RD is found
+# three times
 proc ::cocmix::size::load_resistor {kit tt design} {
     set coreGain [::cocmix::size::budget $kit core_gain]
-    set rd [expr {$coreGain / [::cocmix::size::core_gain [dict get $design vi_gm] 1.0 \
-        [dict get $design switching] [dict get $design current_share]]}]
-    dict set design rd $rd
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set conversion [dict get $design conversion]
+        set conductance [dict get $design quad_output_conductance]
+        if {$conversion <= $coreGain * $conductance} {
+            ::cocmix::size::infeasible core_gain [dict get $design typical] \
+                "the quad's output conductance of [format %.3g $conductance] S caps the core gain at [format %.3f [expr {$conversion / $conductance}]]"
+        }
+        set rd [expr {$coreGain / ($conversion - $coreGain * $conductance)}]
+        dict set design rd $rd
+        dict set design if_dc [expr {[dict get $design vdd] - $rd * [dict get $design core_current_lo]}]
+        if {$pass < 2} {
+            set design [::cocmix::size::converted $tt $design]
+        }
+    }
     dict set design core_gain $coreGain
-    dict set design if_dc [expr {[dict get $design vdd] - $rd * [dict get $design core_current_lo]}]
     return $design
 }
 
@@ -407,6 +534,7 @@ proc ::cocmix::size::load_resistor {kit tt design} {
 # a headroom corner would clip under the limit, RD is cut until they do not, and
 # the core gain falls with it
 proc ::cocmix::size::if_drop_ceiling {kit spec design} {
+    ::cocmix::size::stage if_drop [dict get $design typical]
     set corners {}
     foreach corner [::cocmix::size::extremes $spec] {
         lappend corners $corner [::cocmix::size::table $kit [dict get $corner process] [dict get $corner temp]]
@@ -422,7 +550,8 @@ proc ::cocmix::size::if_drop_ceiling {kit spec design} {
     }
     dict set design core_gain_budget [dict get $design core_gain]
     dict set design rd [expr {$scale * [dict get $design rd]}]
-    dict set design core_gain [expr {$scale * [dict get $design core_gain]}]
+    dict set design core_gain [::cocmix::size::core_gain [dict get $design conversion] [dict get $design rd] \
+        [dict get $design quad_output_conductance]]
     dict set design if_dc [expr {[dict get $design vdd] - [dict get $design rd] * [dict get $design core_current_lo]}]
     return $design
 }
@@ -430,13 +559,21 @@ proc ::cocmix::size::if_drop_ceiling {kit spec design} {
 # every corner must clear the limit with RD and the core gain scaled
 proc ::cocmix::size::clears_limit {kit design corners limit scale} {
     set rd [expr {$scale * [dict get $design rd]}]
-    dict set design core_gain [expr {$scale * [dict get $design core_gain]}]
+    dict set design core_gain [::cocmix::size::core_gain [dict get $design conversion] $rd \
+        [dict get $design quad_output_conductance]]
     set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
     foreach {corner table} $corners {
         set vdd [dict get $corner vdd]
-        set output [::cocmix::size::follower_output $table [::cocmix::size::budget $kit follower_current] \
+
+        # an IF DC so low that the follower's source leaves the tables is clipped
+        if {[catch {::cocmix::size::follower_output $table [::cocmix::size::budget $kit follower_current] \
             [dict get $design follower_width] [dict get $design follower_length] \
-            [expr {$vdd - $rd * [dict get $design core_current_lo]}] $vdd]
+            [expr {$vdd - $rd * [dict get $design core_current_lo]}] $vdd} output]} {
+            if {[string match "*past the table*" $output]} {
+                return 0
+            }
+            error $output
+        }
         if {$output <= $sinkVdsat || [::cocmix::size::clip_dbm $kit $design $output] < $limit} {
             return 0
         }
@@ -592,10 +729,9 @@ proc ::cocmix::size::follower_gain {gm gmb gds load} {
     expr {$gm * $total / (1 + ($gm + $gmb) * $total)}
 }
 
-# IF over gate voltage, differential
-proc ::cocmix::size::core_gain {gm rd switching share} {
-    variable pi
-    expr {(2 / $pi) * $switching * $share * $gm * $rd}
+# IF over gate voltage, differential, with the quad's outputs beside RD
+proc ::cocmix::size::core_gain {conversion rd conductance} {
+    expr {$conversion * $rd / (1 + $rd * $conductance)}
 }
 
 # share of the V-I drain current that enters the quad; the drawn core puts wire

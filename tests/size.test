@@ -35,12 +35,12 @@ test size-follower-3 {1 mS of output conductance lowers the load to 47.6 ohm, ga
     ::cocmix::figures::within_percent [::cocmix::size::follower_gain 0.04 0.004 0.001 50.0] 0.6135 0.5
 } -result 1
 
-test size-core-1 {switching gain: (2/pi) 10 mS 500 ohm = 3.183 with ideal switching} -body {
-    ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.01 500.0 1.0 1.0] 3.1831 0.1
+test size-core-1 {core gain: 4 mS into 500 ohm beside 0.5 mS of quad output is 4e-3 500 / 1.25 = 1.6} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.004 500.0 0.0005] 1.6 0.1
 } -result 1
 
-test size-core-2 {half the switching factor halves the gain} -body {
-    ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.01 500.0 0.5 1.0] 1.5915 0.1
+test size-core-2 {without the quad's output conductance the core gain is the conversion times RD} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::core_gain 0.004 500.0 0.0] 2.0 0.1
 } -result 1
 
 test size-share-1 {50 mS into the quad beside 50 mS of V-I output conductance is half the current} -body {
@@ -108,6 +108,99 @@ test size-switching-2 {a 20 mV LO leaves the pair far from switched} -body {
     expr {[dict get $pair switching] < 0.6}
 } -result 1
 
+# small-signal conversion over the LO period
+
+# per-phase figures of one pair: V-I gm and gds, switch gm (with gmb) and gds
+proc phasePoints {count body} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        set angle [expr {2 * acos(-1) * $index / $count}]
+        lappend points [dict merge [dict create angle $angle] [apply [list angle $body] $angle]]
+    }
+    return $points
+}
+
+set squareWave {
+    set sign [expr {abs(sin($angle)) < 1e-9 ? 0 : (sin($angle) > 0 ? 1 : -1)}]
+    dict create gm 0.01 gds 0.0 gm1 [expr {$sign >= 0 ? 1.0 : 0.0}] gds1 0.0 gm2 [expr {$sign <= 0 ? 1.0 : 0.0}] gds2 0.0
+}
+
+test size-conversion-1 {an ideal square commutation of 10 mS converts (2/pi) 10 mS = 6.366 mS} -body {
+    set figures [::cocmix::size::phase_sum [phasePoints 64 $squareWave] 0.0]
+    list [::cocmix::figures::within_percent [dict get $figures conversion] 6.3662e-3 0.1] \
+        [dict get $figures steered_fraction] [dict get $figures output_conductance]
+} -result {1 0.96875 0.0}
+
+test size-conversion-2 {twice the hand value fails the same comparison} -body {
+    set figures [::cocmix::size::phase_sum [phasePoints 64 $squareWave] 0.0]
+    ::cocmix::figures::within_percent [dict get $figures conversion] 12.732e-3 0.1
+} -result 0
+
+test size-conversion-3 {a V-I gds equal to the switch's own takes half the current} -body {
+    set body {
+        set sign [expr {abs(sin($angle)) < 1e-9 ? 0 : (sin($angle) > 0 ? 1 : -1)}]
+        dict create gm 0.01 gds 1.0 gm1 [expr {$sign >= 0 ? 1.0 : 0.0}] gds1 0.0 gm2 [expr {$sign <= 0 ? 1.0 : 0.0}] gds2 0.0
+    }
+    set figures [::cocmix::size::phase_sum [phasePoints 64 $body] 0.0]
+    ::cocmix::figures::within_percent [dict get $figures conversion] 3.1831e-3 0.1
+} -result 1
+
+# a subthreshold pair (I = exp(V / n Vt)) on an ideal tail splits the RF current as tanh(vd / 2 n Vt),
+# and the fundamental of tanh(2 sin x) is integrated by hand on 20000 points
+test size-conversion-4 {a subthreshold pair with 2 n Vt of LO a side converts as the fundamental of tanh(2 sin x)} -body {
+    set body {
+        set slope 0.035
+        set difference [expr {2 * 2 * $slope * sin($angle)}]
+        set i1 [expr {1e-3 / (1 + exp(-$difference / $slope))}]
+        set i2 [expr {1e-3 - $i1}]
+        dict create gm 0.01 gds 0.0 gm1 [expr {$i1 / $slope}] gds1 0.0 gm2 [expr {$i2 / $slope}] gds2 0.0
+    }
+    set figures [::cocmix::size::phase_sum [phasePoints 64 $body] 0.0]
+    set sum 0.0
+    set count 20000
+    for {set index 0} {$index < $count} {incr index} {
+        set angle [expr {2 * acos(-1) * ($index + 0.5) / $count}]
+        set sum [expr {$sum + tanh(2 * sin($angle)) * sin($angle)}]
+    }
+    set hand [expr {0.01 * 2 * $sum / $count / 2}]
+    list [::cocmix::figures::within_percent [dict get $figures conversion] $hand 0.5] \
+        [::cocmix::figures::within_percent [dict get $figures conversion] [expr {0.01 * 2 / acos(-1)}] 5]
+} -result {1 0}
+
+test size-conversion-5 {a switch on a 200 ohm tail drives its drain with gds / (1 + (gm + gds) R) = 0.3125 mS} -body {
+    set body {dict create gm 0.0 gds 0.005 gm1 0.01 gds1 0.001 gm2 0.0 gds2 0.0}
+    set figures [::cocmix::size::phase_sum [phasePoints 8 $body] 0.0]
+    list [::cocmix::figures::within_percent [dict get $figures output_conductance] 0.3125e-3 0.1] \
+        [::cocmix::figures::within_percent [dict get $figures output_conductance] 1e-3 0.1]
+} -result {1 0}
+
+test size-conversion-6 {the tail capacitance lowers the conversion, never raises it} -body {
+    set bare [dict get [::cocmix::size::phase_sum [phasePoints 64 $squareWave] 0.0] conversion]
+    set loaded [dict get [::cocmix::size::phase_sum [phasePoints 64 $squareWave] 1.0] conversion]
+    ::cocmix::figures::within_percent $loaded [expr {$bare / sqrt(2)}] 0.1
+} -result 1
+
+test size-conversion-7 {a phase without a switch gm is refused} -body {
+    set points [phasePoints 8 {dict create gm 0.01 gds 0.0 gm1 1.0 gds1 0.0 gds2 0.0}]
+    ::cocmix::size::phase_sum $points 0.0
+} -returnCodes error -result "a phase of the conversion has no number 'gm2'"
+
+test size-conversion-8 {a garbled figure is refused} -body {
+    set points [phasePoints 8 {dict create gm 0.01 gds 0.0 gm1 1.0 gds1 0.0 gm2 0.0 gds2 nan}]
+    ::cocmix::size::phase_sum $points 0.0
+} -returnCodes error -result "a phase of the conversion has no number 'gds2'"
+
+test size-conversion-9 {fewer than four phases are refused} -body {
+    ::cocmix::size::phase_sum [phasePoints 2 {dict create gm 0.01 gds 0.0 gm1 1.0 gds1 0.0 gm2 0.0 gds2 0.0}] 0.0
+} -returnCodes error -result "the conversion needs at least 4 LO phases, got 2"
+
+test size-conversion-10 {a weaker LO converts less and steers the pair for less of the period} -body {
+    set strong [::cocmix::size::conversion $table $design [dict get $design lo_gate_amplitude] 2.4e9]
+    set weak [::cocmix::size::conversion $table $design [expr {0.6 * [dict get $design lo_gate_amplitude]}] 2.4e9]
+    list [expr {[dict get $weak conversion] < [dict get $strong conversion]}] \
+        [expr {[dict get $weak steered_fraction] < [dict get $strong steered_fraction]}]
+} -result {1 1}
+
 test size-compression-1 {the IF current grows in proportion to a small RF amplitude} -body {
     set small [::cocmix::size::conversion_current $table $design 0.05]
     set double [::cocmix::size::conversion_current $table $design 0.1]
@@ -166,7 +259,7 @@ test size-wide-1 {a spec of -55 to 150 C is judged at its own extremes, with the
     set wideDesign [::cocmix::size::design $kit $wide]
     list [::cocmix::size::table_corners $wide] [dict get $wideDesign headroom_corner] \
         [expr {[dict get $wideDesign low_output_dc] < [dict get $design low_output_dc]}] \
-        [expr {[dict get $wideDesign p1db_dbm] < [dict get $design p1db_dbm]}] \
+        [expr {[dict get $wideDesign p1db_output_dbm] < [dict get $design p1db_output_dbm]}] \
         [file exists [::cocmix::tables::device_file $kit ss 150]]
 } -result {{{tt 27} {ss -55} {ss 150}} {ss, -55 C, 1.62 V} 1 1 1}
 

@@ -61,7 +61,7 @@ dict create \
         vi_length 0.13 quad_length 0.13 follower_length 0.15 sink_length 0.3
         follower_current 3.2e-3 follower_gain 0.65 output_dc 0.28 if_drop 0.3
         vi_overdrive 0.22 core_current 0.8e-3 vi_triode_margin 0.07 quad_overdrive 0.025
-        core_gain 0.8 wiring_resistance {source 0 gate 0} drain_cap_per_um 0.8e-15 wiring_cap 50e-15 sink_vdsat 0.137
+        core_gain 0.8267 wiring_resistance {source 0 gate 0} drain_cap_per_um 0.8e-15 wiring_cap 50e-15 sink_vdsat 0.137
         reference_current 50e-6 reference_sense_length 1 reference_sense_width 20 reference_branches 6
         bias_resistance 10e3 bias_width 0.5 load_width 1 load_segments 2
         poly_width {termination 1 damping 2} damping_resistance 10 resistor_min_length 0.5

@@ -51,7 +51,7 @@ dict create \
         vi_length 0.3 quad_length 0.15 follower_length 0.15 sink_length 0.3
         follower_current 3.5e-3 follower_gain 0.635 output_dc 0.4 if_drop 0.55
         vi_overdrive 0.27 core_current 1.1e-3 vi_triode_margin 0.095 quad_overdrive 0.016
-        core_gain 1.12 wiring_resistance {source 7 gate 27} drain_cap_per_um 0.6e-15 wiring_cap 50e-15 sink_vdsat 0.08
+        core_gain 1.0334 wiring_resistance {source 7 gate 27} drain_cap_per_um 0.6e-15 wiring_cap 50e-15 sink_vdsat 0.08
         reference_current 50e-6 reference_sense_length 1 reference_sense_width 20 reference_branches 6
         bias_resistance 10e3 bias_width 0.35 load_width 2.85 load_segments 2
         poly_width {termination 1 damping 5} damping_resistance 10 resistor_min_length 0.5
