@@ -539,20 +539,32 @@ proc ::cocmix::size::if_drop_ceiling {kit spec design} {
     foreach corner [::cocmix::size::extremes $spec] {
         lappend corners $corner [::cocmix::size::table $kit [dict get $corner process] [dict get $corner temp]]
     }
-    set test [list ::cocmix::size::clears_limit $kit $design $corners [dict get $spec limits p1db min]]
-    if {[{*}$test 1.0]} {
+    set limit [dict get $spec limits p1db min]
+    if {[::cocmix::size::clears_limit $kit $design $corners $limit 1.0]} {
         return $design
     }
-    set scale [lindex [::cocmix::size::bisect 0.0 1.0 12 $test] 0]
-    if {$scale == 0} {
-        ::cocmix::size::infeasible if_drop [::cocmix::size::corner_name [lindex $corners 0]] \
-            "no load resistor keeps the IF outputs clear of the sink VDSAT at the P1dB limit"
-    }
+
+    # a cut RD raises the IF DC and with it the quad's conversion, so the cut is
+    # found again at the conversion it leads to
+    set tt [::cocmix::size::table $kit tt [::cocmix::size::typical_temp $spec]]
+    set budgetRd [dict get $design rd]
     dict set design core_gain_budget [dict get $design core_gain]
-    dict set design rd [expr {$scale * [dict get $design rd]}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        dict set design rd $budgetRd
+        set test [list ::cocmix::size::clears_limit $kit $design $corners $limit]
+        set scale [lindex [::cocmix::size::bisect 0.0 1.0 12 $test] 0]
+        if {$scale == 0} {
+            ::cocmix::size::infeasible if_drop [::cocmix::size::corner_name [lindex $corners 0]] \
+                "no load resistor keeps the IF outputs clear of the sink VDSAT at the P1dB limit"
+        }
+        dict set design rd [expr {$scale * $budgetRd}]
+        dict set design if_dc [expr {[dict get $design vdd] - [dict get $design rd] * [dict get $design core_current_lo]}]
+        if {$pass < 2} {
+            set design [::cocmix::size::converted $tt $design]
+        }
+    }
     dict set design core_gain [::cocmix::size::core_gain [dict get $design conversion] [dict get $design rd] \
         [dict get $design quad_output_conductance]]
-    dict set design if_dc [expr {[dict get $design vdd] - [dict get $design rd] * [dict get $design core_current_lo]}]
     return $design
 }
 
