@@ -32,10 +32,10 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 
 1. ``follower``: the follower width is the narrowest that gives the budget's follower gain into 50 ohm, gm RL / (1 + (gm + gmb) RL), with RL the 50 ohm in parallel with the follower's and the sink's output conductance. gmb is the difference quotient of the drain current across VSB in the table.
 2. ``vi_bias``: the V-I pair is biased at the budget's overdrive.
-3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. The lift and the switching factor come from one model of the switch pair. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, the mean of the current gives the LO-applied core current, and the fundamental of (I1 - I2)/(I1 + I2), against that of a square wave, gives the switching factor. Width and lift are iterated six times. Under the lowest tabled VDS the triode current of the V-I device is taken as linear in VDS, so the bisection of the common source can probe a quiescent VDS under the table.
-4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor. Both are also taken with the kit's wiring_resistance line, a resistance in series with the switch's source and one in series with the V-I gate capacitance, for the gain of the drawn core (section Wiring of the drawn core).
-5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
-6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD and the core gain are cut by one factor, found by bisection, until the outputs clip at the limit. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
+3. ``switch_quad``: the quiescent VDS of the V-I pair is placed at VDSAT minus the triode margin minus the predicted LO lift, and the quad width puts each switch at the budget's VGS - VT with half the V-I current. At 64 phases of the terminated LO, the common source is solved so that the two switch currents add up to the current of the triode V-I device at that VDS. The LO-period mean and peak of the common source give the lift, and the mean of the current gives the LO-applied core current. Width and lift are iterated six times. Under the lowest tabled VDS the triode current of the V-I device is taken as linear in VDS, so the bisection of the common source can probe a quiescent VDS under the table.
+4. ``transconductance``: the conversion of the core is a small-signal gain that varies over the LO period. At each of the 64 phases of step 3 the quad and the V-I device sit at the large-signal point found there, and the tables give the V-I device's gm and gds at that common source and each switch's gm + gmb (y) and gds. With the drains held still, an RF current gm vg of the V-I device divides between the switches and the device's own gds and the capacitance C of the common source, and the switch currents differ by gm vg (y1 + gds1 - y2 - gds2) / abs(y1 + gds1 + y2 + gds2 + gds + jwC). The IF current per differential gate volt is half the LO fundamental of that difference. A switch held below the tabled VGS keeps the gm/ID, gmb/gm and gds/ID of the lowest tabled VGS. The same phases give the quad's output conductance, the current that an IF voltage on the drains drives back through the two switches of one output with their common sources free, averaged over the period. The derivation and the runs that the model was held against are given in the record Switching model of the quad. The effective switching factor printed in the sizes is that conversion over (2/pi) times the period's mean of the current reaching the quad, and ``steered_fraction`` is the fraction of the period in which one switch takes at least 90 % of it. C is the budget's drain_cap_per_um times the widths on the common source. The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor. For the gain of the drawn core (section Wiring of the drawn core), the divider and the share of the current that reaches the switch at the LO-period mean, (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC), are also taken with the kit's wiring_resistance line, a resistance in series with the switch's source and one in series with the V-I gate capacitance, and the ratios to the bare ones lower the gain.
+5. ``load_resistor``: the core gain is the conversion times RD in parallel with the inverse of the quad's output conductance, and RD follows from the budget's core gain. RD sets the IF DC and with it the switches' VDS, so the conversion is taken again at the new IF DC and RD is found three times.
+6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD is cut by a factor, found by bisection, until the outputs clip at the limit, and the core gain falls with it. The cut raises the IF DC and the conversion, so the cut is found three times, each at the conversion of the previous one. An IF DC so low that the follower's source leaves the tables counts as clipped. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
 7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
 8. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
 9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
@@ -105,8 +105,8 @@ Budgets
      - 0.15 um, +16 mV
      - 0.13 um, +25 mV
    * - core gain
-     - 1.12
-     - 0.8
+     - 1.0334
+     - 0.8267
    * - wiring resistance, switch source and V-I gate
      - 7 ohm, 27 ohm
      - none
@@ -123,7 +123,7 @@ Budgets
      - 50 uA
      - 50 uA
 
-The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower.
+The core gain is the value that RD is first set for. Only the IF drop ceiling (step 6 of Method) sets it lower. Both values are those that the conversion model of step 4 gives for the load resistors of the budgets before it (1.12 and 0.8 under the earlier model, which took the large-signal commutation and left the quad's output conductance out), so the netlists did not change with the model.
 
 The PSP model's vdss does not fall below about 0.12 V even in weak inversion, so a 0.10 V sink target on SG13G2 asks for a sink of 3000 um. The SKY130 triode margin, quad VGS - VT, core gain, follower gain and sink VDSAT come from section Sweep misses on SKY130, its finger widths from the core layout (Core layout, section Attempts), and the SG13G2 follower current, triode margin and sink VDSAT from section Sweep misses on SG13G2.
 
