@@ -4,6 +4,12 @@ namespace eval ::cocmix::size {
     variable bond 1e-9
     variable typicalTemp 27
     variable fitSteps {0.05 0.1}
+    variable loPhases 16
+    variable triodeWidth 0.05
+    variable triodeDegree 5
+    variable drainDegree 3
+    variable switchTerms 6
+    variable switchMargin 0.12
 
     # small-signal margin in dB
     variable smallSignal 10
@@ -249,7 +255,7 @@ proc ::cocmix::size::steps {kit spec} {
     set design [::cocmix::size::poles $kit $tt $design]
     set design [::cocmix::size::bias $kit $tt $design]
     set design [::cocmix::size::headroom $kit $spec $design]
-    set design [::cocmix::size::linearity $kit $tt $design]
+    set design [::cocmix::size::linearity $kit $spec $tt $design]
     ::cocmix::size::typical_figures $kit $tt $design
 }
 
@@ -530,11 +536,17 @@ proc ::cocmix::size::headroom_at {kit spec design corners} {
 }
 
 # step 8, IIP3 and P1dB
-proc ::cocmix::size::linearity {kit tt design} {
+proc ::cocmix::size::linearity {kit spec tt design} {
     ::cocmix::size::stage linearity [dict get $design typical]
     set divider [dict get $design divider]
-    lassign [::cocmix::size::vi_polynomial $tt $design] first third
-    set gateIp3 [expr {sqrt(4.0 / 3 * abs($first / $third))}]
+
+    # the fit spans the two-tone peak at the spec's RF level, or 20 mV if that is smaller
+    set span [expr {max(0.02, 2 * $divider * [::cocmix::figures::side_amplitude [dict get $spec rf_dbm]])}]
+    set models [::cocmix::size::smooth_models $tt $design]
+    lassign [::cocmix::size::conversion_series $models $design $span] first third
+    set gateIp3 [::cocmix::size::intercept $first $third]
+    dict set design iip3_first $first
+    dict set design iip3_third $third
     dict set design iip3_dbm [::cocmix::size::source_dbm [expr {2 * $gateIp3 / $divider}]]
 
     set gateP1db [::cocmix::size::vi_compression $tt $design]
@@ -638,26 +650,344 @@ proc ::cocmix::size::vdsat_below {table length vds target vgs} {
     expr {[::cocmix::tables::lookup $table vdsat $length 0 $vds $vgs] < $target}
 }
 
-# the gate steps span several VGS grid points, because the interpolated table
-# has no smooth third derivative
-proc ::cocmix::size::vi_polynomial {table design} {
-    set samples {}
-    foreach step {0.05 0.1} {
-        set plus [::cocmix::size::vi_current $table $design $step]
-        set minus [::cocmix::size::vi_current $table $design [expr {-$step}]]
-        lappend samples $step [expr {($plus - $minus) / 2}]
-    }
-    lassign $samples x1 y1 x2 y2
-    # odd cubic through both points
-    set third [expr {($y2 / $x2 - $y1 / $x1) / ($x2 ** 2 - $x1 ** 2)}]
-    set first [expr {$y1 / $x1 - $third * $x1 ** 2}]
-    list $first $third
+# smooth stand-ins for the tables
+# the tables are linear in VGS between 50 mV steps (log of the current), so
+# their third derivative is a train of spikes; the third-order term is read
+# from least-squares polynomials through the tabled points instead
+proc ::cocmix::size::smooth_models {table design} {
+    variable switchMargin
+    set vgsFit [expr {[dict get $design vb_lo] - [dict get $design vi_vds_mean]}]
+    set switchSpan [expr {[dict get $design lo_gate_amplitude] + $switchMargin}]
+    set vdsHigh [expr {[dict get $design if_dc] - 0.01}]
+    set vdsLow [expr {$vdsHigh - 0.4}]
+    dict create \
+        triode [::cocmix::size::triode_fit $table [dict get $design vi_length] [dict get $design vb_rf] \
+            [expr {[dict get $design vi_vdsat] + 0.05}]] \
+        switch [::cocmix::size::switch_fit $table [dict get $design quad_length] $vgsFit $switchSpan \
+            {0.0 0.4} [list $vdsLow $vdsHigh]]
 }
 
-proc ::cocmix::size::vi_current {table design step} {
-    set gate [expr {[dict get $design vb_rf] + $step}]
+proc ::cocmix::size::tabled_density {table length vsb vds vgs} {
+    if {[catch {::cocmix::tables::lookup $table id_w $length $vsb $vds $vgs} value]} {
+        error "the smooth fit of [file tail [dict get $table file]] cannot read id_w at L = $length um,\
+            VSB $vsb V, VDS $vds V, VGS $vgs V: $value"
+    }
+    if {![::cocmix::figures::finite $value] || $value <= 0} {
+        error "the smooth fit of [file tail [dict get $table file]] reads id_w '$value' at L = $length um,\
+            VSB $vsb V, VDS $vds V, VGS $vgs V, where a current above zero belongs"
+    }
+    return $value
+}
+
+proc ::cocmix::size::grid_within {values low high} {
+    lmap value $values {
+        if {$value < $low - 1e-9 || $value > $high + 1e-9} continue
+        set value
+    }
+}
+
+# triode law, id_w = vds P(vgs, vds), polynomial in both, fitted to the tabled
+# current and to its tabled slopes gm and gds, each weighted by a Gaussian in
+# VGS about the bias so that the fit moves smoothly with the bias
+proc ::cocmix::size::triode_fit {table length center vdsTop} {
+    variable triodeWidth
+    set vgsPoints [::cocmix::size::grid_within [::cocmix::size::tabled_vgs $table] \
+        [expr {$center - 3 * $triodeWidth}] [expr {$center + 3 * $triodeWidth}]]
+    set vdsGrid [dict get $table grid vds]
+    set above [lsearch -real -sorted -bisect $vdsGrid $vdsTop]
+    set vdsPoints [::cocmix::size::grid_within $vdsGrid 0.001 [lindex $vdsGrid [expr {min($above + 1, [llength $vdsGrid] - 1)}]]]
+    if {[llength $vgsPoints] < 5 || [llength $vdsPoints] < 3} {
+        error "the triode fit of [file tail [dict get $table file]] finds [llength $vgsPoints] VGS and\
+            [llength $vdsPoints] VDS points around VGS $center V and under VDS $vdsTop V, under 5 and 3"
+    }
+    set rows {}
+    set targets {}
+    foreach vgs $vgsPoints {
+        set weight [expr {exp(-0.25 * (($vgs - $center) / $triodeWidth) ** 2)}]
+        foreach vds $vdsPoints {
+            set density [::cocmix::size::tabled_density $table $length 0 $vds $vgs]
+            foreach field {{} gm_id gds_id} index {0 1 2} {
+                set value $density
+                if {$field ne ""} {
+                    set value [expr {$density * [::cocmix::size::tabled_figure $table $field $length $vds $vgs]}]
+                }
+                set row {}
+                foreach term [lindex [::cocmix::size::triode_terms $center $vds $vgs] $index] {
+                    lappend row [expr {$weight * $term / $value}]
+                }
+                lappend rows $row
+                lappend targets $weight
+            }
+        }
+    }
+    dict create center $center top [lindex $vdsPoints end] \
+        coefficients [::cocmix::size::least_squares $rows $targets]
+}
+
+proc ::cocmix::size::tabled_figure {table field length vds vgs {vsb 0}} {
+    if {[catch {::cocmix::tables::lookup $table $field $length $vsb $vds $vgs} value]} {
+        error "the smooth fit of [file tail [dict get $table file]] cannot read $field at L = $length um,\
+            VDS $vds V, VGS $vgs V: $value"
+    }
+    if {![::cocmix::figures::finite $value] || $value <= 0} {
+        error "the smooth fit of [file tail [dict get $table file]] reads $field '$value' at L = $length um,\
+            VDS $vds V, VGS $vgs V, where a figure above zero belongs"
+    }
+    return $value
+}
+
+# the terms of the current and of its slopes in VGS and VDS
+proc ::cocmix::size::triode_terms {center vds vgs} {
+    variable triodeDegree
+    variable drainDegree
+    set x [expr {($vgs - $center) / 0.1}]
+    set y [expr {$vds / 0.1}]
+    set current {}
+    set gate {}
+    set drain {}
+    for {set j 0} {$j <= $drainDegree} {incr j} {
+        for {set i 0} {$i <= $triodeDegree} {incr i} {
+            lappend current [expr {$vds * $x ** $i * $y ** $j}]
+            lappend gate [expr {$i == 0 ? 0.0 : $vds * $i * $x ** ($i - 1) / 0.1 * $y ** $j}]
+            lappend drain [expr {($j + 1) * $x ** $i * $y ** $j}]
+        }
+    }
+    list $current $gate $drain
+}
+
+proc ::cocmix::size::triode_density {fit vds vgs} {
+    set sum 0.0
+    foreach term [lindex [::cocmix::size::triode_terms [dict get $fit center] $vds $vgs] 0] \
+        coefficient [dict get $fit coefficients] {
+        set sum [expr {$sum + $term * $coefficient}]
+    }
+    return $sum
+}
+
+# switch, log id_w as a quartic in VGS on each tabled VSB and VDS, blended
+# between them as the tables are
+proc ::cocmix::size::switch_fit {table length center span vsbRange vdsRange} {
+    variable switchTerms
+    set vgsPoints [::cocmix::size::grid_within [::cocmix::size::tabled_vgs $table] \
+        [expr {$center - $span}] [expr {$center + $span}]]
+    if {[llength $vgsPoints] < 8} {
+        error "the switch fit of [file tail [dict get $table file]] finds [llength $vgsPoints] VGS points\
+            within $span V of $center V, under 8"
+    }
+    set fit [dict create center $center low [lindex $vgsPoints 0] high [lindex $vgsPoints end]]
+    foreach axis {vsb vds} range [list $vsbRange $vdsRange] {
+        dict set fit $axis [::cocmix::size::bracket [dict get $table grid $axis] {*}$range]
+    }
+    foreach vsb [dict get $fit vsb] {
+        foreach vds [dict get $fit vds] {
+            set rows {}
+            set targets {}
+            foreach vgs $vgsPoints {
+                set x [expr {($vgs - $center) / 0.1}]
+                lappend rows [::cocmix::size::powers $x $switchTerms]
+                lappend targets [expr {log([::cocmix::size::tabled_density $table $length $vsb $vds $vgs])}]
+                set slope [::cocmix::size::tabled_figure $table gm_id $length $vds $vgs $vsb]
+                set row {}
+                foreach power [::cocmix::size::range $switchTerms] {
+                    lappend row [expr {$power == 0 ? 0.0 : $power * $x ** ($power - 1) / 0.1 / $slope}]
+                }
+                lappend rows $row
+                lappend targets 1.0
+            }
+            dict set fit curves [list $vsb $vds] [::cocmix::size::least_squares $rows $targets]
+        }
+    }
+    return $fit
+}
+
+# tabled grid values that cover low to high
+proc ::cocmix::size::bracket {points low high} {
+    set low [expr {max($low, [lindex $points 0])}]
+    set high [expr {min($high, [lindex $points end])}]
+    set first 0
+    while {$first < [llength $points] - 2 && [lindex $points [expr {$first + 1}]] <= $low} {
+        incr first
+    }
+    set last [expr {[llength $points] - 1}]
+    while {$last > $first + 1 && [lindex $points [expr {$last - 1}]] >= $high} {
+        incr last -1
+    }
+    lrange $points $first $last
+}
+
+proc ::cocmix::size::powers {x count} {
+    set row {}
+    for {set power 0} {$power < $count} {incr power} {
+        lappend row [expr {$x ** $power}]
+    }
+    return $row
+}
+
+proc ::cocmix::size::switch_density {fit vsb vds vgs} {
+    if {$vgs < [dict get $fit low] || $vgs > [dict get $fit high]} {
+        # outside the fit the switch is taken on the slope of its end, which
+        # only the far-off switch of a strong LO reaches
+        set end [expr {$vgs < [dict get $fit low] ? [dict get $fit low] : [dict get $fit high]}]
+        set slope [expr {([::cocmix::size::switch_log $fit $vsb $vds [expr {$end + 0.001}]] \
+            - [::cocmix::size::switch_log $fit $vsb $vds [expr {$end - 0.001}]]) / 0.002}]
+        return [expr {exp([::cocmix::size::switch_log $fit $vsb $vds $end] + $slope * ($vgs - $end))}]
+    }
+    expr {exp([::cocmix::size::switch_log $fit $vsb $vds $vgs])}
+}
+
+proc ::cocmix::size::switch_log {fit vsb vds vgs} {
+    set x [expr {($vgs - [dict get $fit center]) / 0.1}]
+    set corners {}
+    set weights {}
+    foreach axis {vsb vds} value [list $vsb $vds] {
+        set points [dict get $fit $axis]
+        set upper 1
+        while {$upper < [llength $points] - 1 && [lindex $points $upper] < $value} {
+            incr upper
+        }
+        set low [lindex $points [expr {$upper - 1}]]
+        set high [lindex $points $upper]
+        lappend corners [list $low $high]
+        lappend weights [expr {min(1.0, max(0.0, ($value - $low) / ($high - $low)))}]
+    }
+    lassign $corners vsbPair vdsPair
+    lassign $weights vsbWeight vdsWeight
+    set sum 0.0
+    foreach vsbPoint $vsbPair vsbShare [list [expr {1 - $vsbWeight}] $vsbWeight] {
+        foreach vdsPoint $vdsPair vdsShare [list [expr {1 - $vdsWeight}] $vdsWeight] {
+            set value 0.0
+            foreach coefficient [lreverse [dict get $fit curves [list $vsbPoint $vdsPoint]]] {
+                set value [expr {$value * $x + $coefficient}]
+            }
+            set sum [expr {$sum + $vsbShare * $vdsShare * $value}]
+        }
+    }
+    return $sum
+}
+
+proc ::cocmix::size::tabled_vgs {table} {
+    lmap row [lindex [dict values [dict get $table curves]] 0] {
+        lindex $row 0
+    }
+}
+
+# normal equations, by Gaussian elimination with partial pivoting
+proc ::cocmix::size::least_squares {rows targets} {
+    set count [llength [lindex $rows 0]]
+    set matrix {}
+    for {set i 0} {$i < $count} {incr i} {
+        set line {}
+        for {set j 0} {$j < $count} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows target $targets {
+            set sum [expr {$sum + [lindex $row $i] * $target}]
+        }
+        lappend matrix [lappend line $sum]
+    }
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $count} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0} {
+            error "the least-squares fit is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set i 0} {$i < $count} {incr i} {
+            if {$i == $column} continue
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            set line {}
+            foreach a [lindex $matrix $i] b [lindex $matrix $column] {
+                lappend line [expr {$a - $factor * $b}]
+            }
+            lset matrix $i $line
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend solution [expr {[lindex $matrix $i end] / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+# first and third order of an odd function, least squares through x = span/4 to span
+proc ::cocmix::size::odd_fit {command span} {
+    set sums {0.0 0.0 0.0 0.0 0.0}
+    for {set step 1} {$step <= 4} {incr step} {
+        set x [expr {$span * $step / 4.0}]
+        set y [expr {([{*}$command $x] - [{*}$command [expr {-$x}]]) / 2.0}]
+        lassign $sums x2 x4 x6 xy x3y
+        set sums [list [expr {$x2 + $x ** 2}] [expr {$x4 + $x ** 4}] [expr {$x6 + $x ** 6}] \
+            [expr {$xy + $x * $y}] [expr {$x3y + $x ** 3 * $y}]]
+    }
+    lassign $sums x2 x4 x6 xy x3y
+    set determinant [expr {$x2 * $x6 - $x4 ** 2}]
+    list [expr {($xy * $x6 - $x3y * $x4) / $determinant}] [expr {($x2 * $x3y - $x4 * $xy) / $determinant}]
+}
+
+# one-tone input amplitude where first and third order meet
+proc ::cocmix::size::intercept {first third} {
+    if {$third == 0} {
+        error "the fitted third-order term is zero, so there is no intercept"
+    }
+    expr {sqrt(4.0 / 3 * abs($first / $third))}
+}
+
+# common source with the smooth stand-ins
+proc ::cocmix::size::smooth_currents {models design gate1 gate2 gateRf source} {
+    set switch [dict get $models switch]
+    set vsb [expr {min(0.8, $source)}]
+    set vds [expr {[dict get $design if_dc] - $source}]
+    set width [dict get $design quad_width]
+    list [expr {$width * [::cocmix::size::switch_density $switch $vsb $vds [expr {$gate1 - $source}]]}] \
+        [expr {$width * [::cocmix::size::switch_density $switch $vsb $vds [expr {$gate2 - $source}]]}] \
+        [expr {[dict get $design vi_width] * [::cocmix::size::triode_density [dict get $models triode] \
+            [expr {max($source, 0.0)}] $gateRf]}]
+}
+
+proc ::cocmix::size::smooth_carry_more {models design gate1 gate2 gateRf source} {
+    lassign [::cocmix::size::smooth_currents $models $design $gate1 $gate2 $gateRf $source] i1 i2 iv
+    expr {$i1 + $i2 > $iv}
+}
+
+# output current of one switch pair, I1 - I2, at an RF gate offset
+proc ::cocmix::size::pair_output {models design gate1 gate2 offset} {
+    set gateRf [expr {[dict get $design vb_rf] + $offset}]
+    set test [list ::cocmix::size::smooth_carry_more $models $design $gate1 $gate2 $gateRf]
+    set source [expr {[tcl::mathop::+ {*}[::cocmix::size::bisect 0.001 \
+        [dict get $models triode top] 60 $test]] / 2.0}]
+    lassign [::cocmix::size::smooth_currents $models $design $gate1 $gate2 $gateRf $source] i1 i2
+    expr {$i1 - $i2}
+}
+
+# first and third order of the IF current, taken at the LO fundamental over
+# half an LO period; the switches are frozen at each phase
+proc ::cocmix::size::conversion_series {models design span} {
+    variable pi
+    variable loPhases
+    set loAmplitude [dict get $design lo_gate_amplitude]
     set vbLo [dict get $design vb_lo]
-    lindex [::cocmix::size::common_source $table $design $vbLo $vbLo $gate 0.6 50] 3
+    set first 0.0
+    set third 0.0
+    foreach index [::cocmix::size::range $loPhases] {
+        set phase [expr {$pi * ($index + 0.5) / $loPhases}]
+        set gate1 [expr {$vbLo + $loAmplitude * sin($phase)}]
+        set gate2 [expr {$vbLo - $loAmplitude * sin($phase)}]
+        lassign [::cocmix::size::odd_fit [list ::cocmix::size::pair_output $models $design $gate1 $gate2] $span] c1 c3
+        set first [expr {$first + 2.0 * $c1 * sin($phase) / $loPhases}]
+        set third [expr {$third + 2.0 * $c3 * sin($phase) / $loPhases}]
+    }
+    list $first $third
 }
 
 # the large-signal fundamental is searched, because the triode device does not
