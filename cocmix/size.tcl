@@ -1098,6 +1098,34 @@ proc ::cocmix::size::report {spec design} {
     return $misses
 }
 
+# predicted figures that move by more than bound dB from one design to the
+# other, dB figures by difference and the others by 20 log10 of the ratio
+proc ::cocmix::size::drift {design other bound} {
+    variable predicted
+    set moved {}
+    dict for {row entry} $predicted {
+        lassign $entry key scale unit
+        foreach one [list $design $other] {
+            if {![dict exists $one $key] || ![::cocmix::figures::finite [dict get $one $key]]} {
+                error "a design holds no predicted $key"
+            }
+        }
+        set before [dict get $design $key]
+        set after [dict get $other $key]
+        if {$unit in {dB dBm}} {
+            set change [expr {$after - $before}]
+        } elseif {$before > 0 && $after > 0} {
+            set change [expr {20 * log10(double($after) / $before)}]
+        } else {
+            error "the predicted $key is $before and $after, not both above zero"
+        }
+        if {abs($change) > $bound} {
+            lappend moved $key [format %.3f $change]
+        }
+    }
+    return $moved
+}
+
 # margin to the nearer bound
 proc ::cocmix::size::margin {value limit} {
     set margins {}

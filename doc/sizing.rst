@@ -39,8 +39,24 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
 8. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
 9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
-10. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
+10. ``linearity``: IIP3 comes from the IF current of one switch pair over the LO period, with smooth fits of the tables in place of their interpolation. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
 11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the gain of the drawn core is lower by the ratios of the wired share and divider to the bare ones, and the supply current adds both LO-applied core currents, both sink currents (the mirror's current scaled by the width ratio and by the current density at the follower output against that at the mirror's VDS) and the bias branches.
+
+Third-order term
+~~~~~~~~~~~~~~~~
+
+In both kits the third order of the mixer is set by the triode V-I device together with the switch pair that holds its drain. Measured in the two-tone testbench at tt, the V-I pair with its drains held by ideal sources is 5 dB (SG13G2) and 8 dB (SKY130) more linear than in the mixer, the follower and the loads add less than 0.3 dB, and the switch pair frozen at each LO phase reproduces the running mixer's intercept within 0.6 dB (:doc:`records/iip3_model`). The drain moves with the RF current through the switch's input resistance and with the LO, and gm of a triode device follows VDS. The model is therefore quasi-static in the LO:
+
+* At LO phase phi the switch gates sit at VB_LO plus and minus the terminated LO amplitude times sin(phi). The common source VS is solved from I1 + I2 = I_VI(VB_RF + x, VS) for an RF gate offset x, and the IF current of the pair is I1 - I2.
+* Its odd part is fitted by least squares to c1(phi) x + c3(phi) x^3 over x from a quarter of the span to the span. The span is the two-tone peak at the gate at the spec's RF level (twice the tone amplitude), or 20 mV where that is smaller.
+* The IF fundamental takes the LO fundamental of each coefficient, C_k = (2/N) sum c_k(phi_j) sin(phi_j) over N = 16 phases of half the LO period (the other half swaps the switches).
+* With two tones of amplitude A at the gate, the IF fundamental is C1 A and the third-order product (3/4) C3 A^3, so the intercept is A_IP3 = sqrt(4/3 abs(C1/C3)) ("RF Microelectronics", B. Razavi, 2nd ed., section 2.2, Effects of Nonlinearity, Intermodulation). IIP3 is the available power of a 100 ohm source of EMF 2 A_IP3 / divider.
+
+Both devices are smooth stand-ins fitted to the table points, because the tables are linear in VGS between 50 mV steps and have no third derivative of their own. The V-I current density is vds P(VGS, VDS), with P of degree 5 in VGS and 3 in VDS, fitted to the tabled current, gm and gds at every tabled VDS up to the first one at or above VDSAT + 50 mV. Each point is weighted by exp(-(dVGS / 0.1 V)^2) about VB_RF, so the fit moves smoothly with the bias. The switch's log current is a quartic in VGS fitted to the tabled log current and gm/ID over the LO swing plus 0.12 V about the switch's mid-LO VGS, on each tabled VSB and VDS that the common source reaches, and is blended linearly between them as the tables are. A missing or garbled current, gm/ID or gds/ID among the points stops the sizer.
+
+The fit replaces an odd cubic through the V-I current at 50 and 100 mV a gate with the LO held at its mid point. The mid point weights the drain-moving term too little (the frozen runs give c3/c1 of the mid point at about half the LO-period value on SG13G2), and the two gate steps read the table's segments, so the old figure moved by 1.23 dB on SKY130 when the typical point moved from 27 to 30.5 C. The fitted term moves by 0.03 dB (SKY130) and 0.01 dB (SG13G2) over the same step, and tests/size.test holds every predicted figure of both kits to 0.5 dB over it (tests/cases/spec_warm_range.tcl, tests/cases/spec_warm_range_sg13g2.tcl). It also checks the triode fit against the hand value of the degraded square law, i = k((VGS - VT) VDS - VDS^2/2) / (1 + theta (VGS - VT)), whose third-order coefficient at a held VDS is k theta^2 (VDS + theta VDS^2/2) / (1 + theta (VGS - VT))^4.
+
+The fit leaves out the capacitance of the common source, which the frozen runs show as a 10 to 20 % loss of c1 at 2.4 GHz. The predicted IIP3 therefore lies 0.2 to 1.3 dB over the simulated one on SKY130.
 
 A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
 
@@ -51,7 +67,7 @@ Predictions and limits
 
 ``cocmix size`` prints one line a limit row of the spec, with the predicted figure, the limit, the margin (negative outside the limit) and the corner of the prediction. A row whose prediction falls outside its limit is marked MISS. A binding row that misses makes the command exit with status 1 after the sizes are written, so that they can still be netlisted and simulated. A stretch row (marked with an asterisk) that misses is printed only. Rows that the sizer does not predict (LO feedthrough, noise figure, area) are printed as none. When the spec's RF level lies less than 10 dB under the predicted P1dB, a warning says that the conversion figures are no longer small-signal.
 
-Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``), at the sizes of d29b633:
+Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``), at the sizes of d29b633, IIP3 at c1ae648:
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +82,8 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - 0.40 dB, +4.40 dB, tt
    * - IIP3
      - min -3 dBm
-     - 4.25 dBm, +7.25 dB, tt
-     - -1.69 dBm, +1.31 dB, tt
+     - 0.31 dBm, +3.31 dB, tt
+     - -1.80 dBm, +1.20 dB, tt
    * - P1dB
      - min -12 dBm
      - -3.55 dBm, +8.45 dB, tt (switch pair)

@@ -152,6 +152,130 @@ test size-lift-1 {LO lift of the common source against a 20 ns transient of gilb
     expr {abs($simulated - $predicted) <= 0.020}
 } -result 1
 
+# third-order term
+
+# square law in triode with mobility degradation, id_w = k (u vds - vds^2/2) / (1 + theta u)
+# with u = vgs - vt, tabled as the table builder writes it
+proc triodeTable {k theta vt {garble {}}} {
+    set vdsGrid {0.05 0.1 0.15 0.2 0.3}
+    set curves [dict create]
+    foreach vds $vdsGrid {
+        set rows {}
+        for {set step 0} {$step <= 12} {incr step} {
+            set vgs [expr {0.75 + 0.05 * $step}]
+            set u [expr {$vgs - $vt}]
+            set current [expr {$k * ($u * $vds - $vds ** 2 / 2) / (1 + $theta * $u)}]
+            set gm [expr {$k * ($vds + $theta * $vds ** 2 / 2) / (1 + $theta * $u) ** 2}]
+            set gds [expr {$k * ($u - $vds) / (1 + $theta * $u)}]
+            set row [list $vgs $current [expr {$gm / $current}] [expr {$gds / $current}] 1e10 0.2 $vt]
+            if {[llength $garble] && abs($vds - 0.1) < 1e-9 && $step == 6} {
+                lset row [lindex $garble 0] [lindex $garble 1]
+            }
+            lappend rows $row
+        }
+        dict set curves [list 0.3 0.0 $vds] $rows
+    }
+    dict create file synthetic_triode.tsv curves $curves \
+        grid [dict create l {0.3} vsb {0.0} vds $vdsGrid] fields {id_w gm_id gds_id ft_hz vdsat vth}
+}
+
+proc heldDrain {fit vds vgs offset} {
+    ::cocmix::size::triode_density $fit $vds [expr {$vgs + $offset}]
+}
+
+# by hand at vgs 0.9 V, vt 0.4 V, vds 0.1 V, k 1e-4 A/V^2, theta 1/V: u = 0.5 V and
+# 1 + theta u = 1.5, so c1 = k (vds + theta vds^2/2) / 1.5^2 = 4.6667e-6 A/V and
+# c3 = k theta^2 (vds + theta vds^2/2) / 1.5^4 = 2.0741e-6 A/V^3
+test size-third-1 {third-order term of the degraded square law in triode, fitted from a synthetic table, against the hand value} -body {
+    set fit [::cocmix::size::triode_fit [triodeTable 1e-4 1.0 0.4] 0.3 0.9 0.25]
+    lassign [::cocmix::size::odd_fit [list heldDrain $fit 0.1 0.9] 0.02] first third
+    list [::cocmix::figures::within_percent $first 4.6667e-6 1] [::cocmix::figures::within_percent $third 2.0741e-6 1]
+} -result {1 1}
+
+test size-third-2 {the plain square law in triode has no third-order term at a held VDS} -body {
+    set fit [::cocmix::size::triode_fit [triodeTable 1e-4 0.0 0.4] 0.3 0.9 0.25]
+    lassign [::cocmix::size::odd_fit [list heldDrain $fit 0.1 0.9] 0.02] first third
+    expr {abs($third) < 1e-3 * $first}
+} -result 1
+
+test size-third-3 {the odd fit keeps first and third order and drops the even terms} -body {
+    lassign [::cocmix::size::odd_fit {apply {x {expr {0.3 + 2.0 * $x + 7.0 * $x ** 2 - 5.0 * $x ** 3}}}} 0.1] first third
+    list [format %.6f $first] [format %.6f $third]
+} -result {2.000000 -5.000000}
+
+test size-third-4 {a garbled gm/ID in the table fails the fit and names the figure} -body {
+    ::cocmix::size::triode_fit [triodeTable 1e-4 1.0 0.4 {2 nan}] 0.3 0.9 0.25
+} -returnCodes error -match glob -result "*cannot read gm_id*"
+
+test size-third-5 {a table without gds/ID fails the fit} -body {
+    set table [triodeTable 1e-4 1.0 0.4]
+    dict set table fields {id_w gm_id}
+    ::cocmix::size::triode_fit $table 0.3 0.9 0.25
+} -returnCodes error -match glob -result "*cannot read gds_id*"
+
+test size-third-6 {a current of zero in the table fails the fit} -body {
+    ::cocmix::size::triode_fit [triodeTable 1e-4 1.0 0.4 {1 0.0}] 0.3 0.9 0.25
+} -returnCodes error -match glob -result "*cannot read id_w*"
+
+# intercept of one tone, sqrt(4/3 |c1/c3|); 10 mS over 7.5 mS/V^2 is 1.3333 V a
+# gate, 2.6667 V of differential EMF, 2.6667^2 / 800 ohm = 8.89 mW, 9.49 dBm
+test size-intercept-1 {IIP3 arithmetic, with either sign of the third-order term} -body {
+    lmap third {-0.0075 0.0075} {
+        format %.2f [::cocmix::size::source_dbm [expr {2 * [::cocmix::size::intercept 0.01 $third]}]]
+    }
+} -result {9.49 9.49}
+
+test size-intercept-2 {a third-order term of zero has no intercept and fails} -body {
+    ::cocmix::size::intercept 0.01 0.0
+} -returnCodes error -match glob -result "*no intercept*"
+
+# the predicted IIP3 against bin/cocmix sim at tt on c1ae648: -0.81 dBm (sky130A)
+# and -1.61 dBm (ihp-sg13g2), within the 1.5 dB of cocmix sim
+test size-intercept-3 {the predicted IIP3 of both shipped specs lies within 1.5 dB of the two-tone testbench} -body {
+    lmap name {sky130A ihp-sg13g2} simulated {-0.81 -1.61} {
+        set kitData [::cocmix::kit::load $::root $name]
+        set shipped [::cocmix::spec::load $::root [file join $::root specs $name.tcl]]
+        expr {abs([dict get [::cocmix::size::design $kitData $shipped] iip3_dbm] - $simulated) <= 1.5}
+    }
+} -result {1 1}
+
+set driftBase [dict create gain_db 3.0 iip3_dbm 0.0 p1db_dbm -5.0 supply_ma 10.0 if_bandwidth 1e9]
+
+test size-drift-1 {an IIP3 0.51 dB away is past the 0.5 dB bound in both senses, 0.49 dB is not} -body {
+    lmap iip3 {0.51 -0.51 0.49 -0.49} {
+        ::cocmix::size::drift $driftBase [dict replace $driftBase iip3_dbm $iip3] 0.5
+    }
+} -result {{iip3_dbm 0.510} {iip3_dbm -0.510} {} {}}
+
+test size-drift-2 {the move is judged in either order of the designs} -body {
+    set moved [dict replace $driftBase iip3_dbm 0.51]
+    list [::cocmix::size::drift $driftBase $moved 0.5] [::cocmix::size::drift $moved $driftBase 0.5]
+} -result {{iip3_dbm 0.510} {iip3_dbm -0.510}}
+
+test size-drift-3 {a current 6.1 % up moves 0.51 dB, 5.9 % moves 0.50 dB and is within} -body {
+    lmap current {10.61 10.59} {
+        ::cocmix::size::drift $driftBase [dict replace $driftBase supply_ma $current] 0.5
+    }
+} -result {{supply_ma 0.514} {}}
+
+test size-drift-4 {a design without a predicted IIP3 fails} -body {
+    ::cocmix::size::drift $driftBase [dict remove $driftBase iip3_dbm] 0.5
+} -returnCodes error -match glob -result "*no predicted iip3_dbm*"
+
+test size-drift-5 {a garbled predicted IIP3 fails} -body {
+    ::cocmix::size::drift $driftBase [dict replace $driftBase iip3_dbm nan] 0.5
+} -returnCodes error -match glob -result "*no predicted iip3_dbm*"
+
+test size-warm-1 {no predicted figure of either shipped spec moves by more than 0.5 dB when the typical point moves from 27 to 30.5 C} -body {
+    lmap name {sky130A ihp-sg13g2} warm {spec_warm_range.tcl spec_warm_range_sg13g2.tcl} {
+        set kitData [::cocmix::kit::load $::root $name]
+        set shipped [::cocmix::spec::load $::root [file join $::root specs $name.tcl]]
+        set trial [::cocmix::spec::load $::root [file join $::root tests cases $warm]]
+        ::cocmix::tables::ensure $kitData [::cocmix::size::table_corners $trial]
+        ::cocmix::size::drift [::cocmix::size::design $kitData $shipped] [::cocmix::size::design $kitData $trial] 0.5
+    }
+} -result {{} {}}
+
 # corners from the spec
 
 test size-typical-1 {the typical point is 27 C, or the end of the range nearest to it} -body {
