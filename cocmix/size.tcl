@@ -246,8 +246,8 @@ proc ::cocmix::size::steps {kit spec} {
     set design [::cocmix::size::transconductance $kit $spec $tt $design]
     set design [::cocmix::size::load_resistor $kit $tt $design]
     set design [::cocmix::size::if_drop_ceiling $kit $spec $design]
-    set design [::cocmix::size::poles $kit $tt $design]
     set design [::cocmix::size::bias $kit $tt $design]
+    set design [::cocmix::size::poles $kit $tt $design]
     set design [::cocmix::size::headroom $kit $spec $design]
     set design [::cocmix::size::linearity $kit $tt $design]
     ::cocmix::size::typical_figures $kit $tt $design
@@ -445,24 +445,90 @@ proc ::cocmix::size::clears_limit {kit design corners limit scale} {
 }
 
 # step 9, poles
+# The IF node holds two switch drains, the loads' ends, the follower gate and the
+# wiring budget. Its resistance is RD beside the switches' output conductance, and
+# the V-I drains sit still for the differential IF, so each switch counts alone.
 proc ::cocmix::size::poles {kit tt design} {
     variable pi
-    set drainCap [::cocmix::size::budget $kit drain_cap_per_um]
-    set gm [dict get $design follower_gm]
-    set gmb [dict get $design follower_gmb]
-    set quadCap [expr {2 * [dict get $design quad_width] * $drainCap}]
-    set ft [::cocmix::tables::lookup $tt ft_hz [dict get $design follower_length] \
-        [::cocmix::size::budget $kit output_dc] [dict get $design follower_vds] [dict get $design follower_vgs]]
-    set followerCgg [expr {$gm / (2 * $pi * $ft)}]
-    set ifCap [expr {$quadCap + $followerCgg * (1 - [dict get $design follower_gain]) \
-        + [::cocmix::size::budget $kit wiring_cap]}]
-    set ifPole [expr {1 / (2 * $pi * [dict get $design rd] * $ifCap)}]
-    set outputCap [expr {$drainCap * 2 * [dict get $design follower_width]}]
-    set outputPole [expr {1 / (2 * $pi * (1 / ($gm + $gmb) * 50 / (1 / ($gm + $gmb) + 50)) * $outputCap)}]
+    set vdd [dict get $design vdd]
+    set ifDc [dict get $design if_dc]
+
+    # switches at the quiescent point
+    set quadLength [dict get $design quad_length]
+    set quadWidth [dict get $design quad_width]
+    set quadVgs [dict get $design quad_vgs]
+    set source [dict get $design vi_vds_quiet]
+    set quadVsb [expr {min(0.8, $source)}]
+    set quadVds [expr {$ifDc - $source}]
+    set switch [::cocmix::tables::device_caps $tt $quadLength $quadVsb $quadVds $quadVgs $quadWidth]
+    set switchCurrent [expr {$quadWidth * [::cocmix::tables::lookup $tt id_w $quadLength $quadVsb $quadVds $quadVgs]}]
+    set switchGds [expr {$switchCurrent * [::cocmix::tables::lookup $tt gds_id $quadLength $quadVsb $quadVds $quadVgs]}]
+
+    # follower at its own output
+    set followerLength [dict get $design follower_length]
+    set followerWidth [dict get $design follower_width]
+    set output [::cocmix::size::follower_output $tt [::cocmix::size::budget $kit follower_current] \
+        $followerWidth $followerLength $ifDc $vdd]
+    set follower [::cocmix::tables::device_caps $tt $followerLength [expr {min(0.8, $output)}] \
+        [expr {$vdd - $output}] [expr {$ifDc - $output}] $followerWidth]
+    set sink [::cocmix::tables::device_caps $tt [dict get $design sink_length] 0 $output \
+        [dict get $design sink_vgs] [dict get $design sink_width]]
+
+    set parts [dict create \
+        quad [expr {2 * [dict get $switch cdd]}] \
+        load [::cocmix::size::load_cap $kit $design] \
+        follower [::cocmix::size::follower_input_cap $follower [dict get $design follower_gain]] \
+        wiring [::cocmix::size::budget $kit wiring_cap]]
+    dict for {part value} $parts {
+        dict set design if_cap_$part $value
+    }
+    set ifCap [tcl::mathop::+ {*}[dict values $parts]]
+    set ifResistance [expr {1.0 / (1.0 / [dict get $design rd] + 2 * $switchGds)}]
+    set outputCap [expr {[dict get $follower css] + [dict get $sink cdd]}]
+    set outputResistance [::cocmix::size::parallel [expr {1.0 / ([dict get $design follower_gm] + [dict get $design follower_gmb])}] 50.0]
+    dict set design if_cap $ifCap
+    dict set design if_resistance $ifResistance
+    dict set design output_cap $outputCap
+    dict set design output_resistance $outputResistance
+    set ifPole [::cocmix::size::pole $ifResistance $ifCap]
+    set outputPole [::cocmix::size::pole $outputResistance $outputCap]
     dict set design if_pole $ifPole
     dict set design output_pole $outputPole
-    dict set design if_bandwidth [expr {1 / sqrt(1 / ($ifPole ** 2) + 1 / ($outputPole ** 2))}]
+    dict set design if_bandwidth [::cocmix::size::two_poles $ifPole $outputPole]
     return $design
+}
+
+# the source follows the gate, so Cgs counts times one minus the gain and the rest
+# of Cgg (Cgd to the supply, Cgb to VSS) in full
+proc ::cocmix::size::follower_input_cap {caps gain} {
+    expr {[dict get $caps cgg] - $gain * [dict get $caps cgs]}
+}
+
+# IF-node ends of the load segments, the far ends on VDD
+proc ::cocmix::size::load_cap {kit design} {
+    set width [::cocmix::size::budget $kit load_width]
+    set segments [::cocmix::size::budget $kit load_segments]
+    set resistor [dict get [::cocmix::size::budget $kit resistors] load]
+    set length [::cocmix::size::resistor_length $kit load [expr {$segments * [dict get $design rd]}] $width]
+    set table [::cocmix::tables::read_resistors [::cocmix::tables::resistor_file $kit]]
+    set row [::cocmix::tables::resistor $table $resistor $width typ 27]
+    expr {$segments * ([dict get $row clen] * $length + [dict get $row cend])}
+}
+
+proc ::cocmix::size::parallel {first second} {
+    expr {$first * $second / ($first + $second)}
+}
+
+proc ::cocmix::size::pole {resistance capacitance} {
+    variable pi
+    expr {1.0 / (2 * $pi * $resistance * $capacitance)}
+}
+
+# -3 dB of two real poles, from (1 + a f^2)(1 + b f^2) = 2
+proc ::cocmix::size::two_poles {first second} {
+    set a [expr {1.0 / $first ** 2}]
+    set b [expr {1.0 / $second ** 2}]
+    expr {sqrt((sqrt(($a + $b) ** 2 + 4 * $a * $b) - $a - $b) / (2 * $a * $b))}
 }
 
 # step 7, bias devices

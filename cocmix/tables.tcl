@@ -1,8 +1,14 @@
 package require math::interpolate
 
 namespace eval ::cocmix::tables {
-    variable deviceColumns {l_um vsb vds vgs id_w gm_id gds_id ft_hz vdsat vth}
-    variable resistorColumns {resistor w_um res temp rsh_ohm rend_ohm}
+    variable deviceColumns {l_um vsb vds vgs id_w gm_id gds_id ft_hz vdsat vth cgg_w cgs_w cgd_w cdd_w css_w}
+    variable resistorColumns {resistor w_um res temp rsh_ohm rend_ohm clen_f_um cend_f}
+
+    # The capacitance device is the netlist's own instance form with many fingers of
+    # the table width, because the SG13G2 model adds a gate-drain and junction part
+    # per device that a one-finger device counts half as much again per um.
+    variable capFingers 20
+    variable capHertz 1e8
 }
 
 proc ::cocmix::tables::main {root arguments} {
@@ -114,7 +120,7 @@ proc ::cocmix::tables::build {kit out jobs pairs resistors} {
     file delete -force $work
     file mkdir $work
 
-    # device runs
+    # device runs, operating points and capacitances apart
     set runs {}
     set nmos [dict get $kit nmos]
     foreach pair $pairs {
@@ -123,7 +129,9 @@ proc ::cocmix::tables::build {kit out jobs pairs resistors} {
             set folder [file join $work nmos_${process}_[::cocmix::tables::temp_name $temp]_$length]
             ::cocmix::tables::write_run $kit $folder \
                 [::cocmix::tables::device_deck $kit $process $temp $length]
-            lappend runs $folder
+            ::cocmix::tables::write_run $kit ${folder}_caps \
+                [::cocmix::tables::caps_deck $kit $process $temp $length]
+            lappend runs $folder ${folder}_caps
         }
     }
 
@@ -237,6 +245,66 @@ proc ::cocmix::tables::device_deck {kit process temp length} {
     join $deck \n
 }
 
+proc ::cocmix::tables::vgs_points {nmos} {
+    lassign [dict get $nmos vgs] start stop step
+    set count [expr {int(round(($stop - $start) / $step)) + 1}]
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [format %.4g [expr {$start + $index * $step}]]
+    }
+    return $points
+}
+
+# Terminal capacitances from an .ac run at every tabled bias. Each VGS point has three
+# copies of the device, one each with its gate, drain or source driven, so that one
+# run reads the gate, drain and source rows of the capacitance matrix with overlap
+# and junction included.
+proc ::cocmix::tables::caps_deck {kit process temp length} {
+    variable capFingers
+    variable capHertz
+    set nmos [dict get $kit nmos]
+    set template [dict get $kit netlist nmos]
+    set width [expr {$capFingers * [dict get $nmos width]}]
+
+    set deck {}
+    lappend deck "terminal capacitances of [dict get $nmos model], L = $length um, $process, $temp C"
+    lappend deck [::cocmix::kit::header $kit $process typ typ]
+    lappend deck ".option temp=$temp"
+    lappend deck "vd d 0 0" "vb b 0 0"
+    set saved {}
+    set index 0
+    foreach vgs [::cocmix::tables::vgs_points $nmos] {
+        foreach driven {g d s} {
+            set tag $index$driven
+            lappend deck "vg$tag g$tag 0 dc $vgs ac [expr {$driven eq "g"}]" \
+                "vd$tag d$tag d dc 0 ac [expr {$driven eq "d"}]" \
+                "vs$tag s$tag 0 dc 0 ac [expr {$driven eq "s"}]" \
+                [string map [list {{name}} x$tag {{a}} d$tag {{b}} g$tag {{c}} s$tag {{d}} b \
+                    {{w}} $width {{l}} $length {{nf}} $capFingers] $template]
+        }
+        lappend saved vg${index}g#branch vg${index}d#branch vg${index}s#branch \
+            vd${index}d#branch vs${index}s#branch
+        incr index
+    }
+
+    # saving only the read currents halves the run time
+    lappend deck ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "save [join $saved { }]"
+    set vsbIndex 0
+    foreach vsb [dict get $nmos vsb] {
+        lappend deck "alter vb dc = [expr {-$vsb}]"
+        set vdsIndex 0
+        foreach vds [dict get $nmos vds] {
+            lappend deck "alter vd dc = $vds" "ac lin 1 $capHertz $capHertz" \
+                "wrdata caps_${vsbIndex}_$vdsIndex.txt [join $saved { }]" "destroy all"
+            incr vdsIndex
+        }
+        incr vsbIndex
+    }
+    lappend deck "echo tables done" ".endc" ".end"
+    join $deck \n
+}
+
 proc ::cocmix::tables::resistor_deck {kit res temp} {
     set deck {}
     lappend deck "resistor table, $res, $temp C"
@@ -248,7 +316,7 @@ proc ::cocmix::tables::resistor_deck {kit res temp} {
         foreach width [dict get $data widths] {
             foreach length [dict get $data lengths] {
                 set line [string map [list {{w}} $width {{l}} $length] [dict get $data line]]
-                lappend deck "vr$index r$index 0 1"
+                lappend deck "vr$index r$index 0 dc 1 ac 1"
                 lappend deck [string map [list xdut xr$index " r " " r$index "] $line]
                 lappend currents "i(vr$index)"
                 incr index
@@ -260,6 +328,12 @@ proc ::cocmix::tables::resistor_deck {kit res temp} {
     foreach current $currents {
         lappend deck "let r$index = -1/$current" "print r$index"
         incr index
+    }
+
+    # capacitance to the substrate at the driven end, the far end grounded
+    lappend deck "ac lin 1 $::cocmix::tables::capHertz $::cocmix::tables::capHertz"
+    for {set index 0} {$index < [llength $currents]} {incr index} {
+        lappend deck "let c$index = -imag(vr$index#branch)/(2*pi*$::cocmix::tables::capHertz)" "print c$index"
     }
     lappend deck "echo tables done" ".endc" ".end"
     join $deck \n
@@ -324,14 +398,24 @@ proc ::cocmix::tables::device_rows {kit folder length} {
     set width [dict get $nmos width]
     set fields [dict get $nmos fields]
     set saved [dict get $nmos saved]
+    set points [::cocmix::tables::vgs_points $nmos]
     set rows {}
     set vsbIndex 0
     foreach vsb [dict get $nmos vsb] {
         set vdsIndex 0
         foreach vds [dict get $nmos vds] {
             set file [file join $folder sweep_${vsbIndex}_$vdsIndex.txt]
-            foreach record [::cocmix::tables::read_wrdata $file [expr {[llength $saved] + 1}]] {
+            set records [::cocmix::tables::read_wrdata $file [expr {[llength $saved] + 1}]]
+            set caps [::cocmix::tables::caps_rows [file join ${folder}_caps caps_${vsbIndex}_$vdsIndex.txt] \
+                [llength $points] $width]
+            if {[llength $records] != [llength $points]} {
+                error "$file holds [llength $records] VGS points, not the [llength $points] of the capacitance run"
+            }
+            foreach record $records point $points capRow $caps {
                 set vgs [lindex $record 0]
+                if {abs($vgs - $point) > 1e-6} {
+                    error "$file has VGS $vgs where the capacitance run has $point"
+                }
                 set values [dict create]
                 foreach parameter $saved value [lrange $record 1 end] {
                     dict set values $parameter $value
@@ -355,11 +439,32 @@ proc ::cocmix::tables::device_rows {kit folder length} {
                     [format %.5g [expr {[dict get $figure gds] / $id}]] \
                     [format %.5g $ft] \
                     [format %.5g [dict get $figure vdsat]] \
-                    [format %.5g [dict get $figure vth]]]
+                    [format %.5g [dict get $figure vth]] \
+                    {*}[lmap value $capRow {format %.5g $value}]]
             }
             incr vdsIndex
         }
         incr vsbIndex
+    }
+    return $rows
+}
+
+# per um of width: cgg, cgs, cgd, cdd and css at each VGS point, from the imaginary
+# parts of the source currents (the current into a terminal is minus the source's)
+proc ::cocmix::tables::caps_rows {file count width} {
+    variable capFingers
+    variable capHertz
+    set record [lindex [::cocmix::tables::read_wrdata $file [expr {1 + 10 * $count}]] 0]
+    set scale [expr {1.0 / (2 * acos(-1) * $capHertz * $capFingers * $width)}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set imaginary {}
+        foreach column {2 4 6 8 10} {
+            lappend imaginary [lindex $record [expr {10 * $index + $column}]]
+        }
+        lassign $imaginary gateByGate gateByDrain gateBySource drain source
+        lappend rows [list [expr {-$gateByGate * $scale}] [expr {$gateBySource * $scale}] \
+            [expr {$gateByDrain * $scale}] [expr {-$drain * $scale}] [expr {-$source * $scale}]]
     }
     return $rows
 }
@@ -400,12 +505,17 @@ proc ::cocmix::tables::resistor_rows {kit folder res temp} {
     dict for {resistor data} [dict get $kit resistors] {
         foreach width [dict get $data widths] {
             set measured {}
+            set capacitances {}
             foreach length [dict get $data lengths] {
-                if {![regexp -line "^r$index = (\\S+)\\s*$" $text -> value]
-                        || ![::cocmix::figures::finite $value]} {
-                    error "no resistance r$index in [file join $folder run.log]"
+                foreach {name figure} {r resistance c capacitance} {
+                    if {![regexp -line "^$name$index = (\\S+)\\s*$" $text -> value]
+                            || ![::cocmix::figures::finite $value]} {
+                        error "no $figure $name$index in [file join $folder run.log]"
+                    }
+                    set $figure $value
                 }
-                lappend measured $length $value
+                lappend measured $length $resistance
+                lappend capacitances $capacitance
                 incr index
             }
             lassign $measured shortLength shortValue longLength longValue
@@ -415,7 +525,11 @@ proc ::cocmix::tables::resistor_rows {kit folder res temp} {
             if {$rend == 0} {
                 set rend 0.000
             }
-            lappend rows [list $resistor $width $res $temp [format %.5g $rsh] $rend]
+            lassign $capacitances shortCap longCap
+            set clen [expr {($longCap - $shortCap) / ($longLength - $shortLength)}]
+            set cend [expr {$shortCap - $clen * $shortLength}]
+            lappend rows [list $resistor $width $res $temp [format %.5g $rsh] $rend \
+                [format %.5g $clen] [format %.5g $cend]]
         }
     }
     return $rows
@@ -434,7 +548,14 @@ proc ::cocmix::tables::read_rows {file kind columns numeric} {
     }
     set found [split [lindex $lines 1] \t]
     if {$found ne $columns} {
-        error "$file has columns '[join $found { }]', not '[join $columns { }]'"
+        set missing {}
+        foreach column $columns {
+            if {$column ni $found} {
+                lappend missing $column
+            }
+        }
+        set words [expr {[llength $missing] ? ", so it has no [join $missing {, }]" : ""}]
+        error "$file has columns '[join $found { }]', not '[join $columns { }]'$words"
     }
     set rows {}
     set number 2
@@ -447,7 +568,7 @@ proc ::cocmix::tables::read_rows {file kind columns numeric} {
         foreach index $numeric {
             set value [lindex $values $index]
             if {![::cocmix::figures::finite $value]} {
-                error "$file line $number has '$value' where a number belongs"
+                error "$file line $number has '$value' where a number belongs ([lindex $columns $index])"
             }
         }
         lappend rows $values
@@ -494,6 +615,16 @@ proc ::cocmix::tables::lookup {table field length vsb vds vgs} {
     set logarithmic [expr {$field in {id_w gds_id}}]
     set value [::cocmix::tables::blend $table $index $logarithmic [list $length $vsb $vds] $vgs 0 {}]
     expr {$logarithmic ? exp($value) : $value}
+}
+
+# terminal capacitances of a device WIDTH um wide, in F: cgd and cgs between the gate
+# and one terminal, cgg, cdd and css from one terminal to all others held still
+proc ::cocmix::tables::device_caps {table length vsb vds vgs width} {
+    set caps [dict create]
+    foreach name {cgg cgs cgd cdd css} {
+        dict set caps $name [expr {$width * [::cocmix::tables::lookup $table ${name}_w $length $vsb $vds $vgs]}]
+    }
+    return $caps
 }
 
 proc ::cocmix::tables::blend {table index logarithmic point vgs axis fixed} {
@@ -578,10 +709,10 @@ proc ::cocmix::tables::vgs_for {table field target length vsb vds} {
 proc ::cocmix::tables::read_resistors {file} {
     variable resistorColumns
     set table [dict create]
-    foreach values [::cocmix::tables::read_rows $file resistor $resistorColumns {1 3 4 5}] {
-        lassign $values resistor width res temp rsh rend
+    foreach values [::cocmix::tables::read_rows $file resistor $resistorColumns {1 3 4 5 6 7}] {
+        lassign $values resistor width res temp rsh rend clen cend
         dict set table [list $resistor [expr {double($width)}] $res [expr {double($temp)}]] \
-            [dict create rsh $rsh rend $rend]
+            [dict create rsh $rsh rend $rend clen $clen cend $cend]
     }
     return $table
 }

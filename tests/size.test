@@ -76,6 +76,31 @@ test size-divider-3 {the channel voltage is not the gate node's: with 100 ohm th
         [::cocmix::size::divider [expr {2 * acos(-1) * 2.4e9}] 0.0 $reactanceCap 1e15 100.0] 0.7845 0.1
 } -result 0
 
+test size-pole-1 {a pole of 1 kohm and 1 pF lies at 159.15 MHz} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::pole 1000.0 1e-12] 159.155e6 0.01
+} -result 1
+
+test size-pole-2 {two equal poles fall 3 dB at sqrt(sqrt(2) - 1) = 0.6436 of either} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::two_poles 1e9 1e9] 0.64359e9 0.01
+} -result 1
+
+test size-pole-3 {poles at 1 and 10 GHz fall 3 dB at 990.3 MHz, in either order} -body {
+    list [::cocmix::figures::within_percent [::cocmix::size::two_poles 1e9 1e10] 990.3e6 0.01] \
+        [::cocmix::figures::within_percent [::cocmix::size::two_poles 1e10 1e9] 990.3e6 0.01]
+} -result {1 1}
+
+test size-pole-4 {the root-sum-square of 995.0 MHz is 0.5 % over the exact crossing and fails a 0.4 % bar} -body {
+    ::cocmix::figures::within_percent [expr {1 / sqrt(1 / 1e18 + 1 / 1e20)}] [::cocmix::size::two_poles 1e9 1e10] 0.4
+} -result 0
+
+test size-pole-5 {a follower of Cgg 1 pF and Cgs 0.6 pF at a gain of 0.5 loads its gate with 0.7 pF} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::follower_input_cap {cgg 1e-12 cgs 0.6e-12} 0.5] 0.7e-12 0.01
+} -result 1
+
+test size-pole-6 {with the sign of the gain swapped the same follower loads its gate with 1.3 pF, not 0.7} -body {
+    ::cocmix::figures::within_percent [::cocmix::size::follower_input_cap {cgg 1e-12 cgs 0.6e-12} -0.5] 0.7e-12 1
+} -result 0
+
 test size-bisect-1 {the bisection finds the square root of 2 between 1 and 2} -body {
     lassign [::cocmix::size::bisect 1.0 2.0 40 {apply {{x} {expr {$x * $x < 2}}}}] low high
     expr {abs($low - sqrt(2)) < 1e-9 && $high - $low < 1e-9}
@@ -151,6 +176,76 @@ test size-lift-1 {LO lift of the common source against a 20 ns transient of gilb
     puts "common source over the last LO period: predicted $predicted V, transient $simulated V"
     expr {abs($simulated - $predicted) <= 0.020}
 } -result 1
+
+# The IF node of the shipped sizes: gilbert_core at rest with ideal gate bias, its IF
+# nodes driven differentially at the sized IF DC, the followers on ideal sinks and
+# 50 ohm a side. The node holds no wiring, so the wiring budget is left out.
+proc ifNode {kitName} {
+    set kit [::cocmix::kit::load $::root $kitName]
+    set spec [::cocmix::spec::load $::root [file join $::root specs $kitName.tcl]]
+    set sized [::cocmix::size::read $kit $spec specs/$kitName.tcl]
+    set design [dict get $sized design]
+    set sizes [dict get $sized sizes]
+    set netlist [file join $::root build tests if_node_$kitName.spice]
+    ::cocmix::netlist::write $kit $sizes specs/$kitName.tcl $netlist
+    set current [::cocmix::size::budget $kit follower_current]
+    set deck [list "IF node of gilbert_core with its followers" [::cocmix::kit::header $kit tt typ typ] \
+        ".include $netlist" ".option temp=27" \
+        "vdd vdd 0 [dict get $design vdd]" "vrf rf 0 [dict get $design vb_rf]" "vlo lo 0 [dict get $design vb_lo]" \
+        "vifp ifcp 0 dc [dict get $design if_dc] ac 1" "vifn ifcn 0 dc [dict get $design if_dc] ac 1 180" \
+        "xcore ifcp ifcn lo lo rf rf vdd 0 gilbert_core"]
+    foreach side {p n} name {XF7 XF8} {
+        lappend deck [::cocmix::netlist::line $kit nmos $name [list vdd ifc$side out$side 0] [dict get $sizes XM7]] \
+            "isink$side out$side 0 dc $current" "rload$side out$side load$side 50" "cload$side load$side 0 1"
+    }
+    lappend deck ".control" "ac lin 1 1e8 1e8" \
+        "let node_cap = -imag(vifp#branch)/(2*pi*1e8)" "let node_resistance = -1/real(vifp#branch)" \
+        "print node_cap node_resistance" ".endc" ".end"
+    set folder [file join $::root build tests if_node_$kitName]
+    ::cocmix::tables::write_run $kit $folder [join $deck \n]
+    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
+    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
+    set simulated [::cocmix::figures::parse_print $output {node_cap node_resistance}]
+    dict create design $design simulated $simulated
+}
+
+foreach kitName {sky130A ihp-sg13g2} {
+    set node [ifNode $kitName]
+    set nodeDesign [dict get $node design]
+    set nodeCap [dict get $node simulated node_cap]
+    set nodeResistance [dict get $node simulated node_resistance]
+    set predictedCap [expr {[dict get $nodeDesign if_cap] - [dict get $nodeDesign if_cap_wiring]}]
+    puts "$kitName IF node: predicted $predictedCap F and [dict get $nodeDesign if_resistance] ohm,\
+        .ac $nodeCap F and $nodeResistance ohm"
+
+    test size-if-node-$kitName-cap "IF node capacitance of the shipped $kitName sizes, less the wiring budget, within 5 % of an .ac of the node" -body {
+        ::cocmix::figures::within_percent $predictedCap $nodeCap 5
+    } -result 1
+
+    test size-if-node-$kitName-resistance "IF node resistance of the shipped $kitName sizes within 5 % of the same .ac" -body {
+        ::cocmix::figures::within_percent [dict get $nodeDesign if_resistance] $nodeResistance 5
+    } -result 1
+
+    test size-if-node-$kitName-parts "the parts of the IF node capacitance add up to it, and the follower's is the largest" -body {
+        set parts [lmap part {quad load follower wiring} {dict get $nodeDesign if_cap_$part}]
+        list [::cocmix::figures::within_percent [tcl::mathop::+ {*}$parts] [dict get $nodeDesign if_cap] 1e-9] \
+            [expr {[dict get $nodeDesign if_cap_follower] == [tcl::mathfunc::max {*}$parts]}]
+    } -result {1 1}
+
+    test size-if-node-$kitName-budget "the old budget, 2 W drain_cap_per_um and the follower's Cgg from ft, fails the same comparison" -body {
+        set nodeKit [::cocmix::kit::load $::root $kitName]
+        set old [expr {2 * [dict get $nodeDesign quad_width] * [::cocmix::size::budget $nodeKit drain_cap_per_um] \
+            + [dict get $nodeDesign follower_gm] / (2 * acos(-1) * [::cocmix::tables::lookup [::cocmix::size::table $nodeKit tt 27] ft_hz \
+                [dict get $nodeDesign follower_length] [::cocmix::size::budget $nodeKit output_dc] [dict get $nodeDesign follower_vds] \
+                [dict get $nodeDesign follower_vgs]]) * (1 - [dict get $nodeDesign follower_gain])}]
+        ::cocmix::figures::within_percent $old $nodeCap 5
+    } -result 0
+
+    test size-if-node-$kitName-pole "the IF pole is 1/(2 pi R C) of the node's own figures" -body {
+        ::cocmix::figures::within_percent [dict get $nodeDesign if_pole] \
+            [expr {1 / (2 * acos(-1) * [dict get $nodeDesign if_resistance] * [dict get $nodeDesign if_cap])}] 1e-9
+    } -result 1
+}
 
 # corners from the spec
 

@@ -47,6 +47,82 @@ foreach {kitName length vsb vds vgs} {
     }
 }
 
+# Terminal capacitances of one device in the kit's netlist form, each terminal
+# driven in an .ac run of its own at 10 MHz.
+proc directCaps {kitName length vsb vds vgs width fingers} {
+    set kit [::cocmix::kit::load $::root $kitName]
+    set folder [file join $::root build tests direct_caps_$kitName]
+    set line [string map [list {{name}} xdirect {{a}} d {{b}} g {{c}} s {{d}} b \
+        {{w}} $width {{l}} $length {{nf}} $fingers] [dict get $kit netlist nmos]]
+    set deck [list "direct terminal capacitances" [::cocmix::kit::header $kit tt typ typ] \
+        ".option temp=27" "vg g 0 dc $vgs ac 0" "vd d 0 dc $vds ac 0" "vs s 0 dc 0 ac 0" \
+        "vb b 0 [expr {-$vsb}]" $line ".control" "let omega = 2*pi*1e7"]
+    foreach {driven names} {
+        vg {{direct_cgg -imag(vg#branch)}}
+        vd {{direct_cgd imag(vg#branch)} {direct_cdd -imag(vd#branch)}}
+        vs {{direct_cgs imag(vg#branch)} {direct_css -imag(vs#branch)}}
+    } {
+        lappend deck "alter $driven acmag = 1" "ac lin 1 1e7 1e7"
+        foreach pair $names {
+            lassign $pair name current
+            lappend deck "let $name = $current/omega" "print $name"
+        }
+        lappend deck "alter $driven acmag = 0"
+    }
+    lappend deck ".endc" ".end"
+    ::cocmix::tables::write_run $kit $folder [join $deck \n]
+    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
+    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
+    set values [::cocmix::figures::parse_print $output {direct_cgg direct_cgs direct_cgd direct_cdd direct_css}]
+    set caps [dict create]
+    dict for {name value} $values {
+        dict set caps [string range $name 7 end] $value
+    }
+    return $caps
+}
+
+# the quad switch of each shipped netlist near its quiescent point, off the grid
+foreach {kitName length vsb vds vgs width fingers} {
+    sky130A 0.15 0.1 1.05 0.76 49.44 12
+    ihp-sg13g2 0.13 0.1 0.55 0.52 70.08 12
+} {
+    set kit [::cocmix::kit::load $::root $kitName]
+    set table [::cocmix::tables::read_device [::cocmix::tables::device_file $kit tt 27]]
+    set direct [directCaps $kitName $length $vsb $vds $vgs $width $fingers]
+    set tabled [::cocmix::tables::device_caps $table $length $vsb $vds $vgs $width]
+    foreach name {cgg cgs cgd cdd css} {
+        test tables-caps-$kitName-$name "$name of a $width/$length um device from the table agrees with a direct .ac within 5 %" -body {
+            puts "$kitName W $width L $length VSB $vsb VDS $vds VGS $vgs $name: table [dict get $tabled $name], direct [dict get $direct $name]"
+            ::cocmix::figures::within_percent [dict get $tabled $name] [dict get $direct $name] 5
+        } -result 1
+    }
+
+    test tables-caps-$kitName-past "a direct cgd that the table's lies 5.1 % under fails the same comparison" -body {
+        ::cocmix::figures::within_percent [dict get $tabled cgd] [expr {[dict get $tabled cgd] / (1 - 0.051)}] 5
+    } -result 0
+
+    test tables-caps-$kitName-inside "a direct cgd that the table's lies 4.9 % under passes it" -body {
+        ::cocmix::figures::within_percent [dict get $tabled cgd] [expr {[dict get $tabled cgd] / (1 - 0.049)}] 5
+    } -result 1
+
+    test tables-caps-$kitName-double "twice the table's cdd fails the same comparison" -body {
+        ::cocmix::figures::within_percent [expr {2 * [dict get $tabled cdd]}] [dict get $direct cdd] 5
+    } -result 0
+
+    # Cgg holds Cgd and Cgs, so it is the largest of the three
+    test tables-caps-$kitName-order "Cgg of the table exceeds Cgs and Cgd, and every figure is positive" -body {
+        list [expr {[dict get $tabled cgg] > [dict get $tabled cgs] && [dict get $tabled cgg] > [dict get $tabled cgd]}] \
+            [expr {min([dict get $tabled cgs], [dict get $tabled cgd], [dict get $tabled cdd], [dict get $tabled css]) > 0}]
+    } -result {1 1}
+}
+
+test tables-caps-width {the capacitances scale with the width} -body {
+    set table [::cocmix::tables::read_device [::cocmix::tables::device_file [::cocmix::kit::load $::root sky130A] tt 27]]
+    set one [::cocmix::tables::device_caps $table 0.15 0.1 1.05 0.76 1.0]
+    set ten [::cocmix::tables::device_caps $table 0.15 0.1 1.05 0.76 10.0]
+    lmap name {cgg cgs cgd cdd css} {::cocmix::figures::within_percent [dict get $ten $name] [expr {10 * [dict get $one $name]}] 1e-9}
+} -result {1 1 1 1 1}
+
 # sheet resistance
 foreach {kitName resistor width kitSheet} {
     ihp-sg13g2 rsil 1 7.0
@@ -66,6 +142,34 @@ foreach {kitName resistor width kitSheet} {
     } -result 0
 }
 
+# The end capacitance of a load segment as the shipped netlist writes it, driven at
+# one end with the other grounded, against C = clen L + cend from the table.
+foreach {kitName resistor width length line} {
+    sky130A sky130_fd_pr__res_high_po 2.85 6.11 "xload a 0 0 sky130_fd_pr__res_high_po_2p85 l=6.11"
+    ihp-sg13g2 rsil 1 58.35 "xload a 0 0 rsil w=1u l=58.35u"
+} {
+    set kit [::cocmix::kit::load $::root $kitName]
+    set folder [file join $::root build tests direct_load_$kitName]
+    set deck [list "load segment capacitance" [::cocmix::kit::header $kit tt typ typ] ".option temp=27" \
+        "va a 0 dc 1 ac 1" $line ".control" "ac lin 1 1e7 1e7" \
+        "let direct_cap = -imag(va#branch)/(2*pi*1e7)" "print direct_cap" ".endc" ".end"]
+    ::cocmix::tables::write_run $kit $folder [join $deck \n]
+    set ::env(PDK_ROOT) [::cocmix::kit::pdk_root]
+    set direct [dict get [::cocmix::figures::parse_print [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"] direct_cap] direct_cap]
+    set row [::cocmix::tables::resistor [::cocmix::tables::read_resistors [::cocmix::tables::resistor_file $kit]] \
+        $resistor $width typ 27]
+    set tabled [expr {[dict get $row clen] * $length + [dict get $row cend]}]
+
+    test tables-load-cap-$resistor "end capacitance of a $width x $length um $resistor from the table agrees with a direct .ac within 2 %" -body {
+        puts "$resistor $width x $length um: table $tabled F, direct $direct F"
+        ::cocmix::figures::within_percent $tabled $direct 2
+    } -result 1
+
+    test tables-load-cap-$resistor-double "twice the tabled capacitance fails the same comparison" -body {
+        ::cocmix::figures::within_percent [expr {2 * $tabled}] $direct 2
+    } -result 0
+}
+
 # cut and edited case tables
 test tables-read-good {a well-formed case table is read} -body {
     set table [::cocmix::tables::read_device [file join $::root tests cases table_good.tsv]]
@@ -73,14 +177,25 @@ test tables-read-good {a well-formed case table is read} -body {
 } -result 1
 
 foreach {case message} {
-    table_garbled.tsv "*has 'abc' where a number belongs*"
-    table_missing_column.tsv "*has columns*"
-    table_short_row.tsv "*has 9 fields, not 10*"
+    table_garbled.tsv "*has 'abc' where a number belongs (id_w)*"
+    table_garbled_cap.tsv "*line 5 has '2.504e-16e' where a number belongs (cgd_w)*"
+    table_missing_column.tsv "*has columns*, so it has no ft_hz"
+    table_without_caps.tsv "*so it has no cgg_w, cgs_w, cgd_w, cdd_w, css_w"
+    table_short_row.tsv "*has 14 fields, not 15*"
     table_no_generator.tsv "*does not start with its generator line*"
     table_absent.tsv "*is missing*"
 } {
     test tables-refuse-$case "a bad table ($case) is refused" -body {
         ::cocmix::tables::read_device [file join $::root tests cases $case]
+    } -returnCodes error -match glob -result $message
+}
+
+foreach {case message} {
+    resistors_without_caps.tsv "*so it has no clen_f_um, cend_f"
+    resistors_garbled_cap.tsv "*line 5 has '-' where a number belongs (cend_f)*"
+} {
+    test tables-refuse-$case "a bad resistor table ($case) is refused" -body {
+        ::cocmix::tables::read_resistors [file join $::root tests cases $case]
     } -returnCodes error -match glob -result $message
 }
 
