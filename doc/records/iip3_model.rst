@@ -147,3 +147,29 @@ Kept model
      -
 
 Over the 3.5 C step every other predicted figure moves by 0.2 dB or less (IF bandwidth 0.18 dB on SKY130 and 0.19 dB on SG13G2, P1dB 0.02 dB). P1dB is unchanged, because its linear part is still the fit of the large-signal switch-pair current at 50 and 100 mV a gate.
+
+Prediction study
+----------------
+
+``taskset -c 0-2 tclsh tools/prediction_study.tcl -out build/study/sky130A.rst specs/sky130A.tcl tests/cases/study_sky130_*.tcl`` at c1ae648 and ``taskset -c 0-2 tclsh tools/prediction_study.tcl -out build/study/ihp-sg13g2.rst specs/ihp-sg13g2.tcl tests/cases/study_sg13g2_*.tcl`` at 31efd2c. The per-spec figures are given in :doc:`../sizing`, section Prediction study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - specs simulated
+     - IIP3 misses before (odd cubic, 2703639 and 36c2a98)
+     - IIP3 misses after
+     - predicted minus simulated
+   * - sky130A
+     - 13
+     - 11
+     - 0
+     - +0.53 to +1.31 dB
+   * - ihp-sg13g2
+     - 14
+     - 4
+     - 0
+     - -0.11 to +0.78 dB
+
+The SKY130 prediction stays over the simulation on every spec. Most of the offset is the first-order term, which the model takes without the capacitance of the common source (c1 is 10 to 20 % high against the frozen runs).
