@@ -50,7 +50,7 @@ In both kits the third order of the mixer is set by the triode V-I device togeth
 * At LO phase phi the switch gates sit at VB_LO plus and minus the terminated LO amplitude times sin(phi). The common source VS is solved from I1 + I2 = I_VI(VB_RF + x, VS) for an RF gate offset x, and the IF current of the pair is I1 - I2.
 * Its odd part is fitted by least squares to c1(phi) x + c3(phi) x^3 over x from a quarter of the span to the span. The span is the two-tone peak at the gate at the spec's RF level (twice the tone amplitude), or 20 mV where that is smaller.
 * The IF fundamental takes the LO fundamental of each coefficient, C_k = (2/N) sum c_k(phi_j) sin(phi_j) over N = 16 phases of half the LO period (the other half swaps the switches).
-* With two tones of amplitude A at the gate, the IF fundamental is C1 A and the third-order product (3/4) C3 A^3, so the intercept is A_IP3 = sqrt(4/3 abs(C1/C3)) ("RF Microelectronics", B. Razavi, 2nd ed., section 2.2, Effects of Nonlinearity, Intermodulation). IIP3 is the available power of a 100 ohm source of EMF 2 A_IP3 / divider.
+* With two tones of amplitude A at the gate, the IF fundamental is C1 A and the third-order product (3/4) C3 A^3, so the intercept is A_IP3 = sqrt(4/3 abs(C1/C3)). IIP3 is the available power of a 100 ohm source of EMF 2 A_IP3 / divider.
 
 Both devices are smooth stand-ins fitted to the table points, because the tables are linear in VGS between 50 mV steps and have no third derivative of their own. The V-I current density is vds P(VGS, VDS), with P of degree 5 in VGS and 3 in VDS, fitted to the tabled current, gm and gds at every tabled VDS up to the first one at or above VDSAT + 50 mV. Each point is weighted by exp(-(dVGS / 0.1 V)^2) about VB_RF, so the fit moves smoothly with the bias. The switch's log current is a quartic in VGS fitted to the tabled log current and gm/ID over the LO swing plus 0.12 V about the switch's mid-LO VGS, on each tabled VSB and VDS that the common source reaches, and is blended linearly between them as the tables are. A missing or garbled current, gm/ID or gds/ID among the points stops the sizer.
 
