@@ -552,7 +552,7 @@ The tables therefore cannot give the small-signal term, and the sizer keeps the 
 IF bandwidth prediction
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizer's SKY130 bandwidth misses the transient (``cocmix:prediction:sky130A:bw_mhz``). Its IF-node capacitance is a budget per micrometre of quad width. The .ac run of the IF path, which has no switching, lies under the prediction as well (`Second simulation of the bandwidth`_), so the budget is low on SKY130.
+Before e850dde the sizer's SKY130 bandwidth missed the transient, 1482 MHz predicted against 1009 MHz, because its IF-node capacitance was a budget per micrometre of quad width that left out the follower's gate-drain capacitance. The sizer now reads every capacitance of the node from the device tables and counts the switches' output conductance beside RD, and it predicts 934.8 MHz on SKY130 and 979.3 MHz on SG13G2, which the transients exceed by 8.0 % and 5.6 % (:doc:`records/if_node_capacitance`).
 
 Second simulation of the bandwidth
 ----------------------------------
@@ -590,7 +590,7 @@ Second simulation of the bandwidth
 
 The reading of the tones agrees with .ac, so the difference comes with the switching of the quad and with the RF input network. With the LO running, the SKY130 response follows a single pole at about its bw_mhz from 625 MHz up, against path_bw_mhz with the LO frozen. The IF node sees the drains of an on and an off switch in both cases, so the capacitances of the two states alone do not explain it.
 
-One candidate is the crossover in each LO half period. All four switches then conduct, and the quad's common sources join IFCP to IFCN, which loads the IF nodes for part of the period. This was not run apart.
+One candidate is the crossover in each LO half period. All four switches then conduct, and the quad's common sources join IFCP to IFCN, which loads the IF nodes for part of the period. An .ac of the IF node with the LO port at rest, so that both switches of each pair carry half the current, gave a node resistance of 340 ohm against 370 ohm with the LO frozen on SKY130, at nearly the same capacitance (:doc:`records/if_node_capacitance`). The switches' output conductance therefore rises near the crossover, and as single poles the two states give 893 and 1002 MHz, against 1009 MHz in the transient.
 
 The second .ac run of the IF path testbench at tt (e9e693d) gave gate_rise_db of +0.25 dB on SKY130 (2.4 to 3.44 GHz) and +0.08 dB on SG13G2 (2.4 to 3.36 GHz). The rise lifts the high tones. The SKY130 gain falls 0.32 dB per 100 MHz near its crossing, so the rise moves that figure up by roughly 80 MHz. The package and board of the lab change this network, and the bandwidth should be measured again with their model.
 

@@ -36,8 +36,8 @@ Every device figure is read from the tables. Nothing uses square-law constants. 
 4. ``transconductance``: gm of the V-I pair is taken at the LO-period mean VDS. Part of its RF current is lost in the V-I device's own drain conductance and the capacitance of the common source, so the share that reaches the conducting switch is (gm + gmb of the switch) / abs(gm + gmb + gds of the V-I device + jwC). The gate divider at the RF frequency is taken from the 50 ohm source, the 1 nH bond wire, the V-I gate capacitance (from ft) and the 10 kohm bias resistor. Both are also taken with the kit's wiring_resistance line, a resistance in series with the switch's source and one in series with the V-I gate capacitance, for the gain of the drawn core (section Wiring of the drawn core).
 5. ``load_resistor``: RD follows from the budget's core gain, (2/pi) x switching factor x share x gm x RD.
 6. ``if_drop_ceiling``: the IF drop, RD times the LO-applied core current, is held to what the spec's low supply leaves. Where the outputs at a headroom corner would clip under the spec's P1dB limit (the second input of step 10), RD and the core gain are cut by one factor, found by bisection, until the outputs clip at the limit. A lower supply or a weaker LO therefore costs gain instead of a refusal, and ``cocmix size`` prints the core gain it kept. The shipped specs clear the limit at the budget's core gain and are not cut. When no RD keeps the outputs over the sink VDSAT, the sizer stops on the if_drop line. The budget's if_drop value stays the estimate at which the follower and the quad are sized, before RD is known.
-7. ``poles``: the IF pole uses RD with the quad drains, the follower's gate capacitance times (1 - follower gain) and a wiring estimate. The follower output pole uses the sinks' drain capacitance.
-8. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
+7. ``bias``: the sinks and the sink mirror share the VGS that gives the budget's sink VDSAT. The mirror is sized for twice the reference current at VDS = VGS, where the diode sits, and the sinks for the budget's follower current at the follower output at tt, so that their channel-length modulation is counted once. The replicas follow from the V-I and switch current densities. RREF is VGS(MR1)/IREF.
+8. ``poles``: the IF node holds the drains of two switches, the IF ends of the load segments, the follower's gate and the kit's wiring_cap line, which stands for the layout's wiring. Each device capacitance is read from the tables at the device's quiescent bias (:doc:`tables`). The switches count with their drain capacitance cdd. The follower counts as Cgg minus the follower gain times Cgs, that is Cgd and Cgb in full and Cgs times (1 - gain). The loads count with their end capacitance to the substrate. The node's resistance is RD beside the output conductance of the two switches, whose sources stay still for a differential IF. The output node holds the follower's css and the sink's cdd behind 1/(gm + gmb) in parallel with 50 ohm, and the bandwidth is the exact -3 dB point of the two poles. The parts are kept in the design dict (if_cap_quad, if_cap_load, if_cap_follower, if_cap_wiring, their sum if_cap, if_resistance, output_cap, output_resistance). The step runs after ``bias``, which sizes the sinks.
 9. ``headroom``: the follower's source voltage is solved with its own VSB at both headroom corners, and the IF swing at the spec's P1dB limit is taken off the lower one to give the sink margin at the trough. An output under the sink VDSAT stops the sizer.
 10. ``linearity``: IIP3 is the amplitude at which the first and third orders of the V-I current meet, with the common source moved by the switch pair held at the LO mid point. P1dB is the lower of two inputs. The first is where the large-signal IF fundamental of the switch pair falls 1 dB under its linear part, with the LO and RF phases taken as independent (8 of each) and the linear part fitted at gate amplitudes of 50 and 100 mV, as for IIP3. The second is where the IF swing reaches the sink VDSAT at the lower headroom corner.
 11. ``typical_figures``: the conversion gain is 20 log10(2 x follower gain x core gain x divider), and the gain of the drawn core is lower by the ratios of the wired share and divider to the bare ones, and the supply current adds both LO-applied core currents, both sink currents (the mirror's current scaled by the width ratio and by the current density at the follower output against that at the mirror's VDS) and the bias branches.
@@ -76,10 +76,10 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - max 16 mA
      - 10.34 mA, +5.66 mA, tt
      - 8.53 mA, +7.47 mA, tt
-   * - IF bandwidth
+   * - IF bandwidth, at e850dde
      - min 150 MHz
-     - 1482 MHz, +1332 MHz, tt
-     - 1100 MHz, +950 MHz, tt
+     - 934.78 MHz, +784.78 MHz, tt
+     - 979.32 MHz, +829.32 MHz, tt
 
 The SKY130 sizer also prints the gain of the drawn core, 2.80 dB (section Wiring of the drawn core). At 1.7 V on SKY130 the IF drop ceiling cuts the core gain under the budget's, so that P1dB at the low-supply corner stays on its limit (section Prediction study).
 
@@ -157,7 +157,7 @@ Own runs
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` at 8b8d8fc (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The SKY130 IF bandwidth miss is listed as ``cocmix:prediction:sky130A:bw_mhz``. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
+From ``bin/cocmix sim`` at 8b8d8fc (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The IF bandwidth figures since the node capacitance is read from the tables are given in :doc:`records/if_node_capacitance`. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The schematic figures at the six locked corners are given in :doc:`design_review
 Prediction study
 ----------------
 
-The predictions were checked away from the shipped specs on a grid of trial specs. Each trial spec in tests/cases/ sources a shipped spec and changes the keys of one grid point, and every other key stays that of the shipped spec. The tables below come from these runs, the SKY130 one at 2703639 (the budget of b8b6b94) and the SG13G2 one at 36c2a98, whose SG13G2 sizer and budgets later commits leave unchanged::
+The predictions were checked away from the shipped specs on a grid of trial specs. Each trial spec in tests/cases/ sources a shipped spec and changes the keys of one grid point, and every other key stays that of the shipped spec. The tables below come from these runs, the SKY130 one at 2703639 (the budget of b8b6b94) and the SG13G2 one at 36c2a98, whose SG13G2 sizer and budgets later commits leave unchanged. The IF bandwidth column of both comes from the same commands at 382407f, where the IF node is read from the device tables (:doc:`records/if_node_capacitance`). The SG13G2 run was made on a working tree of 382407f whose only changes were to documents and signoff/pending, so its output names 382407f-dirty::
 
     taskset -c 4,5 tclsh tools/prediction_study.tcl -out build/study/sky130A.rst specs/sky130A.tcl tests/cases/study_sky130_*.tcl
     taskset -c 6,7 tclsh tools/prediction_study.tcl -out build/study/ihp-sg13g2.rst specs/ihp-sg13g2.tcl tests/cases/study_sg13g2_*.tcl
@@ -248,31 +248,31 @@ The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and read
      - 10.34 / 10.22 met
      - 4.25 / -0.76 MISS
      - -3.55 / -2.86 met
-     - 1482 / 1037 MISS
+     - 935 / 1009 met
    * - study_sky130_lo_0dbm
      - 3.31 / 2.42 met
      - 10.71 / 10.64 met
      - 9.36 / -1.40 MISS
      - -3.75 / -3.39 met
-     - 1685 / 1152 MISS
+     - 1032 / 1126 met
    * - study_sky130_lo_m2dbm
      - 3.28 / 1.64 MISS
      - 10.32 / 10.21 met
      - 4.20 / -0.75 MISS
      - -3.54 / -2.84 met
-     - 1472 / 1031 MISS
+     - 930 / 1003 met
    * - study_sky130_lo_m4dbm
      - 3.26 / 0.71 MISS
      - 10.06 / 9.90 met
      - 0.17 / -0.74 met
      - -3.80 / -2.24 MISS
-     - 1284 / 932 MISS
+     - 838 / 903 met
    * - study_sky130_lo_m6dbm
      - 3.15 / -0.44 MISS
      - 9.88 / 9.69 met
      - -2.60 / -0.96 MISS
      - -3.51 / -1.59 MISS
-     - 1118 / 852 MISS
+     - 756 / 819 met
    * - study_sky130_lo_p2dbm
      - refused
      - refused
@@ -284,31 +284,31 @@ The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and read
      - 10.34 / 10.26 met
      - 4.25 / -0.71 MISS
      - -3.55 / -2.92 met
-     - 1482 / 1033 MISS
+     - 935 / 1005 met
    * - study_sky130_rf2410_lo2260
      - 3.29 / 1.64 MISS
      - 10.34 / 10.26 met
      - 4.25 / -0.83 MISS
      - -3.55 / -2.86 met
-     - 1482 / 1045 MISS
+     - 935 / 1018 met
    * - study_sky130_rf2450_lo2350
      - 3.29 / 1.70 MISS
      - 10.34 / 10.26 met
      - 4.23 / -0.82 MISS
      - -3.56 / -2.89 met
-     - 1482 / 1038 MISS
+     - 934 / 1011 met
    * - study_sky130_rf2480_lo2330
      - 3.30 / 1.66 MISS
      - 10.34 / 10.26 met
      - 4.23 / -0.87 MISS
      - -3.56 / -2.87 met
-     - 1482 / 1048 MISS
+     - 935 / 1020 met
    * - study_sky130_rf2480_lo2430
      - 3.30 / 1.74 MISS
      - 10.34 / 10.26 met
      - 4.22 / -0.71 MISS
      - -3.56 / -2.93 met
-     - 1481 / 1033 MISS
+     - 934 / 1006 met
    * - study_sky130_rf2483_lo2433
      - refused
      - refused
@@ -320,19 +320,19 @@ The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and read
      - 10.26 / 9.73 met
      - 3.18 / -0.88 MISS
      - -3.63 / -3.38 met
-     - 1381 / 918 MISS
+     - 849 / 894 met
    * - study_sky130_supply_1v7_lo_m4dbm
      - 2.83 / 0.59 MISS
      - 9.99 / 9.45 met
      - -0.60 / -0.65 met
      - -3.79 / -2.77 met
-     - 1251 / 856 MISS
+     - 788 / 832 met
    * - study_sky130_supply_1v7_lo_m6dbm
      - 2.13 / -0.91 MISS
      - 9.81 / 9.28 met
      - -3.26 / -0.75 MISS
      - -3.69 / -2.04 MISS
-     - 1163 / 826 MISS
+     - 748 / 796 met
    * - study_sky130_supply_1v9
      - refused
      - refused
@@ -341,7 +341,7 @@ The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and read
      - refused
 
 Cells give predicted / simulated and the verdict.
-Misses: gain_db 12, supply_ma 0, iip3_dbm 11, p1db_dbm 3, bw_mhz 13.
+Misses: gain_db 12, supply_ma 0, iip3_dbm 11, p1db_dbm 3, bw_mhz 0 (bw_mhz 13 at 2703639).
 
 * tests/cases/study_sky130_lo_p2dbm.tcl (refused): budget line 'vi_overdrive' cannot be met at tt, 27 C, 1.8 V (spec keys that differ from specs/sky130A.tcl: 'lo_dbm' = 2 (shipped -1.9)): VDS 0.0351604 V is past the table nmos_tt_27.tsv (0.05 to 1.8 V)
 * tests/cases/study_sky130_rf2483_lo2433.tcl (refused): keys 'rf_hz', 'lo_hz', 'if_hz' (2483500000, 2433500000, 50000000 Hz) have a common divisor of 500000 Hz, which needs a window of 2 us, longer than 1 us
@@ -363,67 +363,67 @@ Misses: gain_db 12, supply_ma 0, iip3_dbm 11, p1db_dbm 3, bw_mhz 13.
      - 8.53 / 9.42 met
      - -1.69 / -1.61 met
      - -10.25 / -10.41 met
-     - 1100 / 1034 met
+     - 979 / 1034 met
    * - study_sg13g2_lo_0dbm
      - 0.41 / 1.48 met
      - 8.70 / 9.68 met
      - 4.81 / -1.52 MISS
      - -10.10 / -10.43 met
-     - 1233 / 1154 met
+     - 1087 / 1154 met
    * - study_sg13g2_lo_m2dbm
      - 0.40 / 1.17 met
      - 8.52 / 9.41 met
      - -1.81 / -1.52 met
      - -10.25 / -10.42 met
-     - 1095 / 1030 met
+     - 976 / 1030 met
    * - study_sg13g2_lo_m4dbm
      - 0.39 / 0.59 met
      - 8.43 / 9.28 met
      - -1.61 / -1.59 met
      - -10.49 / -10.37 met
-     - 1007 / 960 met
+     - 905 / 960 met
    * - study_sg13g2_lo_m6dbm
      - 0.39 / -0.24 met
      - 8.36 / 9.12 met
      - 1.71 / -1.16 MISS
      - -10.32 / -10.16 met
-     - 918 / 896 met
+     - 834 / 896 met
    * - study_sg13g2_lo_p2dbm
      - 0.43 / 1.47 met
      - 9.06 / 9.97 met
      - 2.86 / -1.74 MISS
      - -10.20 / -10.62 met
-     - 1481 / 1381 met
+     - 1288 / 1381 met
    * - study_sg13g2_rf2400_lo2350
      - 0.40 / 1.21 met
      - 8.53 / 9.42 met
      - -1.69 / -1.60 met
      - -10.25 / -10.41 met
-     - 1099 / 1028 met
+     - 979 / 1028 met
    * - study_sg13g2_rf2410_lo2260
      - 0.40 / 1.14 met
      - 8.53 / 9.42 met
      - -1.69 / -1.54 met
      - -10.25 / -10.41 met
-     - 1100 / 1045 met
+     - 979 / 1045 met
    * - study_sg13g2_rf2450_lo2350
      - 0.40 / 1.19 met
      - 8.53 / 9.42 met
      - -1.70 / -1.67 met
      - -10.26 / -10.42 met
-     - 1099 / 1034 met
+     - 979 / 1034 met
    * - study_sg13g2_rf2480_lo2330
      - 0.40 / 1.14 met
      - 8.53 / 9.42 met
      - -1.70 / -1.59 met
      - -10.26 / -10.42 met
-     - 1099 / 1045 met
+     - 979 / 1045 met
    * - study_sg13g2_rf2480_lo2430
      - 0.40 / 1.21 met
      - 8.53 / 9.42 met
      - -1.71 / -1.62 met
      - -10.26 / -10.42 met
-     - 1098 / 1028 met
+     - 978 / 1028 met
    * - study_sg13g2_rf2483_lo2433
      - refused
      - refused
@@ -435,19 +435,19 @@ Misses: gain_db 12, supply_ma 0, iip3_dbm 11, p1db_dbm 3, bw_mhz 13.
      - 8.50 / 9.24 met
      - -1.47 / -1.69 met
      - -10.17 / -10.51 met
-     - 990 / 924 met
+     - 875 / 924 met
    * - study_sg13g2_supply_1v1_lo_m6dbm
      - 0.39 / -0.20 met
      - 8.34 / 9.03 met
      - 1.97 / -1.36 MISS
      - -10.40 / -10.31 met
-     - 826 / 804 met
+     - 746 / 804 met
    * - study_sg13g2_supply_1v3
      - 0.40 / 1.22 met
      - 8.55 / 9.56 met
      - -1.73 / -1.54 met
      - -10.34 / -10.34 met
-     - 1203 / 1136 met
+     - 1071 / 1136 met
 
 Cells give predicted / simulated and the verdict.
 Misses: gain_db 0, supply_ma 0, iip3_dbm 4, p1db_dbm 0, bw_mhz 0.
@@ -474,8 +474,8 @@ Misses by figure, the shipped spec's row included (its own misses are also liste
    * - P1dB
      - 3
      - 0
-   * - IF bandwidth
-     - 13
+   * - IF bandwidth, at 382407f
+     - 0
      - 0
 
 Refused specs:
@@ -502,10 +502,9 @@ The misses beyond the tolerance are listed in signoff/pending as ``cocmix:study:
 
 * Conversion gain on SKY130. Since b8b6b94 the prediction lies 1.5 to 1.65 dB over the simulation at the shipped LO (-1.9 and -2 dBm) on every frequency and supply point, and 2.6 and 3.6 dB over it at -4 and -6 dBm (2.2 and 3.0 dB at 1.7 V). The quad now sits at +16 mV of VGS-VT, where the switch-pair model's switching factor falls more slowly with the LO than the simulated pair. At 0 dBm it agrees within 0.9 dB. SG13G2 stays within 1.1 dB on every spec.
 * IIP3. The odd cubic of the V-I model, fitted at 50 and 100 mV a gate, over-predicts the intercept by 4.1 to 10.8 dB on SKY130 at the shipped triode margin, and under-predicts it by 1.6 and 2.5 dB at -6 dBm. Only the -4 dBm points agree. On SG13G2 the LO levels of 0, -6 and +2 dBm and the 1.1 V, -6 dBm spec miss, with predictions of 1.71 to 4.81 dBm against -1.74 to -1.16 dBm.
-* IF bandwidth on SKY130. The simulated bandwidth lies 24 to 34 % under the prediction on every spec, because the IF-node capacitance is a budget per micrometre of quad width. SG13G2 agrees within 7 %, 2 to 7 % under the prediction.
 * P1dB on SKY130 with a weak LO. At -4 and -6 dBm the simulated P1dB lies 1.6 to 1.9 dB over the prediction, on the safe side.
 
-Supply current at tt holds on every spec of both kits, within 6 % on SKY130 and 8 to 12 % over the prediction on SG13G2.
+Supply current at tt holds on every spec of both kits, within 6 % on SKY130 and 8 to 12 % over the prediction on SG13G2. The IF bandwidth holds on every simulated spec of both kits at 382407f, with the simulation 5.3 to 9.1 % over the prediction on SKY130 and 5.0 to 7.8 % on SG13G2. At 2703639 it lay 24 to 34 % under the prediction on every SKY130 spec, when the IF-node capacitance was a budget per micrometre of quad width.
 
 SG13G2 output stack
 -------------------
@@ -682,7 +681,7 @@ Each attempt was sized from the shipped spec, and ``bin/cocmix sweep specs/ihp-s
      - -18.3 mV
      - -1.69 to +3.34 dB
    * - K
-     - sinks sized for the follower current at the tt output, the mirror at VDS = VGS (cocmix/size.tcl, step 8 of Method)
+     - sinks sized for the follower current at the tt output, the mirror at VDS = VGS (cocmix/size.tcl, step 7 of Method)
      - 16.25 mA, same point
      - -4.3 mV
      - +12.9 mV

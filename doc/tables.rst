@@ -1,7 +1,7 @@
 Device and resistor tables
 ==========================
 
-The sizer reads every device figure from tables that cocmix builds with ngspice. ``bin/cocmix tables KIT`` writes them into build/tables/KIT/, ``make tables`` does so for both kits, and ``bin/cocmix size`` builds a missing table of its own corners before it reads it. The tables are rebuilt in about 3 s, so they are not committed. A table is rebuilt when it is older than kits/KIT/kit.tcl or cocmix/tables.tcl.
+The sizer reads every device figure from tables that cocmix builds with ngspice. ``bin/cocmix tables KIT`` writes them into build/tables/KIT/, ``make tables`` does so for both kits, and ``bin/cocmix size`` builds a missing table of its own corners before it reads it. The tables are rebuilt in well under a minute (section Figures), so they are not committed. A table is rebuilt when it is older than kits/KIT/kit.tcl or cocmix/tables.tcl.
 
 Each run of ngspice has its own folder under build/runs/tables/KIT/ and runs one model thread (``set num_threads=1`` in the folder's .spiceinit). ngspice otherwise evaluates models on several threads, and two such runs pinned to two cores took 40 s where they take 0.3 s on one thread each. The .spiceinit also carries the kit's own lines (``spiceinit`` of kits/KIT/kit.tcl). On SKY130 these are ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, as in the kit's own ngspice start-up file, because without the HSPICE compatibility mode a multi-finger device reads its width differently and the conversion gain of the block came out 0.30 dB low (:doc:`sizing`, section Own runs). The one-finger devices of the tables read the same either way, so the sizes did not move when the lines were added. The runs are shared out over as many workers as the machine has cores (``-jobs N`` sets another count). A run counts only when its log ends with the deck's last echo and holds no error.
 
@@ -44,13 +44,27 @@ Device tables
      - gm/(2 pi Cgg), with Cgg the model's gate capacitance (on SG13G2 the PSP cgg plus the gate overlaps cgsol and cgdol)
    * - vdsat, vth
      - the model's own VDSAT and VT (BSIM4 vdsat and vth on SKY130, PSP vdss and vth on SG13G2)
+   * - cgg_w
+     - total gate capacitance per um (F/um), gate driven, every other terminal held still
+   * - cgs_w, cgd_w
+     - gate-source and gate-drain capacitance per um, the gate current for a driven source or drain
+   * - cdd_w, css_w
+     - drain and source capacitance to all other terminals per um, overlap and junction included
 
-Figures are interpolated linearly in VGS, VDS and VSB at a tabled length, with ID/W and gds/ID interpolated as logarithms. A length between two tabled ones is refused, because the drain current interpolated in length read 3 % low at 0.4 um on SKY130 and 10 % low at 0.2 um on SG13G2. A bias outside the sweep is refused. At an off-grid point (tests/tables.test) ID/W, gm/ID, ft, VDSAT and VT lie within 1 % of a direct operating point, and gds/ID reads 4.0 % (SKY130) and 2.1 % (SG13G2) high, which stand as listed misses of the suite.
+The capacitances come from a run of their own for each length and corner. At every tabled bias an .ac run at 100 MHz drives the gate of one copy of the device, the drain of a second and the source of a third, and each capacitance is the imaginary part of a terminal current over 2 pi f. This reads what the simulator stamps, overlap, fringe and junction included, in the same way on both models. The operating-point values of the models are not used, because ngspice's BSIM4 cgs and cgd leave the overlap out, its junction capacitances are separate figures (capbd, capbs), and PSP names them otherwise. On SKY130 the summed operating-point values came within 0.03 % (cdd) to 1.8 % (css) of the .ac figures at one bias.
+
+The copies are written in the kit's netlist form (``netlist nmos`` of kits/KIT/kit.tcl) with 20 fingers of the table width. On SG13G2 the per-um gate-drain capacitance depends on the finger count: at L = 0.13 um, VDS 0.9 V and VGS 0.45 V it read 0.575 fF/um in one finger of 10 um, 0.476 in two fingers of 5 um, 0.392 in twelve (70.08 um) and 0.377 in 120 (700.8 um), and the drain capacitance 0.886, 0.650, 0.566 and 0.551 fF/um. Twenty fingers put the table within 2 % of the twelve-finger quad. On SKY130 the schematic gives no drain or source area, so the junction is the gate-edge sidewall alone, which scales with the width and not with the fingers. A drawn layout adds the diffusion areas that the extraction reports.
+
+``::cocmix::tables::device_caps TABLE LENGTH VSB VDS VGS WIDTH`` returns cgg, cgs, cgd, cdd and css of a device of the given width in F. The capacitances are interpolated linearly.
+
+Figures are interpolated linearly in VGS, VDS and VSB at a tabled length, with ID/W and gds/ID interpolated as logarithms. A length between two tabled ones is refused, because the drain current interpolated in length read 3 % low at 0.4 um on SKY130 and 10 % low at 0.2 um on SG13G2. A bias outside the sweep is refused. At an off-grid point (tests/tables.test) ID/W, gm/ID, ft, VDSAT and VT lie within 1 % of a direct operating point, and gds/ID reads 4.0 % (SKY130) and 2.1 % (SG13G2) high, which stand as listed misses of the suite. The five capacitances of the twelve-finger quad switch of each shipped netlist lie within 2.1 % of a direct .ac near its quiescent point, and the suite holds them to 5 %.
+
+A table whose header lacks a column, or whose row holds something other than a number, is refused with the file, the line and the column named.
 
 Resistor tables
 ---------------
 
-resistors.tsv gives the sheet resistance per drawn square and the end resistance of each resistor at each of its widths, at every resistor corner and at -40, 27 and 125 C. Both are fitted from two lengths with R = rsh L / W + rend.
+resistors.tsv gives the sheet resistance per drawn square and the end resistance of each resistor at each of its widths, at every resistor corner and at -40, 27 and 125 C. Both are fitted from two lengths with R = rsh L / W + rend. The same run reads the capacitance to the substrate at one end with the other end grounded, from an .ac run at 100 MHz, fitted as C = clen L + cend (columns clen_f_um and cend_f). This is what the IF node sees of a load segment whose far end is on VDD. res_high_po puts half its poly-to-substrate capacitance at each end, and rsil models an area and perimeter capacitance at each terminal. At the typical corner and 27 C a 2.85 x 6.11 um res_high_po segment holds 1.24 fF at its end and a 1 x 58.35 um rsil segment 4.06 fF, within 0.5 % of a direct .ac of the netlist's own instance.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +126,4 @@ From ``tclsh tools/table_report.tcl`` on the tables in build/tables/. The V-I de
      - 0.488 V, 0.244 V
      - 0.602 V, 0.650 V (VDS 0.9 V)
 
-A full build took 2.3 s (sky130A) and 3.0 s (ihp-sg13g2) on eight cores with eight runs at once, and 3.4 s and 6.6 s pinned to two cores with two runs.
+A full build (``taskset -c 0-2 bin/cocmix tables KIT``, three runs at once) took 16.6 to 20.3 s for sky130A and 19.2 to 21.8 s for ihp-sg13g2 at e850dde and 382407f, on a machine that other simulations shared. Most of it is the capacitance runs, about 0.9 s each on one core against 0.2 s for an operating-point sweep. Without them the SKY130 build took 4.7 s in the same way at 3d80b58.
