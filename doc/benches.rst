@@ -490,69 +490,9 @@ Predicted against simulated
      - path_bw_mhz
      - 5 %
 
-The comparisons of the rows in this document gave the following. The gain and current comparisons are given in :doc:`sizing`, section Predicted against simulated, and the agreements in `Second simulation of the bandwidth`_.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - sky130A predicted
-     - sky130A simulated
-     - ihp-sg13g2 predicted
-     - ihp-sg13g2 simulated
-     - run
-   * - IIP3
-     - 5.04 dBm
-     - 1.06 dBm, miss by 3.98 dB
-     - -2.62 dBm
-     - -1.54 dBm
-     - e2a3925, ``bin/cocmix sim SPEC``
-   * - P1dB at tt
-     - -6.20 dBm
-     - -5.79 dBm
-     - -10.01 dBm
-     - -10.34 dBm
-     - e2a3925, ``bin/cocmix sim SPEC``
-   * - IF bandwidth
-     - 1692 MHz
-     - 1328 MHz, miss by -21.5 %
-     - 1136 MHz
-     - 1119 MHz
-     - e9e693d, ``bin/cocmix sim SPEC``
+The figures of every comparison for the shipped specs are given once, in :doc:`sizing`, section Predicted against simulated, and the agreements in `Second simulation of the bandwidth`_.
 
 In the run at e2a3925 the testbenches of ``cocmix sim`` read the same iip3_dbm and p1db_dbm as ``signoff sim`` at tt, to the third decimal.
-
-IIP3 against level
-~~~~~~~~~~~~~~~~~~
-
-The SKY130 IIP3 miss stays open (``cocmix:prediction:sky130A:iip3_dbm``). It is a matter of level. The sizer fits its cubic to the V-I current at 50 and 100 mV a gate, which the source reaches at about -19 and -13 dBm. Copies of benches/sky130A/twotone.sp with the first level moved were run at tt by the ngspice runner of cocmix at 1e392a8. They gave these intercepts (the worse of the two):
-
-.. list-table::
-   :header-rows: 1
-
-   * - level a tone
-     - -40 dBm
-     - -35 dBm
-     - -30 dBm
-     - -25 dBm
-     - -20 dBm
-     - -15 dBm
-   * - sky130A IIP3 at tt
-     - -0.04 dBm
-     - 0.00 dBm
-     - 1.06 dBm
-     - 2.17 dBm
-     - 4.55 dBm
-     - 4.34 dBm
-
-At the fit's levels the simulated intercept lies within 0.7 dB of the prediction. At the spec's level the gate swings 14 mV a side, and the third-order part of the V-I current there is 0.04 to 0.06 % of the linear part. The current read from the tables between VGS grid points is not smooth to 0.3 %. Its odd part over the gate step reads 3.468, 3.481, 3.487, 3.533, 3.524 and 3.546 mS at 25 to 150 mV in 25 mV steps.
-
-The tables therefore cannot give the small-signal term, and the sizer keeps the fitted one. The products come from the core. The same deck read at the core IF nodes (IFCP, IFCN) gave 0.57 dBm on the lower side at -30 dBm, against the lower intercept at the load in `Two-tone and compression figures`_.
-
-IF bandwidth prediction
-~~~~~~~~~~~~~~~~~~~~~~~
-
-Before e850dde the sizer's SKY130 bandwidth missed the transient, 1482 MHz predicted against 1009 MHz, because its IF-node capacitance was a budget per micrometre of quad width that left out the follower's gate-drain capacitance. The sizer now reads every capacitance of the node from the device tables and counts the switches' output conductance beside RD, and it predicts 934.8 MHz on SKY130 and 979.3 MHz on SG13G2, which the transients exceed by 8.0 % and 5.6 % (:doc:`records/if_node_capacitance`).
 
 Second simulation of the bandwidth
 ----------------------------------

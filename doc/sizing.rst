@@ -67,7 +67,7 @@ Predictions and limits
 
 ``cocmix size`` prints one line a limit row of the spec, with the predicted figure, the limit, the margin (negative outside the limit) and the corner of the prediction. A row whose prediction falls outside its limit is marked MISS. A binding row that misses makes the command exit with status 1 after the sizes are written, so that they can still be netlisted and simulated. A stretch row (marked with an asterisk) that misses is printed only. Rows that the sizer does not predict (LO feedthrough, noise figure, area) are printed as none. When the spec's RF level lies less than 10 dB under the predicted P1dB, a warning says that the conversion figures are no longer small-signal.
 
-Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``), at the sizes of d29b633, IIP3 at c1ae648:
+Predictions of the shipped specs (``bin/cocmix size SPEC`` at 2dc4f5c, run by ``make test``):
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +78,8 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - ihp-sg13g2 predicted, margin, corner
    * - conversion gain
      - min -4 dB
-     - 3.28 dB, +7.28 dB, tt
-     - 0.40 dB, +4.40 dB, tt
+     - 2.58 dB, +6.58 dB, tt
+     - 0.68 dB, +4.68 dB, tt
    * - IIP3
      - min -3 dBm
      - 0.31 dBm, +3.31 dB, tt
@@ -92,10 +92,10 @@ Predictions of the shipped specs (``bin/cocmix size SPEC``, run by ``make test``
      - max 16 mA
      - 10.34 mA, +5.66 mA, tt
      - 8.53 mA, +7.47 mA, tt
-   * - IF bandwidth, at e850dde
+   * - IF bandwidth
      - min 150 MHz
-     - 934.78 MHz, +784.78 MHz, tt
-     - 979.32 MHz, +829.32 MHz, tt
+     - 934.75 MHz, +784.75 MHz, tt
+     - 979.33 MHz, +829.33 MHz, tt
 
 The SKY130 sizer also prints the gain of the drawn core, 2.80 dB (section Wiring of the drawn core). At 1.7 V on SKY130 the IF drop ceiling cuts the core gain under the budget's, so that P1dB at the low-supply corner stays on its limit (section Prediction study).
 
@@ -173,7 +173,7 @@ Own runs
 Predicted against simulated
 ---------------------------
 
-From ``bin/cocmix sim`` at 8b8d8fc (conversion, two-tone and compression testbenches and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison and the IIP3, P1dB and IF bandwidth comparisons are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. The IF bandwidth figures since the node capacitance is read from the tables are given in :doc:`records/if_node_capacitance`. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other.
+From ``bin/cocmix sim SPEC`` at 2dc4f5c (every testbench of ``cocmix sim`` and the region check at tt, 27 C and the nominal supply on the schematic, run by ``make test``). The tolerances of every comparison are given in :doc:`benches`, section Predicted against simulated. The P1dB compared is the one predicted for tt alone (``p1db_typical_dbm``), the lower of the switch pair's compression and the output clipping at tt. A miss is excused only by a prediction, agreement or region row of signoff/pending whose reason starts with the spec's path and the first 12 digits of its sha256, so a row measured on one spec excuses no other. Every comparison of both shipped specs is met, so no such row is listed.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +184,32 @@ From ``bin/cocmix sim`` at 8b8d8fc (conversion, two-tone and compression testben
      - ihp-sg13g2 predicted
      - ihp-sg13g2 simulated
    * - conversion gain
-     - 3.28 dB
-     - 1.92 dB
-     - 0.39 dB
-     - 1.36 dB
+     - 2.58 dB
+     - 2.14 dB
+     - 0.68 dB
+     - 1.19 dB
    * - supply current
-     - 9.68 mA
-     - 9.88 mA
-     - 10.73 mA
-     - 11.42 mA
+     - 10.34 mA
+     - 10.08 mA
+     - 8.53 mA
+     - 9.42 mA
+   * - IIP3
+     - 0.31 dBm
+     - -0.81 dBm
+     - -1.80 dBm
+     - -1.61 dBm
+   * - P1dB at tt
+     - -3.55 dBm
+     - -3.53 dBm
+     - -10.25 dBm
+     - -10.41 dBm
+   * - IF bandwidth
+     - 934.7 MHz
+     - 1009 MHz
+     - 979.3 MHz
+     - 1034 MHz
 
-The region check at tt passes on both kits. Its worst margin is +49.4 mV for the triode rule of XM5 on SKY130 and +31.3 mV for the same rule on SG13G2. M5 sits at these drain voltages in the lolift testbench at tt:
+The region check at tt passes on both kits. In the same runs its worst margin is +61.0 mV for the triode rule of XM5 on SKY130 and +40.6 mV for the same rule on SG13G2. M5 sits at these drain voltages in the lolift testbench at tt:
 
 .. list-table::
    :header-rows: 1

@@ -173,3 +173,30 @@ Prediction study
      - -0.11 to +0.78 dB
 
 The SKY130 prediction stays over the simulation on every spec. Most of the offset is the first-order term, which the model takes without the capacitance of the common source (c1 is 10 to 20 % high against the frozen runs).
+
+IIP3 against level, before c1ae648
+----------------------------------
+
+This study was made while the SKY130 IIP3 prediction was a listed miss (the former row ``cocmix:prediction:sky130A:iip3_dbm``), with the odd cubic of the earlier sizer. It found the miss to be a matter of level. The sizer fits its cubic to the V-I current at 50 and 100 mV a gate, which the source reaches at about -19 and -13 dBm. Copies of benches/sky130A/twotone.sp with the first level moved were run at tt by the ngspice runner of cocmix at 1e392a8. They gave these intercepts (the worse of the two):
+
+.. list-table::
+   :header-rows: 1
+
+   * - level a tone
+     - -40 dBm
+     - -35 dBm
+     - -30 dBm
+     - -25 dBm
+     - -20 dBm
+     - -15 dBm
+   * - sky130A IIP3 at tt
+     - -0.04 dBm
+     - 0.00 dBm
+     - 1.06 dBm
+     - 2.17 dBm
+     - 4.55 dBm
+     - 4.34 dBm
+
+At the fit's levels the simulated intercept lies within 0.7 dB of the prediction. At the spec's level the gate swings 14 mV a side, and the third-order part of the V-I current there is 0.04 to 0.06 % of the linear part. The current read from the tables between VGS grid points is not smooth to 0.3 %. Its odd part over the gate step reads 3.468, 3.481, 3.487, 3.533, 3.524 and 3.546 mS at 25 to 150 mV in 25 mV steps.
+
+The tables therefore cannot give the small-signal term, and the sizer keeps the fitted one. The products come from the core. The same deck read at the core IF nodes (IFCP, IFCN) gave 0.57 dBm on the lower side at -30 dBm, against the lower intercept at the load (Linearity, bandwidth and feedthrough testbenches, section Two-tone and compression figures).
