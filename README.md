@@ -116,7 +116,7 @@ A trial spec writes under build/KIT/NAME/, NAME being its file name without .tcl
 
 ### Tables
 
-`bin/cocmix tables KIT` builds the device and resistor tables of a kit with ngspice into build/tables/KIT/ (KIT is sky130A or ihp-sg13g2), in about 3 s. The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. `cocmix size` builds a missing table itself. Device and resistor tables, in doc/, describes the columns and the interpolation.
+`bin/cocmix tables KIT` builds the device and resistor tables of a kit with ngspice into build/tables/KIT/ (KIT is sky130A or ihp-sg13g2). A kit takes 17 to 22 s on three cores, most of it in the .ac runs of the capacitance columns (measured at 382407f). The kit's model names, corner library lines, sweeps and resistors come from kits/KIT/kit.tcl, and the corners from the kit's locked limits file. `cocmix size` builds a missing table itself. Device and resistor tables, in doc/, describes the columns and the interpolation.
 
 ### Sizing and netlists
 
