@@ -546,6 +546,11 @@ test size-miss-1 {a gain limit of 6 dB is missed, printed as a MISS line, and th
     list $status [missLines $output] [string match "*predicted conversion_gain of tests/cases/spec_high_gain.tcl misses its limit*" $output]
 } -result {1 conversion_gain 1}
 
+test size-miss-2 {a supply current row of 10 mA, under the predicted 10.34 mA, is missed and the run exits non-zero} -body {
+    lassign [sizeCase spec_low_current.tcl] status output
+    list $status [missLines $output] [string match "*predicted supply_current of tests/cases/spec_low_current.tcl misses its limit*" $output]
+} -result {1 supply_current 1}
+
 test size-shipped-1 {the shipped specs size without a miss} -body {
     lmap name {sky130A ihp-sg13g2} {
         set file [file join $::root build $name sizes.tcl]
