@@ -48,6 +48,7 @@ proc ::cocmix::sim::main {root arguments} {
         ::cocmix::sim::write_csv [file join $folder sim.csv] $name $digest $rows
         set regions [::cocmix::regions::run $kit [dict get $sized sizes] $spec $netlist [file join $folder regions]]
         lappend unlisted {*}[::cocmix::sim::judge_regions $kit $regions $listed]
+        lappend unlisted {*}[::cocmix::oppoint::check $kit $sized $spec $netlist $folder $name $digest]
     } finally {
         file delete [file join $folder lock]
     }

@@ -7,6 +7,8 @@ set osdi {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi}
 set probes [dict create \
     nmos_vth {@n.{instance}.nsg13_lv_nmos[vth]} \
     nmos_vdsat {@n.{instance}.nsg13_lv_nmos[vdss]} \
+    mos_current {@n.{instance}.n{model}[ids]} \
+    mos_vdsat {@n.{instance}.n{model}[vdss]} \
     poly_open {@n.{instance}.nr1[m] = 1e-4}]
 
 # highest drain-source voltage of the low-voltage MOS, from the header of the

@@ -77,6 +77,8 @@ dict create \
     probes [dict create \
         nmos_vth {@m.{instance}.msky130_fd_pr__nfet_01v8[vth]} \
         nmos_vdsat {@m.{instance}.msky130_fd_pr__nfet_01v8[vdsat]} \
+        mos_current {@m.{instance}.m{model}[id]} \
+        mos_vdsat {@m.{instance}.m{model}[vdsat]} \
         poly_open {@r.{instance}.rsky130_fd_pr__res_generic_po[resistance] = 1e6}] \
     supply_rating $supplyRating \
     res_corners {typ low high} \
