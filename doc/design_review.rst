@@ -358,6 +358,32 @@ The conversion testbench at tt on the patched netlists of finding 7 gave these f
 
 Runs: finding 3 from ``cocmix size`` and tests/size.test, commit dd2e08d. Finding 6 from ``cocmix sim`` and tests/sim.test, and finding 7 from the conversion testbench at tt on the patched netlists, commit 336d957.
 
+Survivors of the fourth review
+------------------------------
+
+The random draw of netlist changes in the fourth review left four survivors in the bias network of SKY130, which no row and no own check read. The operating-point check of ``cocmix sim`` (:doc:`regions`, section Operating point) holds every bias branch to the current of the sizes, and it was run on each survivor at f950625 (Bias survivors of the fourth review, in doc/records).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - verdict of the check
+     - figure
+   * - XMP3B at half width
+     - caught
+     - XMP3B 25.5 uA (-49.0 %), XM9 74.0 uA (-26.0 %), XM10 and XM11 2704 uA (-22.7 %)
+   * - XMP2 at twice its width
+     - caught
+     - XMR1 49.7 uA (-0.6 %) against 30.9 uA shipped, so the listed rows of XMP2 and XMR1 are met and fail the run
+   * - XMP2 at half width
+     - survives
+     - XMR1 17.4 uA (-65.2 %) against 30.9 uA shipped, under the listed miss of XMP2 and XMR1; XMP1 44.7 uA (-10.5 %) stays inside the bar
+   * - XCDD at half width
+     - survives
+     - none; the device carries no current, and the table equals the shipped one
+
+The shipped SKY130 reference already misses the check, because XMP2 is in triode at tt (VSD 0.154 V against a VDSAT of 0.288 V) and XMR1 carries 30.9 uA instead of 50 uA. The XMP2 changes are therefore seen through its listed rows only. Once the reference keeps XMP2 in saturation, a halved XMP2 is expected to halve the current of XMR1, far past the bar, but no such reference has been run. The two survivors stand in signoff/pending as ``cocmix:fault:reference_mirror_halved`` and ``cocmix:fault:decoupling_fourth_narrowed``.
+
 CI time
 -------
 

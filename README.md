@@ -130,7 +130,7 @@ Each sizes file records the spec it was made from, by path and sha256. The sha25
 
 `cocmix sim` checks the spec, its sizes and its testbenches first, and only then writes anything. Each spec gets its own run folder, build/sim/KIT/PATH-DIGEST/, so runs of different specs share no file. PATH is the spec's path inside the project without .tcl and with each / made a - (specs-sky130A for the shipped SKY130 spec), and DIGEST is the first 12 digits of the spec's sha256. A second run of the same spec is refused while the first one lives; the folder's lock file names the running process, and a lock left by a killed run is taken over. The ngspice runs end with the `cocmix sim` that started them (setpriv's parent-death signal).
 
-The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
+The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures. After the region check, an operating point of the block with its sources at rest writes the current, VGS, VDS and VDSAT of every MOS device to oppoint.tsv, and the run fails when a bias branch strays from the current that the sizes intend by more than the bar of Region check, section Operating point, unless signoff/pending lists it as `cocmix:oppoint:KIT:DEVICE`.
 
 `cocmix sim` compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
 
@@ -174,11 +174,11 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | specs/ | specification dicts, one a kit |
 | kits/ | kit data: model names, corner libraries, sweeps, resistors, budgets |
 | tools/ | scripts for the documents: a reader of the tables and the prediction study (doc/sizing.rst, section Prediction study) |
-| cocmix/ | Tcl package: specification checks, tables, sizer, the netlist writer (netlist.tcl), the testbench writers (benches.tcl, ifband.tcl), region check |
+| cocmix/ | Tcl package: specification checks, tables, sizer, the netlist writer (netlist.tcl), the testbench writers (benches.tcl, ifband.tcl), region check, operating-point check (oppoint.tcl) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), own inputs in tests/cases/, fault patches in tests/faults/ |
 | tests/misses | the test cases of the own suite that fail and are counted apart; a design figure that misses goes to signoff/pending instead |
 | doc/ | design review and method notes; doc/sweep/ holds the sweep summaries that `make sweep` writes |
 | .ci/run | the CI script |
-| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/KIT/sweep/ and build/KIT/sweep.csv the runs and table of `cocmix sweep`, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
+| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check, oppoint.tsv and sim.csv, build/KIT/sweep/ and build/KIT/sweep.csv the runs and table of `cocmix sweep`, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
 
 Layouts, waveforms and extraction output are written under build/ and never committed.
