@@ -10,6 +10,7 @@ namespace eval ::cocmix::size {
     variable drainDegree 3
     variable switchTerms 6
     variable switchMargin 0.12
+    variable stage {follower_gain tt}
 
     # small-signal margin in dB
     variable smallSignal 10
@@ -26,11 +27,15 @@ namespace eval ::cocmix::size {
     # spec keys per budget line
     variable specKeys {
         follower_gain {{supply nominal}}
+        sink_vdsat {{supply nominal}}
         vi_overdrive {lo_dbm lo_hz}
-        core_gain {rf_hz}
-        sink_vdsat {}
+        vi_triode_margin {lo_dbm lo_hz}
+        core_gain {lo_dbm lo_hz rf_hz {supply nominal}}
         if_drop {{supply nominal} {supply tolerance} {temperatures min} {temperatures max} {limits p1db min}}
-        linearity {}
+        wiring_cap {lo_dbm {supply nominal}}
+        reference_current {{supply nominal}}
+        linearity {rf_dbm lo_dbm lo_hz}
+        resistor_min_length {lo_dbm {supply nominal}}
     }
 }
 
@@ -95,8 +100,17 @@ proc ::cocmix::size::budget {kit key} {
     dict get $budget $key
 }
 
+# the error code carries the line and corner, so that the message can be
+# rebuilt with the spec keys
 proc ::cocmix::size::infeasible {line corner message} {
-    error "budget line '$line' cannot be met at $corner: $message"
+    return -code error -errorcode [list COCMIX INFEASIBLE $line $corner $message] \
+        "budget line '$line' cannot be met at $corner: $message"
+}
+
+# refusal at the present stage
+proc ::cocmix::size::refuse {message} {
+    variable stage
+    ::cocmix::size::infeasible {*}$stage $message
 }
 
 # bisection, geometric for widths
@@ -309,27 +323,35 @@ proc ::cocmix::size::range {count} {
 }
 
 # errors named by budget line
+# an error without a line of its own is charged to the stage that was running,
+# so every step sets its line and the corner whose table it reads
 proc ::cocmix::size::design {kit spec} {
     variable stage {follower_gain tt}
     variable specKeys
     if {[catch {::cocmix::size::steps $kit $spec} result options]} {
-        lassign $stage line corner
+        if {[string match "*has no budget line*" $result]} {
+            return -options $options $result
+        }
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] eq {COCMIX INFEASIBLE}} {
+            lassign [lrange $code 2 end] line corner result
+        } else {
+            lassign $stage line corner
+        }
         set keys [::cocmix::spec::differences $kit $spec]
         if {[llength $keys]} {
             set from " (spec keys that differ from specs/[dict get $kit name].tcl: [join $keys {, }])"
         } else {
-            set keys [lmap key [dict get $specKeys $line] {
-                format "'%s' = %s" $key [dict get $spec {*}$key]
-            }]
+            set keys {}
+            if {[dict exists $specKeys $line]} {
+                set keys [lmap key [dict get $specKeys $line] {
+                    format "'%s' = %s" $key [dict get $spec {*}$key]
+                }]
+            }
             set from [expr {[llength $keys] ? " (spec keys [join $keys {, }])" : ""}]
         }
-        if {[string match "*has no budget line*" $result]} {
-            return -options $options $result
-        }
-        if {[string match "budget line *" $result]} {
-            error $result$from
-        }
-        error "budget line '$line' cannot be met at $corner$from: $result"
+        return -code error -errorcode [list COCMIX INFEASIBLE $line $corner $result] \
+            "budget line '$line' cannot be met at $corner$from: $result"
     }
     return $result
 }
@@ -362,13 +384,13 @@ proc ::cocmix::size::steps {kit spec} {
 
 # step 1, follower width
 proc ::cocmix::size::follower {kit tt design} {
-    ::cocmix::size::stage follower_gain [dict get $design typical]
     set current [::cocmix::size::budget $kit follower_current]
     set target [::cocmix::size::budget $kit follower_gain]
     set outputDc [::cocmix::size::budget $kit output_dc]
     set vds [expr {[dict get $design vdd] - [::cocmix::size::budget $kit if_drop] - $outputDc}]
 
     # sink output conductance
+    ::cocmix::size::stage sink_vdsat [dict get $design typical]
     set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
     set sinkLength [dict get $design sink_length]
     set sinkVgs [::cocmix::size::vgs_for_vdsat $tt $sinkLength $outputDc $sinkVdsat]
@@ -377,6 +399,7 @@ proc ::cocmix::size::follower {kit tt design} {
     dict set design sink_vgs $sinkVgs
     dict set design sink_gds $sinkGds
 
+    ::cocmix::size::stage follower_gain [dict get $design typical]
     set test [list ::cocmix::size::follower_short $tt $design $current $outputDc $vds $sinkGds $target]
     lassign [::cocmix::size::bisect 1.0 2000.0 40 $test log] low high
     if {$high >= 1999} {
@@ -512,23 +535,39 @@ proc ::cocmix::size::converted {tt design} {
     return $design
 }
 
+# A weak LO converts little, so the RD of the core gain can pull the IF DC so
+# low that the quad leaves the tables. The refusal names RD and the IF DC
+# rather than the table alone. A low IF DC that the tables still hold is left
+# to the IF drop ceiling, which cuts RD.
+proc ::cocmix::size::reconverted {tt design} {
+    if {![catch {::cocmix::size::converted $tt $design} converted]} {
+        return $converted
+    }
+    if {![string match "*past the table*" $converted]} {
+        error $converted
+    }
+    ::cocmix::size::refuse [format "a conversion of %.3g A/V needs RD = %.0f ohm, which puts the IF DC at %.3f V,\
+        where the quad leaves the tables (%s)" [dict get $design conversion] [dict get $design rd] \
+        [dict get $design if_dc] $converted]
+}
+
 # step 5, load resistor
 # the IF DC that RD sets moves the quad's output conductance, so RD is found
 # three times
 proc ::cocmix::size::load_resistor {kit tt design} {
+    ::cocmix::size::stage core_gain [dict get $design typical]
     set coreGain [::cocmix::size::budget $kit core_gain]
     for {set pass 0} {$pass < 3} {incr pass} {
         set conversion [dict get $design conversion]
         set conductance [dict get $design quad_output_conductance]
         if {$conversion <= $coreGain * $conductance} {
-            ::cocmix::size::infeasible core_gain [dict get $design typical] \
-                "the quad's output conductance of [format %.3g $conductance] S caps the core gain at [format %.3f [expr {$conversion / $conductance}]]"
+            ::cocmix::size::refuse "the quad's output conductance of [format %.3g $conductance] S caps the core gain at [format %.3f [expr {$conversion / $conductance}]]"
         }
         set rd [expr {$coreGain / ($conversion - $coreGain * $conductance)}]
         dict set design rd $rd
         dict set design if_dc [expr {[dict get $design vdd] - $rd * [dict get $design core_current_lo]}]
         if {$pass < 2} {
-            set design [::cocmix::size::converted $tt $design]
+            set design [::cocmix::size::reconverted $tt $design]
         }
     }
     dict set design core_gain $coreGain
@@ -566,6 +605,7 @@ proc ::cocmix::size::if_drop_ceiling {kit spec design} {
         dict set design rd [expr {$scale * $budgetRd}]
         dict set design if_dc [expr {[dict get $design vdd] - [dict get $design rd] * [dict get $design core_current_lo]}]
         if {$pass < 2} {
+            ::cocmix::size::stage if_drop [dict get $design typical]
             set design [::cocmix::size::converted $tt $design]
         }
     }
@@ -581,6 +621,7 @@ proc ::cocmix::size::clears_limit {kit design corners limit scale} {
         [dict get $design quad_output_conductance]]
     set sinkVdsat [::cocmix::size::budget $kit sink_vdsat]
     foreach {corner table} $corners {
+        ::cocmix::size::stage if_drop [::cocmix::size::corner_name $corner]
         set vdd [dict get $corner vdd]
 
         # an IF DC so low that the follower's source leaves the tables is clipped
@@ -605,6 +646,7 @@ proc ::cocmix::size::clears_limit {kit design corners limit scale} {
 # the V-I drains sit still for the differential IF, so each switch counts alone.
 proc ::cocmix::size::poles {kit tt design} {
     variable pi
+    ::cocmix::size::stage wiring_cap [dict get $design typical]
     set vdd [dict get $design vdd]
     set ifDc [dict get $design if_dc]
 
@@ -688,7 +730,7 @@ proc ::cocmix::size::two_poles {first second} {
 
 # step 7, bias devices
 proc ::cocmix::size::bias {kit tt design} {
-    ::cocmix::size::stage sink_vdsat [dict get $design typical]
+    ::cocmix::size::stage reference_current [dict get $design typical]
     set reference [::cocmix::size::budget $kit reference_current]
     set senseLength [::cocmix::size::budget $kit reference_sense_length]
     set senseWidth [::cocmix::size::budget $kit reference_sense_width]
@@ -696,6 +738,7 @@ proc ::cocmix::size::bias {kit tt design} {
     dict set design reference_resistance [expr {$senseVgs / $reference}]
 
     # sinks at the follower output, the mirror diode at its VGS
+    ::cocmix::size::stage sink_vdsat [dict get $design typical]
     set followerCurrent [::cocmix::size::budget $kit follower_current]
     set output [::cocmix::size::follower_output $tt $followerCurrent [dict get $design follower_width] \
         [dict get $design follower_length] [dict get $design if_dc] [dict get $design vdd]]
@@ -788,6 +831,7 @@ proc ::cocmix::size::source_dbm {amplitude} {
 
 # step 6, typical figures
 proc ::cocmix::size::typical_figures {kit tt design} {
+    ::cocmix::size::stage reference_current [dict get $design typical]
     set gain [dict get $design follower_gain]
     dict set design gain_db [expr {20 * log10(2 * $gain * [dict get $design core_gain] * [dict get $design divider])}]
     dict set design wired_gain_db [expr {[dict get $design gain_db] + 20 * log10([dict get $design wired_share] \
@@ -853,7 +897,7 @@ proc ::cocmix::size::vgs_for_vdsat {table length vds target} {
     set high 1.2
     foreach end [list $low $high] sense {1 -1} {
         if {$sense * ([::cocmix::tables::lookup $table vdsat $length 0 $vds $end] - $target) > 0} {
-            ::cocmix::size::infeasible sink_vdsat tt "VDSAT $target V is not reached between VGS $low and $high V at L = $length um"
+            ::cocmix::size::refuse "VDSAT $target V is not reached between VGS $low and $high V at L = $length um"
         }
     }
     set test [list ::cocmix::size::vdsat_below $table $length $vds $target]
@@ -1366,7 +1410,7 @@ proc ::cocmix::size::resistor_length {kit role resistance width} {
     set row [::cocmix::tables::resistor $table $resistor $width typ 27]
     set length [expr {($resistance - [dict get $row rend]) * $width / [dict get $row rsh]}]
     if {$length < [::cocmix::size::budget $kit resistor_min_length]} {
-        ::cocmix::size::infeasible resistors tt "a $role resistor of [format %.1f $resistance] ohm is [format %.2f $length] um long at $width um"
+        ::cocmix::size::infeasible resistor_min_length "typ, 27 C" "a $role resistor of [format %.1f $resistance] ohm is [format %.2f $length] um long at $width um"
     }
     ::cocmix::size::tidy $length
 }
