@@ -40,6 +40,12 @@ namespace eval ::cocmix::spec {
 
     # name-only file subcommands
     variable nameCommands {dirname join tail rootname extension split normalize}
+
+    # committed output of the shipped spec, per command
+    variable ownOutputs {
+        netlist design/KIT/gilbert_mixer.spice
+        benches benches/KIT
+    }
 }
 
 proc ::cocmix::spec::main {root arguments} {
@@ -401,12 +407,16 @@ proc ::cocmix::spec::shipped {kit name} {
     expr {$name eq "specs/[dict get $kit name].tcl"}
 }
 
+# A trial folder is keyed by the digest of the spec's path, because two trials
+# of one file name in two folders, or a trial named sweep, would otherwise share
+# a folder. The shipped spec's sweep keeps build/KIT/sweep/.
 proc ::cocmix::spec::home {kit name} {
     set folder [file join [dict get $kit root] build [dict get $kit name]]
     if {[::cocmix::spec::shipped $kit $name]} {
         return $folder
     }
-    file join $folder [file rootname [file tail $name]]
+    set key [string range [::sha2::sha256 -hex $name] 0 11]
+    file join $folder [file rootname [file tail $name]]-$key
 }
 
 proc ::cocmix::spec::differences {kit spec} {
@@ -479,4 +489,41 @@ proc ::cocmix::spec::show {spec} {
         lappend lines "\}"
     }
     join $lines \n
+}
+
+# -out inside the committed tree
+# Outside build/ only the shipped spec writes in the project, and only its own
+# committed file, so that a trial run cannot replace what sign-off judges.
+proc ::cocmix::spec::guard_out {root command arguments} {
+    variable ownOutputs
+    if {![dict exists $ownOutputs $command]} {
+        return
+    }
+    set options {{out.arg ""} {step_ps.arg ""}}
+
+    # usage errors and refused specs are left to the command itself
+    if {[catch {::cocmix::spec::arguments $arguments $options "cocmix $command"} parsed]} {
+        return
+    }
+    lassign $parsed path values
+    set out [dict get $values out]
+    if {$out eq "" || [catch {::cocmix::spec::load_with_kit $root $path} loaded]} {
+        return
+    }
+    lassign $loaded spec name kit
+    set target [file normalize $out]
+    set project [file normalize $root]
+    if {[string first $project/ $target/] != 0 || [string first $project/build/ $target/] == 0} {
+        return
+    }
+    set own [file join $project [string map [list KIT [dict get $kit name]] [dict get $ownOutputs $command]]]
+    set shown [::cocmix::spec::relative $root $target]
+    if {![::cocmix::spec::shipped $kit $name]} {
+        error "$name is a trial spec, so -out $shown is refused: it lies in the project outside build/,\
+            where the committed files are"
+    }
+    if {$target ne $own} {
+        error "-out $shown is refused: inside the project $name writes outside build/ only\
+            [::cocmix::spec::relative $root $own]"
+    }
 }
