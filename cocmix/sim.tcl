@@ -22,6 +22,22 @@ namespace eval ::cocmix::sim {
         ifpath "gate_rise_db =" {path_bw_mhz core_bw_mhz gate_rise_db}
     }
     variable bounded {bw_mhz frozen_bw_mhz}
+
+    # figure, spec row, unit of the figure
+    variable limited {
+        gain_db conversion_gain dB
+        supply_ma supply_current mA
+        iip3_dbm iip3 dBm
+        p1db_dbm p1db dBm
+        bw_mhz if_bandwidth MHz
+    }
+    # a figure's unit and its scale into each unit that a row may use
+    variable units {
+        dB {dB 1}
+        dBm {dBm 1}
+        mA {mA 1 A 1e-3 uA 1e3}
+        MHz {MHz 1 GHz 1e-3 kHz 1e3 Hz 1e6}
+    }
 }
 
 proc ::cocmix::sim::main {root arguments} {
@@ -42,9 +58,11 @@ proc ::cocmix::sim::main {root arguments} {
         lassign [::cocmix::sim::run_benches $kit $folder $decks $netlist $temp $vdd] simulated bounds
         ::cocmix::sim::show_path $spec $simulated
         set listed [::cocmix::sim::listed [file join $root signoff pending] $name $digest]
+        set unlisted [::cocmix::sim::judge_limits $kit \
+            [::cocmix::sim::limits [dict get $spec limits] $simulated $bounds] $listed]
         set rows [concat [::cocmix::sim::compare [dict get $sized design] $simulated $bounds] \
             [::cocmix::sim::agree $simulated $bounds]]
-        set unlisted [::cocmix::sim::judge_rows $kit $rows $listed]
+        lappend unlisted {*}[::cocmix::sim::judge_rows $kit $rows $listed]
         ::cocmix::sim::write_csv [file join $folder sim.csv] $name $digest $rows
         set regions [::cocmix::regions::run $kit [dict get $sized sizes] $spec $netlist [file join $folder regions]]
         lappend unlisted {*}[::cocmix::sim::judge_regions $kit $regions $listed]
@@ -52,8 +70,110 @@ proc ::cocmix::sim::main {root arguments} {
         file delete [file join $folder lock]
     }
     if {[llength $unlisted]} {
-        error "$name misses without a row of its own in signoff/pending: [join $unlisted {, }]"
+        error [::cocmix::sim::outcome $name $unlisted]
     }
+    puts [::cocmix::sim::outcome $name {}]
+}
+
+# the last line names what failed, or that nothing did
+proc ::cocmix::sim::outcome {name unlisted} {
+    set failed {}
+    foreach {kinds words} {
+        limit "the spec's limits"
+        {prediction agreement} "the predictions"
+        regions "the region check"
+    } {
+        foreach key $unlisted {
+            if {[lindex [split $key :] 1] in $kinds} {
+                lappend failed $words
+                break
+            }
+        }
+    }
+    if {![llength $unlisted]} {
+        return "$name holds the spec's limits at tt and agrees with its predictions"
+    }
+    if {[llength $failed] > 1} {
+        set failed [list "[join [lrange $failed 0 end-1] {, }] and [lindex $failed end]"]
+    }
+    return "$name fails on [lindex $failed 0]\
+        (misses without a row of its own in signoff/pending: [join $unlisted {, }])"
+}
+
+# spec limits against simulated figures
+# A figure printed as a lower bound decides a min row only when it lies over
+# it, and a max row only when it lies over that; otherwise the row is bound.
+proc ::cocmix::sim::limits {limits simulated {bounds {}}} {
+    variable limited
+    variable units
+    set rows {}
+    foreach {figure name unit} $limited {
+        if {![dict exists $limits $name]} {
+            error "the spec has no limit row $name"
+        }
+        set limit [dict get $limits $name]
+        if {![dict exists $simulated $figure] || ![::cocmix::figures::finite [dict get $simulated $figure]]} {
+            error "the testbenches gave no simulated $figure for the limit row $name"
+        }
+        set rowUnit [expr {[dict exists $limit unit] ? [dict get $limit unit] : ""}]
+        if {![dict exists $units $unit $rowUnit]} {
+            error "the limit row $name is in '$rowUnit', which $figure in $unit cannot be given in"
+        }
+        set value [expr {[dict get $simulated $figure] * [dict get $units $unit $rowUnit]}]
+        set bound [expr {[dict exists $bounds $figure] && [dict get $bounds $figure]}]
+        set verdict met
+        if {[dict exists $limit min] && $value < [dict get $limit min]} {
+            set verdict [expr {$bound ? "bound" : "miss"}]
+        }
+        if {[dict exists $limit max] && $value > [dict get $limit max]} {
+            set verdict miss
+        } elseif {[dict exists $limit max] && $bound && $verdict eq "met"} {
+            set verdict bound
+        }
+        set stretch [expr {[dict exists $limit stretch] && [dict get $limit stretch]}]
+        lappend rows [dict create row $name figure $figure value $value unit $rowUnit \
+            limit [::cocmix::sim::limit_text $limit] bound $bound stretch $stretch verdict $verdict]
+    }
+    return $rows
+}
+
+proc ::cocmix::sim::limit_text {limit} {
+    set parts {}
+    foreach end {min max} {
+        if {[dict exists $limit $end]} {
+            lappend parts "$end [dict get $limit $end]"
+        }
+    }
+    return "[join $parts {, }] [dict get $limit unit]"
+}
+
+# limit rows against signoff/pending
+proc ::cocmix::sim::judge_limits {kit rows listed} {
+    set unlisted {}
+    foreach row $rows {
+        set name [dict get $row row]
+        set key "cocmix:limit:[dict get $kit name]:$name"
+        set value [format %.2f [dict get $row value]]
+        if {[dict get $row bound]} {
+            set value "$value or more"
+        }
+        set text "$name $value [dict get $row unit], [dict get $row limit]"
+        set verdict [dict get $row verdict]
+        if {$verdict eq "met"} {
+            puts "limit met $text"
+            if {$key in $listed} {
+                lappend unlisted "$key (listed, but met)"
+            }
+        } elseif {$key in $listed} {
+            puts "limit [expr {$verdict eq "bound" ? "undecided" : "miss"}], listed $text"
+        } elseif {[dict get $row stretch]} {
+            puts "limit [expr {$verdict eq "bound" ? "undecided" : "miss"}], stretch $text"
+        } else {
+            puts "LIMIT [expr {$verdict eq "bound" ? "UNDECIDED" : "MISS"}] $text"
+            lappend unlisted $key
+        }
+    }
+    return $unlisted
 }
 
 # named by the spec's whole path, because two specs of one file name and
@@ -152,9 +272,9 @@ proc ::cocmix::sim::judge_rows {kit rows listed} {
             set key "cocmix:prediction:[dict get $kit name]:$figure"
             set words [list $figure predicted $predicted simulated $value]
         }
-        set shown [::cocmix::sim::verdict $verdict $key $listed]
+        set shown [::cocmix::sim::verdict $verdict $key $listed {agrees disagrees DISAGREES}]
         puts [format "%-13s %-9s %9.3f %-9s %9.3f  %s" {*}$words $shown]
-        if {$shown eq "MISS"} {
+        if {$shown eq "DISAGREES"} {
             lappend unlisted $key
         }
         if {$verdict eq "met" && $key in $listed} {
@@ -164,14 +284,16 @@ proc ::cocmix::sim::judge_rows {kit rows listed} {
     return $unlisted
 }
 
-proc ::cocmix::sim::verdict {verdict key listed} {
+# words for a met row, a listed miss and an unlisted one
+proc ::cocmix::sim::verdict {verdict key listed {words {met miss MISS}}} {
+    lassign $words met miss unlisted
     if {$verdict eq "met"} {
-        return met
+        return $met
     }
     if {$key in $listed} {
-        return "miss, listed"
+        return "$miss, listed"
     }
-    return MISS
+    return $unlisted
 }
 
 proc ::cocmix::sim::judge_regions {kit regions listed} {
@@ -219,7 +341,7 @@ proc ::cocmix::sim::start_deck {kit folder deck netlist temp vdd {models {tt typ
     }
     set lines [split $deck \n]
     set text [join [concat [list [lindex $lines 0] [::cocmix::kit::header $kit {*}$models] \
-        ".option temp=$temp" ".param vdd=$vdd" ".include $netlist"] [lrange $lines 1 end]] \n]
+        ".option temp=$temp" ".param vdd=$vdd" ".include \"$netlist\""] [lrange $lines 1 end]] \n]
     file delete -force $folder
     ::cocmix::tables::write_run $kit $folder $text
     list $folder [::cocmix::tables::spawn $folder]
@@ -302,7 +424,7 @@ proc ::cocmix::sim::listed {file name digest} {
     close $handle
     set keys {}
     foreach line $lines {
-        if {![regexp {^(cocmix:(?:prediction|agreement|regions|sweep):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
+        if {![regexp {^(cocmix:(?:prediction|agreement|limit|regions|sweep):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
             continue
         }
         if {![regexp {^[0-9a-f]{12}$} $prefix]} {

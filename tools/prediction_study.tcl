@@ -90,7 +90,7 @@ proc ::study::run_spec {root path} {
 
     lassign [::study::command $root sim $path] status output
     foreach line [split $output \n] {
-        if {[string match "*MISS*" $line] && ![string match "cocmix: *" $line]} {
+        if {[regexp {MISS|DISAGREES|UNDECIDED} $line] && ![string match "cocmix: *" $line]} {
             puts "$shown: [string trim $line]"
             dict lappend result printed [string trim $line]
         }
