@@ -460,7 +460,7 @@ Without mismatch, the feedthrough testbench at tt (e9e693d) gave -278 dBm on SKY
 Predicted against simulated
 ---------------------------
 
-``cocmix sim`` runs the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches side by side at tt and compares their figures with the sizer's predictions (:doc:`sizing`, section Predictions and limits) and with each other. The P1dB compared is the one predicted for the typical corner alone (p1db_typical_dbm), the lower of the switch pair's compression and the output clipping at tt. A bandwidth printed as a lower bound is never taken as met. A miss fails the run unless signoff/pending lists it for the spec it was measured on, under ``cocmix:prediction:KIT:FIGURE`` or, for a comparison with path_bw_mhz, ``cocmix:agreement:KIT:FIGURE``. A listed key whose comparison is met fails the run as well.
+``cocmix sim`` runs the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches side by side at tt and compares their figures with the sizer's predictions (:doc:`sizing`, section Predictions and limits) and with each other. The P1dB compared is the one predicted for the typical corner alone (p1db_typical_dbm), the lower of the switch pair's compression and the output clipping at tt. A comparison prints ``agrees`` or ``DISAGREES``, and a bandwidth printed as a lower bound never agrees. A disagreement fails the run unless signoff/pending lists it for the spec it was measured on, under ``cocmix:prediction:KIT:FIGURE`` or, for a comparison with path_bw_mhz, ``cocmix:agreement:KIT:FIGURE``. A listed key whose comparison agrees fails the run as well. The same run judges the figures against the spec's own limit rows, which is described in the README, section Sizing and netlists.
 
 .. list-table::
    :header-rows: 1

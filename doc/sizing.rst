@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl for a shipped spec and build/KIT/NAME/sizes.tcl for a trial spec, which holds the instance sizes, every intermediate figure of the design and a record of the spec it was made from, and it prints each predicted figure beside the spec's limit. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix sim SPEC`` writes the netlist and the testbenches of the spec into build/sim/KIT/PATH-DIGEST/ and runs them with the region check. The same Tcl code sizes both kits.
+``bin/cocmix size SPEC`` sizes gilbert_mixer from the specification, the kit's budget (the ``budget`` dict of kits/KIT/kit.tcl) and the device and resistor tables. It writes build/KIT/sizes.tcl for a shipped spec and build/KIT/NAME-KEY/sizes.tcl for a trial spec (KEY is the first 12 digits of the sha256 of the spec's path in the project), which holds the instance sizes, every intermediate figure of the design and a record of the spec it was made from, and it prints each predicted figure beside the spec's limit. ``bin/cocmix netlist SPEC`` fills the topology of cocmix/netlist.tcl with those sizes and writes design/KIT/gilbert_mixer.spice. ``bin/cocmix sim SPEC`` writes the netlist and the testbenches of the spec into build/sim/KIT/PATH-DIGEST/ and runs them with the region check. The same Tcl code sizes both kits.
 
 The record holds the spec's path, as it stands in the project, and the sha256 of the checked spec dict as ``cocmix spec`` prints it. ``cocmix netlist``, ``cocmix sim`` and the layout script refuse sizes whose digest is not that of the spec they are given, and the message names both specs. The sizes of a kit therefore always belong to the last spec sized, and ``make`` remakes them from the shipped spec when they came from another one.
 
@@ -58,7 +58,7 @@ The fit replaces an odd cubic through the V-I current at 50 and 100 mV a gate wi
 
 The fit leaves out the capacitance of the common source, which the frozen runs show as a 10 to 20 % loss of c1 at 2.4 GHz. The predicted IIP3 therefore lies 0.2 to 1.3 dB over the simulated one on SKY130.
 
-A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written.
+A budget that cannot be met (a quiescent VDS under zero after the lift, a sink VDSAT that no VGS reaches, a resistor shorter than the kit allows, a bias past a table) stops the sizer with the budget line, the corner and the spec keys that the step reads (for instance ``'lo_dbm' = 15``), and no file is written. Each step names its own budget line and the corner whose table it reads before it starts, and a failure inside it is charged to that line. For a trial spec the keys named are those in which it differs from the shipped spec. A weak LO converts little, so the RD that gives the core gain pulls the IF DC so low that the quad leaves its tables. A SKY130 spec with an LO of -12 or -15 dBm is therefore refused on the line core_gain at the typical corner, and the message names RD and the IF DC.
 
 The pure cubic puts P1dB 9.6 dB under IIP3. That rule read -12.22 dBm on SG13G2, a MISS of the -12 dBm limit, while a sweep of the conversion testbench at tt compressed by 1 dB at -10.4 dBm (``signoff sim signoff/mixer_sg13g2.toml conversion --corner tt --schematic --at rf_on=1,3.162,5.012,6.310,7.943,10,12.59,15.85``, RF from -30 to -6 dBm, the crossing interpolated between -12 and -10 dBm). The large-signal model reads -10.01 dBm. The same sweep on SKY130 expanded by 0.12 dB first and was still 0.90 dB under its -30 dBm gain at -6 dBm, where the switch-pair model reads -6.20 dBm. A linear part taken at 5 mV instead of the fit read -14.2 dBm on SG13G2, because so small an amplitude sees the slope of one 50 mV VGS segment of the table. tests/size.test checks that the IF current is linear at small amplitude and that the search lands where the fundamental is 1 dB under the fitted line. ``cocmix sim`` holds the typical prediction to the compression testbench at tt (:doc:`benches`, section Predicted against simulated).
 
@@ -246,7 +246,7 @@ The predictions were checked away from the shipped specs on a grid of trial spec
      - 1.7 V with an LO of -4 and of -6 dBm
      - 1.1 V with an LO of -6 dBm
 
-The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and reads the predicted and simulated figures from the run's sim.csv. It judges each figure again against the tolerance written in that file (1.5 dB or 15 %, the ``compared`` table of cocmix/sim.tcl), and it stops on a missing sim.csv, a garbled line, a missing figure or a verdict that disagrees with the figures (tests/study.test). A bandwidth given as a lower bound reads BOUND and counts as a miss. A spec that the spec check or the sizer refuses is reported with its message. ``cocmix sim`` exits 1 on every trial spec with a miss, because the pending rows excuse the shipped specs only. The runner prints each MISS line of ``cocmix sim``, and it exits 1 only when a run gives no sim.csv. Every run is at tt, 27 C and the spec's nominal supply, as in ``cocmix sim``. Each cell gives the predicted and the simulated figure and the verdict.
+The runner runs ``cocmix size`` and ``cocmix sim`` on each spec in turn and reads the predicted and simulated figures from the run's sim.csv. It judges each figure again against the tolerance written in that file (1.5 dB or 15 %, the ``compared`` table of cocmix/sim.tcl), and it stops on a missing sim.csv, a garbled line, a missing figure or a verdict that disagrees with the figures (tests/study.test). A bandwidth given as a lower bound reads BOUND and counts as a miss. A spec that the spec check or the sizer refuses is reported with its message. ``cocmix sim`` exits 1 on every trial spec with a miss, because the pending rows excuse the shipped specs only. The runner prints each line of ``cocmix sim`` that marks a miss (MISS, DISAGREES or UNDECIDED), and it exits 1 only when a run gives no sim.csv. Every run is at tt, 27 C and the spec's nominal supply, as in ``cocmix sim``. Each cell gives the predicted and the simulated figure and the verdict.
 
 .. generated by tools/prediction_study.tcl at 2703639 from specs/sky130A.tcl tests/cases/study_sky130_lo_0dbm.tcl tests/cases/study_sky130_lo_m2dbm.tcl tests/cases/study_sky130_lo_m4dbm.tcl tests/cases/study_sky130_lo_m6dbm.tcl tests/cases/study_sky130_lo_p2dbm.tcl tests/cases/study_sky130_rf2400_lo2350.tcl tests/cases/study_sky130_rf2410_lo2260.tcl tests/cases/study_sky130_rf2450_lo2350.tcl tests/cases/study_sky130_rf2480_lo2330.tcl tests/cases/study_sky130_rf2480_lo2430.tcl tests/cases/study_sky130_rf2483_lo2433.tcl tests/cases/study_sky130_supply_1v7.tcl tests/cases/study_sky130_supply_1v7_lo_m4dbm.tcl tests/cases/study_sky130_supply_1v7_lo_m6dbm.tcl tests/cases/study_sky130_supply_1v9.tcl
 

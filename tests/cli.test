@@ -144,3 +144,97 @@ test cli-folder-2 {sim runs from another folder} -body {
     puts $output
     list $status [regexp -line {^gain_db\s+predicted} $output] [regexp -line {^regions\s+worst margin} $output]
 } -result {0 1 1}
+
+test cli-command-3 {no command at all is named as the error before the usage} -body {
+    lassign [cocmixFrom $::root] status output
+    list $status [lindex [split $output \n] 0]
+} -result {2 {cocmix: no command given}}
+
+test cli-command-4 {the unknown-command message lists help with the commands} -body {
+    lassign [cocmixFrom $::root frobnicate] status output
+    list $status [lindex [split $output \n] 0]
+} -result {2 {cocmix: 'frobnicate' is not a command; the commands are spec, size, netlist, benches, sim, sweep, tables and help}}
+
+# a pipe whose reader has gone, as after head
+proc cocmixClosed {args} {
+    lassign [chan pipe] read write
+    close $read
+    set errors [file join $::root build tests closed_pipe.err]
+    set status [catch {exec tclsh [file join $::root bin cocmix] {*}$args >@ $write 2> $errors} message options]
+    close $write
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set handle [open $errors]
+    set text [read $handle]
+    close $handle
+    list $status $text
+}
+
+test cli-pipe-1 {output into a closed pipe stops quietly with status 141} -body {
+    list [cocmixClosed help] [cocmixClosed spec specs/sky130A.tcl] [cocmixClosed benches -help]
+} -result {{141 {}} {141 {}} {141 {}}}
+
+test cli-pipe-2 {a refusal into a closed pipe still names the refusal} -body {
+    lassign [cocmixClosed spec tests/cases/spec_nokit.tcl] status text
+    list $status [string match "cocmix: *nokit*" $text]
+} -result {1 1}
+
+# -out into the committed tree
+
+proc committedDigests {} {
+    lmap path {design/sky130A/gilbert_mixer.spice benches/sky130A/conversion.sp benches/sky130A/ifband.sp} {
+        ::sha2::sha256 -hex -filename [file join $::root $path]
+    }
+}
+
+set ::trialCase tests/cases/spec_trial_level.tcl
+
+test cli-out-1 {a trial netlist into design/ is refused and the committed netlist stays} -body {
+    set before [committedDigests]
+    lassign [cocmixFrom $::root netlist $::trialCase -out design/sky130A/gilbert_mixer.spice] status output
+    list $status [string match "cocmix: tests/cases/spec_trial_level.tcl is a trial spec, so -out design/sky130A/gilbert_mixer.spice is refused*" $output] \
+        [expr {[committedDigests] eq $before}]
+} -result {1 1 1}
+
+test cli-out-2 {trial benches into benches/KIT are refused and the committed decks stay} -body {
+    set before [committedDigests]
+    lassign [cocmixFrom $::root benches $::trialCase -out benches/sky130A] status output
+    list $status [string match "*-out benches/sky130A is refused*" $output] [expr {[committedDigests] eq $before}]
+} -result {1 1 1}
+
+test cli-out-3 {a committed folder reached through .. from build/ or from another folder is refused} -body {
+    set folder [scratchFolder out_elsewhere]
+    set before [committedDigests]
+    set results [list \
+        [lindex [cocmixFrom $::root netlist $::trialCase -out build/tests/../../design/sky130A/gilbert_mixer.spice] 0] \
+        [lindex [cocmixFrom $folder benches [file join $::root $::trialCase] -out ../../../benches/sky130A] 0] \
+        [lindex [cocmixFrom $::root benches $::trialCase -out tests/cases] 0] \
+        [lindex [cocmixFrom $::root benches $::trialCase -out doc/trial] 0]]
+    list $results [expr {[committedDigests] eq $before}] [file exists [file join $::root doc trial]]
+} -result {{1 1 1 1} 1 0}
+
+test cli-out-4 {the shipped spec writes its own committed files, and no other committed path} -body {
+    set before [committedDigests]
+    set results [list \
+        [lindex [cocmixFrom $::root netlist specs/sky130A.tcl -out design/sky130A/gilbert_mixer.spice] 0] \
+        [lindex [cocmixFrom $::root benches specs/sky130A.tcl -out benches/sky130A] 0] \
+        [lindex [cocmixFrom $::root netlist specs/sky130A.tcl -out design/ihp-sg13g2/gilbert_mixer.spice] 0] \
+        [lindex [cocmixFrom $::root benches specs/sky130A.tcl -out tests/cases] 0]]
+    list $results [expr {[committedDigests] eq $before}]
+} -result {{0 0 1 1} 1}
+
+test cli-out-5 {a trial spec writes under build/ and outside the project} -body {
+    exec tclsh [file join $::root bin cocmix] size [file join $::root $::trialCase] 2>@1
+    close [file tempfile outside cocmix_out.spice]
+    file delete $outside
+    try {
+        set results [list \
+            [lindex [cocmixFrom $::root netlist $::trialCase -out build/tests/trial_out.spice] 0] \
+            [lindex [cocmixFrom $::root netlist $::trialCase -out $outside] 0] \
+            [file exists $outside]]
+    } finally {
+        file delete $outside
+    }
+    return $results
+} -result {0 0 1}

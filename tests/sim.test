@@ -133,6 +133,117 @@ test sim-agree-5 {the rows name the transient figure and the .ac run} -body {
     lmap row [::cocmix::sim::agree $::bandwidths] {lindex $row 0}
 } -result {{bw_mhz ac} {frozen_bw_mhz ac}}
 
+# spec limits against the simulated figures
+set ::kitSky [::cocmix::kit::load $::root sky130A]
+set ::limitsSky [dict get [::cocmix::spec::load $::root [file join $::root specs sky130A.tcl]] limits]
+set ::figures {gain_db 2.0 supply_ma 10.0 iip3_dbm -1.0 p1db_dbm -5.0 bw_mhz 1000.0}
+
+proc limitVerdict {figure value {limits {}} {bounds {}}} {
+    if {$limits eq ""} {
+        set limits $::limitsSky
+    }
+    set rows [::cocmix::sim::limits $limits [dict replace $::figures $figure $value] $bounds]
+    foreach row $rows {
+        if {[dict get $row figure] eq $figure} {
+            return [dict get $row verdict]
+        }
+    }
+    error "no limit row for $figure"
+}
+
+test sim-limit-1 {a gain 0.01 dB under the min -4 dB row misses, 0.01 dB over it is met} -body {
+    lmap gain {-4.01 -3.99} {limitVerdict gain_db $gain}
+} -result {miss met}
+
+test sim-limit-2 {a current 0.01 mA over the max 16 mA row misses, 0.01 mA under it is met} -body {
+    lmap current {16.01 15.99} {limitVerdict supply_ma $current}
+} -result {miss met}
+
+test sim-limit-3 {IIP3, P1dB and IF bandwidth just under their min rows miss, just over are met} -body {
+    list [lmap iip3 {-3.01 -2.99} {limitVerdict iip3_dbm $iip3}] \
+        [lmap p1db {-12.01 -11.99} {limitVerdict p1db_dbm $p1db}] \
+        [lmap bandwidth {149.9 150.1} {limitVerdict bw_mhz $bandwidth}]
+} -result {{miss met} {miss met} {miss met}}
+
+test sim-limit-4 {a row with both ends misses just past either end, in either order of the values} -body {
+    set both [dict replace $::limitsSky conversion_gain {min -4 max 6 unit dB}]
+    list [lmap gain {-4.01 6.01 5.99 -3.99} {limitVerdict gain_db $gain $both}] \
+        [lmap gain {6.01 -4.01 -3.99 5.99} {limitVerdict gain_db $gain $both}]
+} -result {{miss miss met met} {miss miss met met}}
+
+test sim-limit-5 {a bandwidth printed as a lower bound meets a min row only from above it, and is undecided under it} -body {
+    list [limitVerdict bw_mhz 150.1 {} {bw_mhz 1}] [limitVerdict bw_mhz 149.9 {} {bw_mhz 1}] \
+        [limitVerdict bw_mhz 149.9 {} {bw_mhz 0}]
+} -result {met bound miss}
+
+test sim-limit-6 {a lower bound over a max row misses it, and under it is undecided} -body {
+    set capped [dict replace $::limitsSky if_bandwidth {max 1200 unit MHz}]
+    list [limitVerdict bw_mhz 1200.1 $capped {bw_mhz 1}] [limitVerdict bw_mhz 1199.9 $capped {bw_mhz 1}] \
+        [limitVerdict bw_mhz 1199.9 $capped {bw_mhz 0}]
+} -result {miss bound met}
+
+test sim-limit-7 {a bandwidth row in GHz is judged in GHz} -body {
+    set gigahertz [dict replace $::limitsSky if_bandwidth {min 0.15 unit GHz}]
+    list [lmap bandwidth {149.9 150.1} {limitVerdict bw_mhz $bandwidth $gigahertz}] \
+        [dict get [lindex [::cocmix::sim::limits $gigahertz $::figures] end] value]
+} -result {{miss met} 1.0}
+
+test sim-limit-8 {a row in a unit that the figure cannot be given in fails} -body {
+    ::cocmix::sim::limits [dict replace $::limitsSky if_bandwidth {min 150 unit dB}] $::figures
+} -returnCodes error -match glob -result "*limit row if_bandwidth is in 'dB'*"
+
+test sim-limit-9 {a missing simulated figure fails} -body {
+    ::cocmix::sim::limits $::limitsSky [dict remove $::figures p1db_dbm]
+} -returnCodes error -match glob -result "*no simulated p1db_dbm for the limit row p1db*"
+
+test sim-limit-10 {a garbled simulated figure fails} -body {
+    ::cocmix::sim::limits $::limitsSky [dict replace $::figures gain_db nan]
+} -returnCodes error -match glob -result "*no simulated gain_db for the limit row conversion_gain*"
+
+test sim-limit-11 {a spec without a row that a figure is held to fails} -body {
+    ::cocmix::sim::limits [dict remove $::limitsSky iip3] $::figures
+} -returnCodes error -match glob -result "*spec has no limit row iip3*"
+
+test sim-limit-12 {an unlisted miss fails in its own words, a listed miss and a stretch miss do not, and a listed row that is met is a fault of the list} -body {
+    set limits [dict replace $::limitsSky supply_current {max 9 stretch true unit mA} iip3 {min 0 unit dBm}]
+    set rows [::cocmix::sim::limits $limits [dict replace $::figures gain_db -5.24 p1db_dbm -13]]
+    ::cocmix::sim::judge_limits $::kitSky $rows {cocmix:limit:sky130A:iip3 cocmix:limit:sky130A:if_bandwidth}
+} -output "LIMIT MISS conversion_gain -5.24 dB, min -4 dB
+limit miss, stretch supply_current 10.00 mA, max 9 mA
+limit miss, listed iip3 -1.00 dBm, min 0 dBm
+LIMIT MISS p1db -13.00 dBm, min -12 dBm
+limit met if_bandwidth 1000.00 MHz, min 150 MHz
+" -result {cocmix:limit:sky130A:conversion_gain cocmix:limit:sky130A:p1db {cocmix:limit:sky130A:if_bandwidth (listed, but met)}}
+
+test sim-limit-13 {a stretch row that misses leaves nothing to fail on} -body {
+    set limits [dict replace $::limitsSky conversion_gain {min 6 stretch true unit dB}]
+    set unlisted [::cocmix::sim::judge_limits $::kitSky [::cocmix::sim::limits $limits $::figures] {}]
+    list $unlisted [::cocmix::sim::outcome specs/sky130A.tcl $unlisted]
+} -output "*limit miss, stretch conversion_gain 2.00 dB, min 6 dB*" -match glob \
+    -result {{} {specs/sky130A.tcl holds the spec's limits at tt and agrees with its predictions}}
+
+test sim-limit-14 {an undecided bandwidth under the min row fails as undecided} -body {
+    set rows [::cocmix::sim::limits $::limitsSky [dict replace $::figures bw_mhz 120] {bw_mhz 1}]
+    ::cocmix::sim::judge_limits $::kitSky $rows {}
+} -output "*LIMIT UNDECIDED if_bandwidth 120.00 or more MHz, min 150 MHz*" -match glob \
+    -result cocmix:limit:sky130A:if_bandwidth
+
+# the last line names what failed
+test sim-outcome-1 {the last line names the limits, the predictions or both, whichever order the keys come in} -body {
+    set limit cocmix:limit:sky130A:conversion_gain
+    set prediction cocmix:prediction:sky130A:gain_db
+    set agreement cocmix:agreement:sky130A:bw_mhz
+    lmap keys [list [list $limit] [list $prediction] [list $agreement] [list $limit $prediction] [list $prediction $limit]] {
+        regsub { \(misses.*} [::cocmix::sim::outcome trial.tcl $keys] {}
+    }
+} -result {{trial.tcl fails on the spec's limits} {trial.tcl fails on the predictions} {trial.tcl fails on the predictions}\
+    {trial.tcl fails on the spec's limits and the predictions} {trial.tcl fails on the spec's limits and the predictions}}
+
+test sim-outcome-2 {a region miss is named beside the others, and the keys follow} -body {
+    list [::cocmix::sim::outcome trial.tcl {cocmix:regions:sky130A:XM5:triode cocmix:limit:sky130A:p1db cocmix:prediction:sky130A:gain_db}] \
+        [::cocmix::sim::outcome trial.tcl [list "cocmix:limit:sky130A:p1db (listed, but met)"]]
+} -result {{trial.tcl fails on the spec's limits, the predictions and the region check (misses without a row of its own in signoff/pending: cocmix:regions:sky130A:XM5:triode, cocmix:limit:sky130A:p1db, cocmix:prediction:sky130A:gain_db)} {trial.tcl fails on the spec's limits (misses without a row of its own in signoff/pending: cocmix:limit:sky130A:p1db (listed, but met))}}
+
 # signoff/pending rows
 
 proc pendingFile {name text} {
@@ -158,6 +269,14 @@ test sim-listed-1 {a row applies only to the spec path and digest that it names}
         [::cocmix::sim::listed $file tests/cases/other.tcl $::digestA] \
         [::cocmix::sim::listed $file tests/cases/third.tcl $::digestA]
 } -result {cocmix:prediction:sky130A:iip3_dbm cocmix:prediction:sky130A:bw_mhz cocmix:agreement:sky130A:bw_mhz {}}
+
+test sim-listed-7 {a limit row applies to the spec and digest it names, and one without them fails} -body {
+    set good [pendingFile pending_listed_7 "cocmix:limit:sky130A:conversion_gain tests/cases/trial.tcl aaaaaaaaaaaa simulated -5.24 dB\n"]
+    set bad [pendingFile pending_listed_8 "cocmix:limit:sky130A:conversion_gain simulated -5.24 dB\n"]
+    list [::cocmix::sim::listed $good tests/cases/trial.tcl $::digestA] [::cocmix::sim::listed $good specs/sky130A.tcl $::digestA] \
+        [catch {::cocmix::sim::listed $bad tests/cases/trial.tcl $::digestA} message] \
+        [string match "*names no spec and sha256 prefix*" $message]
+} -result {cocmix:limit:sky130A:conversion_gain {} 1 1}
 
 test sim-listed-2 {a prediction row that names no spec and digest fails} -body {
     set file [pendingFile pending_listed_2 "cocmix:prediction:sky130A:iip3_dbm predicted 5.04 dBm, simulated 1.06 dBm\n"]
@@ -191,8 +310,6 @@ test sim-listed-6 {the shipped list excuses the shipped SKY130 bandwidth miss an
 
 # how each row is judged
 
-set ::kitSky [::cocmix::kit::load $::root sky130A]
-
 test sim-verdict-1 {a miss is listed only with its own key, and a met row stays met} -body {
     set listed {cocmix:prediction:sky130A:iip3_dbm}
     list [::cocmix::sim::verdict miss cocmix:prediction:sky130A:iip3_dbm $listed] \
@@ -210,7 +327,7 @@ test sim-judge-1 {an unlisted miss is returned, a listed miss is not, and a met 
     }
     set listed {cocmix:prediction:sky130A:iip3_dbm cocmix:prediction:sky130A:supply_ma}
     ::cocmix::sim::judge_rows $::kitSky $rows $listed
-} -output "*gain_db       predicted     4.000 simulated     9.000  MISS*iip3_dbm*miss, listed*supply_ma*met*bw_mhz        .ac        1140.000 transient  1328.000  MISS*" \
+} -output "*gain_db       predicted     4.000 simulated     9.000  DISAGREES*iip3_dbm*disagrees, listed*supply_ma*agrees*bw_mhz        .ac        1140.000 transient  1328.000  DISAGREES*" \
     -match glob -result {cocmix:prediction:sky130A:gain_db {cocmix:prediction:sky130A:supply_ma (listed, but met)} cocmix:agreement:sky130A:bw_mhz}
 
 test sim-judge-2 {the same rows in the other order give the same keys in that order} -body {
@@ -324,7 +441,7 @@ test sim-refuse-1 {a spec that the check refuses makes no run folder} -body {
 
 test sim-refuse-2 {a trial spec without sizes is refused with the command that makes them, and makes no run folder} -body {
     set case [file join $::root tests cases spec_trial_level.tcl]
-    file delete -force [file join $::root build sky130A spec_trial_level sizes.tcl] {*}[simFolders sky130A spec_trial_level]
+    file delete -force [::cocmix::size::path $::kitSky tests/cases/spec_trial_level.tcl] {*}[simFolders sky130A spec_trial_level]
     set status [catch {exec tclsh [file join $::root bin cocmix] sim $case 2>@1} output]
     list $status [string match "*run cocmix size tests/cases/spec_trial_level.tcl first*" $output] \
         [llength [simFolders sky130A spec_trial_level]]
@@ -356,8 +473,8 @@ test sim-side-1 {the shipped spec and a trial spec run side by side, each in its
     set handle [open [file join $trialFolder sim.csv]]
     set first [gets $handle]
     close $handle
-    list $shippedStatus [regexp -line {^iip3_dbm .*miss, listed$} $shippedOutput] \
-        $trialStatus [regexp -line {^iip3_dbm .*MISS$} $trialOutput] \
+    list $shippedStatus [regexp -line {^iip3_dbm .*disagrees, listed$} $shippedOutput] \
+        $trialStatus [regexp -line {^iip3_dbm .*DISAGREES$} $trialOutput] \
         [string match "*misses without a row of its own in signoff/pending: *cocmix:prediction:sky130A:iip3_dbm*" $trialOutput] \
         [string match "*from tests/cases/spec_warm_range.tcl, sha256 *" $first] \
         [llength [simFolders sky130A spec_warm_range]]
@@ -370,10 +487,58 @@ test sim-side-2 {side by side, the shipped bandwidth miss is listed and the tria
     set trial [startSim $case]
     lassign [finishSim $shipped] shippedStatus shippedOutput
     lassign [finishSim $trial] trialStatus trialOutput
-    list $shippedStatus [regexp -line {^bw_mhz +predicted .*miss, listed$} $shippedOutput] \
-        $trialStatus [regexp -line {^bw_mhz +predicted .*MISS$} $trialOutput] \
+    list $shippedStatus [regexp -line {^bw_mhz +predicted .*disagrees, listed$} $shippedOutput] \
+        $trialStatus [regexp -line {^bw_mhz +predicted .*DISAGREES$} $trialOutput] \
         [string match "*misses without a row of its own in signoff/pending: *cocmix:prediction:sky130A:bw_mhz*" $trialOutput]
 } -result {0 1 1 1 1}
+
+# the supply current of about 10 mA lies over a 9 mA row, and the sizes are
+# those of the shipped spec, so the predictions agree and only the limit fails
+test sim-limit-run-1 {a limit that the simulated current misses fails the run, and the last line names the limits alone} -body {
+    set case [file join $::root tests cases spec_current_9ma.tcl]
+    catch {exec tclsh [file join $::root bin cocmix] size $case 2>@1}
+    lassign [finishSim [startSim $case]] status output
+    set lines [split [string trim $output] \n]
+    list $status [regexp -line {^LIMIT MISS supply_current [0-9.]+ mA, max 9 mA$} $output] \
+        [regexp -line {^supply_ma +predicted .*agrees$} $output] \
+        [string match "cocmix: tests/cases/spec_current_9ma.tcl fails on the spec's limits (misses without a row of its own in signoff/pending: cocmix:limit:sky130A:supply_current)" [lindex $lines end]]
+} -result {1 1 1 1}
+
+test sim-limit-run-2 {the same miss on a stretch row is printed and the run exits 0} -body {
+    set case [file join $::root tests cases spec_current_9ma_stretch.tcl]
+    catch {exec tclsh [file join $::root bin cocmix] size $case 2>@1}
+    lassign [finishSim [startSim $case]] status output
+    set lines [split [string trim $output] \n]
+    list $status [regexp -line {^limit miss, stretch supply_current [0-9.]+ mA, max 9 mA$} $output] \
+        [lindex $lines end]
+} -result {0 1 {tests/cases/spec_current_9ma_stretch.tcl holds the spec's limits at tt and agrees with its predictions}}
+
+# the run folder of a spec path with a space holds one too, so the netlist's
+# .include must be quoted
+test sim-space-1 {a spec in a folder whose name holds a space runs every testbench} -body {
+    set folder [file join $::root build tests {spec with space}]
+    file delete -force $folder
+    file mkdir $folder
+    set case [file join $folder {trial spec.tcl}]
+    set handle [open $case w]
+    puts $handle "source [list [file join $::root specs sky130A.tcl]]"
+    close $handle
+    exec tclsh [file join $::root bin cocmix] size $case 2>@1
+    lassign [finishSim [startSim $case]] status output
+    set lines [split [string trim $output] \n]
+    list $status [string match "*Could not find include file*" $output] [regexp -line {^gain_db +predicted} $output] \
+        [lindex $lines end]
+} -result {0 0 1 {build/tests/spec with space/trial spec.tcl holds the spec's limits at tt and agrees with its predictions}}
+
+test sim-space-2 {a netlist in a folder whose name holds a space is included} -body {
+    set folder [file join $::root build tests {netlist with space}]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::root design sky130A gilbert_mixer.spice] $folder
+    set deck "netlist in a folder with a space\nxdut VDD 0 RFP RFN LOP LON IFP IFN gilbert_mixer\nvdd VDD 0 1.8\n.control\nop\necho op done\n.endc\n.end\n"
+    set output [::cocmix::sim::run_deck $::kitSky [file join $folder run] $deck [file join $folder gilbert_mixer.spice] 27 1.8 "op done"]
+    string match "*op done*" $output
+} -result 1
 
 proc ngspiceUnder {folder} {
     set found {}

@@ -706,14 +706,14 @@ proc fileDigest {path} {
     ::sha2::sha256 -hex -filename $path
 }
 
-test size-trial-1 {a trial spec sizes into build/sky130A/NAME/ and leaves the shipped sizes as they were} -body {
-    set home [file join $::root build sky130A spec_trial_level]
+test size-trial-1 {a trial spec sizes into build/sky130A/NAME-KEY/ and leaves the shipped sizes as they were} -body {
+    set home [::cocmix::spec::home $kit tests/cases/spec_trial_level.tcl]
     file delete -force $home
     set before [fileDigest [sizesPath]]
     lassign [sizeCase spec_trial_level.tcl] status output
     set sized [::cocmix::size::read $kit \
         [::cocmix::spec::load $::root [file join $::root tests cases spec_trial_level.tcl]] tests/cases/spec_trial_level.tcl]
-    list $status [string match "*in build/sky130A/spec_trial_level/sizes.tcl*" $output] \
+    list $status [string match "*in [::cocmix::spec::relative $::root $home]/sizes.tcl*" $output] \
         [expr {[fileDigest [sizesPath]] eq $before}] [dict get $sized spec file]
 } -result {0 1 1 tests/cases/spec_trial_level.tcl}
 
@@ -723,13 +723,13 @@ test size-trial-2 {a weak LO is refused with the key that differs from the shipp
         [regexp {[0-9]\.[0-9]{6,}} $output]
 } -result {1 1 0}
 
-test size-trial-3 {a trial netlist and trial benches without -out go under build/sky130A/NAME/, and design/ and benches/ stay as they were} -body {
+test size-trial-3 {a trial netlist and trial benches without -out go under build/sky130A/NAME-KEY/, and design/ and benches/ stay as they were} -body {
     set shippedNetlist [file join $::root design sky130A gilbert_mixer.spice]
     set shippedDeck [file join $::root benches sky130A conversion.sp]
     set before [list [fileDigest $shippedNetlist] [fileDigest $shippedDeck]]
     set case [file join $::root tests cases spec_trial_level.tcl]
     lassign [sizeCase spec_trial_level.tcl] status output
-    set home [file join $::root build sky130A spec_trial_level]
+    set home [::cocmix::spec::home $kit tests/cases/spec_trial_level.tcl]
     file delete -force [file join $home gilbert_mixer.spice] [file join $home benches]
     exec tclsh [file join $::root bin cocmix] netlist $case 2>@1
     exec tclsh [file join $::root bin cocmix] benches $case 2>@1
@@ -743,3 +743,66 @@ test size-margin-1 {a row with both bounds takes the nearer one, from either sid
         ::cocmix::size::margin $value {min 0 max 10 unit dB}
     }
 } -result {5 1 1 -1 -1}
+
+# trial folders keyed by path
+
+test size-home-1 {two trials of one file name in two folders get two folders, named and keyed by path} -body {
+    set first [::cocmix::spec::home $kit a/trial.tcl]
+    set second [::cocmix::spec::home $kit b/trial.tcl]
+    set key [string range [::sha2::sha256 -hex a/trial.tcl] 0 11]
+    list [expr {$first ne $second}] [expr {[file tail $first] eq "trial-$key"}] \
+        [::cocmix::spec::relative $::root [file dirname $first]]
+} -result {1 1 build/sky130A}
+
+test size-home-2 {a trial named sweep keeps its sizes and its sweep apart from the shipped spec's sweep} -body {
+    set shipped [::cocmix::spec::home $kit specs/sky130A.tcl]
+    set trial [::cocmix::spec::home $kit trials/sweep.tcl]
+    list [::cocmix::spec::relative $::root $shipped] \
+        [expr {[file join $trial sweep] ne [file join $shipped sweep]}] \
+        [expr {[file join $shipped sweep] ni [list $trial [file dirname [::cocmix::size::path $kit trials/sweep.tcl]]]}]
+} -result {build/sky130A 1 1}
+
+test size-home-3 {the sizes of a trial lie in its own folder, and the shipped sizes where they were} -body {
+    list [::cocmix::spec::relative $::root [::cocmix::size::path $kit specs/sky130A.tcl]] \
+        [expr {[file dirname [::cocmix::size::path $kit tests/cases/spec_trial_level.tcl]] eq [::cocmix::spec::home $kit tests/cases/spec_trial_level.tcl]}]
+} -result {build/sky130A/sizes.tcl 1}
+
+# the line, corner and key that a refusal names
+
+test size-blame-1 {an LO of -15 dBm is refused on the core gain line at the typical corner, with lo_dbm named} -body {
+    lassign [sizeCase spec_lo_m15dbm.tcl] status output
+    list $status [string match "*budget line 'core_gain' cannot be met at tt, 27 C, 1.8 V (spec keys that differ from specs/sky130A.tcl: 'lo_dbm' = -15 (shipped -1.9)): *IF DC*" $output] \
+        [regexp {nmos_(ss|ff|sf|fs)_} $output]
+} -result {1 1 0}
+
+test size-blame-2 {an LO of -12 dBm is refused on the same line and corner} -body {
+    lassign [sizeCase spec_lo_m12dbm.tcl] status output
+    list $status [string match "*budget line 'core_gain' cannot be met at tt, 27 C, 1.8 V (spec keys that differ from specs/sky130A.tcl: 'lo_dbm' = -12 (shipped -1.9)): *IF DC*" $output] \
+        [regexp {nmos_(ss|ff|sf|fs)_} $output]
+} -result {1 1 0}
+
+test size-blame-3 {every budget line that a step names has its spec keys} -body {
+    set handle [open [file join $::root cocmix size.tcl]]
+    set source [read $handle]
+    close $handle
+    set lines {}
+    foreach {match line} [regexp -all -inline {::cocmix::size::(?:stage|infeasible) ([a-z_]+)} $source] {
+        lappend lines $line
+    }
+    set lines [lsort -unique $lines]
+    list [expr {[llength $lines] >= 8}] [lmap line $lines {
+        if {[dict exists $::cocmix::size::specKeys $line]} continue
+        set line
+    }]
+} -result {1 {}}
+
+test size-blame-4 {the shipped spec with a core gain that its LO cannot give names the keys of the core gain line} -body {
+    set greedy [dict replace $kit budget [dict replace [dict get $kit budget] core_gain 20]]
+    ::cocmix::size::design $greedy $spec
+} -returnCodes error -match glob \
+    -result "budget line 'core_gain' cannot be met at tt, 27 C, 1.8 V (spec keys 'lo_dbm' = -1.9, 'lo_hz' = 2.3e9, 'rf_hz' = 2.4e9, 'supply nominal' = 1.8): *"
+
+test size-blame-5 {a sink VDSAT that no VGS reaches names the sink line at the typical corner} -body {
+    set deep [dict replace $kit budget [dict replace [dict get $kit budget] sink_vdsat 5]]
+    ::cocmix::size::design $deep $spec
+} -returnCodes error -match glob -result "budget line 'sink_vdsat' cannot be met at tt, 27 C, 1.8 V (spec keys 'supply nominal' = 1.8): VDSAT 5 V is not reached*"

@@ -110,9 +110,11 @@ The highest supply that a spec may ask for is the `supply_rating` of kits/KIT/ki
     bin/cocmix sim SPEC
     bin/cocmix sweep SPEC [-jobs N]
 
-`bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, a testbench that gives no figure, a miss) exits 1. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command but help, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
+`bin/cocmix help` prints the usage of every command, and `bin/cocmix COMMAND -help` that of one command with its options; both exit 0. A usage error (no command, an unknown command or option, a missing argument, an option without a value or with a bad one) is named on stderr with the usage and exits 2. A refusal (a spec, a kit, sizes made from another spec, an `-out` inside the committed tree, a testbench that gives no figure, a miss) exits 1. A command whose output goes into a pipe that its reader has closed (`| head`) stops at the next write without a message and exits 141, as a program ended by SIGPIPE does. Every command works from any folder, and every generated file names its inputs as paths inside the project. Without `PDK_ROOT` every command but help, and `make layout`, stops with `cocmix: PDK_ROOT is not set, so no kit can be found`.
 
-A trial spec writes under build/KIT/NAME/, NAME being its file name without .tcl: its sizes, and its netlist and testbenches unless `-out` is given. Only the shipped specs write build/KIT/sizes.tcl, design/KIT/ and benches/KIT/.
+A trial spec writes under build/KIT/NAME-KEY/, NAME being its file name without .tcl and KEY the first 12 digits of the sha256 of its path inside the project (`printf %s tests/cases/spec_trial_level.tcl | sha256sum`), so two trials of one name in two folders never share a folder. Its sizes go there, and its netlist, testbenches and sweep unless `-out` is given. Only the shipped specs write build/KIT/sizes.tcl, build/KIT/sweep/, design/KIT/ and benches/KIT/.
+
+Inside the project an `-out` of `cocmix netlist` or `cocmix benches` must lie under build/. The one exception is the shipped spec's own committed output (design/KIT/gilbert_mixer.spice, benches/KIT/). Any other path in the project, `..` resolved, is refused before anything is written. A path outside the project is accepted.
 
 ### Tables
 
@@ -132,7 +134,27 @@ Each sizes file records the spec it was made from, by path and sha256. The sha25
 
 The run writes the netlist and the conversion, two-tone, compression, IF bandwidth, frozen-LO bandwidth and IF path testbenches into the folder, runs them side by side at tt, the spec's nominal supply and 27 C (or the end of the spec's temperature range nearest to it), runs the region check in regions/, and writes sim.csv, whose first line names the spec and its sha256. sim.csv is deleted when a run starts and written under a temporary name, so it never holds another run's figures.
 
-`cocmix sim` compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A bandwidth printed as a lower bound is never taken as met. It fails when a testbench gives no figure, or when a miss of a prediction, of an agreement or of a device's region has no row of its own in signoff/pending, or when a listed row is met. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss prints MISS and the run exits 1. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
+`cocmix sim` judges the simulated figures at tt against the spec's own limit rows, each in the unit of its row.
+
+| figure | limit row |
+|---|---|
+| gain_db | conversion_gain |
+| supply_ma | supply_current |
+| iip3_dbm | iip3 |
+| p1db_dbm | p1db |
+| bw_mhz (MHz) | if_bandwidth |
+
+A row that holds prints `limit met`, and one that does not prints the figure and the limit, for example `LIMIT MISS conversion_gain -5.24 dB, min -4 dB`. A bandwidth printed as a lower bound meets a min row when it lies above it. Under it the row is undecided (`LIMIT UNDECIDED`) and fails like a miss. A stretch row that misses prints `limit miss, stretch` and fails nothing.
+
+It also compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A comparison prints `agrees` or `DISAGREES`, so that it cannot be read as a limit, and a bandwidth printed as a lower bound never agrees. sim.csv holds these comparisons.
+
+A limit miss, a disagreement or a miss of a device's region fails the run unless signoff/pending lists it under its own key (`cocmix:limit:KIT:ROW`, `cocmix:prediction:KIT:FIGURE`, `cocmix:agreement:KIT:FIGURE`, `cocmix:regions:KIT:DEVICE:RULE`), and a listed row that is met fails it too. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss fails the run. A testbench that gives no figure fails the run as well.
+
+The exit status is 0 only when the spec's limits hold, the predictions agree and every region rule holds, and the last line then reads `specs/sky130A.tcl holds the spec's limits at tt and agrees with its predictions`. Otherwise the run exits 1 and the last line names what failed, followed by the keys that signoff/pending does not list:
+
+    cocmix: tests/cases/spec_current_9ma.tcl fails on the spec's limits (misses without a row of its own in signoff/pending: cocmix:limit:sky130A:supply_current)
+
+The words are "the spec's limits", "the predictions" (which include the agreements), "the region check", or two or three of them joined. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
 
 ### Sweep
 
@@ -140,7 +162,7 @@ The run writes the netlist and the conversion, two-tone, compression, IF bandwid
 
 ### Testbenches
 
-`bin/cocmix benches SPEC` writes the ten ngspice testbenches of the spec's kit into benches/KIT/ for a shipped spec, build/KIT/NAME/benches/ for a trial spec, or into another folder with `-out DIR`. `-step_ps PS` sets another maximum time step (5 ps by default). `signoff sim` and `signoff run` run the decks and supply the models, corner, temperature and {vdd}. Each deck names its generator and its spec in its title line. tests/benches.test regenerates the committed decks from the shipped specs and compares them, so a deck is changed through the spec or cocmix/benches.tcl.
+`bin/cocmix benches SPEC` writes the ten ngspice testbenches of the spec's kit into benches/KIT/ for a shipped spec, build/KIT/NAME-KEY/benches/ for a trial spec, or into another folder with `-out DIR`. `-step_ps PS` sets another maximum time step (5 ps by default). `signoff sim` and `signoff run` run the decks and supply the models, corner, temperature and {vdd}. Each deck names its generator and its spec in its title line. tests/benches.test regenerates the committed decks from the shipped specs and compares them, so a deck is changed through the spec or cocmix/benches.tcl.
 
 | deck | figures | spec keys |
 |---|---|---|
@@ -179,6 +201,6 @@ The device probes and the alter that opens the LO termination depend on the kit 
 | tests/misses | the test cases of the own suite that fail and are counted apart; a design figure that misses goes to signoff/pending instead |
 | doc/ | design review and method notes; doc/sweep/ holds the sweep summaries that `make sweep` writes |
 | .ci/run | the CI script |
-| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME/ a trial spec's sizes, netlist and testbenches, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/KIT/sweep/ and build/KIT/sweep.csv the runs and table of `cocmix sweep`, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
+| build/ | never committed: build/tables/KIT/ the tables, build/KIT/sizes.tcl the shipped sizes and the gilbert_core GDS, build/KIT/NAME-KEY/ a trial spec's sizes, netlist, testbenches and sweep, build/sim/KIT/PATH-DIGEST/ the runs of `cocmix sim` with their region check and sim.csv, build/KIT/sweep/ and build/KIT/sweep.csv the runs and table of `cocmix sweep`, build/netlist/ and build/benches/ the rebuilt copies, build/tests/ the tests' runs |
 
 Layouts, waveforms and extraction output are written under build/ and never committed.
