@@ -223,25 +223,7 @@ proc ::cocmix::oppoint::write_table {path header devices figures result} {
 
 # pending rows of this spec
 proc ::cocmix::oppoint::listed {file name digest} {
-    if {![file exists $file]} {
-        error "$file is missing"
-    }
-    set handle [open $file]
-    set lines [split [read $handle] \n]
-    close $handle
-    set keys {}
-    foreach line $lines {
-        if {![regexp {^(cocmix:oppoint:\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
-            continue
-        }
-        if {![regexp {^[0-9a-f]{12}$} $prefix]} {
-            error "signoff/pending row $key names no spec and sha256 prefix"
-        }
-        if {$path eq $name && $prefix eq [string range $digest 0 11]} {
-            lappend keys $key
-        }
-    }
-    return $keys
+    ::cocmix::sim::listed $file $name $digest oppoint
 }
 
 # misses without a pending row, and listed rows that are met

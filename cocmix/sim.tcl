@@ -83,6 +83,7 @@ proc ::cocmix::sim::outcome {name unlisted} {
         limit "the spec's limits"
         {prediction agreement} "the predictions"
         regions "the region check"
+        oppoint "the operating point"
     } {
         foreach key $unlisted {
             if {[lindex [split $key :] 1] in $kinds} {
@@ -416,7 +417,7 @@ proc ::cocmix::sim::row {figure expected simulated bounds kind tolerance} {
 }
 
 # pending rows of this spec
-proc ::cocmix::sim::listed {file name digest} {
+proc ::cocmix::sim::listed {file name digest {families {prediction agreement limit regions sweep}}} {
     if {![file exists $file]} {
         error "$file is missing"
     }
@@ -425,7 +426,8 @@ proc ::cocmix::sim::listed {file name digest} {
     close $handle
     set keys {}
     foreach line $lines {
-        if {![regexp {^(cocmix:(?:prediction|agreement|limit|regions|sweep):\S+:\S+)(?:\s+(\S+)\s+(\S+))?} $line -> key path prefix]} {
+        set pattern "^(cocmix:(?:[join $families |]):\\S+:\\S+)(?:\\s+(\\S+)\\s+(\\S+))?"
+        if {![regexp $pattern $line -> key path prefix]} {
             continue
         }
         if {![regexp {^[0-9a-f]{12}$} $prefix]} {

@@ -244,6 +244,10 @@ test sim-outcome-2 {a region miss is named beside the others, and the keys follo
         [::cocmix::sim::outcome trial.tcl [list "cocmix:limit:sky130A:p1db (listed, but met)"]]
 } -result {{trial.tcl fails on the spec's limits, the predictions and the region check (misses without a row of its own in signoff/pending: cocmix:regions:sky130A:XM5:triode, cocmix:limit:sky130A:p1db, cocmix:prediction:sky130A:gain_db)} {trial.tcl fails on the spec's limits (misses without a row of its own in signoff/pending: cocmix:limit:sky130A:p1db (listed, but met))}}
 
+test sim-outcome-3 {an operating-point miss alone is named, never left blank} -body {
+    ::cocmix::sim::outcome trial.tcl {cocmix:oppoint:sky130A:XMP2}
+} -result {trial.tcl fails on the operating point (misses without a row of its own in signoff/pending: cocmix:oppoint:sky130A:XMP2)}
+
 # signoff/pending rows
 
 proc pendingFile {name text} {

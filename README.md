@@ -52,7 +52,7 @@ The machine needs ngspice, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, GNU make
 
     10 benches for ihp-sg13g2 in build/benches/ihp-sg13g2 from specs/ihp-sg13g2.tcl
 
-`make test` took 1092 s in the `.ci/run` of 72918d9 on eight cores that other simulations shared at the time. The two-core figure last measured, 16.5 minutes, predates the side-by-side and interrupted `cocmix sim` tests of tests/sim.test, which add three `cocmix sim` runs of about 20 s each. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (9): ...` that names the nine cases of tests/misses, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The listed misses are the cases of tests/misses, each with its reason. Two are gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
+`make test` took 1092 s in the `.ci/run` of 72918d9 on eight cores that other simulations shared at the time. The two-core figure last measured, 16.5 minutes, predates the side-by-side and interrupted `cocmix sim` tests of tests/sim.test, which add three `cocmix sim` runs of about 20 s each. When it is green, the unit suite ends with `N passed, 0 failed`, after a line `listed misses (14): ...` that names the fourteen cases of tests/misses, and each sign-off run ends with a line that starts `SIGNOFF OPEN`. The listed misses are the cases of tests/misses, each with its reason. Two are gds/ID read from a table between two VDS grid points lies 4.0 % (SKY130) and 2.1 % (SG13G2) above a direct operating point, against a 2 % bar. They print FAILED in the log and are counted apart, so they do not fail the run. A listed miss that starts to pass is reported too.
 
 The committed netlists and testbenches are rewritten only on request:
 
