@@ -49,7 +49,7 @@ proc ::cocmix::sim::main {root arguments} {
     set folder [::cocmix::sim::folder $kit $name $digest]
     ::cocmix::sim::claim $folder $name [::cocmix::spec::relative $root $folder]
     try {
-        file delete [file join $folder sim.csv]
+        file delete [file join $folder sim.csv] [file join $folder oppoint.tsv]
         set netlist [::cocmix::netlist::write $kit [dict get $sized sizes] $name \
             [file join $folder gilbert_mixer.spice]]
         set temp [::cocmix::size::typical_temp $spec]

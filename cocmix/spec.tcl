@@ -513,11 +513,21 @@ proc ::cocmix::spec::guard_out {root command arguments} {
     lassign $loaded spec name kit
     set target [file normalize $out]
     set project [file normalize $root]
+    set shown [::cocmix::spec::relative $root $target]
+
+    # the netlist is one file, and the sizes and tables belong to their own commands
+    if {$command eq "netlist" && ([file isdirectory $target] || [string index $out end] eq "/")} {
+        error "-out $shown is a folder: the netlist needs a file name"
+    }
+    if {[string first $project/build/ $target/] == 0
+            && ([file tail $target] eq "sizes.tcl" || [string first $project/build/tables/ $target/] == 0)} {
+        error "-out $shown is refused: build/KIT/sizes.tcl and build/tables/ are written by cocmix size and cocmix tables only"
+    }
+
     if {[string first $project/ $target/] != 0 || [string first $project/build/ $target/] == 0} {
         return
     }
     set own [file join $project [string map [list KIT [dict get $kit name]] [dict get $ownOutputs $command]]]
-    set shown [::cocmix::spec::relative $root $target]
     if {![::cocmix::spec::shipped $kit $name]} {
         error "$name is a trial spec, so -out $shown is refused: it lies in the project outside build/,\
             where the committed files are"

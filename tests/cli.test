@@ -197,6 +197,19 @@ test cli-out-1 {a trial netlist into design/ is refused and the committed netlis
         [expr {[committedDigests] eq $before}]
 } -result {1 1 1}
 
+test cli-out-6 {a netlist -out that names a folder is refused and writes nothing} -body {
+    set folder [scratchFolder out_folder]
+    lassign [cocmixFrom $::root netlist $::trialCase -out $folder] status output
+    list $status [string match "*-out * is a folder: the netlist needs a file name*" $output] [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
+
+test cli-out-7 {a trial netlist over the shipped sizes is refused and the sizes stay} -body {
+    set sizes [file join $::root build sky130A sizes.tcl]
+    set before [file mtime $sizes]
+    lassign [cocmixFrom $::root netlist $::trialCase -out build/sky130A/sizes.tcl] status output
+    list $status [string match "*-out build/sky130A/sizes.tcl is refused*" $output] [expr {[file mtime $sizes] == $before}]
+} -result {1 1 1}
+
 test cli-out-2 {trial benches into benches/KIT are refused and the committed decks stay} -body {
     set before [committedDigests]
     lassign [cocmixFrom $::root benches $::trialCase -out benches/sky130A] status output

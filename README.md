@@ -148,13 +148,13 @@ A row that holds prints `limit met`, and one that does not prints the figure and
 
 It also compares the predicted gain, current, IIP3, typical-corner P1dB and IF bandwidth with the simulated figures, and the transient bandwidths with the .ac run of the IF path, each within the tolerance of the `compared` and `agreed` tables of cocmix/sim.tcl. A comparison prints `agrees` or `DISAGREES`, so that it cannot be read as a limit, and a bandwidth printed as a lower bound never agrees. sim.csv holds these comparisons.
 
-A limit miss, a disagreement or a miss of a device's region fails the run unless signoff/pending lists it under its own key (`cocmix:limit:KIT:ROW`, `cocmix:prediction:KIT:FIGURE`, `cocmix:agreement:KIT:FIGURE`, `cocmix:regions:KIT:DEVICE:RULE`), and a listed row that is met fails it too. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss fails the run. A testbench that gives no figure fails the run as well.
+A limit miss, a disagreement or a miss of a device's region fails the run unless signoff/pending lists it under its own key (`cocmix:limit:KIT:ROW`, `cocmix:prediction:KIT:FIGURE`, `cocmix:agreement:KIT:FIGURE`, `cocmix:regions:KIT:DEVICE:RULE`, `cocmix:oppoint:KIT:DEVICE`), and a listed row that is met fails it too. Such a row belongs to the spec that it was measured on: its reason starts with the spec's path and the first 12 digits of its sha256 (`specs/sky130A.tcl a026564e69d3`), and for any other spec the same miss fails the run. A testbench that gives no figure fails the run as well.
 
-The exit status is 0 only when the spec's limits hold, the predictions agree and every region rule holds, and the last line then reads `specs/sky130A.tcl holds the spec's limits at tt and agrees with its predictions`. Otherwise the run exits 1 and the last line names what failed, followed by the keys that signoff/pending does not list:
+The exit status is 0 only when the spec's limits hold, the predictions agree, every region rule holds and every bias branch carries its current, and the last line then reads `specs/sky130A.tcl holds the spec's limits at tt and agrees with its predictions`. Otherwise the run exits 1 and the last line names what failed, followed by the keys that signoff/pending does not list:
 
     cocmix: tests/cases/spec_current_9ma.tcl fails on the spec's limits (misses without a row of its own in signoff/pending: cocmix:limit:sky130A:supply_current)
 
-The words are "the spec's limits", "the predictions" (which include the agreements), "the region check", or two or three of them joined. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
+The words are "the spec's limits", "the predictions" (which include the agreements), "the region check", "the operating point", or several of them joined. On SKY130 the shipped design's reference mirror XMP2 sits in triode at tt, and its rows in signoff/pending excuse the shipped spec only, so every SKY130 trial spec fails on the operating point until the reference is redesigned. Region check gives the region rules, and Linearity, bandwidth and feedthrough testbenches the two-tone, compression, bandwidth and feedthrough figures (both in doc/).
 
 ### Sweep
 
