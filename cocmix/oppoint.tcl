@@ -11,28 +11,12 @@ namespace eval ::cocmix::oppoint {
 
 # MOS devices with their deck nets
 proc ::cocmix::oppoint::devices {kit sizes} {
-    variable block
     variable kinds
-    set ports [dict create]
-    foreach port [dict get $::cocmix::netlist::topology $block ports] {
-        dict set ports $port [string tolower $port]
-    }
-    set scopes [::cocmix::regions::scopes $block xdut $ports]
     set devices {}
-    foreach device [::cocmix::netlist::devices $sizes] {
-        set kind [dict get $device kind]
-        if {$kind ni $kinds} {
-            continue
-        }
-        set cell [dict get $device cell]
-        set name [dict get $device name]
-        lassign [dict get $device pins] drain gate source
-        dict set device path [dict get $scopes $cell path].[string tolower $name]
-        dict set device figure [string tolower $name]
-        dict set device model [::cocmix::oppoint::model $kit $kind]
-        dict set device drain [::cocmix::regions::net $scopes $cell $drain]
-        dict set device gate [::cocmix::regions::net $scopes $cell $gate]
-        dict set device source [::cocmix::regions::net $scopes $cell $source]
+    foreach device [::cocmix::regions::placed $sizes [list apply {{kinds device} {
+        expr {[dict get $device kind] in $kinds}
+    }} $kinds]] {
+        dict set device model [::cocmix::oppoint::model $kit [dict get $device kind]]
         lappend devices $device
     }
     if {[llength $devices] == 0} {

@@ -75,16 +75,27 @@ proc ::cocmix::regions::net {scopes cell name} {
 
 # NMOS devices of judged roles
 proc ::cocmix::regions::probed {sizes} {
-    variable block
     variable rules
+    set probed [::cocmix::regions::placed $sizes [list apply {{rules device} {
+        expr {[dict get $device kind] eq "nmos" && [dict exists $rules [dict get $device role]]}
+    }} $rules]]
+    if {[llength $probed] == 0} {
+        error "the sizes hold no NMOS device of a judged role"
+    }
+    return $probed
+}
+
+# devices that pass a test, with their instance path and deck nets
+proc ::cocmix::regions::placed {sizes test} {
+    variable block
     set ports [dict create]
     foreach port [dict get $::cocmix::netlist::topology $block ports] {
         dict set ports $port [string tolower $port]
     }
     set scopes [::cocmix::regions::scopes $block xdut $ports]
-    set probed {}
+    set placed {}
     foreach device [::cocmix::netlist::devices $sizes] {
-        if {[dict get $device kind] ne "nmos" || ![dict exists $rules [dict get $device role]]} {
+        if {![{*}$test $device]} {
             continue
         }
         set cell [dict get $device cell]
@@ -95,12 +106,9 @@ proc ::cocmix::regions::probed {sizes} {
         dict set device drain [::cocmix::regions::net $scopes $cell $drain]
         dict set device gate [::cocmix::regions::net $scopes $cell $gate]
         dict set device source [::cocmix::regions::net $scopes $cell $source]
-        lappend probed $device
+        lappend placed $device
     }
-    if {[llength $probed] == 0} {
-        error "the sizes hold no NMOS device of a judged role"
-    }
-    return $probed
+    return $placed
 }
 
 proc ::cocmix::regions::suffixes {role} {

@@ -171,7 +171,7 @@ test size-conversion-3 {a V-I gds equal to the switch's own takes half the curre
 } -result 1
 
 # a subthreshold pair (I = exp(V / n Vt)) on an ideal tail splits the RF current as tanh(vd / 2 n Vt),
-# and the fundamental of tanh(2 sin x) is integrated by hand on 20000 points
+# and the fundamental of tanh(2 sin x) is integrated numerically on 20000 points
 test size-conversion-4 {a subthreshold pair with 2 n Vt of LO a side converts as the fundamental of tanh(2 sin x)} -body {
     set body {
         set slope 0.035
