@@ -139,25 +139,33 @@ proc ::cocmix::size::gmb {table length vsb vds vgs} {
     expr {($idLow - $idHigh) / ($high - $low)}
 }
 
-proc ::cocmix::size::switch_pair {table design loAmplitude} {
+# the common source and both switch currents at each LO phase
+proc ::cocmix::size::lo_phases {table design loAmplitude} {
     variable pi
     variable phases
-    set sources {}
-    set currents {}
-    set commutation {}
+    set points {}
     for {set index 0} {$index < $phases} {incr index} {
         set angle [expr {2 * $pi * $index / $phases}]
         set gate1 [expr {[dict get $design vb_lo] + $loAmplitude * sin($angle)}]
         set gate2 [expr {[dict get $design vb_lo] - $loAmplitude * sin($angle)}]
         lassign [::cocmix::size::common_source $table $design $gate1 $gate2 [dict get $design vb_rf] \
             [expr {min([dict get $design vb_rf], 0.78)}] 40] source i1 i2 iv
+        lappend points [dict create angle $angle gate1 $gate1 gate2 $gate2 source $source i1 $i1 i2 $i2 iv $iv]
+    }
+    return $points
+}
+
+proc ::cocmix::size::switch_pair {table design loAmplitude} {
+    variable pi
+    variable phases
+    set sources {}
+    set currents {}
+    set fundamental 0.0
+    foreach point [::cocmix::size::lo_phases $table $design $loAmplitude] {
+        dict with point {}
         lappend sources $source
         lappend currents $iv
-        lappend commutation [expr {($i1 - $i2) / ($i1 + $i2)}]
-    }
-    set fundamental 0.0
-    foreach value $commutation index [::cocmix::size::range $phases] {
-        set fundamental [expr {$fundamental + 2.0 * $value * sin(2 * $pi * $index / $phases) / $phases}]
+        set fundamental [expr {$fundamental + 2.0 * ($i1 - $i2) / ($i1 + $i2) * sin($angle) / $phases}]
     }
     dict create source_mean [::cocmix::size::mean $sources] \
         source_peak [tcl::mathfunc::max {*}$sources] \
@@ -171,18 +179,13 @@ proc ::cocmix::size::switch_pair {table design loAmplitude} {
 # on it, so the IF current is the LO fundamental of a time-varying gain
 proc ::cocmix::size::conversion {table design loAmplitude rfHz} {
     variable pi
-    variable phases
     set points {}
-    for {set index 0} {$index < $phases} {incr index} {
-        set angle [expr {2 * $pi * $index / $phases}]
-        set gate1 [expr {[dict get $design vb_lo] + $loAmplitude * sin($angle)}]
-        set gate2 [expr {[dict get $design vb_lo] - $loAmplitude * sin($angle)}]
-        lassign [::cocmix::size::common_source $table $design $gate1 $gate2 [dict get $design vb_rf] \
-            [expr {min([dict get $design vb_rf], 0.78)}] 40] source i1 i2
-        set point [::cocmix::size::vi_small_signal $table $design $source]
-        dict set point angle $angle
-        foreach side {1 2} gate [list $gate1 $gate2] current [list $i1 $i2] {
-            dict for {key value} [::cocmix::size::switch_small_signal $table $design $gate $source $current] {
+    foreach phase [::cocmix::size::lo_phases $table $design $loAmplitude] {
+        set point [::cocmix::size::vi_small_signal $table $design [dict get $phase source]]
+        dict set point angle [dict get $phase angle]
+        foreach side {1 2} {
+            dict for {key value} [::cocmix::size::switch_small_signal $table $design [dict get $phase gate$side] \
+                [dict get $phase source] [dict get $phase i$side]] {
                 dict set point $key$side $value
             }
         }
