@@ -333,6 +333,10 @@ Findings of the sizer and the own runs
      - Three of the ten netlist changes drawn in the third review are seen by no row: XM7 at half width, XCDB at half width and XCDB off (table below).
      - None. The IF output offset is not a target yet, and the supply ripple does not see the decoupling, so the three stay in signoff/pending.
      - ``cocmix:fault:follower_narrowed``, ``cocmix:fault:decoupling_narrowed`` and ``cocmix:fault:decoupling_reversed`` in signoff/pending, with the figures.
+   * - 8
+     - A quasi-static .noise estimate outside the project put the SKY130 SSB noise figure over the 14 dB stretch row at four corners, mostly through transistor noise.
+     - None. The stretch row gates nothing.
+     - ``cocmix:benches:noise`` in signoff/pending.
 
 The conversion testbench at tt on the patched netlists of finding 7 gave these figures against the shipped netlist.
 

@@ -37,7 +37,7 @@ The worst figure of each row of the specification over the six locked corners (t
 | lo_feedthrough | SKY130 | tt, sample 1 | -44.80 dBm | max -30 dBm | 14.80 dB |
 | lo_feedthrough | SG13G2 | tt, sample 28 | -43.32 dBm | max -30 dBm | 13.32 dB |
 
-The stretch rows noise_figure and area are not measured yet. Over the whole sweep of process, resistor corner, supply and temperature the rows that the sweep reads are given in doc/sweep.rst. The figures at each corner before the budgets of 8b8d8fc are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
+The SKY130 circuit misses the noise_figure stretch row (SSB NF at most 14 dB), mostly through the noise of its transistors. The noise testbench is not built yet, so no figure is given. The area stretch row is not measured yet. Over the whole sweep of process, resistor corner, supply and temperature the rows that the sweep reads are given in doc/sweep.rst. The figures at each corner before the budgets of 8b8d8fc are given in Linearity, bandwidth and feedthrough testbenches, section Sign-off figures.
 
 ## Set-up
 
